@@ -1,0 +1,42 @@
+"""The library's cell list: one record per built cell, read by every stage and gate.
+
+Each record names the cell's ports in the order of its `.subckt` line (cells/<cell>.spice),
+their directions, the Boolean function of each output, and the complementary input pairs of a
+differential (DCVS) cell. Functions use Liberty syntax (`&`, `|`, `!`, `^`).
+"""
+from dataclasses import dataclass, field
+
+LIBRARY = "zucas12t"
+
+
+@dataclass(frozen=True)
+class Cell:
+    short: str                     # e.g. "inv_1"
+    ports: tuple                   # .subckt order
+    inputs: tuple = ()
+    outputs: tuple = ()
+    functions: dict = field(default_factory=dict)   # output -> Liberty function
+    pairs: tuple = ()              # ((true, complement), ...) input pairs of a DCVS cell
+    kind: str = "logic"            # "logic" or "tap"
+
+    @property
+    def name(self):
+        return f"{LIBRARY}__{self.short}"
+
+    @property
+    def power(self):
+        return tuple(p for p in self.ports if p in ("VPWR", "VGND", "VPB", "VNB"))
+
+
+CELLS = (
+    Cell("inv_1", ("A", "Y", "VPWR", "VGND", "VPB", "VNB"),
+         inputs=("A",), outputs=("Y",), functions={"Y": "!A"}),
+    Cell("dcvs_and2_1", ("A", "A_N", "B", "B_N", "X", "X_N", "VPWR", "VGND", "VPB", "VNB"),
+         inputs=("A", "A_N", "B", "B_N"), outputs=("X", "X_N"),
+         functions={"X": "A & B", "X_N": "!(A & B)"},
+         pairs=(("A", "A_N"), ("B", "B_N"))),
+    Cell("tap_1", ("VPWR", "VGND"), kind="tap"),
+)
+
+BY_SHORT = {c.short: c for c in CELLS}
+BY_NAME = {c.name: c for c in CELLS}
