@@ -1,0 +1,1 @@
+"""Zucas block package."""

@@ -1,0 +1,1 @@
+"""Zucas synth package."""

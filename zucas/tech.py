@@ -1,0 +1,149 @@
+"""Technology and template data: the one place every stage reads.
+
+Lengths are in micrometres in the tables below; layout coordinates are integers in Magic's
+internal unit of 5 nm (`magscale 1 2` with the kit's `scalegrid 1 2`), see `du()`.
+Rule values are the kit's sky130A periphery rules (the names are those of the kit's KLayout
+deck, libs.tech/klayout/drc/sky130A_mr.drc); tests/test_tech.py reads that deck and compares.
+"""
+from dataclasses import dataclass
+
+GRID_UM = 0.005          # manufacturing grid (the specification, section 3.3)
+UNITS_PER_UM = 200       # Magic internal units per micrometre (5 nm each)
+
+
+def du(um: float) -> int:
+    """Micrometres -> 5 nm units; refuses a value off the 0.005 um grid."""
+    v = round(um * UNITS_PER_UM)
+    if abs(v - um * UNITS_PER_UM) > 1e-6:
+        raise ValueError(f"{um} um is off the {GRID_UM} um grid")
+    return v
+
+
+def um(units: int) -> float:
+    return round(units / UNITS_PER_UM, 3)
+
+
+# --- kit rule values (um) --------------------------------------------------------------
+RULES = {
+    # diffusion / tap
+    "difftap.1": 0.15,    # min diff width
+    "difftap.3": 0.27,    # min diff spacing
+    "difftap.8": 0.18,    # nwell enclosure of p diff
+    "difftap.9": 0.34,    # nwell spacing to n diff
+    # poly
+    "poly.1a": 0.15,      # min poly width (= gate length L)
+    "poly.2": 0.21,       # min poly spacing
+    "poly.4": 0.075,      # poly spacing to diff
+    "poly.7": 0.25,       # diff extension past poly (source/drain length)
+    "poly.8": 0.13,       # poly extension past diff (end cap)
+    # licon (diff and poly contacts)
+    "licon.1": 0.17,      # licon size
+    "licon.2": 0.17,      # licon spacing
+    "licon.5a": 0.04,     # diff enclosure of licon
+    "licon.5c": 0.06,     # diff enclosure of licon, one of two opposite sides
+    "licon.8": 0.05,      # poly enclosure of licon
+    "licon.8a": 0.08,     # poly enclosure of licon, one of two opposite sides
+    "licon.11": 0.055,    # licon on diff to gate spacing
+    "licon.14": 0.19,     # licon on poly to diff spacing
+    # li1
+    "li.1": 0.17,         # li1 width
+    "li.3": 0.17,         # li1 spacing
+    "li.5": 0.08,         # li1 enclosure of licon, one of two opposite sides
+    # mcon / met1
+    "ct.1": 0.17,         # mcon size
+    "ct.2": 0.19,         # mcon spacing
+    "m1.1": 0.14,         # met1 width
+    "m1.2": 0.14,         # met1 spacing
+    "m1.4": 0.03,         # met1 enclosure of mcon
+    "m1.5": 0.06,         # met1 enclosure of mcon, two adjacent edges
+    # via / met2
+    "via.1a": 0.15,       # via size
+    "via.2": 0.17,        # via spacing
+    "m2.1": 0.14,         # met2 width
+    "m2.2": 0.14,         # met2 spacing
+    "m2.4": 0.055,        # met2 enclosure of via
+    "m2.5": 0.085,        # met2 enclosure of via, two adjacent edges
+    # wells and latch-up
+    "nwell.1": 0.84,      # nwell width
+    "nwell.2a": 1.27,     # nwell spacing
+    "LU.2": 15.0,         # n diff to nearest p tap (Magic tech: "must be < 15.0um")
+    "LU.3": 15.0,         # p diff to nearest n tap
+}
+
+
+def pitch(spacing: float, enclosure: float, cut: float) -> float:
+    """The thesis's pitch equation, P = S + 2 (E + C/2) (Open-source standard cell and
+    I/O cell design, section 3.1.1, equations (1) and (2))."""
+    return round(spacing + 2 * (enclosure + cut / 2), 3)
+
+
+# Recomputed from the kit's rules (the specification, section 3.1):
+PITCH_M1_MCON = pitch(RULES["m1.2"], RULES["m1.4"], RULES["ct.1"])      # 0.37 um
+PITCH_M1_MCON_ADJ = pitch(RULES["m1.2"], RULES["m1.5"], RULES["ct.1"])  # 0.43 um
+PITCH_M2_VIA = pitch(RULES["m2.2"], RULES["m2.4"], RULES["via.1a"])     # 0.40 um
+PITCH_M2_VIA_ADJ = pitch(RULES["m2.2"], RULES["m2.5"], RULES["via.1a"]) # 0.46 um
+THESIS_TABLE_1 = {"P_m1": 0.37, "P_m2": 0.46}   # as printed in the thesis, table 1
+# What the template uses (fixed, as in the thesis, section 3.1.1):
+TRACK_PITCH_Y = 0.40     # met1 (horizontal) track pitch
+N_TRACKS = 12
+ROW_HEIGHT = TRACK_PITCH_Y * N_TRACKS   # 4.8 um
+SITE_WIDTH = 0.46        # from the thesis's met2 pitch
+
+
+@dataclass(frozen=True)
+class Template:
+    """The 12-track row template. y is measured from the VGND rail centre (row bottom)."""
+    site_name: str = "zucas12t_site"
+    site_w: float = SITE_WIDTH
+    height: float = ROW_HEIGHT
+    # routing tracks, offsets from the die/row origin
+    track_x_offset: float = 0.23
+    track_x_pitch: float = SITE_WIDTH
+    track_y_offset: float = 0.20
+    track_y_pitch: float = TRACK_PITCH_Y
+    # power rails (centred on the row edges)
+    rail_m1_w: float = 0.48
+    rail_li_w: float = 0.17
+    # device rows (diffusion y ranges)
+    ndiff_y0: float = 0.235       # poly end cap (0.13) + half poly spacing (0.105)
+    ndiff_y1_max: float = 1.16    # = nwell edge - difftap.9 (rounded down to grid)
+    pdiff_y0_min: float = 1.755   # = poly-contact row top + licon.14
+    pdiff_y1: float = 4.565       # 4.8 - 0.235
+    nwell_y0: float = 1.54        # nwell bottom edge (all cells)
+    # poly-contact row between the device rows
+    pc_y0: float = 1.365
+    pc_y1: float = 1.535
+    # implants (drawn full width as Magic mask hints; psdm/nsdm meet at this y)
+    implant_split_y: float = 1.36
+    # diffusion margin to the cell's left/right edge (half of difftap.3, on grid)
+    diff_edge_margin: float = 0.135
+    # taps: largest distance from any diffusion point to a tap (kit rule LU.2/LU.3)
+    tap_reach: float = 15.0
+
+    @property
+    def w_n_max(self):
+        return round(self.ndiff_y1_max - self.ndiff_y0, 3)
+
+    @property
+    def w_p_max(self):
+        return round(self.pdiff_y1 - self.pdiff_y0_min, 3)
+
+    def tracks_y(self):
+        return [round(self.track_y_offset + k * self.track_y_pitch, 3) for k in range(N_TRACKS)]
+
+
+TEMPLATE = Template()
+# Largest distance between two tap cells' centres in a row such that every diffusion point
+# lies within tap_reach of a tap: 2 * tap_reach (a point midway is tap_reach from each).
+TAP_MAX_SPACING = 2 * TEMPLATE.tap_reach
+
+# Magic layer names used by the writer
+MAG_LAYERS = {
+    "ndiff": "ndiff", "pdiff": "pdiff", "ndiffc": "ndiffc", "pdiffc": "pdiffc",
+    "nmos": "nmos", "pmos": "pmos", "poly": "poly", "polycont": "polycont",
+    "li1": "locali", "mcon": "viali", "met1": "metal1", "nwell": "nwell", "pwell": "pwell",
+    "ptap": "psubdiff", "ntap": "nsubdiff", "ptapc": "psubdiffcont", "ntapc": "nsubdiffcont",
+}
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
