@@ -1,0 +1,34 @@
+# Working rules for everyone who works in this repository (read before starting)
+
+Repository: /work/main (git, branch main). Spec: /work/shared/spec/specification.md (cite it as
+"the specification, section N"). Tool notes: /work/shared/notes/toolchain.md (read it: Magic needs
+`drc catchup`, the KLayout deck checks nothing unless its rule groups are on, netgen exits 0 on a
+mismatch and ignores port order). Issue being built: issue 2 (run `issues show 2`).
+
+Registry rules:
+1. Ask a registry only for packages that the project imports, never for another project's source or test data.
+2. What was refused is not asked for again by another name, route or site.
+
+Other rules:
+- Do not run `git commit`, `git add`, `git stash`, `git checkout`, or `git reset`; the lead commits. Only edit the files
+  your task owns; if you must change a shared file (Makefile, zucas/tech.py, zucas/cells.py,
+  README.md, UNMET.md, .ci/run), say exactly what change you need in your final report instead.
+- Run folders: use only your own folder under build/ (named in your task) and temp dirs. One thread per
+  ngspice run (`set num_threads=1` in a .spiceinit beside each deck). Use at most 2 cores at a time.
+- Python 3.11 (`python3`), stdlib + numpy + networkx + pytest; pytest is in build/venv once
+  `make setup` has run (`build/venv/bin/python -m pytest`). KLayout Python: `$PYTHON_EXE` or
+  `klayout -b -r script.py`. Use $PDK_ROOT (never write /opt/... in a file). sky130A only;
+  a test of a wrong kit name uses the made-up name `nokit`.
+- Models: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` (sections tt ss ff sf fs).
+- A check that can't run fails: a missing tool/file/report section, an unparsed line, a crash or a
+  time-out is never a pass, a zero or a skip. Every gate gets a test that removes or garbles its input
+  and must fail, and a case just past its limit on each side that must fail.
+- A bug planted to test a check is a patch that the test applies to a COPY (in a temp dir); never a
+  switch or flag in the product. Each patch's first lines say it is a deliberate test bug.
+- Never loosen a check to pass. Never waive a DRC rule. Never copy or rename a kit cell.
+- Test inputs the project writes itself go in tests/cases/; files taken from elsewhere in tests/fixtures/.
+- Words: comments short and true; don't write "verified", "reviewed", "held out" unless done in full.
+  Don't say a person did anything. Don't commit GDS, extraction output, waveforms, routed results, logs.
+- Limits by count, not seconds, where possible; fixed seeds.
+- Cells: zucas/cells.py is the registry (names zucas12t__<short>, port order = cells/<short>.spice
+  .subckt line). Template numbers: zucas/tech.py (one place for technology data; add there via the lead).
