@@ -113,8 +113,11 @@ class Template:
     # poly-contact row between the device rows
     pc_y0: float = 1.365
     pc_y1: float = 1.535
-    # implants (drawn full width as Magic mask hints; psdm/nsdm meet at this y)
-    implant_split_y: float = 1.36
+    # implants (drawn full width as Magic mask hints): nsdm below, psdm above this y.
+    # Logic cells and the tap cell split at heights 0.42 um apart (>= nsdm.1/psdm.1, 0.38 um),
+    # so that no corner of one implant touches a corner of the same implant across a cell edge.
+    implant_split_y: float = 1.55
+    tap_implant_split_y: float = 1.13
     # diffusion margin to the cell's left/right edge (half of difftap.3, on grid)
     diff_edge_margin: float = 0.135
     # taps: largest distance from any diffusion point to a tap (kit rule LU.2/LU.3)

@@ -1,0 +1,284 @@
+"""The routed block of issue 2, end to end (`make block`):
+
+structural Verilog -> OpenROAD place and route on the library's own site and tracks ->
+merged GDS (def2stream.py) -> OpenSTA under the SDC of the specification, section 8.1 ->
+Magic drc(full) and the kit's KLayout deck on the merged GDS -> netgen LVS of its Magic
+extraction against the powered Verilog and the cells' schematics.
+
+Every step is a gate: a problem, a missing input or a step that could not run fails the
+flow (exit 1). Corners whose Liberty is not built yet are listed as not run.
+"""
+import argparse
+import json
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from zucas import tech
+from zucas.cells import CELLS, BY_NAME, BY_SHORT
+from zucas.block import corners, drc, gds, lef, liberty, lvs, netlist, pnr, sdc, sta, tools
+
+REPO = tools.REPO
+
+
+@dataclass
+class Setup:
+    top: str
+    block: object                      # netlist.Block
+    verilog: Path                      # structural netlist (written by the flow)
+    tech_lef: Path
+    lefs: list                         # site LEF first, then the cells'
+    lef: dict                          # parsed LEFs
+    libs: list                         # [(corner, Liberty path)] of the corners built
+    missing_corners: list
+    cell_gds: list
+    schematics: list
+    site: str
+    site_w: float
+    row_h: float
+    tracks: dict
+    tap: str
+    tap_distance: float
+    fillers: list
+    rail_w: float
+    sdc: Path
+    power_ports: tuple = ("VPWR", "VGND")
+    instance_masters: list = field(default_factory=list)
+
+
+def block_tracks(t=tech.TEMPLATE) -> dict:
+    """Routing tracks from the die origin. li1, met1, met2: the template's (x offset 0.23
+    pitch 0.46, y offset 0.20 pitch 0.40). met3 and met4 (0.30 um wide, 0.30 um spacing)
+    cannot use a 0.40/0.46 um pitch: they use twice the template's pitches, same offsets."""
+    base = (t.track_x_offset, t.track_x_pitch, t.track_y_offset, t.track_y_pitch)
+    wide = (t.track_x_offset, round(2 * t.track_x_pitch, 3),
+            t.track_y_offset, round(2 * t.track_y_pitch, 3))
+    return {"li1": base, "met1": base, "met2": base, "met3": wide, "met4": wide}
+
+
+def _cell_file(folder: Path, name: str, short: str, ext: str):
+    for cand in (folder / f"{name}.{ext}", folder / f"{short}.{ext}"):
+        if cand.is_file():
+            return cand
+    return None
+
+
+def project_setup(out: Path, *, lef_dir=None, lib_dir=None, gds_dir=None, sdc_file=None):
+    """The project's inputs. Raises tools.ToolError listing every missing one."""
+    lef_dir = Path(lef_dir or REPO / "library" / "lef")
+    lib_dir = Path(lib_dir or REPO / "library" / "lib")
+    gds_dir = Path(gds_dir or REPO / "build" / "gds")
+    t = tech.TEMPLATE
+    missing = []
+    tech_lef = (tools.pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "techlef"
+                / "sky130_fd_sc_hd__nom.tlef")
+    if not tech_lef.is_file():
+        missing.append(f"tech LEF {tech_lef}")
+    site_lef = lef_dir / "zucas12t__site.lef"
+    if not site_lef.is_file():
+        missing.append(f"site LEF {site_lef}")
+    cell_lefs, cell_gds, schem = [], [], []
+    for c in CELLS:
+        f = _cell_file(lef_dir, c.name, c.short, "lef")
+        (cell_lefs.append(f) if f else missing.append(f"LEF of {c.name} in {lef_dir}"))
+        g = _cell_file(gds_dir, c.name, c.short, "gds")
+        (cell_gds.append(g) if g else missing.append(f"GDS of {c.name} in {gds_dir}"))
+        s = REPO / "cells" / f"{c.short}.spice"
+        (schem.append(s) if s.is_file() else missing.append(f"schematic {s}"))
+    libs, not_built = [], []
+    for corner, _ in corners.CORNER_RC:
+        p = lib_dir / f"zucas12t__{corner}.lib"
+        (libs.append((corner, p)) if p.is_file() else not_built.append(corner))
+    if not any(c == "tt_025C_1v80" for c, _ in libs):
+        missing.append(f"Liberty {lib_dir / 'zucas12t__tt_025C_1v80.lib'}")
+    if missing:
+        raise tools.ToolError("missing inputs: " + "; ".join(missing))
+    lefs = [site_lef] + cell_lefs
+    parsed = lef.read([tech_lef] + lefs)
+    site = parsed["sites"].get(t.site_name)
+    if site is None or abs(site[0] - t.site_w) > 1e-6 or abs(site[1] - t.height) > 1e-6 \
+            or site[2] != "CORE":
+        raise tools.ToolError(f"SITE {t.site_name} in {site_lef} is {site}, the template "
+                              f"needs ({t.site_w}, {t.height}, CORE)")
+    for c in CELLS:
+        m = parsed["macros"].get(c.name)
+        if m is None:
+            raise tools.ToolError(f"no MACRO {c.name} in the LEFs")
+        if m["site"] != t.site_name:
+            raise tools.ToolError(f"MACRO {c.name} has SITE {m['site']}, not {t.site_name}")
+    tap = [c.name for c in CELLS if c.kind == "tap"]
+    if len(tap) != 1:
+        raise tools.ToolError(f"expected one tap cell in zucas.cells, found {tap}")
+    spacers = sorted(n for n, m in parsed["macros"].items()
+                     if m["class"].startswith("CORE SPACER") and n in BY_NAME)
+    block = netlist.and4()
+    out = Path(out)
+    return Setup(
+        top=block.name, block=block, verilog=out / f"{block.name}.v", tech_lef=tech_lef,
+        lefs=lefs, lef=parsed, libs=libs, missing_corners=not_built, cell_gds=cell_gds,
+        schematics=schem, site=t.site_name, site_w=t.site_w, row_h=t.height,
+        tracks=block_tracks(t), tap=tap[0],
+        # tapcell puts taps at most 2 x distance apart in a row (checkerboard), plus one at
+        # each row end: distance = TAP_MAX_SPACING / 2 keeps every row within the limit.
+        tap_distance=tech.TAP_MAX_SPACING / 2,
+        # no fill cells are built yet: the tap cell fills the gaps (nwell and implants stay
+        # continuous along the row)
+        fillers=spacers or tap,
+        rail_w=t.rail_m1_w, sdc=Path(sdc_file or sdc.SDC_FILE),
+        instance_masters=[BY_SHORT[s].name for _, s, _ in block.instances])
+
+
+class Gate:
+    """Results of the flow's steps: name -> {'ok', 'problems', 'summary', 'seconds'}."""
+
+    def __init__(self):
+        self.steps = {}
+        self.not_run = []
+
+    def record(self, name, problems, summary=None, seconds=0.0):
+        self.steps[name] = {"ok": not problems, "problems": list(problems),
+                            "summary": summary or {}, "seconds": round(seconds, 2)}
+        return not problems
+
+    @property
+    def ok(self):
+        return bool(self.steps) and all(s["ok"] for s in self.steps.values())
+
+    def text(self):
+        lines = []
+        for name, s in self.steps.items():
+            lines.append(f"{'PASS' if s['ok'] else 'FAIL'}  {name}  ({s['seconds']} s)")
+            lines += [f"      - {p}" for p in s["problems"]]
+        lines += [f"NOT RUN  {n}" for n in self.not_run]
+        lines.append("block flow: " + ("PASS" if self.ok else "FAIL"))
+        return "\n".join(lines)
+
+
+def _step(gate, name, fn):
+    t0 = time.time()
+    try:
+        problems, summary, value = fn()
+    except (tools.ToolError, sdc.SdcError, liberty.LibertyError, lef.LefError,
+            netlist.NetlistError, ValueError, OSError) as e:
+        gate.record(name, [f"{type(e).__name__}: {e}"], seconds=time.time() - t0)
+        return None
+    gate.record(name, problems, summary, time.time() - t0)
+    return value if not problems else None
+
+
+def run(out: Path, setup: Setup = None) -> Gate:
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    gate = Gate()
+    if setup is None:
+        setup = _step(gate, "inputs", lambda: ([], {}, project_setup(out)))
+        if setup is None:
+            return gate
+    for c in setup.missing_corners:
+        gate.not_run.append(f"{c}: no Liberty yet (library/lib/zucas12t__{c}.lib); "
+                            f"its checks (section 8.1) are not run")
+
+    def do_netlist():
+        netlist.truth_check(setup.block)
+        setup.verilog.write_text(netlist.verilog(setup.block))
+        return [], {"instances": len(setup.block.instances)}, setup.verilog
+    if _step(gate, "netlist", do_netlist) is None:
+        return gate
+
+    def do_liberty():
+        problems = []
+        for corner, path in setup.libs:
+            lib = liberty.read(path)
+            problems += [f"{corner}: {p}" for p in
+                         liberty.check_for_block(lib, [c.name for c in CELLS])]
+        return problems, {}, True
+    lib_ok = _step(gate, "liberty", do_liberty)
+
+    def do_sdc():
+        facts = sdc.read_sdc(setup.sdc)
+        return [], {"file": str(setup.sdc)}, facts
+    sdc_ok = _step(gate, "sdc", do_sdc)
+
+    def do_pnr():
+        rc = str(corners.rc_rules("tt_025C_1v80"))
+        if not Path(rc).is_file():
+            raise tools.ToolError(f"RC rules missing: {rc}")
+        res = pnr.run(setup, out, rc)
+        return [], {"floorplan": res["floorplan"]}, res
+    routed = _step(gate, "openroad", do_pnr)
+    if routed is None:
+        return _finish(gate, out)
+
+    def do_sta():
+        # OpenRCX extraction was run with the tt rules; a corner without its own SPEF
+        # would be timed with the tt parasitics, so only tt is timed until ss/ff exist.
+        cs = [(c, p, routed["spef"] if c == "tt_025C_1v80" else "") for c, p in setup.libs]
+        macros = sorted(setup.lef["macros"])
+        text = sta.run(cs, routed["verilog"], setup.top, setup.sdc, macros, out)
+        problems, summary = sta.check(text, corners=[c for c, _, _ in cs],
+                                      outputs=list(setup.block.outputs),
+                                      power_ports=list(setup.power_ports),
+                                      lef_macros=macros)
+        return problems, summary, True
+    if lib_ok and sdc_ok:
+        _step(gate, "sta", do_sta)
+    else:
+        gate.record("sta", ["not run: the Liberty or SDC step failed"])
+
+    def do_gds():
+        g = gds.merge(setup.top, routed["def"], [setup.tech_lef] + setup.lefs,
+                      setup.cell_gds, out)
+        return [], {"gds": str(g)}, g
+    merged = _step(gate, "gds", do_gds)
+    if merged is None:
+        return _finish(gate, out)
+
+    def do_magic():
+        text = drc.run_magic(merged, setup.top, out / "magic_drc.log")
+        p, s = drc.parse_magic(text)
+        return p, s, True
+    _step(gate, "drc_magic", do_magic)
+
+    def do_klayout():
+        rep = out / f"{setup.top}_klayout.lyrdb"
+        drc.run_klayout(merged, setup.top, rep, out / "klayout_drc.log")
+        p, s = drc.parse_lyrdb(rep)
+        return p, s, True
+    _step(gate, "drc_klayout", do_klayout)
+
+    def do_lvs():
+        work = out / "lvs"
+        spice = lvs.extract(merged, setup.top, work)
+        report = lvs.run_netgen(spice, setup.top, routed["verilog_pwr"], setup.schematics, work)
+        problems = lvs.verdict(report.read_text())
+        lp = lvs.subckt_ports(spice.read_text(), setup.top)
+        vp = lvs.verilog_ports(Path(routed["verilog_pwr"]).read_text(), setup.top)
+        if lp is None or vp is None or sorted(lp) != sorted(vp):
+            problems.append(f"top-level ports: layout {lp} != Verilog {vp}")
+        return problems, {"report": str(report)}, True
+    _step(gate, "lvs", do_lvs)
+    return _finish(gate, out)
+
+
+def _finish(gate, out):
+    (out / "summary.json").write_text(json.dumps(
+        {"ok": gate.ok, "steps": gate.steps, "not_run": gate.not_run}, indent=1, default=str))
+    (out / "summary.txt").write_text(gate.text() + "\n")
+    return gate
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--out", required=True, type=Path)
+    args = ap.parse_args(argv)
+    t0 = time.time()
+    gate = run(args.out)
+    _finish(gate, args.out.resolve())
+    print(gate.text())
+    print(f"block flow time: {time.time() - t0:.1f} s")
+    return 0 if gate.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,86 @@
+"""LVS of the merged block GDS: Magic extraction, then netgen against the block's powered
+Verilog with the cells' schematics (cells/*.spice) read first.
+
+netgen exits 0 on a mismatch, so the verdict is read from its report: the last
+`Final result:` must be followed by `Circuits match uniquely.` and no later line may hold
+`Property errors were found.`, `failed` or `do not match`."""
+import re
+from pathlib import Path
+
+from zucas.block import tools
+
+EXTRACT_SCRIPT = tools.REPO / "scripts" / "magic" / "block_extract.tcl"
+
+
+def extract(gds: Path, top: str, workdir: Path) -> Path:
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    spice = workdir / f"{top}_extracted.spice"
+    spice.unlink(missing_ok=True)
+    rc = tools.pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    text = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, EXTRACT_SCRIPT],
+                     workdir / "extract.log", cwd=workdir,
+                     env={"ZUCAS_GDS": str(Path(gds).resolve()), "ZUCAS_TOP": top,
+                          "ZUCAS_SPICE": str(spice.resolve())}, timeout=900)
+    if "ZUCAS_EXT_DONE" not in text or not spice.is_file():
+        raise tools.ToolError(f"Magic extraction failed (log {workdir / 'extract.log'})")
+    return spice
+
+
+def run_netgen(layout_spice: Path, top: str, verilog: Path, schematics, workdir: Path) -> Path:
+    workdir = Path(workdir)
+    for f in [layout_spice, verilog, *schematics]:
+        if not Path(f).is_file():
+            raise tools.ToolError(f"LVS input missing: {f}")
+    setup = tools.pdk_root() / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    report = workdir / "lvs_report.txt"
+    report.unlink(missing_ok=True)
+    lines = [f"set c1 [readnet spice {{{Path(layout_spice).resolve()}}}]"]
+    first, *rest = [Path(s).resolve() for s in schematics]
+    lines.append(f"set c2 [readnet spice {{{first}}}]")
+    lines += [f"readnet spice {{{s}}} $c2" for s in rest]
+    lines.append(f"readnet verilog {{{Path(verilog).resolve()}}} $c2")
+    lines.append(f"lvs \"$c1 {top}\" \"$c2 {top}\" {{{setup}}} {{{report.resolve()}}}")
+    script = workdir / "netgen_lvs.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    tools.run(["netgen", "-batch", "source", script], workdir / "netgen.log", cwd=workdir,
+              timeout=900)
+    if not report.is_file():
+        raise tools.ToolError(f"netgen wrote no report (log {workdir / 'netgen.log'})")
+    return report
+
+
+def verdict(text: str) -> list:
+    """Problems in a netgen report; empty list = the circuits match."""
+    lines = text.splitlines()
+    idx = [i for i, l in enumerate(lines) if l.strip().startswith("Final result:")]
+    if not idx:
+        return ["netgen report has no 'Final result:' (truncated or not run)"]
+    i = idx[-1]
+    rest = [l.strip() for l in lines[i + 1:]]
+    # the verdict follows on the same line (netgen 1.5) or on the next non-blank line
+    same = lines[i].strip()[len("Final result:"):].strip()
+    nxt = same or next((l for l in rest if l), None)
+    problems = []
+    if nxt != "Circuits match uniquely.":
+        problems.append(f"netgen: final result is {nxt!r}, not 'Circuits match uniquely.'")
+    for l in rest:
+        if "Property errors were found." in l or "failed" in l or "do not match" in l:
+            problems.append(f"netgen: {l}")
+    return problems
+
+
+def subckt_ports(spice_text: str, name: str):
+    """Port names of `.subckt name ...` (continuation lines joined); None if absent."""
+    text = re.sub(r"\n\+", " ", spice_text)
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        return None
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def verilog_ports(text: str, name: str):
+    m = re.search(rf"\bmodule\s+{re.escape(name)}\s*\(([^)]*)\)\s*;", text, re.S)
+    if not m:
+        return None
+    return [p.strip() for p in m.group(1).split(",") if p.strip()]

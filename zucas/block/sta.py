@@ -1,0 +1,264 @@
+"""OpenSTA run of the routed block and the reader of its report.
+
+scripts/openroad/sta.tcl prints sections between `ZUCAS_SECTION <name>` and
+`ZUCAS_END <name>`; `check()` reads every one of them and returns the problems found. A
+section that is missing, repeated or holds a line it does not understand is a problem, so a
+truncated or garbled report fails; so does any violation.
+"""
+import re
+from pathlib import Path
+
+from zucas.block import tools
+
+SCRIPT = tools.REPO / "scripts" / "openroad" / "sta.tcl"
+TOL = 1.5e-4      # report printed with 4 digits: slack = required - arrival to this
+
+
+def run(corners, verilog, top, sdc, lef_macros, out: Path) -> str:
+    """corners: [(corner, liberty, spef or "")]. Returns the report text (also in
+    out/sta_report.txt). A missing SDC or Liberty or a tool failure raises ToolError."""
+    out = Path(out)
+    for _, lib, spef in corners:
+        if not Path(lib).is_file():
+            raise tools.ToolError(f"Liberty missing: {lib}")
+        if spef and not Path(spef).is_file():
+            raise tools.ToolError(f"SPEF missing: {spef}")
+    if not Path(sdc).is_file():
+        raise tools.ToolError(f"SDC file missing: {sdc}")
+    cfg = {"corners": [[c, str(l), str(s) if s else ""] for c, l, s in corners],
+           "verilog": verilog, "top": top, "sdc": sdc, "lef_macros": sorted(lef_macros)}
+    (out / "sta_config.tcl").write_text(tools.tcl_set_lines(cfg))
+    report = out / "sta_report.txt"
+    report.unlink(missing_ok=True)
+    text = tools.run(["sta", "-no_init", "-no_splash", "-exit", SCRIPT], report,
+                     cwd=out, env={"ZUCAS_STA_CONFIG": str(out / "sta_config.tcl")},
+                     timeout=600)
+    return text
+
+
+def _sections(text, problems):
+    secs, cur, name = {}, None, None
+    outside = []
+    for line in text.splitlines():
+        m = re.fullmatch(r"ZUCAS_SECTION (.+)", line)
+        if m:
+            if cur is not None:
+                problems.append(f"section {name!r} not closed before {m.group(1)!r}")
+            name, cur = m.group(1), []
+            continue
+        m = re.fullmatch(r"ZUCAS_END (.+)", line)
+        if m:
+            if cur is None or m.group(1) != name:
+                problems.append(f"unexpected end of section {m.group(1)!r}")
+            else:
+                if name in secs:
+                    problems.append(f"section {name!r} repeated")
+                secs[name] = cur
+            cur, name = None, None
+            continue
+        if cur is not None:
+            cur.append(line)
+        else:
+            outside.append(line)
+    if cur is not None:
+        problems.append(f"section {name!r} not closed (report truncated?)")
+    return secs, outside
+
+
+def _paths(lines, kind, problems, label):
+    """Paths of a report_checks section: [{'start', 'end', 'arrival', 'required', 'slack',
+    'state'}]. kind 'max' (setup) or 'min' (hold)."""
+    text = "\n".join(lines)
+    if "No paths found" in text:
+        problems.append(f"{label}: no paths found")
+        return []
+    chunks = re.split(r"^Startpoint: ", text, flags=re.M)
+    if chunks[0].strip():
+        problems.append(f"{label}: text before the first path: {chunks[0].strip()[:80]!r}")
+    paths = []
+    for ch in chunks[1:]:
+        start = ch.split("\n", 1)[0].split(" ")[0]
+        end = re.search(r"^Endpoint: (\S+)", ch, re.M)
+        ptype = re.search(r"^Path Type: (\w+)", ch, re.M)
+        arr = re.findall(r"^\s+(-?[\d.]+)\s+data arrival time\s*$", ch, re.M)
+        req = re.findall(r"^\s+(-?[\d.]+)\s+data required time\s*$", ch, re.M)
+        sl = re.findall(r"^\s+(-?[\d.]+)\s+slack \((MET|VIOLATED)\)\s*$", ch, re.M)
+        if not (end and ptype and arr and req and len(sl) == 1):
+            problems.append(f"{label}: path from {start} not understood")
+            continue
+        if ptype.group(1) != kind:
+            problems.append(f"{label}: path type {ptype.group(1)}, expected {kind}")
+        a, r = float(arr[0]), float(req[0])
+        s, state = float(sl[0][0]), sl[0][1]
+        want = r - a if kind == "max" else a - r
+        if abs(want - s) > TOL:
+            problems.append(f"{label}: slack {s} of {end.group(1)} != {want:.4f}")
+        if state != "MET" or s < 0:
+            problems.append(f"{label}: {start} -> {end.group(1)} slack {s} ({state})")
+        paths.append({"start": start, "end": end.group(1), "arrival": a, "required": r,
+                      "slack": s, "state": state})
+    return paths
+
+
+LIMIT_BLOCKS = ("max slew", "max fanout", "max capacitance")
+
+
+def _limits(lines, problems):
+    """The worst pin of each limit check (report_check_types -verbose)."""
+    found = {}
+    i, n = 0, len(lines)
+    while i < n:
+        line = lines[i].strip()
+        if not line:
+            i += 1
+            continue
+        if line in LIMIT_BLOCKS:
+            block = line
+            body = []
+            i += 1
+            while i < n and lines[i].strip() not in LIMIT_BLOCKS:
+                body.append(lines[i])
+                i += 1
+            t = "\n".join(body)
+            pin = re.search(r"^Pin (\S+)", t, re.M)
+            lim = re.search(rf"^{block}\s+(-?[\d.]+)\s*$", t, re.M)
+            act = re.search(r"^(slew|fanout|capacitance)\s+(-?[\d.]+)\s*$", t, re.M)
+            sl = re.search(r"^Slack\s+(-?[\d.]+) \((MET|VIOLATED)\)\s*$", t, re.M)
+            if not (pin and lim and act and sl):
+                problems.append(f"limits: {block} block not understood")
+                continue
+            limit, actual, slack = float(lim.group(1)), float(act.group(2)), float(sl.group(1))
+            if abs((limit - actual) - slack) > TOL:
+                problems.append(f"limits: {block} slack {slack} != {limit} - {actual}")
+            if sl.group(2) != "MET" or slack < 0 or actual > limit:
+                problems.append(f"limits: {block} on {pin.group(1)}: {actual} > {limit}")
+            if block in found:
+                problems.append(f"limits: {block} reported twice")
+            found[block] = {"pin": pin.group(1), "limit": limit, "actual": actual,
+                            "slack": slack}
+            continue
+        problems.append(f"limits: line not understood: {line[:80]!r}")
+        i += 1
+    for b in LIMIT_BLOCKS:
+        if b not in found:
+            problems.append(f"limits: no {b} check reported (no limit set?)")
+    return found
+
+
+def check(text: str, *, corners, outputs, power_ports, lef_macros, need_spef=True):
+    """Problems in an STA report (empty list = pass) and a summary."""
+    problems, summary = [], {}
+    secs, outside = _sections(text, problems)
+    lines_out = [l for l in outside if l.strip()]
+    if not lines_out or lines_out[-1] != "ZUCAS_STA_DONE":
+        problems.append("report does not end with ZUCAS_STA_DONE (truncated or crashed)")
+    for l in lines_out:
+        if l == "ZUCAS_STA_DONE":
+            continue
+        if re.match(r"(Error|Warning)", l, re.I) or "black box" in l or "ZUCAS_STA_ERROR" in l:
+            problems.append(f"tool message: {l[:120]}")
+        else:
+            problems.append(f"line outside the sections: {l[:120]!r}")
+    want = ["lib_cells", "link", "parasitics", "check_setup"]
+    for c in corners:
+        want += [f"setup {c}", f"hold {c}"]
+    want += ["limits", "counts"]
+    for w in want:
+        if w not in secs:
+            problems.append(f"section {w!r} missing")
+    for s in secs:
+        if s not in want:
+            problems.append(f"unexpected section {s!r}")
+
+    if "lib_cells" in secs:
+        found = set()
+        for l in secs["lib_cells"]:
+            m = re.fullmatch(r"(FOUND|MISSING) (\S+)", l.strip())
+            if not m:
+                problems.append(f"lib_cells: line not understood: {l!r}")
+            elif m.group(1) == "MISSING":
+                problems.append(f"LEF macro {m.group(2)} has no Liberty cell")
+            else:
+                found.add(m.group(2))
+        if found != set(lef_macros):
+            problems.append(f"lib_cells: found {sorted(found)} != LEF macros {sorted(lef_macros)}")
+    if "link" in secs:
+        n_lines, count = 0, None
+        for l in secs["link"]:
+            m = re.fullmatch(r"(LINKED|UNLINKED) (\S+) (\S+)", l.strip())
+            m2 = re.fullmatch(r"INSTANCES (\d+)", l.strip())
+            if m:
+                n_lines += 1
+                if m.group(1) == "UNLINKED":
+                    problems.append(f"instance {m.group(2)} of {m.group(3)} not linked")
+            elif m2:
+                count = int(m2.group(1))
+            else:
+                problems.append(f"link: line not understood: {l!r}")
+        if count is None or count != n_lines or count == 0:
+            problems.append(f"link: instance count {count} != {n_lines} listed")
+        summary["instances"] = count
+    if "parasitics" in secs:
+        seen = {}
+        for l in secs["parasitics"]:
+            m = re.fullmatch(r"(SPEF|NONE) (\S+)(?: (\S+))?", l.strip())
+            if not m:
+                problems.append(f"parasitics: line not understood: {l!r}")
+                continue
+            seen[m.group(2)] = m.group(1)
+        for c in corners:
+            if c not in seen:
+                problems.append(f"parasitics: corner {c} not listed")
+            elif seen[c] == "NONE" and need_spef:
+                problems.append(f"parasitics: no SPEF read at {c}")
+        summary["spef"] = seen
+    if "check_setup" in secs:
+        ls = [l for l in secs["check_setup"] if l.strip()]
+        i = 0
+        while i < len(ls):
+            m = re.fullmatch(r"Warning: There (?:are|is) (\d+) unconstrained endpoints?\.", ls[i].strip())
+            if m:
+                names = []
+                i += 1
+                while i < len(ls) and ls[i].startswith(" "):
+                    names.append(ls[i].strip())
+                    i += 1
+                if len(names) != int(m.group(1)):
+                    problems.append(f"check_setup: {m.group(1)} unconstrained endpoints, "
+                                    f"{len(names)} listed")
+                bad = [x for x in names if x not in power_ports]
+                if bad:
+                    problems.append(f"check_setup: unconstrained endpoints {bad}")
+                continue
+            problems.append(f"check_setup: {ls[i].strip()[:120]}")
+            i += 1
+    for c in corners:
+        for kind, key in (("max", "setup"), ("min", "hold")):
+            name = f"{key} {c}"
+            if name not in secs:
+                continue
+            paths = _paths(secs[name], kind, problems, name)
+            ends = {p["end"] for p in paths}
+            if ends != set(outputs):
+                problems.append(f"{name}: endpoints {sorted(ends)} != outputs {sorted(outputs)}")
+            if paths:
+                summary[f"{key}_wns_{c}"] = min(p["slack"] for p in paths)
+    if "limits" in secs:
+        summary["limits"] = _limits(secs["limits"], problems)
+    if "counts" in secs:
+        names = ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations",
+                 "setup_violations", "hold_violations")
+        got = {}
+        for l in secs["counts"]:
+            m = re.fullmatch(r"(\w+) (\d+)", l.strip())
+            if not m or m.group(1) not in names:
+                problems.append(f"counts: line not understood: {l!r}")
+                continue
+            got[m.group(1)] = int(m.group(2))
+        for k in names:
+            if k not in got:
+                problems.append(f"counts: {k} missing")
+            elif got[k] != 0:
+                problems.append(f"counts: {k} = {got[k]}")
+        summary["counts"] = got
+    return problems, summary

@@ -1,0 +1,75 @@
+"""Running the external tools of the block flow: a missing tool, a non-zero exit or a
+time-out raises ToolError (a check that cannot run fails)."""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[2]
+
+
+class ToolError(Exception):
+    pass
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ToolError("PDK_ROOT is not set")
+    p = Path(root) / "sky130A"
+    if not p.is_dir():
+        raise ToolError(f"{p} missing")
+    return Path(root)
+
+
+def flow_home() -> Path:
+    root = os.environ.get("FLOW_HOME")
+    if not root or not (Path(root) / "util" / "def2stream.py").is_file():
+        raise ToolError("FLOW_HOME is not set or has no util/def2stream.py")
+    return Path(root)
+
+
+def need(tool: str) -> str:
+    path = shutil.which(tool)
+    if not path:
+        raise ToolError(f"{tool} not found on PATH")
+    return path
+
+
+def run(cmd, log: Path, *, cwd=None, env=None, timeout=600, ok_codes=(0,)):
+    """Run cmd, write its stdout+stderr to log, return the text. Raises on a bad exit."""
+    need(cmd[0])
+    full_env = dict(os.environ)
+    if env:
+        full_env.update(env)
+    try:
+        p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=full_env, timeout=timeout,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                           errors="replace", stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as e:
+        out = e.stdout or ""
+        if isinstance(out, bytes):
+            out = out.decode(errors="replace")
+        Path(log).write_text(out)
+        raise ToolError(f"{cmd[0]} timed out after {timeout} s (log {log})") from None
+    Path(log).write_text(p.stdout)
+    if p.returncode not in ok_codes:
+        tail = "\n".join(p.stdout.splitlines()[-15:])
+        raise ToolError(f"{cmd[0]} exited {p.returncode} (log {log}):\n{tail}")
+    return p.stdout
+
+
+def tcl_set_lines(values: dict) -> str:
+    """`set name value` lines; lists become Tcl lists of braced words."""
+    def word(v):
+        if isinstance(v, (list, tuple)):
+            return "{" + " ".join(word(x) for x in v) + "}"
+        s = str(v)
+        if s == "":
+            return "{}"
+        if any(ch in s for ch in " {}[]$\"\\;\n"):
+            if any(ch in s for ch in "{}\\"):
+                raise ValueError(f"value not safe for Tcl: {s!r}")
+            return "{" + s + "}"
+        return s
+    return "".join(f"set {k} {word(v)}\n" for k, v in values.items())

@@ -1,0 +1,105 @@
+"""The kit's KLayout DRC deck (sky130A_mr.drc) on one GDS, and its report read back.
+
+Every rule group of the deck is off unless switched on; a report with no rule categories
+means the deck checked nothing, and is refused (the run is invalid, not clean).
+"""
+import os
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from zucas.signoff.views import SignoffError, pdk_dir
+
+# The deck's switches (read from the deck's own `if $<name> == ...` lines): the five rule
+# groups on; sram_exclude=0 so that no cell is left out by name. threads: one core per run.
+SWITCHES = {"feol": "1", "beol": "1", "offgrid": "1", "floating_met": "1", "seal": "1",
+            "sram_exclude": "0"}
+THREADS = 1
+TIMEOUT = 600
+# Lines the deck logs when a rule group runs; each must appear in a run's log.
+SECTIONS = ("FEOL section", "BEOL section", "OFFGRID-ANGLES section")
+
+
+def deck() -> Path:
+    d = pdk_dir() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    if not d.is_file():
+        raise SignoffError(f"missing KLayout deck {d}")
+    return d
+
+
+@dataclass
+class KlayoutReport:
+    categories: int                       # rule categories in the report (0 = nothing checked)
+    items: dict = field(default_factory=dict)     # category -> number of items
+    where: dict = field(default_factory=dict)     # category -> first few item values (um)
+
+    @property
+    def count(self):
+        return sum(self.items.values())
+
+
+def parse_lyrdb(path, top_cell: str = None) -> KlayoutReport:
+    """Read a KLayout report database. Raises SignoffError if it is missing, not XML, has
+    no rule categories, or (when `top_cell` is given) names another top cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise SignoffError(f"no KLayout report {path}")
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:
+        raise SignoffError(f"KLayout report {path} is not readable XML: {e}") from e
+    if root.tag != "report-database":
+        raise SignoffError(f"{path}: root element <{root.tag}>, not <report-database>")
+    if top_cell is not None and (root.findtext("top-cell") or "").strip() != top_cell:
+        raise SignoffError(f"{path}: top cell {root.findtext('top-cell')!r}, not {top_cell!r}")
+    cats = root.find("categories")
+    if cats is None:
+        raise SignoffError(f"{path}: no <categories> section")
+    ncat = len(cats.findall(".//category"))
+    if ncat == 0:
+        raise SignoffError(f"{path}: 0 rule categories: the deck checked nothing (run invalid)")
+    items_el = root.find("items")
+    if items_el is None:
+        raise SignoffError(f"{path}: no <items> section")
+    rep = KlayoutReport(categories=ncat)
+    for it in items_el.findall("item"):
+        cat = (it.findtext("category") or "").strip().strip("'")
+        if not cat:
+            raise SignoffError(f"{path}: an item without a category")
+        rep.items[cat] = rep.items.get(cat, 0) + 1
+        vals = [v.text for v in it.findall("./values/value") if v.text]
+        if len(rep.where.setdefault(cat, [])) < 3:
+            rep.where[cat].extend(vals[:1])
+    return rep
+
+
+def run(gds, top_cell: str, report, cwd=None) -> KlayoutReport:
+    """Run the kit's deck on `gds` (top cell `top_cell`); `report` is made absolute."""
+    exe = shutil.which("klayout")
+    if not exe:
+        raise SignoffError("klayout is not on PATH")
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise SignoffError(f"no GDS to check: {gds}")
+    report = Path(report).resolve()
+    if report.exists():
+        report.unlink()
+    cmd = [exe, "-b", "-r", str(deck()), "-rd", f"input={gds}", "-rd", f"top_cell={top_cell}",
+           "-rd", f"report={report}", "-rd", f"thr={THREADS}"]
+    for k, v in SWITCHES.items():
+        cmd += ["-rd", f"{k}={v}"]
+    try:
+        r = subprocess.run(cmd, cwd=cwd or report.parent, capture_output=True, text=True,
+                           timeout=TIMEOUT, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as e:
+        raise SignoffError(f"klayout timed out after {TIMEOUT} s on {gds}") from e
+    log = r.stdout + r.stderr
+    (report.parent / (report.stem + ".klayout.log")).write_text(log)
+    if r.returncode != 0:
+        raise SignoffError(f"klayout exit code {r.returncode} on {gds}: {log[-600:]}")
+    missing = [s for s in SECTIONS if s not in log]
+    if missing:
+        raise SignoffError(f"klayout on {gds}: rule groups did not run: {missing}")
+    return parse_lyrdb(report, top_cell)

@@ -1,0 +1,247 @@
+"""DRC gate: each cell placed between tap cells in a 3-row array with mirrored rows, and one
+array of all cells side by side between taps; each array flattened, then Magic `drc(full)`
+and the kit's KLayout deck (every rule group on). Both tools must report zero.
+
+    python -m zucas.signoff.magic_drc --mag library/mag --run build/signoff-views/drc [CELL...]
+
+Rows of a cell's array: tap_1 | cell | cell mirrored in X | tap_1; rows 0 and 2 as drawn,
+row 1 flipped in Y (rows share their rails). Without CELL: every cell of zucas/cells.py.
+"""
+import argparse
+import concurrent.futures
+import re
+import shutil
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from zucas import tech
+from zucas.cells import BY_SHORT, CELLS
+from zucas.signoff import klayout_drc
+from zucas.signoff.views import MAX_PROCS, ROOT, SignoffError, run_magic
+
+SCRIPT = ROOT / "scripts" / "magic" / "drc_array.tcl"
+ROW_H = tech.du(tech.TEMPLATE.height)          # 960 units of 5 nm
+N_ROWS = 3
+TAP = "tap_1"
+# Longest run of cells between two taps in the all-cells array (tap edge to tap edge).
+# Kept well under TAP_MAX_SPACING so the array itself never trips the latch-up rule.
+RUN_MAX = tech.du(tech.TAP_MAX_SPACING) // 2
+
+
+def mag_bbox(path: Path):
+    """FIXED_BBOX of a .mag (5 nm units); refuses a file without `magscale 1 2` or bbox."""
+    if not path.is_file():
+        raise SignoffError(f"missing {path}")
+    txt = path.read_text()
+    if not re.search(r"^magscale 1 2$", txt, re.M):
+        raise SignoffError(f"{path}: no 'magscale 1 2' line; units unknown")
+    m = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)\s*$", txt, re.M)
+    if not m:
+        raise SignoffError(f"{path}: no FIXED_BBOX property")
+    x0, y0, x1, y1 = map(int, m.groups())
+    if y1 - y0 != ROW_H:
+        raise SignoffError(f"{path}: height {tech.um(y1 - y0)} um, not {tech.um(ROW_H)} um")
+    if x1 <= x0:
+        raise SignoffError(f"{path}: empty FIXED_BBOX")
+    return x0, y0, x1, y1
+
+
+def array_mag(name: str, magdir: Path, row: list, out_dir: Path, n_rows: int = N_ROWS) -> Path:
+    """Write <out_dir>/<name>.mag: `row` is a list of (cell name, mirror_x) placed left to
+    right from x=0; rows alternate as drawn / flipped in Y. Returns the file's path."""
+    magdir = Path(magdir).resolve()
+    boxes = {c: mag_bbox(magdir / f"{c}.mag") for c, _ in row}
+    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+    n = 0
+    for k in range(n_rows):
+        x = 0
+        for cell, mirror in row:
+            x0, y0, x1, y1 = boxes[cell]
+            w = x1 - x0
+            a, c = (-1, x + x1) if mirror else (1, x - x0)      # local bbox -> [x, x+w]
+            e, f = (-1, (k + 1) * ROW_H + y0) if k % 2 else (1, k * ROW_H - y0)
+            lines += [f"use {cell} {cell}_{n} {magdir}", "timestamp 0",
+                      f"transform {a} 0 {c} 0 {e} {f}", f"box {x0} {y0} {x1} {y1}"]
+            n += 1
+            x += w
+    lines.append("<< end >>")
+    p = Path(out_dir) / f"{name}.mag"
+    p.write_text("\n".join(lines) + "\n")
+    return p
+
+
+def cell_row(short: str) -> list:
+    tap, cell = BY_SHORT[TAP].name, BY_SHORT[short].name
+    return [(tap, False), (cell, False), (cell, True), (tap, False)]
+
+
+def all_cells_row(magdir: Path, shorts) -> list:
+    """tap | every non-tap cell side by side | tap, with a tap added before a run grows past
+    RUN_MAX."""
+    tap = BY_SHORT[TAP].name
+    row, run = [(tap, False)], 0
+    for s in shorts:
+        name = BY_SHORT[s].name
+        x0, _, x1, _ = mag_bbox(Path(magdir) / f"{name}.mag")
+        if run and run + (x1 - x0) > RUN_MAX:
+            row.append((tap, False))
+            run = 0
+        row.append((name, False))
+        run += x1 - x0
+    row.append((tap, False))
+    return row
+
+
+@dataclass
+class MagicReport:
+    count: int
+    rules: dict = field(default_factory=dict)      # why -> number of error boxes
+    where: dict = field(default_factory=dict)      # why -> first boxes (um)
+
+
+def parse_magic(log: str) -> MagicReport:
+    """Read the lines drc_array.tcl prints. Raises SignoffError without a count or DONE."""
+    m = re.findall(r"^ZUCAS DRC_COUNT (\S*)\s*$", log, re.M)
+    if len(m) != 1 or not m[0].isdigit():
+        raise SignoffError(f"magic printed no DRC count (found {m!r})")
+    if not re.search(r"^ZUCAS DONE ", log, re.M):
+        raise SignoffError("magic did not finish the DRC script")
+    rep = MagicReport(count=int(m[0]))
+    last = None
+    for line in log.splitlines():
+        r = re.match(r"^ZUCAS DRC_RULE (\d+) (.*)$", line)
+        if r:
+            last = r.group(2).strip()
+            rep.rules[last] = rep.rules.get(last, 0) + int(r.group(1))
+            continue
+        a = re.match(r"^ZUCAS DRC_AT (-?\d+) (-?\d+) (-?\d+) (-?\d+)\s*$", line)
+        if a and last is not None:   # internal units (5 nm) -> um
+            x0, y0, x1, y1 = (tech.um(int(v)) for v in a.groups())
+            rep.where.setdefault(last, []).append(f"({x0},{y0};{x1},{y1})")
+    if rep.count > 0 and not rep.rules:
+        raise SignoffError(f"magic counted {rep.count} errors but listed no rule")
+    return rep
+
+
+def run_magic_drc(mag: Path, gds: Path) -> MagicReport:
+    """Magic drc(full) on the flattened array `mag`; writes the flattened GDS to `gds`."""
+    mag, gds = Path(mag).resolve(), Path(gds).resolve()
+    if not mag.is_file():
+        raise SignoffError(f"missing array {mag}")
+    if gds.exists():
+        gds.unlink()
+    r = run_magic(SCRIPT, {"ZUCAS_ARRAY": mag.stem, "ZUCAS_ARRAY_DIR": str(mag.parent),
+                           "ZUCAS_GDS": str(gds)}, mag.parent)
+    log = r.stdout + r.stderr
+    (mag.parent / f"{mag.stem}.magic.log").write_text(log)
+    errs = [l for l in log.splitlines() if l.startswith("ZUCAS ERROR")]
+    if errs or r.returncode != 0:
+        raise SignoffError(f"{mag.stem}: magic failed: {'; '.join(errs) or 'exit code %d' % r.returncode}")
+    rep = parse_magic(log)
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise SignoffError(f"{mag.stem}: magic wrote no GDS {gds}")
+    return rep
+
+
+def verdict(magic_count, kl_categories, kl_count) -> list:
+    """Reasons the array fails (empty list = pass). Both tools must have run and report 0."""
+    why = []
+    if magic_count is None:
+        why.append("Magic gave no count")
+    elif magic_count != 0:
+        why.append(f"Magic drc(full): {magic_count} errors")
+    if kl_categories is None or kl_count is None:
+        why.append("KLayout gave no report")
+    elif kl_categories <= 0:
+        why.append("KLayout report has 0 rule categories (nothing checked)")
+    elif kl_count != 0:
+        why.append(f"KLayout deck: {kl_count} errors")
+    return why
+
+
+@dataclass
+class ArrayResult:
+    name: str
+    magic: MagicReport = None
+    klayout: klayout_drc.KlayoutReport = None
+    failures: list = field(default_factory=list)
+
+    @property
+    def ok(self):
+        return not self.failures
+
+    def summary(self) -> str:
+        s = [f"{self.name}: {'clean' if self.ok else 'FAIL'}"]
+        if self.magic:
+            s.append(f"  magic drc(full) errors={self.magic.count}")
+            for why, n in self.magic.rules.items():
+                s.append(f"    {n} x {why} at {self.magic.where.get(why, [])}")
+        if self.klayout:
+            s.append(f"  klayout categories={self.klayout.categories} items={self.klayout.count}")
+            for cat, n in self.klayout.items.items():
+                s.append(f"    {n} x {cat} at {self.klayout.where.get(cat, [])}")
+        s += [f"  {f}" for f in self.failures]
+        return "\n".join(s)
+
+
+def check_array(name: str, magdir: Path, row: list, run_dir: Path) -> ArrayResult:
+    """Build, flatten and check one array in its own folder run_dir/name."""
+    d = Path(run_dir).resolve() / name
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    res = ArrayResult(name)
+    try:
+        mag = array_mag(name, magdir, row, d)
+        gds = d / f"{name}_flat.gds"
+        res.magic = run_magic_drc(mag, gds)
+        res.klayout = klayout_drc.run(gds, f"{name}_flat", d / f"{name}.lyrdb")
+    except SignoffError as e:
+        res.failures.append(str(e))
+        return res
+    res.failures = verdict(res.magic.count, res.klayout.categories, res.klayout.count)
+    return res
+
+
+def gate(magdir, run_dir, shorts=None, procs: int = MAX_PROCS) -> list:
+    """Every array of the DRC gate; returns the ArrayResults (check .ok on each)."""
+    magdir = Path(magdir)
+    shorts = list(shorts) if shorts else [c.short for c in CELLS]
+    for s in shorts:
+        if s not in BY_SHORT:
+            raise SignoffError(f"unknown cell '{s}'")
+    logic = [s for s in shorts if BY_SHORT[s].kind != "tap"]
+    if not logic:
+        raise SignoffError("no non-tap cell to check")
+    jobs = [(f"drc_{s}", cell_row(s)) for s in logic]
+    try:
+        jobs.append(("drc_all", all_cells_row(magdir, logic)))
+    except SignoffError as e:
+        return [ArrayResult("drc_all", failures=[str(e)])] + [
+            check_array(n, magdir, r, run_dir) for n, r in jobs]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(procs, MAX_PROCS))) as ex:
+        return list(ex.map(lambda j: check_array(j[0], magdir, j[1], run_dir), jobs))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="DRC gate: Magic drc(full) and the kit's KLayout deck")
+    ap.add_argument("--mag", default=str(ROOT / "library" / "mag"))
+    ap.add_argument("--run", default=str(ROOT / "build" / "signoff-views" / "drc"))
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    try:
+        results = gate(a.mag, a.run, a.cells)
+    except SignoffError as e:
+        print(f"DRC gate: FAILED: {e}", file=sys.stderr)
+        return 1
+    for r in results:
+        print(r.summary())
+    bad = [r.name for r in results if not r.ok]
+    print(f"DRC gate: {len(results) - len(bad)}/{len(results)} arrays clean in both tools"
+          + (f"; failing: {' '.join(bad)}" if bad else ""))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

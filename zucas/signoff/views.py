@@ -1,0 +1,170 @@
+"""Magic views of each cell: GDS, LVS netlist, netlist with parasitics, LEF.
+
+    python -m zucas.signoff.views --mag library/mag --out build CELL...
+
+CELL is a short name from zucas/cells.py. For each cell Magic runs in batch
+(scripts/magic/views.tcl, inputs by environment variables) in its own run folder
+<out>/signoff-views/<cell>/, at most MAX_PROCS at a time, and the results are copied to
+<out>/gds/<cell>.gds, <out>/lvs/<cell>.spice, <out>/pex/<cell>.spice, <out>/lef/<cell>.lef.
+Any missing input, wrong cell, missing output, or a .subckt port order in the parasitic
+netlist that differs from cells/<short>.spice fails the run (exit 1) with a message.
+"""
+import argparse
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from zucas.cells import BY_SHORT
+
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = ROOT / "scripts" / "magic" / "views.tcl"
+CELLS_DIR = ROOT / "cells"
+MAX_PROCS = 2            # at most two Magic processes at a time (docs/HELPERS.md)
+TIMEOUT = 600            # seconds for one Magic run; a time-out is a failure
+
+
+class SignoffError(Exception):
+    """A sign-off step could not run or did not pass."""
+
+
+def pdk_dir() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SignoffError("PDK_ROOT is not set")
+    d = Path(root) / "sky130A"
+    if not d.is_dir():
+        raise SignoffError(f"no sky130A kit at {d}")
+    return d
+
+
+def magicrc() -> Path:
+    rc = pdk_dir() / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not rc.is_file():
+        raise SignoffError(f"missing Magic start-up file {rc}")
+    return rc
+
+
+def run_magic(script: Path, env: dict, cwd: Path, timeout: int = TIMEOUT):
+    """Run Magic in batch on a Tcl script; returns the CompletedProcess (stdout+stderr text)."""
+    exe = shutil.which("magic")
+    if not exe:
+        raise SignoffError("magic is not on PATH")
+    if not Path(script).is_file():
+        raise SignoffError(f"missing Magic script {script}")
+    full_env = dict(os.environ)
+    full_env.update(env)
+    cmd = [exe, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
+    try:
+        return subprocess.run(cmd, cwd=cwd, env=full_env, capture_output=True, text=True,
+                              timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as e:
+        raise SignoffError(f"magic timed out after {timeout} s on {script}") from e
+
+
+def subckt_ports(text: str, name: str) -> list:
+    """Port names of `.subckt name ...` in SPICE text (with `+` continuation lines)."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
+            ports = tok[2:]
+            for more in lines[i + 1:]:
+                if more.startswith("+"):
+                    ports += more[1:].split()
+                else:
+                    break
+            return [p for p in ports if "=" not in p]
+    raise SignoffError(f"no .subckt {name} line found")
+
+
+def source_ports(short: str) -> list:
+    cell = BY_SHORT[short]
+    path = CELLS_DIR / f"{short}.spice"
+    if not path.is_file():
+        raise SignoffError(f"missing source netlist {path}")
+    ports = subckt_ports(path.read_text(), cell.name)
+    if tuple(ports) != cell.ports:
+        raise SignoffError(f"{path}: .subckt ports {ports} differ from zucas/cells.py {list(cell.ports)}")
+    return ports
+
+
+def build_cell(short: str, magdir: Path, out: Path) -> dict:
+    """Run Magic on one cell; returns {view: path}. Raises SignoffError on any miss."""
+    if short not in BY_SHORT:
+        raise SignoffError(f"unknown cell '{short}' (not in zucas/cells.py)")
+    name = BY_SHORT[short].name
+    mag = Path(magdir).resolve() / f"{name}.mag"
+    targets = {"gds": out / "gds" / f"{name}.gds", "lvs": out / "lvs" / f"{name}.spice",
+               "pex": out / "pex" / f"{name}.spice", "lef": out / "lef" / f"{name}.lef"}
+    for t in targets.values():          # no stale view survives a failed run
+        if t.exists():
+            t.unlink()
+    if not mag.is_file():
+        raise SignoffError(f"{name}: missing {mag}")
+    run = (out / "signoff-views" / name).resolve()
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    r = run_magic(SCRIPT, {"ZUCAS_CELL": name, "ZUCAS_MAG": str(mag), "ZUCAS_RUN": str(run)}, run)
+    log = r.stdout + r.stderr
+    (run / "magic.log").write_text(log)
+    errs = [l for l in log.splitlines() if l.startswith("ZUCAS ERROR")]
+    if errs or r.returncode != 0 or f"ZUCAS DONE {name}" not in log:
+        why = "; ".join(errs) or f"exit code {r.returncode}, no 'ZUCAS DONE' line"
+        raise SignoffError(f"{name}: magic failed: {why} (log {run / 'magic.log'})")
+    made = {"gds": run / f"{name}.gds", "lvs": run / "lvs" / f"{name}.spice",
+            "pex": run / "pex" / f"{name}.spice", "lef": run / f"{name}.lef"}
+    for view, p in made.items():
+        if not p.is_file() or p.stat().st_size == 0:
+            raise SignoffError(f"{name}: magic wrote no {view} view ({p})")
+    want = source_ports(short)
+    for view in ("pex",):
+        got = subckt_ports(made[view].read_text(), name)
+        if got != want:
+            raise SignoffError(f"{name}: {view} netlist .subckt ports {got} != cells/{short}.spice {want}")
+    for view, p in made.items():
+        targets[view].parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(p, targets[view])
+    return targets
+
+
+def build(cells, magdir, out, procs: int = MAX_PROCS) -> dict:
+    """All cells, at most `procs` Magic processes at a time. Returns {short: {view: path}};
+    raises SignoffError naming every failed cell."""
+    out = Path(out)
+    results, errors = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(procs, MAX_PROCS))) as ex:
+        futs = {ex.submit(build_cell, c, Path(magdir), out): c for c in cells}
+        for f in concurrent.futures.as_completed(futs):
+            c = futs[f]
+            try:
+                results[c] = f.result()
+            except SignoffError as e:
+                errors.append(str(e))
+    if errors:
+        raise SignoffError("\n".join(sorted(errors)))
+    return results
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--mag", required=True, help="folder with zucas12t__<cell>.mag")
+    ap.add_argument("--out", required=True, help="output root (gds/, lvs/, pex/, lef/)")
+    ap.add_argument("cells", nargs="+", help="short cell names from zucas/cells.py")
+    a = ap.parse_args(argv)
+    try:
+        res = build(a.cells, a.mag, a.out)
+    except SignoffError as e:
+        print(f"views: FAILED\n{e}", file=sys.stderr)
+        return 1
+    for c in a.cells:
+        print(f"views: {BY_SHORT[c].name}: " + " ".join(str(p) for p in res[c].values()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,140 @@
+"""Run the synthesiser's stages for each cell and write library/mag/zucas12t__<cell>.mag.
+
+    python -m zucas.synth.build --out library/mag inv_1 dcvs_and2_1 tap_1
+"""
+import argparse
+import os
+import sys
+
+from zucas import tech
+from zucas.cells import BY_SHORT
+from zucas.tech import TEMPLATE as T, du
+from . import s1_parse, s2_merge, s3_fold, s4_euler, s5_place, s6_route, s7_magwrite
+from .tapcell import tap_layers
+
+CELLS_DIR = os.path.join(os.path.dirname(__file__), "..", "..", "cells")
+PORT_CLASS = {"VPWR": ("inout", "power"), "VGND": ("inout", "ground"),
+              "VPB": ("inout", "power"), "VNB": ("inout", "ground")}
+
+
+def netlist_of(short, cells_dir=CELLS_DIR):
+    return s1_parse.read(os.path.join(cells_dir, f"{short}.spice"))
+
+
+def stages(short, cells_dir=CELLS_DIR):
+    """Stages 1-4 for a logic cell: returns (netlist after folding, {row: trails})."""
+    cell = BY_SHORT[short]
+    nl = netlist_of(short, cells_dir)
+    if nl.name != cell.name:
+        raise ValueError(f"{short}.spice defines {nl.name}, expected {cell.name}")
+    if tuple(nl.ports) != cell.ports:
+        raise ValueError(f"{short}.spice ports {nl.ports} differ from zucas/cells.py {cell.ports}")
+    nl = s2_merge.merge(nl, cell.inputs, cell.pairs, cell.outputs)
+    nl = s3_fold.fold(nl, T.w_n_max, T.w_p_max)
+    rows = {k: s4_euler.order_row([d for d in nl.devices if d.kind == k]) for k in ("n", "p")}
+    return nl, rows
+
+
+def placements(rows, dcvs):
+    """Placements to try, in order: tight steps first, then a wider p-row step for the
+    cross-coupled loads of a DCVS cell, then p-row shifts."""
+    tight, wide = du(0.23), du(0.345)
+    site = du(T.site_w)
+    cands = [(tight, tight, du(0.46), du(0.46))]
+    for step_p in ((wide, tight) if dcvs else (tight,)):
+        for shift in range(0, 6):
+            cands.append((tight, step_p, du(0.46), du(0.46) + shift * site // 2))
+    seen = []
+    for c in cands:
+        if c not in seen:
+            seen.append(c)
+            yield s5_place.place(rows, *c)
+
+
+def layout(short, cells_dir=CELLS_DIR):
+    cell = BY_SHORT[short]
+    if cell.kind == "tap":
+        return tap_layers(cell)
+    nl, rows = stages(short, cells_dir)
+    errors = []
+    for pl in placements(rows, bool(cell.pairs)):
+        try:
+            routed = s6_route.route(pl, cell.ports)
+            break
+        except s6_route.RouteError as e:
+            errors.append(str(e))
+    else:
+        raise s6_route.RouteError(f"{short}: no placement routes: {errors}")
+    return assemble(cell, pl, routed)
+
+
+def assemble(cell, pl, routed):
+    w = routed.width
+    L = {k: [] for k in s7_magwrite.ORDER}
+    for (row, x0, y0, x1, y1) in pl.diffs:
+        L["ndiff" if row == "n" else "pdiff"].append((x0, y0, x1, y1))
+    half = du(tech.RULES["poly.1a"]) // 2
+    for g in pl.gates:
+        L["nmos" if g.row == "n" else "pmos"].append((g.x - half, g.y0, g.x + half, g.y1))
+    ch = du(tech.RULES["licon.1"]) // 2
+    for c in pl.contacts:
+        for (y0, y1) in c.cuts:
+            L["ndiffc" if c.row == "n" else "pdiffc"].append((c.x - ch, y0, c.x + ch, y1))
+    name_of = {"li1": "locali", "mcon": "viali", "met1": "metal1", "poly": "poly",
+               "polycont": "polycont"}
+    for r in routed.drawn:
+        L[name_of[r.layer]].append((r.x0, r.y0, r.x1, r.y1))
+    H = du(T.height)
+    L["nwell"].append((0, du(T.nwell_y0), w, H))
+    L["pwell"].append((0, 0, w, du(T.nwell_y0) - du(0.2)))
+    labels = []
+    for i, p in enumerate(cell.ports, start=1):
+        if p in ("VPWR", "VGND"):
+            yc = H if p == "VPWR" else 0
+            rh = du(T.rail_m1_w) // 2
+            labels.append(("metal1", (0, yc - rh, w, yc + rh), p, i, *PORT_CLASS[p]))
+        elif p == "VPB":
+            labels.append(("nwell", (0, du(T.nwell_y0), w, H), p, i, *PORT_CLASS[p]))
+        elif p == "VNB":
+            labels.append(("pwell", (0, 0, w, du(T.nwell_y0) - du(0.2)), p, i, *PORT_CLASS[p]))
+        else:
+            r = routed.pins[p]
+            pclass = "input" if p in cell.inputs else "output"
+            labels.append(("metal1", (r.x0, r.y0, r.x1, r.y1), p, i, pclass, "signal"))
+    props = common_properties(w)
+    return cell, w, L, labels, props
+
+
+def common_properties(w, lef_class="CORE"):
+    split = du(T.implant_split_y)
+    H = du(T.height)
+    return [("FIXED_BBOX", f"0 0 {w} {H}"), ("LEFclass", lef_class),
+            ("LEFsite", T.site_name), ("LEFsymmetry", "X Y"),
+            ("MASKHINTS_NSDM", f"0 0 {w} {split}") if lef_class == "CORE" else None,
+            ("MASKHINTS_PSDM", f"0 {split} {w} {H}") if lef_class == "CORE" else None]
+
+
+def mag_text(short, cells_dir=CELLS_DIR):
+    cell, w, L, labels, props = layout(short, cells_dir)
+    props = [p for p in props if p is not None]
+    return s7_magwrite.write_mag(cell.name, w, L, labels, props)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--cells-dir", default=CELLS_DIR)
+    ap.add_argument("cells", nargs="+")
+    a = ap.parse_args(argv)
+    os.makedirs(a.out, exist_ok=True)
+    for short in a.cells:
+        text = mag_text(short, a.cells_dir)
+        path = os.path.join(a.out, f"{BY_SHORT[short].name}.mag")
+        with open(path, "w") as f:
+            f.write(text)
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
