@@ -110,6 +110,10 @@ class Template:
     pdiff_y0_min: float = 1.755   # = poly-contact row top + licon.14
     pdiff_y1: float = 4.565       # 4.8 - 0.235
     nwell_y0: float = 1.54        # nwell bottom edge (all cells)
+    # licons of a contact column stay inside these, so that their li1 (licon + li.5) keeps
+    # li.3 from the li1 rails: 0.085 + 0.17 + 0.08 from each row edge
+    cut_y_min: float = 0.335
+    cut_y_max: float = 4.465
     # poly-contact row between the device rows
     pc_y0: float = 1.365
     pc_y1: float = 1.535

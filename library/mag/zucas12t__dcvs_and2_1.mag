@@ -12,72 +12,84 @@ rect 215 47 245 223
 rect 307 47 337 223
 rect 399 47 429 223
 << pmos >>
-rect 376 829 406 913
-rect 514 829 544 913
+rect 376 777 406 905
+rect 514 777 544 905
 << ndiff >>
-rect 67 47 123 84
-rect 153 47 215 84
-rect 245 47 307 84
-rect 337 47 399 84
-rect 429 47 485 84
-rect 67 84 75 118
-rect 109 84 123 118
-rect 153 84 167 118
-rect 201 84 215 118
-rect 245 84 259 118
-rect 293 84 307 118
-rect 337 84 351 118
-rect 385 84 399 118
-rect 429 84 443 118
-rect 477 84 485 118
-rect 67 118 123 152
-rect 153 118 215 152
-rect 245 118 307 152
-rect 337 118 399 152
-rect 429 118 485 152
-rect 67 152 75 186
-rect 109 152 123 186
-rect 153 152 167 186
-rect 201 152 215 186
-rect 245 152 259 186
-rect 293 152 307 186
-rect 337 152 351 186
-rect 385 152 399 186
-rect 429 152 443 186
-rect 477 152 485 186
-rect 67 186 123 223
-rect 153 186 215 223
-rect 245 186 307 223
-rect 337 186 399 223
-rect 429 186 485 223
+rect 67 47 123 88
+rect 153 47 215 88
+rect 245 47 307 88
+rect 337 47 399 88
+rect 429 47 485 88
+rect 67 88 75 122
+rect 109 88 123 122
+rect 153 88 167 122
+rect 201 88 215 122
+rect 245 88 259 122
+rect 293 88 307 122
+rect 337 88 351 122
+rect 385 88 399 122
+rect 429 88 443 122
+rect 477 88 485 122
+rect 67 122 123 156
+rect 153 122 215 156
+rect 245 122 307 156
+rect 337 122 399 156
+rect 429 122 485 156
+rect 67 156 75 190
+rect 109 156 123 190
+rect 153 156 167 190
+rect 201 156 215 190
+rect 245 156 259 190
+rect 293 156 307 190
+rect 337 156 351 190
+rect 385 156 399 190
+rect 429 156 443 190
+rect 477 156 485 190
+rect 67 190 123 223
+rect 153 190 215 223
+rect 245 190 307 223
+rect 337 190 399 223
+rect 429 190 485 223
 << pdiff >>
-rect 297 829 376 854
-rect 406 829 514 854
-rect 544 829 623 854
-rect 297 854 305 888
-rect 339 854 376 888
-rect 406 854 443 888
-rect 477 854 514 888
-rect 544 854 581 888
-rect 615 854 623 888
-rect 297 888 376 913
-rect 406 888 514 913
-rect 544 888 623 913
+rect 297 777 376 790
+rect 406 777 514 790
+rect 544 777 623 790
+rect 297 790 305 824
+rect 339 790 376 824
+rect 406 790 443 824
+rect 477 790 514 824
+rect 544 790 581 824
+rect 615 790 623 824
+rect 297 824 376 858
+rect 406 824 514 858
+rect 544 824 623 858
+rect 297 858 305 892
+rect 339 858 376 892
+rect 406 858 443 892
+rect 477 858 514 892
+rect 544 858 581 892
+rect 615 858 623 892
+rect 297 892 376 905
+rect 406 892 514 905
+rect 544 892 623 905
 << ndiffc >>
-rect 75 84 109 118
-rect 167 84 201 118
-rect 259 84 293 118
-rect 351 84 385 118
-rect 443 84 477 118
-rect 75 152 109 186
-rect 167 152 201 186
-rect 259 152 293 186
-rect 351 152 385 186
-rect 443 152 477 186
+rect 75 88 109 122
+rect 167 88 201 122
+rect 259 88 293 122
+rect 351 88 385 122
+rect 443 88 477 122
+rect 75 156 109 190
+rect 167 156 201 190
+rect 259 156 293 190
+rect 351 156 385 190
+rect 443 156 477 190
 << pdiffc >>
-rect 305 854 339 888
-rect 443 854 477 888
-rect 581 854 615 888
+rect 305 790 339 824
+rect 443 790 477 824
+rect 581 790 615 824
+rect 305 858 339 892
+rect 443 858 477 892
+rect 581 858 615 892
 << poly >>
 rect 123 21 153 47
 rect 215 21 245 47
@@ -106,19 +118,19 @@ rect 542 503 558 505
 rect 592 503 608 537
 rect 514 505 558 537
 rect 514 537 608 547
-rect 514 547 544 829
+rect 514 547 544 777
 rect 404 573 470 583
 rect 404 583 420 585
 rect 454 583 470 617
 rect 376 585 420 617
 rect 376 617 470 627
-rect 376 627 406 829
+rect 376 627 406 777
 rect 197 653 263 663
 rect 197 663 213 697
 rect 247 663 263 697
 rect 197 697 263 707
-rect 376 913 406 939
-rect 514 913 544 939
+rect 376 905 406 931
+rect 514 905 544 931
 << polycont >>
 rect 75 263 109 297
 rect 305 263 339 297
@@ -136,21 +148,21 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 736 17
-rect 75 17 109 84
-rect 259 17 293 84
-rect 167 68 201 84
-rect 351 68 385 84
-rect 443 68 477 84
-rect 75 118 109 152
-rect 167 118 201 152
-rect 259 118 293 152
-rect 351 118 385 152
-rect 443 118 477 152
-rect 75 186 109 202
-rect 167 186 201 583
-rect 259 186 293 202
-rect 351 186 385 202
-rect 443 186 477 503
+rect 75 17 109 88
+rect 259 17 293 88
+rect 167 72 201 88
+rect 351 72 385 88
+rect 443 72 477 88
+rect 75 122 109 156
+rect 167 122 201 156
+rect 259 122 293 156
+rect 351 122 385 156
+rect 443 122 477 156
+rect 75 190 109 206
+rect 167 190 201 583
+rect 259 190 293 206
+rect 351 190 385 206
+rect 443 190 477 503
 rect 59 263 75 297
 rect 109 263 125 297
 rect 289 263 305 297
@@ -159,16 +171,19 @@ rect 335 423 351 457
 rect 385 423 401 457
 rect 542 503 558 537
 rect 592 503 608 537
-rect 305 537 339 854
+rect 305 537 339 790
 rect 404 583 420 617
 rect 454 583 470 617
-rect 581 617 615 854
+rect 581 617 615 790
 rect 197 663 213 697
 rect 247 663 263 697
-rect 443 838 477 854
-rect 305 888 339 904
-rect 443 888 477 943
-rect 581 888 615 904
+rect 443 774 477 790
+rect 305 824 339 858
+rect 443 824 477 858
+rect 581 824 615 858
+rect 305 892 339 908
+rect 443 892 477 943
+rect 581 892 615 908
 rect 0 943 29 977
 rect 63 943 121 977
 rect 155 943 213 977

@@ -11,93 +11,93 @@ rect 123 47 153 223
 << pmos >>
 rect 123 351 153 913
 << ndiff >>
-rect 67 47 123 84
-rect 153 47 209 84
-rect 67 84 75 118
-rect 109 84 123 118
-rect 153 84 167 118
-rect 201 84 209 118
-rect 67 118 123 152
-rect 153 118 209 152
-rect 67 152 75 186
-rect 109 152 123 186
-rect 153 152 167 186
-rect 201 152 209 186
-rect 67 186 123 223
-rect 153 186 209 223
+rect 67 47 123 88
+rect 153 47 209 88
+rect 67 88 75 122
+rect 109 88 123 122
+rect 153 88 167 122
+rect 201 88 209 122
+rect 67 122 123 156
+rect 153 122 209 156
+rect 67 156 75 190
+rect 109 156 123 190
+rect 153 156 167 190
+rect 201 156 209 190
+rect 67 190 123 223
+rect 153 190 209 223
 << pdiff >>
-rect 67 351 123 377
-rect 153 351 209 377
-rect 67 377 75 411
-rect 109 377 123 411
-rect 153 377 167 411
-rect 201 377 209 411
-rect 67 411 123 445
-rect 153 411 209 445
-rect 67 445 75 479
-rect 109 445 123 479
-rect 153 445 167 479
-rect 201 445 209 479
-rect 67 479 123 513
-rect 153 479 209 513
-rect 67 513 75 547
-rect 109 513 123 547
-rect 153 513 167 547
-rect 201 513 209 547
-rect 67 547 123 581
-rect 153 547 209 581
-rect 67 581 75 615
-rect 109 581 123 615
-rect 153 581 167 615
-rect 201 581 209 615
-rect 67 615 123 649
-rect 153 615 209 649
-rect 67 649 75 683
-rect 109 649 123 683
-rect 153 649 167 683
-rect 201 649 209 683
-rect 67 683 123 717
-rect 153 683 209 717
-rect 67 717 75 751
-rect 109 717 123 751
-rect 153 717 167 751
-rect 201 717 209 751
-rect 67 751 123 785
-rect 153 751 209 785
-rect 67 785 75 819
-rect 109 785 123 819
-rect 153 785 167 819
-rect 201 785 209 819
-rect 67 819 123 853
-rect 153 819 209 853
-rect 67 853 75 887
-rect 109 853 123 887
-rect 153 853 167 887
-rect 201 853 209 887
-rect 67 887 123 913
-rect 153 887 209 913
+rect 67 351 123 373
+rect 153 351 209 373
+rect 67 373 75 407
+rect 109 373 123 407
+rect 153 373 167 407
+rect 201 373 209 407
+rect 67 407 123 441
+rect 153 407 209 441
+rect 67 441 75 475
+rect 109 441 123 475
+rect 153 441 167 475
+rect 201 441 209 475
+rect 67 475 123 509
+rect 153 475 209 509
+rect 67 509 75 543
+rect 109 509 123 543
+rect 153 509 167 543
+rect 201 509 209 543
+rect 67 543 123 577
+rect 153 543 209 577
+rect 67 577 75 611
+rect 109 577 123 611
+rect 153 577 167 611
+rect 201 577 209 611
+rect 67 611 123 645
+rect 153 611 209 645
+rect 67 645 75 679
+rect 109 645 123 679
+rect 153 645 167 679
+rect 201 645 209 679
+rect 67 679 123 713
+rect 153 679 209 713
+rect 67 713 75 747
+rect 109 713 123 747
+rect 153 713 167 747
+rect 201 713 209 747
+rect 67 747 123 781
+rect 153 747 209 781
+rect 67 781 75 815
+rect 109 781 123 815
+rect 153 781 167 815
+rect 201 781 209 815
+rect 67 815 123 849
+rect 153 815 209 849
+rect 67 849 75 883
+rect 109 849 123 883
+rect 153 849 167 883
+rect 201 849 209 883
+rect 67 883 123 913
+rect 153 883 209 913
 << ndiffc >>
-rect 75 84 109 118
-rect 167 84 201 118
-rect 75 152 109 186
-rect 167 152 201 186
+rect 75 88 109 122
+rect 167 88 201 122
+rect 75 156 109 190
+rect 167 156 201 190
 << pdiffc >>
-rect 75 377 109 411
-rect 167 377 201 411
-rect 75 445 109 479
-rect 167 445 201 479
-rect 75 513 109 547
-rect 167 513 201 547
-rect 75 581 109 615
-rect 167 581 201 615
-rect 75 649 109 683
-rect 167 649 201 683
-rect 75 717 109 751
-rect 167 717 201 751
-rect 75 785 109 819
-rect 167 785 201 819
-rect 75 853 109 887
-rect 167 853 201 887
+rect 75 373 109 407
+rect 167 373 201 407
+rect 75 441 109 475
+rect 167 441 201 475
+rect 75 509 109 543
+rect 167 509 201 543
+rect 75 577 109 611
+rect 167 577 201 611
+rect 75 645 109 679
+rect 167 645 201 679
+rect 75 713 109 747
+rect 167 713 201 747
+rect 75 781 109 815
+rect 167 781 201 815
+rect 75 849 109 883
+rect 167 849 201 883
 << poly >>
 rect 123 21 153 47
 rect 123 223 153 253
@@ -114,31 +114,31 @@ rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 276 17
-rect 75 17 109 84
-rect 167 68 201 84
-rect 75 118 109 152
-rect 167 118 201 152
-rect 75 186 109 202
-rect 167 186 201 343
+rect 75 17 109 88
+rect 167 72 201 88
+rect 75 122 109 156
+rect 167 122 201 156
+rect 75 190 109 206
+rect 167 190 201 343
 rect 59 263 75 297
 rect 109 263 125 297
-rect 75 361 109 377
-rect 75 411 109 445
-rect 167 411 201 445
-rect 75 479 109 513
-rect 167 479 201 513
-rect 75 547 109 581
-rect 167 547 201 581
-rect 75 615 109 649
-rect 167 615 201 649
-rect 75 683 109 717
-rect 167 683 201 717
-rect 75 751 109 785
-rect 167 751 201 785
-rect 75 819 109 853
-rect 167 819 201 853
-rect 75 887 109 943
-rect 167 887 201 903
+rect 75 357 109 373
+rect 75 407 109 441
+rect 167 407 201 441
+rect 75 475 109 509
+rect 167 475 201 509
+rect 75 543 109 577
+rect 167 543 201 577
+rect 75 611 109 645
+rect 167 611 201 645
+rect 75 679 109 713
+rect 167 679 201 713
+rect 75 747 109 781
+rect 167 747 201 781
+rect 75 815 109 849
+rect 167 815 201 849
+rect 75 883 109 943
+rect 167 883 201 899
 rect 0 943 29 977
 rect 63 943 121 977
 rect 155 943 213 977

@@ -3,7 +3,8 @@ Verilog with the cells' schematics (cells/*.spice) read first.
 
 netgen exits 0 on a mismatch, so the verdict is read from its report: the last
 `Final result:` must be followed by `Circuits match uniquely.` and no later line may hold
-`Property errors were found.`, `failed` or `do not match`."""
+`Property errors were found.`, `failed` or `do not match`; no line anywhere may report
+property or port errors."""
 import re
 from pathlib import Path
 
@@ -67,6 +68,13 @@ def verdict(text: str) -> list:
     for l in rest:
         if "Property errors were found." in l or "failed" in l or "do not match" in l:
             problems.append(f"netgen: {l}")
+    # netgen 1.5.321 prints a matching final result and then, below it, "The following
+    # cells had property errors:"; subcells also print "... match uniquely with property
+    # errors." or "... with port errors." earlier. Any of these fails.
+    for l in lines:
+        t = l.strip()
+        if re.search(r"with (property|port) errors|had property errors", t, re.I):
+            problems.append(f"netgen: {t}")
     return problems
 
 

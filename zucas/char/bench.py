@@ -151,7 +151,7 @@ def deck(cell: Cell, corner: Corner, netlist_file: Path, points=None):
         for p, v in st.items():
             L.append(f"alter @v{p.lower()}[pulse] = {_dc(v * V)}")
         L.append("op")
-        outs = " ".join(f"v_{o}=$&v({_net(o)})" for o in cell.outputs)
+        outs = " ".join(f"v_{o.lower()}=$&v({_net(o)})" for o in cell.outputs)
         L.append(f'echo "ZL st={k} ip=$&vpwr#branch ipb=$&vpb#branch {outs}"')
         L.append("destroy all")
     # transients

@@ -166,6 +166,7 @@ class ArrayResult:
     magic: MagicReport = None
     klayout: klayout_drc.KlayoutReport = None
     failures: list = field(default_factory=list)
+    report: Path = None          # the KLayout report database
 
     @property
     def ok(self):
@@ -196,7 +197,8 @@ def check_array(name: str, magdir: Path, row: list, run_dir: Path) -> ArrayResul
         mag = array_mag(name, magdir, row, d)
         gds = d / f"{name}_flat.gds"
         res.magic = run_magic_drc(mag, gds)
-        res.klayout = klayout_drc.run(gds, f"{name}_flat", d / f"{name}.lyrdb")
+        res.report = d / f"{name}.lyrdb"
+        res.klayout = klayout_drc.run(gds, f"{name}_flat", res.report)
     except SignoffError as e:
         res.failures.append(str(e))
         return res

@@ -47,22 +47,29 @@ class Placement:
 
 
 def diff_span(row, w):
+    """Diffusion y range of a device row: at the row's outer limit, unless sitting up to
+    licon.5c further in lets the licons (kept inside cut_y_min..cut_y_max) number more."""
     if row == "n":
-        y0 = du(T.ndiff_y0)
-        return y0, y0 + du(w)
-    y1 = du(T.pdiff_y1)
-    return y1 - du(w), y1
+        base = (du(T.ndiff_y0), du(T.ndiff_y0) + du(w))
+        y0 = du(T.cut_y_min) - DIFF_ENC
+        alt = (y0, y0 + du(w)) if y0 + du(w) <= du(T.ndiff_y1_max) else base
+    else:
+        base = (du(T.pdiff_y1) - du(w), du(T.pdiff_y1))
+        y1 = du(T.cut_y_max) + DIFF_ENC
+        alt = (y1 - du(w), y1) if y1 - du(w) >= du(T.pdiff_y0_min) else base
+    return alt if len(licon_stack(*alt)) > len(licon_stack(*base)) else base
 
 
 def licon_stack(y0, y1):
     """Centred licons at the rule pitch with at least licon.5c of diffusion beyond the ends."""
+    y0 = max(y0 + DIFF_ENC, du(T.cut_y_min)) - DIFF_ENC
+    y1 = min(y1 - DIFF_ENC, du(T.cut_y_max)) + DIFF_ENC
     room = (y1 - y0) - 2 * DIFF_ENC
     n = max(1, (room + LICON_SP) // (LICON + LICON_SP))
     if room < LICON:
         raise ValueError("diffusion too narrow for a contact")
     used = n * LICON + (n - 1) * LICON_SP
     start = y0 + (y1 - y0 - used) // 2
-    start -= start % 1
     return [(start + i * (LICON + LICON_SP), start + i * (LICON + LICON_SP) + LICON) for i in range(n)]
 
 

@@ -1,0 +1,302 @@
+"""Liberty from the project's own ngspice runs.
+
+    python -m zucas.char.liberty --pex build/pex --out library/lib --corner tt_025C_1v80
+
+One ngspice session per cell and corner (zucas.char.bench), cells in parallel (--jobs, at
+most 3), each session on one thread. Netlists: <pex>/zucas12t__<short>.spice; areas from
+<mag>/zucas12t__<short>.mag (FIXED_BBOX width x 4.8 um).
+
+Choices written into the file (the figures are also stated in its header comment):
+- max_capacitance of every output = the largest grid load (1.6 pF), so every legal load lies
+  inside the tables; transitions at large loads exceed default_max_transition (1.5 ns) and
+  are left to the max-transition check.
+- cell_leakage_power = the worst (greatest) per-state leakage; per-state values as
+  leakage_power groups with `when` (DCVS: complementary states only).
+- internal power (pJ), per output edge, as the kit's files: energy drawn from VPWR and VPB
+  during the edge's window, less 1/2 C V^2 for each switching output, shared equally among
+  the outputs that switch; attached to the true pin of each pair only (the complement toggles
+  in the same event, so a second group would count the event twice).
+- pin capacitance from the charge each input's source delivers over its own edge window at
+  input slew 0.1 ns and load 0.05 pF: rise_capacitance (rising edge), fall_capacitance
+  (falling edge), capacitance = their mean (as the kit's files).
+"""
+import argparse
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from zucas.cells import CELLS, LIBRARY, BY_SHORT, Cell
+from zucas.char import bench
+from zucas.char.corners import (CORNERS, DEFAULT_MAX_TRANSITION_NS, DELAY_TH, LOADS_PF,
+                                SLEW_DERATE, SLEW_HI, SLEW_LO, SLEWS_NS, corner as get_corner)
+from zucas.char.extrema import largest, worst_leakage
+from zucas.char.netlist import cell_area_um2, netlist_path
+
+MAX_JOBS = 3
+DELAY_TEMPLATE = "zucas_delay_6x6"
+POWER_TEMPLATE = "zucas_power_6x6"
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+def lib_name(corner_name):
+    return f"{LIBRARY}__{corner_name}"
+
+
+def num(v):
+    """Number format of every figure in the file (7 significant digits)."""
+    s = f"{v:.7g}"
+    return "0" if s in ("-0", "0") else s
+
+
+# --- from raw measurements to per-cell figures ---------------------------------------------
+def figures(raw: bench.RawResult):
+    """Per-cell Liberty figures from one session's raw measurements (units: ns, pF, pJ, nW)."""
+    cell, V = raw.cell, raw.corner.vdd
+    states = list(bench.input_states(cell))
+    leak = []
+    for st, rec in zip(states, raw.leak):
+        p_nw = -(rec["ip"] + rec["ipb"]) * V * 1e9
+        for o in cell.outputs:
+            want = bench.boolexpr.evaluate(bench.boolexpr.parse(cell.functions[o]), st)
+            v = rec[f"v_{o}".lower()]
+            if abs(v - want * V) > 0.1 * V:
+                raise bench.BenchError(f"{cell.name} {raw.corner.name}: output {o} = {v:.3f} V "
+                                       f"at state {bench.when_string(st)} (expected {want})")
+        leak.append((bench.when_string(st), p_nw))
+    fig = {"leakage": leak, "cell_leakage": worst_leakage([p for _, p in leak]),
+           "arcs": {}, "power": {}, "cap": {}}
+    if not cell.inputs:
+        return fig
+    ns, nl = len(SLEWS_NS), len(LOADS_PF)
+    for e_i, ev in enumerate(bench.events(cell)):
+        n_sw = len(ev.outputs)
+        for si in range(ns):
+            for li in range(nl):
+                m = raw.points[(e_i, si, li)]
+                c_f = LOADS_PF[li] * 1e-12
+                for k in (1, 2):
+                    # settled: each output at its rail at the end of the window
+                    for o, o_rises in ev.outputs:
+                        up = o_rises if k == 1 else not o_rises
+                        v_end = m[f"m_v_{o}_{k}".lower()]
+                        if abs(v_end - (V if up else 0.0)) > bench.SETTLE_TOL * V:
+                            raise bench.BenchError(
+                                f"{cell.name} {raw.corner.name}: {o} not settled ({v_end:.4f} V) at "
+                                f"slew {SLEWS_NS[si]} ns, load {LOADS_PF[li]} pF, edge {k}; "
+                                "lengthen the window (bench.SETTLE_NS_PER_PF)")
+                    e_j = -(m[f"m_e_vpwr_{k}"] + m[f"m_e_vpb_{k}"]) * V
+                    e_int_pj = (e_j - n_sw * 0.5 * c_f * V * V) / n_sw * 1e12
+                    for p, p_rises in ev.pins:
+                        pr = p_rises if k == 1 else not p_rises
+                        for o, o_rises in ev.outputs:
+                            up = o_rises if k == 1 else not o_rises
+                            arc = fig["arcs"].setdefault((p, o), {
+                                "sense": "positive_unate" if p_rises == o_rises else "negative_unate",
+                                **{t: [[None] * nl for _ in range(ns)] for t in TIME_TABLES}})
+                            arc["cell_rise" if up else "cell_fall"][si][li] = m[f"m_d_{p}_{o}_{k}".lower()] * 1e9
+                            arc["rise_transition" if up else "fall_transition"][si][li] = \
+                                m[f"m_t_{o}_{k}".lower()] * 1e9
+                        if (si, li) == bench.CAP_POINT:
+                            q = -m[f"m_q_{p}_{k}".lower()]      # charge delivered by the source
+                            cap = (q if pr else -q) / V * 1e12
+                            if cap <= 0:
+                                raise bench.BenchError(f"{cell.name}: non-positive input charge on {p}")
+                            fig["cap"].setdefault(p, {})["rise" if pr else "fall"] = cap
+                    for o, o_rises in ev.outputs:
+                        up = o_rises if k == 1 else not o_rises
+                        pw = fig["power"].setdefault((ev.power_pin, o), {
+                            t: [[None] * nl for _ in range(ns)] for t in POWER_TABLES})
+                        pw["rise_power" if up else "fall_power"][si][li] = e_int_pj
+    for key, arc in fig["arcs"].items():
+        for t in TIME_TABLES:
+            if any(v is None for row in arc[t] for v in row):
+                raise bench.BenchError(f"{cell.name}: table {t} of arc {key} incomplete")
+    for p in cell.inputs:
+        if set(fig["cap"].get(p, {})) != {"rise", "fall"}:
+            raise bench.BenchError(f"{cell.name}: no pin capacitance for {p}")
+    return fig
+
+
+# --- writing --------------------------------------------------------------------------------
+def _index(vals):
+    return '"' + ", ".join(num(v) for v in vals) + '"'
+
+
+def _table(name, template, rows, ind):
+    out = [f"{ind}{name} (\"{template}\") {{",
+           f"{ind}    index_1 ({_index(SLEWS_NS)});",
+           f"{ind}    index_2 ({_index(LOADS_PF)});"]
+    body = [f'{ind}        "' + ", ".join(num(v) for v in r) + '"' for r in rows]
+    out.append(f"{ind}    values ( \\")
+    out.append(", \\\n".join(body) + ");")
+    out.append(f"{ind}}}")
+    return out
+
+
+def _pg_pins(cell: Cell, ind):
+    bias = "VPB" in cell.ports and "VNB" in cell.ports
+    out = []
+    for p in cell.power:
+        out.append(f'{ind}pg_pin ("{p}") {{')
+        if p == "VPWR":
+            out.append(f"{ind}    pg_type : primary_power;")
+            if bias:
+                out.append(f'{ind}    related_bias_pin : "VPB";')
+        elif p == "VGND":
+            out.append(f"{ind}    pg_type : primary_ground;")
+            if bias:
+                out.append(f'{ind}    related_bias_pin : "VNB";')
+        elif p == "VPB":
+            out.append(f"{ind}    pg_type : nwell;")
+            out.append(f"{ind}    physical_connection : device_layer;")
+        elif p == "VNB":
+            out.append(f"{ind}    pg_type : pwell;")
+            out.append(f"{ind}    physical_connection : device_layer;")
+        out.append(f'{ind}    voltage_name : "{p}";')
+        out.append(f"{ind}}}")
+    return out
+
+
+def cell_text(cell: Cell, fig, area):
+    I1, I2, I3, I4 = "    ", " " * 8, " " * 12, " " * 16
+    L = [f'{I1}cell ("{cell.name}") {{', f"{I2}area : {num(area)};",
+         f"{I2}cell_leakage_power : {num(fig['cell_leakage'])};"]
+    for when, p in fig["leakage"]:
+        if when:
+            L += [f"{I2}leakage_power () {{", f'{I3}when : "{when}";', f"{I3}value : {num(p)};", f"{I2}}}"]
+    L += _pg_pins(cell, I2)
+    for p in cell.inputs:
+        c = fig["cap"][p]
+        L += [f'{I2}pin ("{p}") {{', f"{I3}direction : input;",
+              f"{I3}capacitance : {num((c['rise'] + c['fall']) / 2)};",
+              f"{I3}rise_capacitance : {num(c['rise'])};",
+              f"{I3}fall_capacitance : {num(c['fall'])};",
+              f'{I3}related_power_pin : "VPWR";', f'{I3}related_ground_pin : "VGND";', f"{I2}}}"]
+    for o in cell.outputs:
+        L += [f'{I2}pin ("{o}") {{', f"{I3}direction : output;",
+              f'{I3}function : "{cell.functions[o]}";',
+              f"{I3}max_capacitance : {num(largest(LOADS_PF))};",
+              f'{I3}related_power_pin : "VPWR";', f'{I3}related_ground_pin : "VGND";']
+        for p in cell.inputs:
+            arc = fig["arcs"][(p, o)]
+            L += [f"{I3}timing () {{", f'{I4}related_pin : "{p}";',
+                  f"{I4}timing_sense : {arc['sense']};", f"{I4}timing_type : combinational;"]
+            for t in TIME_TABLES:
+                L += _table(t, DELAY_TEMPLATE, arc[t], I4)
+            L.append(f"{I3}}}")
+        for (pp, oo), pw in fig["power"].items():
+            if oo != o:
+                continue
+            L += [f"{I3}internal_power () {{", f'{I4}related_pin : "{pp}";']
+            for t in POWER_TABLES:
+                L += _table(t, POWER_TEMPLATE, pw[t], I4)
+            L.append(f"{I3}}}")
+        L.append(f"{I2}}}")
+    L.append(f"{I1}}}")
+    return L
+
+
+def library_text(corner_name, cells_figs):
+    """cells_figs: list of (Cell, figures, area)."""
+    k = get_corner(corner_name)
+    V = k.vdd
+    I1, I2 = "    ", " " * 8
+    L = [f"/* {lib_name(corner_name)}: written by zucas.char.liberty from ngspice runs "
+         f"({k.section} models, {k.temp_c:g} C, {V:g} V). */",
+         f"/* Grid: input slew (20-80 %) {', '.join(num(s) for s in SLEWS_NS)} ns; "
+         f"load {', '.join(num(c) for c in LOADS_PF)} pF. */",
+         f"/* max_capacitance = largest grid load ({num(largest(LOADS_PF))} pF); "
+         "cell_leakage_power = worst state; internal power attached to each pair's true pin. */",
+         f'library ("{lib_name(corner_name)}") {{',
+         f'{I1}technology ("cmos");',
+         f'{I1}delay_model : "table_lookup";',
+         f'{I1}time_unit : "1ns";', f'{I1}voltage_unit : "1V";', f'{I1}current_unit : "1mA";',
+         f'{I1}leakage_power_unit : "1nW";', f'{I1}pulling_resistance_unit : "1kohm";',
+         f'{I1}capacitive_load_unit (1, "pf");',
+         f"{I1}default_max_transition : {num(DEFAULT_MAX_TRANSITION_NS)};",
+         f"{I1}default_cell_leakage_power : 0;", f"{I1}default_fanout_load : 1;",
+         f"{I1}default_inout_pin_cap : 0;", f"{I1}default_input_pin_cap : 0;",
+         f"{I1}default_output_pin_cap : 0;", f"{I1}default_leakage_power_density : 0;"]
+    for io in ("input", "output"):
+        for d in ("rise", "fall"):
+            L.append(f"{I1}{io}_threshold_pct_{d} : {num(DELAY_TH * 100)};")
+    for d in ("rise", "fall"):
+        L.append(f"{I1}slew_lower_threshold_pct_{d} : {num(SLEW_LO * 100)};")
+        L.append(f"{I1}slew_upper_threshold_pct_{d} : {num(SLEW_HI * 100)};")
+    L += [f"{I1}slew_derate_from_library : {num(SLEW_DERATE)};",
+          f"{I1}nom_process : {num(k.process)};", f"{I1}nom_temperature : {num(k.temp_c)};",
+          f"{I1}nom_voltage : {num(V)};",
+          f'{I1}operating_conditions ("{corner_name}") {{',
+          f"{I2}process : {num(k.process)};", f"{I2}temperature : {num(k.temp_c)};",
+          f"{I2}voltage : {num(V)};", f"{I2}tree_type : balanced_tree;", f"{I1}}}",
+          f'{I1}default_operating_conditions : "{corner_name}";']
+    for n, v in (("VPWR", V), ("VGND", 0.0), ("VPB", V), ("VNB", 0.0)):
+        L.append(f'{I1}voltage_map ("{n}", {num(v)});')
+    for kind, name, v1 in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
+                           ("power_lut_template", POWER_TEMPLATE, "input_transition_time")):
+        L += [f'{I1}{kind} ("{name}") {{', f"{I2}variable_1 : {v1};",
+              f"{I2}variable_2 : total_output_net_capacitance;",
+              f"{I2}index_1 ({_index(SLEWS_NS)});", f"{I2}index_2 ({_index(LOADS_PF)});", f"{I1}}}"]
+    for cell, fig, area in cells_figs:
+        L += cell_text(cell, fig, area)
+    L += ["}", ""]
+    return "\n".join(L)
+
+
+# --- driver ---------------------------------------------------------------------------------
+def _one(args):
+    cell_short, corner_name, pex, work = args
+    cell = BY_SHORT[cell_short]
+    raw = bench.characterise(cell, get_corner(corner_name), netlist_path(pex, cell),
+                             Path(work) / f"{cell.short}__{corner_name}")
+    return cell_short, figures(raw), raw.seconds
+
+
+def generate(pex, mag, out_dir, corner_name, work, cells=CELLS, jobs=MAX_JOBS, log=print):
+    """Characterise cells at one corner and write <out_dir>/zucas12t__<corner>.lib.
+    Returns (path, {cell short: seconds of its ngspice session})."""
+    if not 1 <= jobs <= MAX_JOBS:
+        raise ValueError(f"jobs must be 1..{MAX_JOBS}")
+    get_corner(corner_name)
+    areas = {c.short: cell_area_um2(Path(mag) / f"{c.name}.mag") for c in cells}
+    for c in cells:
+        netlist_path(pex, c)            # fail early on a missing netlist
+    Path(work).mkdir(parents=True, exist_ok=True)
+    t = time.monotonic()
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        res = list(ex.map(_one, [(c.short, corner_name, str(pex), str(work)) for c in cells]))
+    secs = {s: sec for s, _, sec in res}
+    figs = {s: f for s, f, _ in res}
+    text = library_text(corner_name, [(c, figs[c.short], areas[c.short]) for c in cells])
+    out = Path(out_dir) / f"{lib_name(corner_name)}.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    for s, sec in secs.items():
+        log(f"  {s}: ngspice session {sec:.1f} s")
+    log(f"wrote {out} ({time.monotonic() - t:.1f} s wall, {jobs} jobs)")
+    return out, secs
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--pex", required=True, help="folder of zucas12t__<cell>.spice netlists")
+    ap.add_argument("--mag", default="library/mag", help="folder of zucas12t__<cell>.mag (area)")
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    ap.add_argument("--work", default="build/char/run", help="run folder for the decks and logs")
+    ap.add_argument("--jobs", type=int, default=MAX_JOBS)
+    ap.add_argument("cells", nargs="*", help="cell short names (default: all)")
+    a = ap.parse_args(argv)
+    cells = [BY_SHORT[s] for s in a.cells] if a.cells else list(CELLS)
+    try:
+        generate(a.pex, a.mag, a.out, a.corner, a.work, cells, a.jobs)
+    except Exception as e:      # any failure is a non-zero exit with its reason
+        print(f"zucas.char.liberty: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
