@@ -75,7 +75,8 @@ def read(path) -> dict:
 
 def check_for_block(lib: dict, cells) -> list:
     """Problems that would make the block's STA meaningless: units other than the SDC's
-    (ns, pF), a used cell missing, an output pin without max_capacitance."""
+    (ns, pF), a used cell missing, an output pin without max_capacitance, an input pin
+    without a fanout load."""
     problems = []
     a = lib["attrs"]
     if a.get("time_unit", "").replace(" ", "").lower() != "1ns":
@@ -88,11 +89,25 @@ def check_for_block(lib: dict, cells) -> list:
     if not cap_ok:
         problems.append(f"capacitive_load_unit is {a.get('capacitive_load_unit')!r}, "
                         "the SDC needs (1,pf)")
+    # OpenSTA counts a load pin's fanout_load (or the library's default_fanout_load) toward
+    # fanout; with neither, every fanout is 0 and the max fanout limit checks nothing.
+    try:
+        default_fo = float(a.get("default_fanout_load", "nan"))
+    except ValueError:
+        default_fo = float("nan")
     for c in cells:
         if c not in lib["cells"]:
             problems.append(f"cell {c} missing from the Liberty")
             continue
         for p, pa in lib["cells"][c]["pins"].items():
+            if pa.get("direction") == "input":
+                try:
+                    fo = float(pa.get("fanout_load", default_fo))
+                except ValueError:
+                    fo = float("nan")
+                if not fo > 0:
+                    problems.append(f"{c}/{p}: input pin without a fanout_load (and no "
+                                    "default_fanout_load): the max fanout check would see 0")
             if pa.get("direction") == "output":
                 v = pa.get("max_capacitance")
                 try:

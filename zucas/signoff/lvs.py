@@ -16,15 +16,14 @@ on copies of the two netlists, and judges:
 A missing netlist, a missing `netgen`, kit setup or report, a time-out, a truncated or garbled
 report, a state not listed above: each is a FAIL, never a pass.
 
-Two things the gate does to the staged copies, both stated in the verdict's `notes`:
-- Schematic `M` lines whose model is a kit subcircuit (`sky130_fd_pr__...`) are written as `X`
-  lines (same terminals, same parameters). Magic writes the layout devices as `X` lines and the
-  kit's netgen setup (and ngspice's `combined` models) treat these devices as subcircuits with
-  pins 1..4; an `M` line makes netgen build a device with different pins, which never matches.
-- A cell whose schematic has no elements (a tap) cannot be compared by netgen: its report says
-  `... has no elements and/or nodes.  Not checked.` For such a cell, and only then, that final
-  result is accepted if the layout's `.subckt` also has no elements (checked by the gate) and
-  the ports agree in order. Any element in either netlist makes it a FAIL.
+The netlists are copied verbatim. Kit devices must be `X` lines in both (Magic writes them so;
+the kit's netgen setup treats them as subcircuits with pins 1..4): an `M` line in one of them
+makes netgen build a device with other pins, and LVS fails.
+
+A cell whose schematic has no elements (a tap) cannot be compared by netgen: its report says
+`... has no elements and/or nodes.  Not checked.` For such a cell, and only then, that final
+result is accepted if the layout's `.subckt` also has no elements (checked by the gate) and the
+ports agree in order; the verdict's `notes` say so. Any element in the layout makes it a FAIL.
 """
 from __future__ import annotations
 
@@ -42,7 +41,6 @@ MATCH = "Circuits match uniquely."
 FAIL_AFTER = ("Property errors were found.", "failed", "do not match")
 FAIL_ANYWHERE = ("with port errors", "with property errors", "Netlists do not match")
 NOT_CHECKED_EMPTY = re.compile(r"^Verify:\s+cell \S+ has no elements and/or nodes\.\s+Not checked\.$")
-KIT_MODEL = re.compile(r"^sky130_fd_pr__\w+$")
 
 
 @dataclass
@@ -137,29 +135,6 @@ def subckt_ports(text: str, cell: str) -> tuple:
 def elements(text: str, cell: str) -> list:
     """Element lines (devices, instances) of `.subckt cell`."""
     return [l for l in subckt_body(text, cell)[1] if not l.startswith(".")]
-
-
-def m_to_x(text: str):
-    """`M` lines with a kit subcircuit model -> `X` lines; returns (text, count)."""
-    out, n = [], 0
-    lines = text.splitlines()
-    i = 0
-    while i < len(lines):
-        line = lines[i]
-        cont = []
-        while i + 1 < len(lines) and lines[i + 1].lstrip().startswith("+"):
-            cont.append(lines[i + 1])
-            i += 1
-        s = line.lstrip()
-        joined = " ".join([s] + [c.strip()[1:] for c in cont]).split()
-        if s[:1] in "mM" and len(joined) >= 6 and KIT_MODEL.match(joined[5]):
-            out.append(line[: len(line) - len(s)] + "X" + s)
-            n += 1
-        else:
-            out.append(line)
-        out.extend(cont)
-        i += 1
-    return "\n".join(out) + "\n", n
 
 
 # --- report -----------------------------------------------------------------------------
@@ -259,10 +234,7 @@ def lvs(layout_spice, schematic_spice, cell: str, workdir) -> Verdict:
 
     # stage copies and run netgen
     (workdir / "layout.spice").write_text(lay)
-    sch_x, n = m_to_x(sch)
-    if n:
-        v.notes.append(f"{n} schematic M line(s) with kit models staged as X lines")
-    (workdir / "schem.spice").write_text(sch_x)
+    (workdir / "schem.spice").write_text(sch)
     report = workdir / "out.txt"
     if report.exists():
         report.unlink()

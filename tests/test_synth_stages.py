@@ -1,0 +1,156 @@
+"""Unit tests of the synthesiser's stages (parse, merge, fold, Euler, place, route, write)."""
+import os
+
+import pytest
+
+from zucas import tech
+from zucas.cells import CELLS, BY_SHORT
+from zucas.synth import s1_parse, s2_merge, s3_fold, s4_euler, s5_place, s6_route, s7_magwrite, build
+from zucas.synth.geometry import self_conflicts, Rect
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+# --- stage 1: parse -------------------------------------------------------------------
+def test_parse_cells():
+    for c in CELLS:
+        nl = s1_parse.read(os.path.join(ROOT, "cells", f"{c.short}.spice"))
+        assert nl.name == c.name and tuple(nl.ports) == c.ports
+
+
+def test_parse_continuation_and_devices():
+    nl = s1_parse.parse(".subckt t A Y VGND VNB\nXN0 Y A VGND VNB sky130_fd_pr__nfet_01v8\n+ w=0.88 l=0.15\n.ends\n")
+    assert nl.devices[0].w == 0.88 and nl.devices[0].kind == "n"
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                                     # nothing
+    ".subckt t A Y\nXN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15\n",  # no .ends
+    ".subckt t A Y\nXN0 Y A VGND VNB nokit_nfet w=0.88 l=0.15\n.ends\n",   # unknown model
+    ".subckt t A Y\nXN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.881 l=0.15\n.ends\n",  # off grid
+    ".subckt t A Y\nXN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.88\n.ends\n",  # no L
+    ".subckt t A Y\nR1 A Y 100\n.ends\n",                                  # unparsed line
+    ".subckt t A A\n.ends\n",                                              # port twice
+])
+def test_parse_rejects(text):
+    with pytest.raises((s1_parse.ParseError, ValueError)):
+        s1_parse.parse(text)
+
+
+# --- stage 2: merge -------------------------------------------------------------------
+def test_merge_shares_xor_bottom_devices():
+    nl = s1_parse.read(os.path.join(CASES, "merge", "xor2_unshared.spice"))
+    ins, pairs, outs = ("A", "A_N", "B", "B_N"), (("A", "A_N"), ("B", "B_N")), ("X", "X_N")
+    merged = s2_merge.merge(nl, ins, pairs, outs)
+    n_before = sum(d.kind == "n" for d in nl.devices)
+    n_after = sum(d.kind == "n" for d in merged.devices)
+    assert (n_before, n_after) == (8, 6)
+    assert s2_merge.signature(merged, ins, pairs, outs) == s2_merge.signature(nl, ins, pairs, outs)
+
+
+def test_merge_leaves_and2_alone():
+    c = BY_SHORT["dcvs_and2_1"]
+    nl = build.netlist_of("dcvs_and2_1")
+    assert s2_merge.merge(nl, c.inputs, c.pairs, c.outputs) == s2_merge.dedupe(nl)
+    assert len(s2_merge.merge(nl, c.inputs, c.pairs, c.outputs).devices) == 6
+
+
+def test_merge_never_changes_function():
+    # merging m1 into m3 in the and2 trees would short X_N's stack to X's: must be refused
+    c = BY_SHORT["dcvs_and2_1"]
+    nl = build.netlist_of("dcvs_and2_1")
+    ref = s2_merge.signature(nl, c.inputs, c.pairs, c.outputs)
+    bad = s2_merge._rename(nl, "n1", "X")
+    assert s2_merge.signature(bad, c.inputs, c.pairs, c.outputs) != ref
+
+
+# --- stage 3: fold --------------------------------------------------------------------
+def test_fold_splits_wide_device_and_alternates():
+    nl = s1_parse.parse(".subckt t A Y VGND VNB\nXN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.0 l=0.15\n.ends\n")
+    f = s3_fold.fold(nl, tech.TEMPLATE.w_n_max, tech.TEMPLATE.w_p_max)
+    assert len(f.devices) == 3
+    assert sum(tech.du(d.w) for d in f.devices) == tech.du(2.0)
+    assert all(d.w <= tech.TEMPLATE.w_n_max for d in f.devices)
+    assert [d.d for d in f.devices] == ["Y", "VGND", "Y"]
+    # the fingers share their contacts: one Euler trail, fingers + 1 contact columns
+    trails = s4_euler.order_row(f.devices)
+    assert len(trails) == 1 and len(trails[0]) == 2 * 3 + 1
+
+
+def test_fold_keeps_narrow_device():
+    nl = build.netlist_of("inv_1")
+    assert s3_fold.fold(nl, tech.TEMPLATE.w_n_max, tech.TEMPLATE.w_p_max) == nl
+
+
+# --- stage 4: Euler -------------------------------------------------------------------
+def test_euler_trails_cover_every_device_once():
+    nl, rows = build.stages("dcvs_and2_1")
+    for k, trails in rows.items():
+        devs = [d for t in trails for d in t[1::2]]
+        assert sorted(d.name for d in devs) == sorted(d.name for d in nl.devices if d.kind == k)
+        for t in trails:
+            for i in range(1, len(t), 2):
+                assert {t[i - 1], t[i + 1]} == {t[i].d, t[i].s}
+    assert s4_euler.breaks(rows["n"]) == 0 and s4_euler.breaks(rows["p"]) == 0
+
+
+def test_exhaustive_counts_a_forced_break():
+    nl = s1_parse.parse(".subckt t A B Y Z VGND VNB\n"
+                        "XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15\n"
+                        "XN1 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15\n"
+                        "XN2 Y A Z VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15\n"
+                        "XN3 Z B VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15\n"
+                        "XN4 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15\n.ends\n")
+    # degrees: Y 4, VGND 4, Z 2 -> one trail; and a graph with 4 odd vertices needs 2
+    assert s4_euler.exhaustive_breaks(nl.devices) == 0
+    two = s1_parse.parse(".subckt t A B\n"
+                         "XN0 a A b VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15\n"
+                         "XN1 c A d VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15\n.ends\n")
+    assert s4_euler.exhaustive_breaks(two.devices) == 1
+    assert s4_euler.breaks(s4_euler.order_row(two.devices)) == 1
+
+
+# --- stages 5 and 6: place and route -----------------------------------------------------
+@pytest.mark.parametrize("short", ["inv_1", "dcvs_and2_1"])
+def test_routed_cells_have_no_spacing_conflict(short):
+    cell = BY_SHORT[short]
+    nl, rows = build.stages(short)
+    for pl in build.placements(rows, bool(cell.pairs)):
+        try:
+            routed = s6_route.route(pl, cell.ports)
+            break
+        except s6_route.RouteError:
+            continue
+    else:
+        pytest.fail("no placement routed")
+    assert not self_conflicts(routed.drawn)
+    assert routed.width % tech.du(tech.TEMPLATE.site_w) == 0
+    for p in cell.inputs + cell.outputs:
+        pin = routed.pins[p]
+        # a port's met1 covers two vertical tracks
+        xs = [tech.du(tech.TEMPLATE.track_x_offset) + k * tech.du(tech.TEMPLATE.track_x_pitch) for k in range(20)]
+        assert sum(pin.x0 <= x - 17 and x + 17 <= pin.x1 for x in xs) >= 2, p
+
+
+def test_route_refuses_vgnd_in_p_row():
+    from zucas.synth.s5_place import Contact
+    with pytest.raises(s6_route.RouteError):
+        s6_route._contact_strip(Contact("p", 100, "VGND", 800, 900, [(820, 854)]))
+
+
+# --- stage 7: .mag writer ---------------------------------------------------------------
+def test_writer_removes_same_plane_overlap_and_keeps_stacked_contacts():
+    out = s7_magwrite.normalise({"locali": [(0, 0, 100, 100)], "viali": [(10, 10, 44, 44)],
+                                 "ndiffc": [(10, 10, 44, 44)], "ndiff": [(0, 0, 60, 60)]})
+    assert out["viali"] == [(10, 10, 44, 44)] and out["ndiffc"] == [(10, 10, 44, 44)]
+    area = lambda rs: sum((r[2] - r[0]) * (r[3] - r[1]) for r in rs)
+    assert area(out["locali"]) == 100 * 100 - 34 * 34
+    assert area(out["ndiff"]) == 60 * 60 - 34 * 34
+
+
+def test_writer_is_byte_stable():
+    assert build.mag_text("dcvs_and2_1") == build.mag_text("dcvs_and2_1")
+    text = build.mag_text("inv_1")
+    assert "timestamp 0" in text and "magscale 1 2" in text
+    assert "string FIXED_BBOX 0 0 276 960" in text
