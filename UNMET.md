@@ -1,4 +1,49 @@
 # UNMET: what the specification asks for that is not yet built or met
 
-One list, printed by CI. Each row: what, and why not yet. Empty only when all are met.
-(Being filled in as issue 2 lands; see the closing note of each stop.)
+One list, printed by CI. Each row: what is missing, and why. It is empty only when all are met;
+no release is cut while it holds a row.
+
+## Cells (the specification, section 6)
+- `dcvs_xor2_1`, `dcvs_maj3_1` (central cells): not built yet; issue 2 built the spine with
+  `inv_1`, `dcvs_and2_1` and `tap_1` first.
+- `buf_2`, `inv_4`, `dcvs_xor3_1`, `dcvs_mux2_1`, `dcvs_ao21_1`, `conb_1`, `fill_1`, `fill_2`
+  (next): not built yet.
+- Phase 2 (clocked DCVS variants, sense-amplifier flip-flops, the thesis's fill and cut cells):
+  not started.
+- `tap_1` has the ports `VPWR VGND` only (its nwell and substrate are tied inside, as in the
+  kit's tap cells); the specification's `VPB`/`VNB` power pins are not on it.
+
+## Sizing (the specification, section 4)
+- 4.1: the inverter's W_N/W_P sweep over tt, ss, ff, sf, fs is not built; `inv_1` uses the
+  thesis's 0.88/2.81 µm as a stand-in.
+- 4.2: the DCVS loads are not sized by the ratio method; `dcvs_and2_1` uses 0.88 µm tree devices
+  and 0.64 µm loads (the least width with two contacts per drain). The ratio margin at ss,
+  −40 °C and 100 °C, 1.60 V, with 3.2 ns input slews is not measured or reported per cell.
+
+## Synthesiser (the specification, section 5)
+- A tree with devices of unequal widths in one Euler trail is refused by the placer (it would
+  need stepped diffusion); not needed by the built cells.
+- Only the placements the placer tries (tight steps, a wider step for the p row, p-row shifts)
+  are searched; a cell that none of them routes fails to build.
+
+## Views (the specification, section 7)
+- Liberty for `ss_100C_1v60` and `ff_n40C_1v95`: not built (only `tt_025C_1v80`).
+- Datasheets (`library/datasheet/`): not built.
+
+## Block (the specification, section 8)
+- The specification's block (4-bit ripple-carry adder, 2:1 mux stage, ao21 stage) is not built:
+  it needs `dcvs_xor2_1`, `dcvs_maj3_1`, `dcvs_mux2_1`, `dcvs_ao21_1`. Issue 2's small block
+  (a 4-input AND tree) stands in.
+- Timing at `ss_100C_1v60` (setup) and `ff_n40C_1v95` (hold): not run, the Liberty files for
+  those corners are not built.
+
+## Acceptance (the specification, section 9)
+- 9.2 ratio margin at ss with 3.2 ns slews: not built (see Sizing).
+- 9.3 delay after extraction against the kit's cells: not tabulated.
+- 9.5 planted patches not built: the synthesiser drops the shared contact at a fold (no built
+  cell has a folded device yet); the `A1`/`B1` pins of `dcvs_ao21_1` swapped (cell not built);
+  the loads upsized until the ss latch no longer flips (ratio check not built).
+
+## Continuous integration (the specification, section 10)
+- 10.4: the ss corner of the extraction-and-simulation check uses `ss_100C_1v60` only.
+- Sequential cells and their Liberty arcs: none built.

@@ -1,0 +1,77 @@
+# Zucas
+
+A layout synthesiser and a 12-track standard-cell library (`zucas12t`) of differential cascode
+voltage switch (DCVS) cells for SKY130 (sky130A). The specification is
+`../shared/spec/specification.md`; the reference document is *Open-source standard cell and I/O
+cell design* (thesis, 2023).
+
+## The two commands
+
+```
+make library   # builds every view of every built cell from source (the main job)
+make test      # runs every test and sign-off gate
+```
+
+Both set up what they need on a fresh machine: a virtual environment in `build/venv` (made with
+`python3 -m venv --system-site-packages`) with the packages of `requirements.txt` (pytest,
+networkx, numpy) from PyPI. The EDA tools (Magic, netgen, KLayout, ngspice, OpenROAD, OpenSTA,
+Icarus Verilog) and the sky130A kit under `$PDK_ROOT` come with the machine; `.ci/run` checks
+that each is there and fails with the missing tool's name if one is not.
+
+CI runs `bash .ci/run`: it checks the tools, prints `UNMET.md`, then runs `make test`.
+
+## What is built
+
+| cell | what | views |
+|---|---|---|
+| `zucas12t__inv_1` | static inverter, Y = !A | mag, LEF, CDL, Verilog, Liberty (tt) |
+| `zucas12t__dcvs_and2_1` | DCVS AND2: X = A & B, X_N = !(A & B), inputs A/A_N, B/B_N | mag, LEF, CDL, Verilog, Liberty (tt) |
+| `zucas12t__tap_1` | well and substrate tap (ties the nwell to VPWR, the substrate to VGND) | mag, LEF, CDL, Liberty (tt) |
+
+Everything the specification asks for and that is not built or not met is on `UNMET.md`.
+
+## Layout of the repository
+
+- `cells/<cell>.spice`: each cell's source netlist: the synthesiser's input and the LVS schematic
+  (written as text, not extracted from a layout).
+- `zucas/tech.py`: technology and template data, the one place every stage reads (rule values,
+  pitches, the SITE, tracks, rails, device rows, nwell and implant edges, tap reach).
+- `zucas/cells.py`: the cell list (ports, directions, functions, DCVS input pairs).
+- `zucas/synth/`: the synthesiser, one module a stage:
+  `s1_parse` (SPICE) → `s2_merge` (share tree nodes and devices) → `s3_fold` (fingers) →
+  `s4_euler` (diffusion order) → `s5_place` → `s6_route` (li1 and met1) → `s7_magwrite` (`.mag`);
+  `build.py` runs them, `tapcell.py` draws the tap cell from the template.
+- `zucas/signoff/`: Magic views (GDS, LVS and parasitic netlists, LEF), DRC (Magic and the kit's
+  KLayout deck), LVS (netgen, plus a port-order check), CDL, the kit-copy XOR check.
+- `zucas/char/`: ngspice characterisation, Liberty and Verilog writers.
+- `zucas/block/`: the small routed block (OpenROAD, OpenSTA, block DRC and LVS).
+- `library/<view>/`: released views; `build/`: everything generated (ignored by git).
+- `tests/`: the tests and gates; `tests/cases/`: inputs the project wrote itself.
+
+## Template (the specification, section 3)
+
+The thesis's pitch equation P = S + 2(E + C/2), recomputed from the kit's rules
+(`zucas/tech.py`, checked against the kit's KLayout deck by `tests/test_tech.py`):
+
+| pitch | S | E | C | P | thesis, table 1 |
+|---|---|---|---|---|---|
+| met1 / mcon | 0.14 | 0.03 (m1.4) | 0.17 | 0.37 µm | 0.37 µm |
+| met1 / mcon, two-adjacent-edge enclosure | 0.14 | 0.06 (m1.5) | 0.17 | 0.43 µm | |
+| met2 / via | 0.14 | 0.055 (m2.4) | 0.15 | 0.40 µm | |
+| met2 / via, two-adjacent-edge enclosure | 0.14 | 0.085 (m2.5) | 0.15 | 0.46 µm | 0.46 µm |
+
+As in the thesis, the template uses a fixed met1 pitch of 0.40 µm (12 tracks: a 4.8 µm row) and
+a 0.46 µm site. The library's numbers:
+
+| item | value |
+|---|---|
+| SITE | `zucas12t_site`, 0.46 × 4.80 µm, CLASS CORE, SYMMETRY Y |
+| horizontal tracks | y = 0.20 + 0.40 k (12 a row; the first and last lie under the rails) |
+| vertical tracks | x = 0.23 + 0.46 k |
+| met1 rails | 0.48 µm wide, centred on the row edges; li1 rails 0.17 µm |
+| n diffusion | y from 0.235 (or 0.275) to at most 1.16 µm (W_N ≤ 0.925 µm unfolded) |
+| p diffusion | y from at least 1.755 to 4.565 (or 4.525) µm (W_P ≤ 2.81 µm unfolded) |
+| nwell edge | y = 1.54 µm, every cell (the tap cell's nwell reaches 0.19 µm past its sides) |
+| implants | nsdm below, psdm above y = 1.55 µm (logic cells) and y = 1.13 µm (tap cell), full width |
+| pins | met1 on a horizontal track, covering at least two vertical tracks, over li1 |
+| tap spacing | every diffusion point within 15 µm of a tap (kit rule LU.2/LU.3): taps at most 30 µm apart |
