@@ -116,7 +116,7 @@ def _pin_span(xs, width):
     return best[1], best[2]
 
 
-def _net_shapes(net, terms, t, offsets, is_port, width):
+def _net_shapes(net, terms, t, offsets, is_port, width, steps):
     """Shapes (drawn, check-only) for one net on track t with the given pad offsets."""
     drawn, check = [], []
     mx = []
@@ -130,7 +130,7 @@ def _net_shapes(net, terms, t, offsets, is_port, width):
             drawn.append(r)
             mx.append(c.x)
             continue
-        o = offsets[gi]
+        m, orient = offsets[gi]
         gi += 1
         if kind == "g2":
             gn, gp = term[1], term[2]
@@ -151,14 +151,19 @@ def _net_shapes(net, terms, t, offsets, is_port, width):
                     return None
                 lo, hi = t - P_HALF, g.y0 - ENDCAP
             vert = Rect("poly", x - P_HALF, min(lo, hi - 1), x + P_HALF, max(hi, lo + 1), net)
+        o = m * steps[term[1].row]
         px = x + o
-        polys = [vert, Rect("poly", px - PAD_PX, t - PAD_PY, px + PAD_PX, t + PAD_PY, net)]
+        # a pad's poly and li1 take the larger enclosure (licon.8a, li.5) along x ("h") or y ("v")
+        ex, ey = (PAD_PX, PAD_PY) if orient == "h" else (PAD_PY, PAD_PX)
+        lx, ly = (PAD_PX, C_HALF) if orient == "h" else (C_HALF, PAD_PX)
+        polys = [vert, Rect("poly", px - ex, t - ey, px + ex, t + ey, net)]
         if o:
-            polys.append(Rect("poly", min(x, px) - P_HALF, t - P_HALF, max(x, px) + P_HALF, t + P_HALF, net))
+            # the jog is as tall as the pad, so that pad, jog and gate leave no poly notch
+            polys.append(Rect("poly", min(x - P_HALF, px - ex), t - ey, max(x + P_HALF, px + ex), t + ey, net))
         drawn += polys
         check += [Rect("polyext", p.x0, p.y0, p.x1, p.y1, net) for p in polys]
         drawn.append(Rect("polycont", px - C_HALF, t - C_HALF, px + C_HALF, t + C_HALF, net))
-        drawn.append(Rect("li1", px - PAD_PX, t - C_HALF, px + PAD_PX, t + C_HALF, net))
+        drawn.append(Rect("li1", px - lx, t - ly, px + lx, t + ly, net))
         mx.append(px)
     need_m1 = is_port or len(terms) > 1
     pin = None
@@ -176,9 +181,10 @@ def _net_shapes(net, terms, t, offsets, is_port, width):
     return drawn, check, pin
 
 
-def _offset_choices(n_gates, step):
+def _offset_choices(n_gates):
+    """Pad place and orientation of each gate: own column first, then one step aside."""
     import itertools
-    opts = (0, -step, step)
+    opts = [(m, r) for m in (0, -1, 1) for r in ("h", "v")]
     return list(itertools.product(opts, repeat=n_gates))
 
 
@@ -210,7 +216,6 @@ def route(pl, ports, max_tries=200000):
     if bad:
         raise RouteError(f"placement conflicts before routing: {bad[:3]}")
     order = sorted(terms, key=lambda n: (-len(terms[n]), n))
-    step = min(pl.step.values())
     tries = [0]
     result = {}
 
@@ -223,11 +228,11 @@ def route(pl, ports, max_tries=200000):
         mean = sum(ys) / len(ys)
         n_g = sum(1 for tm in tl if tm[0] != "c")
         for t in sorted(TRACKS_Y[1:-1], key=lambda y: (abs(y - mean), y)):
-            for offs in _offset_choices(n_g, step):
+            for offs in _offset_choices(n_g):
                 tries[0] += 1
                 if tries[0] > max_tries:
                     raise RouteError(f"no route within {max_tries} tries")
-                got = _net_shapes(net, tl, t, offs, net in signal_ports, width)
+                got = _net_shapes(net, tl, t, offs, net in signal_ports, width, pl.step)
                 if got is None:
                     continue
                 drawn, check, pin = got
