@@ -478,9 +478,9 @@ def test_only_contact_of_a_node_removed_fails(patch, base, tmp_path):
     rects = mag_rects(mag.read_text(), layer)
     nodes = nodes_of(magdir, name, layer, rects, tmp_path)
     mine = [r for r, n in zip(rects, nodes) if n == node]
+    # the patch's count of that contact type on the node: 1 means it is the only one
     assert len(mine) == int(kv["count"]), \
         f"{name}: node {node} has {len(mine)} {layer} rects, the patch says {kv['count']} ({nodes})"
-    # node A has no other contact of any type to the layer it joins (it is the only one)
     edits = []
     for r in mine:
         edits += [f"box {r[0]} {r[1]} {r[2]} {r[3]}", f"erase {layer}"]
@@ -550,3 +550,28 @@ def test_inner_node_cut_fails(patch, base, tmp_path):
     v = L.lvs(net, SRC / f"{kv['cell']}.spice", name, tmp_path / "lvs")
     assert not v.ok, v.summary()
     assert not v.netgen_ok, "netgen itself must fail this:\n" + v.summary()
+
+
+# --- several cells: one fails, the rest pass --------------------------------------------------
+
+def test_cli_one_cell_fails_the_rest_pass(base, tmp_path, capsys):
+    """`python -m zucas.signoff.lvs` over all cells: inv_1 damaged (w-inv_1-nfet.patch, first
+    just-past value) fails the run while the other cells still pass."""
+    kv = read_patch(CASES / "w-inv_1-nfet.patch")
+    lay = tmp_path / "lvs"
+    lay.mkdir()
+    for c in CELLS:
+        shutil.copy(base(c.short).netlist, lay / f"{c.name}.spice")
+    model, wref = kv["device"].split()
+    bad = floats(kv["fail"])[0]
+    f = lay / f"{BY_SHORT['inv_1'].name}.spice"
+    f.write_text(set_param(f.read_text(), model, wref.removeprefix("w="), kv["param"], bad))
+    rc = L.main(["--layout", str(lay), "--schematic", str(SRC), "--work", str(tmp_path / "w")])
+    out = capsys.readouterr().out
+    assert rc == 1, out
+    for c in CELLS:
+        want = "FAIL" if c.short == "inv_1" else "PASS"
+        assert f"{c.name}: {want}" in out, out
+    rc = L.main(["--layout", str(base("inv_1").netlist.parent), "--schematic", str(SRC),
+                 "--work", str(tmp_path / "w2"), "inv_1"])
+    assert rc == 0

@@ -9,7 +9,7 @@ on copies of the two netlists, and judges:
    later line may hold `Property errors were found.`, `failed` or `do not match`; any other
    later line than `.` is an unparsed state and fails; so does a line anywhere saying
    `... with port errors`, `... with property errors` or `Netlists do not match` (the
-   specification, section 10.3; /work/shared/notes/toolchain.md, "netgen");
+   specification, section 10.3; shared/notes/toolchain.md, "netgen");
 2. the port order: the `.subckt <cell>` port lists of the two netlists must be equal, name by
    name and in order (netgen matches top-level pins by name, so a swap passes netgen).
 
