@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 CELLS  := $(shell $(PY_SYS) -c "from zucas.cells import CELLS; print(' '.join(c.short for c in CELLS))")
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup library mag views lef cdl lib verilog test block clean
+.PHONY: setup library mag views lef cdl lib verilog lvs test block clean
 
 setup: $(VENV)/.ok
 $(VENV)/.ok: requirements.txt
@@ -37,6 +37,10 @@ lib: views
 # 5. Verilog with specify delays taken from the Liberty
 verilog: setup
 	$(PY) -m zucas.char.verilog --lib library/lib/zucas12t__tt_025C_1v80.lib --out library/verilog/zucas12t.v
+
+# LVS of every cell (netgen with the kit's setup, plus the port-order check)
+lvs: views
+	$(PY) -m zucas.signoff.lvs --layout build/lvs --schematic cells --work build/signoff-lvs $(CELLS)
 
 library: mag views lef cdl lib verilog
 
