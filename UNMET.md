@@ -45,5 +45,9 @@ no release is cut while it holds a row.
   the loads upsized until the ss latch no longer flips (ratio check not built).
 
 ## Continuous integration (the specification, section 10)
+- 10.3 for `tap_1`: netgen does not compare a cell without devices (it reports "has no elements
+  and/or nodes. Not checked."). The LVS gate accepts that only when both netlists have no devices
+  and the port lists agree in order; the tap is judged by its DC test (tap | inv_1 | tap,
+  extracted) instead of a netgen match.
 - 10.4: the ss corner of the extraction-and-simulation check uses `ss_100C_1v60` only.
 - Sequential cells and their Liberty arcs: none built.
