@@ -135,10 +135,12 @@ def apply_spacing_patch(mag_text, patch):
     gap, axis, a, b, ov = found
     assert gap >= rule, f"the cell already has a {patch['layer']} gap of {tech.um(gap)} um"
     delta = gap - (rule - cut)
+    # a finger of the minimum width, so that no wide-metal rule applies instead
+    lo, hi = ov[0], ov[0] + width
     if axis == 0:
-        stub = (a[2], ov[0], a[2] + delta, ov[1])
+        stub = (a[2], lo, a[2] + delta, hi)
     else:
-        stub = (ov[0], a[3], ov[1], a[3] + delta)
+        stub = (lo, a[3], hi, a[3] + delta)
     line = "rect %d %d %d %d" % stub
     lines = mag_text.splitlines()
     sec = f"<< {patch['paint']} >>"
@@ -150,8 +152,11 @@ def apply_spacing_patch(mag_text, patch):
     return "\n".join(lines) + "\n", stub
 
 
-def patched_copy(tmp, patch_path):
+def patched_copy(tmp, patch_path, cut_um=None):
+    """cut_um overrides the patch's cut (0: the control, whose gap ends exactly at the rule)."""
     patch = read_patch(patch_path)
+    if cut_um is not None:
+        patch["cut_um"] = str(cut_um)
     d = Path(tmp) / "mag"
     d.mkdir(parents=True)
     cell = BY_SHORT[patch["cell"]].name
@@ -167,18 +172,22 @@ SPACING_PATCHES = ["li1_spacing.patch", "met1_spacing.patch"]
 
 @pytest.fixture(scope="module")
 def patched_results(tmp_path_factory):
-    def one(name):
+    """Each spacing patch as written (cut 0.005 um) and its control (cut 0: the same stub
+    ending exactly at the rule), each on its own copy."""
+    def one(job):
+        name, cut = job
         tmp = tmp_path_factory.mktemp(name.replace(".", "_"))
-        patch, d, stub = patched_copy(tmp, CASES / name)
-        return name, (patch, stub, magic_drc.check_array(f"drc_{patch['cell']}", d,
-                                                         magic_drc.cell_row(patch["cell"]), tmp))
+        patch, d, stub = patched_copy(tmp, CASES / name, cut)
+        return job, (patch, stub, magic_drc.check_array(f"drc_{patch['cell']}", d,
+                                                        magic_drc.cell_row(patch["cell"]), tmp))
+    jobs = [(n, None) for n in SPACING_PATCHES] + [(n, 0) for n in SPACING_PATCHES]
     with concurrent.futures.ThreadPoolExecutor(max_workers=magic_drc.MAX_PROCS) as ex:
-        return dict(ex.map(one, SPACING_PATCHES))
+        return dict(ex.map(one, jobs))
 
 
 @pytest.mark.parametrize("name", SPACING_PATCHES)
 def test_spacing_cut_fails_magic_and_klayout_each(patched_results, name):
-    patch, stub, r = patched_results[name]
+    patch, stub, r = patched_results[(name, None)]
     assert r.magic is not None and r.klayout is not None, r.summary()
     assert not r.ok
     assert any(patch["magic_expect"] in why for why in r.magic.rules), \
@@ -188,6 +197,13 @@ def test_spacing_cut_fails_magic_and_klayout_each(patched_results, name):
     # each tool fails on its own
     assert magic_drc.verdict(r.magic.count, r.klayout.categories, 0)
     assert magic_drc.verdict(0, r.klayout.categories, r.klayout.count)
+
+
+@pytest.mark.parametrize("name", SPACING_PATCHES)
+def test_spacing_exactly_at_the_rule_passes_both_tools(patched_results, name):
+    """The other side of the limit: the same stub, ending exactly at the rule, is clean."""
+    patch, stub, r = patched_results[(name, 0)]
+    assert r.ok, f"stub {stub}:\n{r.summary()}"
 
 
 # ---------------------------------------------------------------- removed / garbled inputs

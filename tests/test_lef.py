@@ -45,12 +45,12 @@ def test_every_cell_on_the_site(regenerated):
         t = (regenerated / f"{c.name}.lef").read_text()
         assert f"  SITE {TEMPLATE.site_name} ;" in t
         w, h = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", t).groups())
-        assert h == TEMPLATE.height
+        assert h == round(TEMPLATE.height, 3)
         assert abs(w / TEMPLATE.site_w - round(w / TEMPLATE.site_w)) < 1e-9, f"{c.name}: width {w}"
 
 
 # ---------------------------------------------------------------- must fail
-PIN_PATCH = """# DELIBERATE TEST BUG: the first RECT of the first PIN is moved 0.46 um right, off its shape.
+PIN_PATCH = """# DELIBERATE TEST BUG: the first RECT of the first PIN is moved sideways (0.46 or 0.005 um).
 # Applied by tests/test_lef.py to a COPY of library/lef in a temp dir, never to library/lef.
 """
 
@@ -75,11 +75,13 @@ def move_first_pin_rect(text, dx=0.46):
     raise AssertionError("no PIN RECT found")
 
 
-def test_pin_moved_off_its_shape_fails(regenerated, tmp_path):
+@pytest.mark.parametrize("dx", [0.46, 0.005, -0.005])
+def test_pin_moved_off_its_shape_fails(regenerated, tmp_path, dx):
+    """Moved by a site, and by one grid step either way."""
     assert PIN_PATCH.startswith("# DELIBERATE TEST BUG")
     d = _copy(tmp_path)
     p = d / f"{CELLS[0].name}.lef"
-    text, old, new = move_first_pin_rect(p.read_text())
+    text, old, new = move_first_pin_rect(p.read_text(), dx)
     assert old != new
     p.write_text(text)
     diffs = lef.compare(d, regenerated)

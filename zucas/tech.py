@@ -45,6 +45,7 @@ RULES = {
     "licon.8a": 0.08,     # poly enclosure of licon, one of two opposite sides
     "licon.11": 0.055,    # licon on diff to gate spacing
     "licon.14": 0.19,     # licon on poly to diff spacing
+    "licon.9": 0.235,     # licon on poly to p diff (Magic: "licon.9 + psdm.5a")
     # li1
     "li.1": 0.17,         # li1 width
     "li.3": 0.17,         # li1 spacing
@@ -86,7 +87,7 @@ THESIS_TABLE_1 = {"P_m1": 0.37, "P_m2": 0.46}   # as printed in the thesis, tabl
 # What the template uses (fixed, as in the thesis, section 3.1.1):
 TRACK_PITCH_Y = 0.40     # met1 (horizontal) track pitch
 N_TRACKS = 12
-ROW_HEIGHT = TRACK_PITCH_Y * N_TRACKS   # 4.8 um
+ROW_HEIGHT = round(TRACK_PITCH_Y * N_TRACKS, 3)   # 4.8 um
 SITE_WIDTH = 0.46        # from the thesis's met2 pitch
 
 
@@ -107,16 +108,13 @@ class Template:
     # device rows (diffusion y ranges)
     ndiff_y0: float = 0.235       # poly end cap (0.13) + half poly spacing (0.105)
     ndiff_y1_max: float = 1.16    # = nwell edge - difftap.9 (rounded down to grid)
-    pdiff_y0_min: float = 1.755   # = poly-contact row top + licon.14
+    pdiff_y0_min: float = 1.755   # a gate pad on the track at 1.40 keeps licon.9 (0.235) below it
     pdiff_y1: float = 4.565       # 4.8 - 0.235
     nwell_y0: float = 1.54        # nwell bottom edge (all cells)
     # licons of a contact column stay inside these, so that their li1 (licon + li.5) keeps
     # li.3 from the li1 rails: 0.085 + 0.17 + 0.08 from each row edge
     cut_y_min: float = 0.335
     cut_y_max: float = 4.465
-    # poly-contact row between the device rows
-    pc_y0: float = 1.365
-    pc_y1: float = 1.535
     # implants (drawn full width as Magic mask hints): nsdm below, psdm above this y.
     # Logic cells and the tap cell split at heights 0.42 um apart (>= nsdm.1/psdm.1, 0.38 um),
     # so that no corner of one implant touches a corner of the same implant across a cell edge.

@@ -3,7 +3,6 @@
 Every rule group of the deck is off unless switched on; a report with no rule categories
 means the deck checked nothing, and is refused (the run is invalid, not clean).
 """
-import os
 import shutil
 import subprocess
 import xml.etree.ElementTree as ET
@@ -14,6 +13,8 @@ from zucas.signoff.views import SignoffError, pdk_dir
 
 # The deck's switches (read from the deck's own `if $<name> == ...` lines): the five rule
 # groups on; sram_exclude=0 so that no cell is left out by name. threads: one core per run.
+# Note: with seal=1 the deck leaves ring-shaped (holed) licons out of licon.1; Magic
+# drc(full) still checks every contact's size, and both tools must pass.
 SWITCHES = {"feol": "1", "beol": "1", "offgrid": "1", "floating_met": "1", "seal": "1",
             "sram_exclude": "0"}
 THREADS = 1

@@ -217,13 +217,13 @@ def gate(magdir, run_dir, shorts=None, procs: int = MAX_PROCS) -> list:
     if not logic:
         raise SignoffError("no non-tap cell to check")
     jobs = [(f"drc_{s}", cell_row(s)) for s in logic]
+    early = []
     try:
         jobs.append(("drc_all", all_cells_row(magdir, logic)))
-    except SignoffError as e:
-        return [ArrayResult("drc_all", failures=[str(e)])] + [
-            check_array(n, magdir, r, run_dir) for n, r in jobs]
+    except SignoffError as e:          # a cell without a usable .mag: that array fails
+        early.append(ArrayResult("drc_all", failures=[str(e)]))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(procs, MAX_PROCS))) as ex:
-        return list(ex.map(lambda j: check_array(j[0], magdir, j[1], run_dir), jobs))
+        return list(ex.map(lambda j: check_array(j[0], magdir, j[1], run_dir), jobs)) + early
 
 
 def main(argv=None):

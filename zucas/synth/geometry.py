@@ -47,8 +47,10 @@ SPACING = {
 }
 # Spacing between shapes of two layers whatever their nets.
 CROSS = {
-    ("polycont", "diff"): tech.RULES["licon.14"],
-    ("polyext", "diff"): tech.RULES["poly.4"],
+    ("polycont", "ndiff"): tech.RULES["licon.14"],
+    ("polycont", "pdiff"): tech.RULES["licon.9"],
+    ("polyext", "ndiff"): tech.RULES["poly.4"],
+    ("polyext", "pdiff"): tech.RULES["poly.4"],
 }
 
 

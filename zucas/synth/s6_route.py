@@ -20,7 +20,8 @@ P_HALF = du(RULES["poly.1a"]) // 2          # 15: half gate length
 ENDCAP = du(RULES["poly.8"])                # 26
 C_HALF = du(RULES["licon.1"]) // 2          # 17
 LI_ENC = du(RULES["li.5"])                  # 16
-PC_DIFF = du(RULES["licon.14"])             # 38
+PC_NDIFF = du(RULES["licon.14"])            # 38: poly contact to n diffusion
+PC_PDIFF = du(RULES["licon.9"])             # 47: poly contact to p diffusion
 PAD_PX = C_HALF + du(RULES["licon.8a"])     # 33: poly pad half width (x)
 PAD_PY = C_HALF + du(RULES["licon.8"])      # 27: poly pad half height (y)
 M1_X = C_HALF + du(RULES["m1.5"])           # 29: met1 beyond an end mcon (x)
@@ -136,18 +137,18 @@ def _net_shapes(net, terms, t, offsets, is_port, width, steps):
             gn, gp = term[1], term[2]
             x = gn.x
             lo, hi = gn.y1 + ENDCAP, gp.y0 - ENDCAP
-            if not (gn.y1 + PC_DIFF + C_HALF <= t <= gp.y0 - PC_DIFF - C_HALF):
+            if not (gn.y1 + PC_NDIFF + C_HALF <= t <= gp.y0 - PC_PDIFF - C_HALF):
                 return None
             vert = Rect("poly", x - P_HALF, lo, x + P_HALF, hi, net)
         else:
             g = term[1]
             x = g.x
             if g.row == "n":
-                if t - C_HALF < g.y1 + PC_DIFF:
+                if t - C_HALF < g.y1 + PC_NDIFF:
                     return None
                 lo, hi = g.y1 + ENDCAP, t + P_HALF
             else:
-                if t + C_HALF > g.y0 - PC_DIFF:
+                if t + C_HALF > g.y0 - PC_PDIFF:
                     return None
                 lo, hi = t - P_HALF, g.y0 - ENDCAP
             vert = Rect("poly", x - P_HALF, min(lo, hi - 1), x + P_HALF, max(hi, lo + 1), net)
@@ -207,7 +208,7 @@ def route(pl, ports, max_tries=200000):
     fixed_draw = _rails(width)
     fixed_check = []
     for (row, x0, y0, x1, y1) in pl.diffs:
-        fixed_check.append(Rect("diff", x0, y0, x1, y1, ""))
+        fixed_check.append(Rect("ndiff" if row == "n" else "pdiff", x0, y0, x1, y1, ""))
     for g in pl.gates:
         fixed_draw.append(_gate_fixed(g))
     for c in pl.contacts:
