@@ -5,9 +5,10 @@ PY_SYS ?= python3
 VENV   := build/venv
 PY     := $(VENV)/bin/python
 CELLS  := $(shell $(PY_SYS) -c "from zucas.cells import CELLS; print(' '.join(c.short for c in CELLS))")
+DCVS_CELLS := $(shell $(PY_SYS) -c "from zucas.cells import CELLS; print(' '.join(c.short for c in CELLS if c.pairs))")
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup library mag views lef cdl lib verilog lvs test block clean
+.PHONY: setup library mag views lef cdl lib verilog lvs ratio test block clean
 
 setup: $(VENV)/.ok
 $(VENV)/.ok: requirements.txt
@@ -41,6 +42,10 @@ verilog: setup
 # LVS of every cell (netgen with the kit's setup, plus the port-order check)
 lvs: views
 	$(PY) -m zucas.signoff.lvs --layout build/lvs --schematic cells --work build/signoff-lvs $(CELLS)
+
+# ratio margin of every DCVS cell at ss (the specification, section 4.2)
+ratio: views
+	$(PY) -m zucas.char.ratio --pex build/pex --report build/reports/ratio_margin.txt $(DCVS_CELLS)
 
 library: mag views lef cdl lib verilog
 

@@ -1,0 +1,212 @@
+"""Ratio check of a DCVS cell (the specification, sections 4.2 and 9.2).
+
+The cross-coupled loads and the NMOS trees form a ratioed latch: a tree must pull its output
+down against the load that still holds it high. This check drives the extracted netlist (with
+parasitics) through every complementary input vector in Gray-code order, each pair's inputs
+ramping with 3.2 ns 20-80 % slews, at ss with VPWR = 1.60 V, at -40 C and at 100 C, with the
+smallest grid load (0.05 pF) on both outputs, and asks after each step that X and X_N have
+reached the cell's function (above 90 % / below 10 % of VPWR).
+
+The margin is the largest factor k of LOAD_FACTORS by which both load widths can be multiplied
+with every step still correct at both temperatures (every smaller factor passing too). One
+ngspice session per temperature runs every factor side by side.
+
+    python -m zucas.char.ratio --pex build/pex dcvs_and2_1
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+from zucas.cells import BY_SHORT
+from zucas.synth.s2_merge import input_vectors
+from zucas.char import boolexpr
+
+LOAD_FACTORS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32)
+TEMPS_C = (-40.0, 100.0)
+VDD = 1.60
+SECTION = "ss"
+SLEW_NS = 3.2                 # 20-80 %
+RAMP_NS = SLEW_NS / 0.6       # 0-100 %
+STEP_NS = 60.0                # time per input vector
+LOAD_PF = 0.05
+HI, LO = 0.9, 0.1
+
+
+class RatioError(RuntimeError):
+    pass
+
+
+def gray_vectors(cell):
+    """The cell's complementary vectors in an order where neighbours differ in one pair."""
+    free = [t for t, _ in cell.pairs]
+    n = len(free)
+    out = []
+    for i in range(2 ** n):
+        g = i ^ (i >> 1)
+        v = {}
+        for j, t in enumerate(free):
+            v[t] = (g >> (n - 1 - j)) & 1
+        for t, c in cell.pairs:
+            v[c] = 1 - v[t]
+        out.append(v)
+    assert len(out) == len(list(input_vectors(cell.inputs, cell.pairs)))
+    return out
+
+
+def scale_loads(netlist_text, cell_name, k, new_name):
+    """Copy of the cell's subckt, renamed, with every pfet's w multiplied by k."""
+    out, inside, n = [], False, 0
+    for line in netlist_text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            f = line.split()
+            if f[1] != cell_name:
+                raise RatioError(f"netlist defines {f[1]}, expected {cell_name}")
+            line = " ".join([f[0], new_name] + f[2:])
+            inside = True
+        elif low.startswith(".ends"):
+            line = ".ends"
+            inside = False
+        elif inside and "sky130_fd_pr__pfet_01v8" in line:
+            m = re.search(r"\bw=([0-9.eE+-]+)", line)
+            if not m:
+                raise RatioError(f"pfet line without w=: {line}")
+            line = line[:m.start()] + f"w={float(m.group(1)) * k:.4f}" + line[m.end():]
+            n += 1
+        out.append(line)
+    if n == 0:
+        raise RatioError("no pfet load found in the netlist")
+    return "\n".join(out) + "\n"
+
+
+def deck(cell, netlist_text, temp_c, factors):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RatioError("PDK_ROOT is not set")
+    lib = os.path.join(pdk, "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not os.path.isfile(lib):
+        raise RatioError(f"model library not found: {lib}")
+    vecs = gray_vectors(cell)
+    lines = [f"* ratio check of {cell.name}, ss, {temp_c} C, {VDD} V",
+             f'.lib "{lib}" {SECTION}', f".temp {temp_c}",
+             ".option method=gear reltol=1e-4"]
+    for k in factors:
+        lines.append(scale_loads(netlist_text, cell.name, k, f"cell_k{k}"))
+    lines.append(f"Vpwr vpwr 0 {VDD}")
+    # inputs: each input follows its value through the vector sequence, ramping at step starts
+    for pin in cell.inputs:
+        pts = [(0.0, vecs[0][pin] * VDD)]
+        for i in range(1, len(vecs) + 1):
+            prev, cur = vecs[i - 1][pin], vecs[i % len(vecs)][pin]
+            t0 = i * STEP_NS
+            pts.append((t0, prev * VDD))
+            pts.append((t0 + RAMP_NS, cur * VDD))
+        pwl = " ".join(f"{t:.4f}n {v:.4f}" for t, v in pts)
+        lines.append(f"V{pin} in_{pin} 0 PWL({pwl})")
+    for k in factors:
+        conn = []
+        for p in cell.ports:
+            if p in cell.inputs:
+                conn.append(f"in_{p}")
+            elif p in cell.outputs:
+                conn.append(f"o_{p}_k{k}")
+            elif p in ("VPWR", "VPB"):
+                conn.append("vpwr")
+            else:
+                conn.append("0")
+        lines.append(f"X{k} {' '.join(conn)} cell_k{k}")
+        for o in cell.outputs:
+            lines.append(f"C_{o}_k{k} o_{o}_k{k} 0 {LOAD_PF}p")
+    t_end = (len(vecs) + 1) * STEP_NS
+    lines += [".control", f"tran 0.05n {t_end}n"]
+    for i in range(len(vecs) + 1):
+        t = (i + 1) * STEP_NS - 1.0
+        for k in factors:
+            for o in cell.outputs:
+                lines.append(f"meas tran s{i}_{o}_k{k} FIND v(o_{o}_k{k}) AT={t:.3f}n")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vecs
+
+
+def run(cell, netlist_text, temp_c, factors, workdir):
+    text, vecs = deck(cell, netlist_text, temp_c, factors)
+    os.makedirs(workdir, exist_ok=True)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ngbehavior=hsa\n")
+    path = os.path.join(workdir, "ratio.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    r = subprocess.run(["ngspice", "-b", "ratio.sp"], cwd=workdir, capture_output=True, text=True)
+    vals = {}
+    for line in r.stdout.splitlines():
+        m = re.match(r"^\s*(s\d+_\w+_k\d+)\s*=\s*([-0-9.eE+]+)", line)
+        if m:
+            vals[m.group(1).lower()] = float(m.group(2))
+    # every step of every factor must have been measured
+    verdict = {}
+    for k in factors:
+        ok = True
+        for i in range(len(vecs) + 1):
+            v = vecs[i % len(vecs)]
+            for o in cell.outputs:
+                key = f"s{i}_{o}_k{k}".lower()
+                if key not in vals:
+                    raise RatioError(f"ngspice gave no value for {key} (rc={r.returncode}):\n"
+                                     f"{r.stdout[-1500:]}{r.stderr[-800:]}")
+                want = boolexpr.evaluate(boolexpr.parse(cell.functions[o]), v)
+                got = vals[key]
+                if want and got < HI * VDD or not want and got > LO * VDD:
+                    ok = False
+        verdict[k] = ok
+    return verdict
+
+
+def margin(cell, netlist_text, workdir, factors=LOAD_FACTORS, temps=TEMPS_C):
+    """(margin, {temp: {k: ok}}); margin 0 when the cell as built fails."""
+    per_temp = {}
+    for t in temps:
+        per_temp[t] = run(cell, netlist_text, t, factors, os.path.join(workdir, f"T{t:g}"))
+    return combine(per_temp, factors), per_temp
+
+
+def combine(per_temp, factors):
+    """Largest factor up to which every factor passes at every temperature (0: none)."""
+    m = 0
+    for k in factors:
+        if all(v[k] for v in per_temp.values()):
+            m = k
+        else:
+            break
+    return m
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--pex", required=True)
+    ap.add_argument("--work", default="build/ratio")
+    ap.add_argument("--report", default="build/reports/ratio_margin.txt")
+    ap.add_argument("cells", nargs="+")
+    a = ap.parse_args(argv)
+    rows, bad = [], 0
+    for short in a.cells:
+        cell = BY_SHORT[short]
+        if not cell.pairs:
+            raise SystemExit(f"{short} is not a DCVS cell")
+        text = open(os.path.join(a.pex, f"{cell.name}.spice")).read()
+        m, per = margin(cell, text, os.path.join(a.work, short))
+        bad += m < 1
+        rows.append(f"{cell.name}: ratio margin {m}x (largest load-width factor of "
+                    f"{list(LOAD_FACTORS)} that still flips at ss, 1.60 V, -40 C and 100 C, "
+                    f"3.2 ns input slews)")
+    os.makedirs(os.path.dirname(a.report), exist_ok=True)
+    with open(a.report, "w") as f:
+        f.write("\n".join(rows) + "\n")
+    print("\n".join(rows))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

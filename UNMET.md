@@ -16,9 +16,11 @@ no release is cut while it holds a row.
 ## Sizing (the specification, section 4)
 - 4.1: the inverter's W_N/W_P sweep over tt, ss, ff, sf, fs is not built; `inv_1` uses the
   thesis's 0.88/2.81 µm as a stand-in.
-- 4.2: the DCVS loads are not sized by the ratio method; `dcvs_and2_1` uses 0.88 µm tree devices
-  and 0.64 µm loads (the least width with two contacts per drain). The ratio margin at ss,
-  −40 °C and 100 °C, 1.60 V, with 3.2 ns input slews is not measured or reported per cell.
+- 4.2: the DCVS loads are not chosen by a sizing search; `dcvs_and2_1` uses 0.88 µm tree devices
+  and 0.64 µm loads (the least width with two contacts per drain), and the ratio check
+  (`tests/test_ratio.py`, `make ratio`) only confirms that these flip at ss, −40 °C and 100 °C,
+  1.60 V, with 3.2 ns input slews, and measures the margin (largest load-width factor that
+  still flips).
 
 ## Synthesiser (the specification, section 5)
 - A tree with devices of unequal widths in one Euler trail is refused by the placer (it would
@@ -38,11 +40,9 @@ no release is cut while it holds a row.
   those corners are not built.
 
 ## Acceptance (the specification, section 9)
-- 9.2 ratio margin at ss with 3.2 ns slews: not built (see Sizing).
 - 9.3 delay after extraction against the kit's cells: not tabulated.
 - 9.5 planted patches not built: the synthesiser drops the shared contact at a fold (no built
-  cell has a folded device yet); the `A1`/`B1` pins of `dcvs_ao21_1` swapped (cell not built);
-  the loads upsized until the ss latch no longer flips (ratio check not built).
+  cell has a folded device yet); the `A1`/`B1` pins of `dcvs_ao21_1` swapped (cell not built).
 
 ## Continuous integration (the specification, section 10)
 - 10.3 for `tap_1`: netgen does not compare a cell without devices (it reports "has no elements
