@@ -35,9 +35,13 @@ def test_euler_matches_exhaustive_on_at_least_18():
         n += 1
         if got != best:
             misses.append((os.path.basename(path), got, best))
-    for name, got, best in misses:
-        print(f"Euler miss: {name}: synthesiser {got} breaks, exhaustive {best}")
-    print(f"Euler acceptance: {n - len(misses)}/{n} equal to the exhaustive search")
+    lines = [f"Euler miss: {name}: synthesiser {got} breaks, exhaustive {best}" for name, got, best in misses]
+    lines.append(f"Euler acceptance: {n - len(misses)}/{n} cases with the exhaustive search's break count")
+    print("\n".join(lines))
+    root = os.path.dirname(os.path.dirname(HERE))
+    os.makedirs(os.path.join(root, "..", "build", "reports"), exist_ok=True)
+    with open(os.path.join(root, "..", "build", "reports", "euler.txt"), "w") as f:
+        f.write("\n".join(lines) + "\n")
     assert n == 20 and n - len(misses) >= 18
 
 
