@@ -53,7 +53,7 @@ library: mag views lef cdl lib verilog
 block: views
 	$(PY) -m zucas.block.flow --out build/block
 
-test: setup
+test: setup views
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
 clean:

@@ -240,6 +240,17 @@ def test_missing_lib_cell_and_unlinked_instance_fail(run):
     assert sta.check(text, **exp)[0]
 
 
+@pytest.mark.parametrize("section", ["setup tt_025C_1v80", "hold tt_025C_1v80"])
+def test_one_endpoint_missing_fails(run, section):
+    # deliberate test damage: the section loses the path to one output; the other stays
+    text = _report(run)
+    m = re.search(rf"^ZUCAS_SECTION {re.escape(section)}\n(Startpoint: .*?)(?=^Startpoint: )",
+                  text, re.M | re.S)
+    assert m
+    bad = text.replace(m.group(1), "", 1)
+    assert sta.check(bad, **_sta_expect(run))[0]
+
+
 def test_unconstrained_signal_endpoint_fails(run):
     text = _report(run)
     bad = text.replace("ZUCAS_SECTION check_setup\n", "ZUCAS_SECTION check_setup\n"
@@ -288,6 +299,21 @@ def planted(run, tmp_path_factory):
                       "-r", CASES / "plant_met1_spacing.py"], d / "plant.log")
     assert "ZUCAS_PLANTED" in text
     return bad
+
+
+def test_spacing_at_the_rule_is_not_a_spacing_error(run, tmp_path):
+    # the same two squares 0.14 um apart (= m1.2): no spacing error in either tool (the
+    # KLayout deck still flags them as floating metal, m1.x, which is not what is tested here)
+    gds = run["out"] / f"{TOP}.gds"
+    ok = tmp_path / f"{TOP}.gds"
+    tools.run(["klayout", "-zz", "-rd", f"in_gds={gds}", "-rd", f"out_gds={ok}", "-rd",
+               "gap=0.14", "-r", CASES / "plant_met1_spacing.py"], tmp_path / "plant.log")
+    problems, s = drc.parse_magic(drc.run_magic(ok, TOP, tmp_path / "magic.log"))
+    assert problems == [] and s["total"] == 0, s
+    rep = tmp_path / "kl.lyrdb"
+    drc.run_klayout(ok, TOP, rep, tmp_path / "kl.log")
+    _, s = drc.parse_lyrdb(rep)
+    assert s["by_category"].get("m1.2", 0) == 0, s
 
 
 def test_planted_spacing_fails_magic(planted):
@@ -347,7 +373,8 @@ def test_swapped_nets_fail_lvs(run, tmp_path):
     from zucas.cells import CELLS
     schem = [REPO / "cells" / f"{c.short}.spice" for c in CELLS]
     report = lvs.run_netgen(spice, TOP, bad_v, schem, tmp_path)
-    assert lvs.verdict(report.read_text())
+    problems = lvs.verdict(report.read_text())
+    assert any("final result" in p for p in problems), problems
     # the unswapped netlist, same extraction, same call, matches
     (tmp_path / "good").mkdir()
     good = lvs.run_netgen(spice, TOP, src, schem, tmp_path / "good")
@@ -366,6 +393,19 @@ def test_netgen_report_damage_fails(run):
                 text.replace("Final result:", "Netlists match uniquely with port errors.\n"
                                               "Final result:", 1)):
         assert lvs.verdict(bad)
+
+
+def test_lvs_top_ports_compared(run):
+    spice = (run["out"] / "lvs" / f"{TOP}_extracted.spice").read_text()
+    ver = (run["out"] / f"{TOP}_pwr.v").read_text()
+    assert lvs.port_problems(spice, ver, TOP) == []
+    # deliberate test damage: the layout's top cell loses its `y` port, or gains one
+    lost = re.sub(rf"^(\.subckt {TOP}\b.*?) y(\s)", r"\1\2", spice, count=1, flags=re.M | re.I)
+    assert lost != spice
+    assert lvs.port_problems(lost, ver, TOP)
+    extra = re.sub(rf"^(\.subckt {TOP}\b)", r"\1 nokit", spice, count=1, flags=re.M | re.I)
+    assert lvs.port_problems(extra, ver, TOP)
+    assert lvs.port_problems(spice, ver.replace(f"module {TOP}", "module nokit"), TOP)
 
 
 def test_lvs_port_lists():

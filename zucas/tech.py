@@ -133,6 +133,15 @@ class Template:
     def w_p_max(self):
         return round(self.pdiff_y1 - self.pdiff_y0_min, 3)
 
+    def routing_tracks(self):
+        """Block routing tracks, layer -> (x offset, x pitch, y offset, y pitch), from the die
+        origin. li1, met1, met2 use the template's pitches; met3 and met4 (0.30 um wide, 0.30 um
+        spacing) cannot, and use twice those pitches with the same offsets."""
+        base = (self.track_x_offset, self.track_x_pitch, self.track_y_offset, self.track_y_pitch)
+        wide = (self.track_x_offset, round(2 * self.track_x_pitch, 3),
+                self.track_y_offset, round(2 * self.track_y_pitch, 3))
+        return {"li1": base, "met1": base, "met2": base, "met3": wide, "met4": wide}
+
     def tracks_y(self):
         return [round(self.track_y_offset + k * self.track_y_pitch, 3) for k in range(N_TRACKS)]
 

@@ -1,7 +1,7 @@
 # Place and route a Zucas block with OpenROAD (run by zucas.block.flow).
 # Inputs: named `set` lines in the file given by $::env(ZUCAS_PNR_CONFIG):
 #   tech_lef lefs libs verilog top out_dir site die core tracks_tcl tap tap_distance
-#   fillers rail_w pdn_w pdn_pitch pdn_offset pdn_spacing rcx_rules threads
+#   fillers rail_w pdn_w pdn_pitch pdn_offset pdn_spacing rcx threads
 # Every step that reports a problem stops the script with a non-zero exit.
 source $::env(ZUCAS_PNR_CONFIG)
 
@@ -57,11 +57,14 @@ write_def $out_dir/$top.def
 write_verilog $out_dir/${top}_routed.v
 write_verilog -include_pwr_gnd $out_dir/${top}_pwr.v
 
-# RC extraction for STA (the corner's rules file, paired in zucas/block/corners.py).
-if {$rcx_rules ne ""} {
-  define_process_corner -ext_model_index 0 X
-  extract_parasitics -ext_model_file $rcx_rules
-  write_spef $out_dir/$top.spef
+# RC extraction for STA: one SPEF per corner, with the rules file paired with that corner
+# in zucas/block/corners.py (rcx = {{corner rules_file} ...}).
+define_process_corner -ext_model_index 0 X
+foreach pair $rcx {
+  lassign $pair corner rules
+  extract_parasitics -ext_model_file $rules
+  write_spef $out_dir/${top}_$corner.spef
+  puts "ZUCAS_PNR_SPEF $corner"
 }
 puts "ZUCAS_PNR_DONE"
 exit 0

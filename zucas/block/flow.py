@@ -48,20 +48,15 @@ class Setup:
 
 
 def block_tracks(t=tech.TEMPLATE) -> dict:
-    """Routing tracks from the die origin. li1, met1, met2: the template's (x offset 0.23
-    pitch 0.46, y offset 0.20 pitch 0.40). met3 and met4 (0.30 um wide, 0.30 um spacing)
-    cannot use a 0.40/0.46 um pitch: they use twice the template's pitches, same offsets."""
-    base = (t.track_x_offset, t.track_x_pitch, t.track_y_offset, t.track_y_pitch)
-    wide = (t.track_x_offset, round(2 * t.track_x_pitch, 3),
-            t.track_y_offset, round(2 * t.track_y_pitch, 3))
-    return {"li1": base, "met1": base, "met2": base, "met3": wide, "met4": wide}
+    """Routing tracks of the block: the template's (zucas/tech.py)."""
+    return t.routing_tracks()
 
 
-def _cell_file(folder: Path, name: str, short: str, ext: str):
-    for cand in (folder / f"{name}.{ext}", folder / f"{short}.{ext}"):
-        if cand.is_file():
-            return cand
-    return None
+def _cell_file(folder: Path, name: str, ext: str):
+    """<folder>/<cell name>.<ext>: the GDS cell, LEF macro, Verilog module and SPICE subckt
+    all carry the cell's full name."""
+    cand = folder / f"{name}.{ext}"
+    return cand if cand.is_file() else None
 
 
 def project_setup(out: Path, *, lef_dir=None, lib_dir=None, gds_dir=None, sdc_file=None):
@@ -80,9 +75,9 @@ def project_setup(out: Path, *, lef_dir=None, lib_dir=None, gds_dir=None, sdc_fi
         missing.append(f"site LEF {site_lef}")
     cell_lefs, cell_gds, schem = [], [], []
     for c in CELLS:
-        f = _cell_file(lef_dir, c.name, c.short, "lef")
+        f = _cell_file(lef_dir, c.name, "lef")
         (cell_lefs.append(f) if f else missing.append(f"LEF of {c.name} in {lef_dir}"))
-        g = _cell_file(gds_dir, c.name, c.short, "gds")
+        g = _cell_file(gds_dir, c.name, "gds")
         (cell_gds.append(g) if g else missing.append(f"GDS of {c.name} in {gds_dir}"))
         s = REPO / "cells" / f"{c.short}.spice"
         (schem.append(s) if s.is_file() else missing.append(f"schematic {s}"))
@@ -201,19 +196,21 @@ def run(out: Path, setup: Setup = None) -> Gate:
     sdc_ok = _step(gate, "sdc", do_sdc)
 
     def do_pnr():
-        rc = str(corners.rc_rules("tt_025C_1v80"))
-        if not Path(rc).is_file():
-            raise tools.ToolError(f"RC rules missing: {rc}")
-        res = pnr.run(setup, out, rc)
+        rcx = []
+        for c, _ in setup.libs:
+            rules = corners.rc_rules(c)
+            if not rules.is_file():
+                raise tools.ToolError(f"RC rules missing: {rules}")
+            rcx.append((c, rules))
+        res = pnr.run(setup, out, rcx)
         return [], {"floorplan": res["floorplan"]}, res
     routed = _step(gate, "openroad", do_pnr)
     if routed is None:
         return _finish(gate, out)
 
     def do_sta():
-        # OpenRCX extraction was run with the tt rules; a corner without its own SPEF
-        # would be timed with the tt parasitics, so only tt is timed until ss/ff exist.
-        cs = [(c, p, routed["spef"] if c == "tt_025C_1v80" else "") for c, p in setup.libs]
+        # every corner whose Liberty exists, each with the SPEF of its paired RC rules
+        cs = [(c, p, routed["spef"][c]) for c, p in setup.libs]
         macros = sorted(setup.lef["macros"])
         text = sta.run(cs, routed["verilog"], setup.top, setup.sdc, macros, out)
         problems, summary = sta.check(text, corners=[c for c, _, _ in cs],
@@ -252,10 +249,8 @@ def run(out: Path, setup: Setup = None) -> Gate:
         spice = lvs.extract(merged, setup.top, work)
         report = lvs.run_netgen(spice, setup.top, routed["verilog_pwr"], setup.schematics, work)
         problems = lvs.verdict(report.read_text())
-        lp = lvs.subckt_ports(spice.read_text(), setup.top)
-        vp = lvs.verilog_ports(Path(routed["verilog_pwr"]).read_text(), setup.top)
-        if lp is None or vp is None or sorted(lp) != sorted(vp):
-            problems.append(f"top-level ports: layout {lp} != Verilog {vp}")
+        problems += lvs.port_problems(spice.read_text(),
+                                      Path(routed["verilog_pwr"]).read_text(), setup.top)
         return problems, {"report": str(report)}, True
     _step(gate, "lvs", do_lvs)
     return _finish(gate, out)

@@ -92,3 +92,20 @@ def verilog_ports(text: str, name: str):
     if not m:
         return None
     return [p.strip() for p in m.group(1).split(",") if p.strip()]
+
+
+def port_problems(layout_spice_text: str, verilog_text: str, top: str) -> list:
+    """netgen matches top-level pins by name only; the gate also requires the layout's top
+    cell to carry exactly the Verilog module's ports (a lost or extra label fails)."""
+    lp = subckt_ports(layout_spice_text, top)
+    vp = verilog_ports(verilog_text, top)
+    if lp is None:
+        return [f"no .subckt {top} in the extracted netlist"]
+    if vp is None:
+        return [f"no module {top} in the Verilog"]
+    problems = []
+    if len(set(lp)) != len(lp) or len(set(vp)) != len(vp):
+        problems.append(f"repeated port names: layout {lp}, Verilog {vp}")
+    if set(lp) != set(vp):
+        problems.append(f"top-level ports: layout {sorted(lp)} != Verilog {sorted(vp)}")
+    return problems

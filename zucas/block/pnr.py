@@ -52,8 +52,9 @@ def pdn_straps(core, width=1.6, min_space=0.3):
             "pdn_spacing": spacing}
 
 
-def run(setup, out: Path, rcx_rules: str, threads: int = 2) -> dict:
-    """Run OpenROAD; returns paths of its results. Raises tools.ToolError on any failure."""
+def run(setup, out: Path, rcx, threads: int = 2) -> dict:
+    """Run OpenROAD; rcx = [(corner, RC rules file)], one SPEF written per pair. Returns
+    paths of its results. Raises tools.ToolError on any failure."""
     out = Path(out)
     macros = setup.lef["macros"]
     used = [m for m in setup.instance_masters]
@@ -67,12 +68,12 @@ def run(setup, out: Path, rcx_rules: str, threads: int = 2) -> dict:
         "out_dir": out, "site": setup.site, "die": list(fp["die"]), "core": list(fp["core"]),
         "tracks_tcl": out / "tracks.tcl", "tap": setup.tap,
         "tap_distance": setup.tap_distance, "fillers": list(setup.fillers),
-        "rail_w": setup.rail_w, "rcx_rules": rcx_rules, "threads": threads,
+        "rail_w": setup.rail_w, "rcx": [[c, str(r)] for c, r in rcx], "threads": threads,
     }
     cfg.update(pdn_straps(fp["core"]))
     (out / "pnr_config.tcl").write_text(tools.tcl_set_lines(cfg))
-    for f in (f"{setup.top}.def", f"{setup.top}_routed.v", f"{setup.top}_pwr.v",
-              f"{setup.top}.spef", "route_drc.rpt"):
+    for f in [f"{setup.top}.def", f"{setup.top}_routed.v", f"{setup.top}_pwr.v",
+              "route_drc.rpt"] + [f"{setup.top}_{c}.spef" for c, _ in rcx]:
         (out / f).unlink(missing_ok=True)
     text = tools.run(["openroad", "-no_init", "-no_splash", "-exit", SCRIPT], out / "pnr.log",
                      cwd=out, env={"ZUCAS_PNR_CONFIG": str(out / "pnr_config.tcl")},
@@ -89,11 +90,14 @@ def run(setup, out: Path, rcx_rules: str, threads: int = 2) -> dict:
     problems += [f"OpenROAD: {e}" for e in errs]
     res = {"def": out / f"{setup.top}.def", "verilog": out / f"{setup.top}_routed.v",
            "verilog_pwr": out / f"{setup.top}_pwr.v",
-           "spef": (out / f"{setup.top}.spef") if rcx_rules else None,
+           "spef": {c: out / f"{setup.top}_{c}.spef" for c, _ in rcx},
            "floorplan": fp, "log": out / "pnr.log"}
-    for k in ("def", "verilog", "verilog_pwr", "spef"):
-        if res[k] is not None and not Path(res[k]).is_file():
+    for k in ("def", "verilog", "verilog_pwr"):
+        if not Path(res[k]).is_file():
             problems.append(f"OpenROAD wrote no {k} ({res[k]})")
+    for c, f in res["spef"].items():
+        if not f.is_file() or f"ZUCAS_PNR_SPEF {c}" not in text:
+            problems.append(f"OpenROAD wrote no SPEF for {c} ({f})")
     if problems:
         raise tools.ToolError("; ".join(problems))
     return res

@@ -1,8 +1,8 @@
 # DELIBERATE TEST BUG: plants one met1 spacing error (0.135 um, rule m1.2 = 0.14 um) in a
 # COPY of the merged block GDS. Used only by tests/test_block.py; never by the product.
-# KLayout script: klayout -zz -rd in_gds=... -rd out_gds=... -r plant_met1_spacing.py
-# Two 0.5 x 0.5 um met1 squares 0.135 um apart, in the first 2 x 2 um window (scanning the
-# top cell's bounding box) that holds no met1, li1 or met2 at all.
+# KLayout script: klayout -zz -rd in_gds=... -rd out_gds=... [-rd gap=0.14] -r plant_met1_spacing.py
+# Two 0.5 x 0.5 um met1 squares `gap` um apart (default 0.135), in the first 2 x 2 um window
+# (scanning the top cell's bounding box) that holds no met1, li1 or met2 at all.
 import pya
 
 ly = pya.Layout()
@@ -33,9 +33,13 @@ if spot is None:
 x, y = spot
 m1 = ly.layer(68, 20)
 a = int(round(0.5 / dbu))
-gap = int(round(0.135 / dbu))
+try:
+    gap_um = float(gap)  # noqa: F821 - optional -rd gap=...
+except NameError:
+    gap_um = 0.135
+gap = int(round(gap_um / dbu))
 x0, y0 = x + int(round(0.75 / dbu)), y + int(round(0.75 / dbu))
 top.shapes(m1).insert(pya.Box(x0 - a, y0, x0, y0 + a))
 top.shapes(m1).insert(pya.Box(x0 + gap, y0, x0 + gap + a, y0 + a))
 ly.write(out_gds)  # noqa: F821
-print(f"ZUCAS_PLANTED met1 gap 0.135 at ({x0 * dbu:.3f}, {y0 * dbu:.3f})")
+print(f"ZUCAS_PLANTED met1 gap {gap_um} at ({x0 * dbu:.3f}, {y0 * dbu:.3f})")

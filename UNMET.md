@@ -37,7 +37,10 @@ no release is cut while it holds a row.
   it needs `dcvs_xor2_1`, `dcvs_maj3_1`, `dcvs_mux2_1`, `dcvs_ao21_1`. Issue 2's small block
   (a 4-input AND tree) stands in.
 - Timing at `ss_100C_1v60` (setup) and `ff_n40C_1v95` (hold): not run, the Liberty files for
-  those corners are not built.
+  those corners are not built (the small block is timed at `tt_025C_1v80` only).
+- The block's gaps are filled with `tap_1` cells: `fill_1`/`fill_2` are not built.
+- The small block is too narrow to need taps inside its rows, so the tap spacing (30 µm) is
+  not exercised by a routed block yet.
 
 ## Acceptance (the specification, section 9)
 - 9.3 delay after extraction against the kit's cells: not tabulated.
