@@ -9,6 +9,7 @@ import re
 from pathlib import Path
 
 from zucas.block import tools
+from zucas.signoff.lvs import judge_report
 
 EXTRACT_SCRIPT = tools.REPO / "scripts" / "magic" / "block_extract.tcl"
 
@@ -52,30 +53,10 @@ def run_netgen(layout_spice: Path, top: str, verilog: Path, schematics, workdir:
 
 
 def verdict(text: str) -> list:
-    """Problems in a netgen report; empty list = the circuits match."""
-    lines = text.splitlines()
-    idx = [i for i, l in enumerate(lines) if l.strip().startswith("Final result:")]
-    if not idx:
-        return ["netgen report has no 'Final result:' (truncated or not run)"]
-    i = idx[-1]
-    rest = [l.strip() for l in lines[i + 1:]]
-    # the verdict follows on the same line (netgen 1.5) or on the next non-blank line
-    same = lines[i].strip()[len("Final result:"):].strip()
-    nxt = same or next((l for l in rest if l), None)
-    problems = []
-    if nxt != "Circuits match uniquely.":
-        problems.append(f"netgen: final result is {nxt!r}, not 'Circuits match uniquely.'")
-    for l in rest:
-        if "Property errors were found." in l or "failed" in l or "do not match" in l:
-            problems.append(f"netgen: {l}")
-    # netgen 1.5.321 prints a matching final result and then, below it, "The following
-    # cells had property errors:"; subcells also print "... match uniquely with property
-    # errors." or "... with port errors." earlier. Any of these fails.
-    for l in lines:
-        t = l.strip()
-        if re.search(r"with (property|port) errors|had property errors", t, re.I):
-            problems.append(f"netgen: {t}")
-    return problems
+    """Problems in a netgen report; empty list = the circuits match. The judgement is the
+    cell LVS gate's (zucas.signoff.lvs.judge_report)."""
+    v = judge_report(text)
+    return [] if v.ok else [f"netgen: {r}" for r in v.reasons]
 
 
 def subckt_ports(spice_text: str, name: str):

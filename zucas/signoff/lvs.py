@@ -39,7 +39,7 @@ from pathlib import Path
 NETGEN_TIMEOUT_S = 300          # a hang is a FAIL, never a pass
 MATCH = "Circuits match uniquely."
 FAIL_AFTER = ("Property errors were found.", "failed", "do not match")
-FAIL_ANYWHERE = ("with port errors", "with property errors", "Netlists do not match")
+FAIL_ANYWHERE = ("with port errors", "with property errors", "had property errors", "Netlists do not match")
 NOT_CHECKED_EMPTY = re.compile(r"^Verify:\s+cell \S+ has no elements and/or nodes\.\s+Not checked\.$")
 
 
