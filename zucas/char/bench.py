@@ -1,9 +1,8 @@
 """The characterisation bench: one ngspice session per cell and corner.
 
 The deck holds the cell, one PULSE source per input, one load capacitor per output and the
-supplies; its .control section steps through every (event, input slew, load) point with
-`alter` / `tran` / `meas` / `destroy all`, then through every input state with `op` for
-leakage. Results come back as `echo` lines `ZR ...` / `ZL ...` of key=value pairs; a
+supplies; its .control section first takes an `op` per input state (leakage), then steps
+through every (event, input slew, load) point with `alter` / `tran` / `meas` / `destroy all`. Results come back as `echo` lines `ZR ...` / `ZL ...` of key=value pairs; a
 measurement that fails leaves its value empty and the run is refused (never read as 0).
 
 Events. Static cell: each input toggles with the other inputs at the first sensitising
@@ -17,7 +16,6 @@ import itertools
 import os
 import re
 import subprocess
-import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -32,7 +30,9 @@ T0_NS = 0.2                # first edge starts here (after the operating point a
 SETTLE_BASE_NS = 4.0       # window per edge: ramp + SETTLE_BASE_NS + SETTLE_NS_PER_PF * load
 SETTLE_NS_PER_PF = 250.0
 SETTLE_TOL = 0.01          # an output must end each window within 1 % of VPWR of its rail
-STEPS_PER_WINDOW = 400     # tran tstep = window / STEPS_PER_WINDOW (ngspice's largest step)
+STEPS_PER_WINDOW = 2000    # tran tstep = window / STEPS_PER_WINDOW (ngspice's largest step)
+RELTOL = 1e-4             # with STEPS_PER_WINDOW: delays within 0.2 % of a 20x smaller step
+                           # (inv_1, dcvs_and2_1 at tt, measured when these were chosen)
 CAP_POINT = (0, 0)         # pin capacitance: measured at (slew index, load index) = (0.1 ns, 0.05 pF)
 NGSPICE_TIMEOUT_S = 900
 
@@ -138,6 +138,7 @@ def deck(cell: Cell, corner: Corner, netlist_file: Path, points=None):
          f'.lib "{model_lib()}" {corner.section}',
          f'.include "{netlist_file}"',
          f".temp {corner.temp_c:g}",
+         f".options reltol={RELTOL:g}",
          f"VPWR vpwr 0 {V:g}",
          f"VPB vpb 0 {V:g}"]
     for p in cell.inputs:
@@ -276,7 +277,3 @@ def characterise(cell: Cell, corner: Corner, netlist: Path, workdir: Path, point
         raise BenchError(f"{cell.name} {corner.name}: {len(res.points)} of {want} points came "
                          f"back; see {workdir / 'deck.sp.log'}")
     return res
-
-
-def _fresh_dir(parent, prefix):
-    return Path(tempfile.mkdtemp(prefix=prefix, dir=parent))

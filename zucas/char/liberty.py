@@ -27,7 +27,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from zucas.cells import CELLS, LIBRARY, BY_SHORT, Cell
-from zucas.char import bench
+from zucas.char import bench, boolexpr
 from zucas.char.corners import (CORNERS, DEFAULT_MAX_TRANSITION_NS, DELAY_TH, LOADS_PF,
                                 SLEW_DERATE, SLEW_HI, SLEW_LO, SLEWS_NS, corner as get_corner)
 from zucas.char.extrema import largest, worst_leakage
@@ -51,22 +51,31 @@ def num(v):
 
 
 # --- from raw measurements to per-cell figures ---------------------------------------------
-def figures(raw: bench.RawResult):
-    """Per-cell Liberty figures from one session's raw measurements (units: ns, pF, pJ, nW)."""
+def leakage(raw: bench.RawResult):
+    """([(when, nW) per input state], worst) from the session's operating points; each
+    state's outputs must sit at their logic values (within 10 % of VPWR)."""
     cell, V = raw.cell, raw.corner.vdd
     states = list(bench.input_states(cell))
+    if len(raw.leak) != len(states):
+        raise bench.BenchError(f"{cell.name}: {len(raw.leak)} leakage results for {len(states)} states")
     leak = []
     for st, rec in zip(states, raw.leak):
         p_nw = -(rec["ip"] + rec["ipb"]) * V * 1e9
         for o in cell.outputs:
-            want = bench.boolexpr.evaluate(bench.boolexpr.parse(cell.functions[o]), st)
+            want = boolexpr.evaluate(boolexpr.parse(cell.functions[o]), st)
             v = rec[f"v_{o}".lower()]
             if abs(v - want * V) > 0.1 * V:
                 raise bench.BenchError(f"{cell.name} {raw.corner.name}: output {o} = {v:.3f} V "
                                        f"at state {bench.when_string(st)} (expected {want})")
         leak.append((bench.when_string(st), p_nw))
-    fig = {"leakage": leak, "cell_leakage": worst_leakage([p for _, p in leak]),
-           "arcs": {}, "power": {}, "cap": {}}
+    return leak, worst_leakage([p for _, p in leak])
+
+
+def figures(raw: bench.RawResult):
+    """Per-cell Liberty figures from one session's raw measurements (units: ns, pF, pJ, nW)."""
+    cell, V = raw.cell, raw.corner.vdd
+    leak, worst = leakage(raw)
+    fig = {"leakage": leak, "cell_leakage": worst, "arcs": {}, "power": {}, "cap": {}}
     if not cell.inputs:
         return fig
     ns, nl = len(SLEWS_NS), len(LOADS_PF)
@@ -207,6 +216,8 @@ def library_text(corner_name, cells_figs):
          f"({k.section} models, {k.temp_c:g} C, {V:g} V). */",
          f"/* Grid: input slew (20-80 %) {', '.join(num(s) for s in SLEWS_NS)} ns; "
          f"load {', '.join(num(c) for c in LOADS_PF)} pF. */",
+         "/* Every output of a cell carries the grid load during each arc; a DCVS pair switches "
+         "complementarily on one ramp; delays from each pin's own 50 % crossing. */",
          f"/* max_capacitance = largest grid load ({num(largest(LOADS_PF))} pF); "
          "cell_leakage_power = worst state; internal power attached to each pair's true pin. */",
          f'library ("{lib_name(corner_name)}") {{',

@@ -1,0 +1,90 @@
+// zucas12t: cell models written by zucas.char.verilog from zucas12t__tt_025C_1v80.lib.
+// specify (rise, fall) = Liberty cell_rise / cell_fall at the smallest input slew and
+// load of each table (0.1 ns, 0.05 pF). DCVS outputs are X unless every pair is complementary.
+`timescale 1ns / 1ps
+
+`celldefine
+module zucas12t__inv_1 (
+    A, Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire y_f = ~A;
+    buf (Y, y_f);
+    specify
+        (A -=> Y) = (0.165249, 0.17969);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module zucas12t__dcvs_and2_1 (
+    A, A_N, B, B_N, X, X_N
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output X;
+    output X_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire pairs_ok = (A ^ A_N) & (B ^ B_N);  // 1 only when every input pair is complementary
+    wire x_f = pairs_ok ? (A & B) : 1'bx;
+    buf (X, x_f);
+    wire x_n_f = pairs_ok ? ~(A & B) : 1'bx;
+    buf (X_N, x_n_f);
+    specify
+        (A +=> X) = (1.20927, 0.205342);
+        (A_N -=> X) = (1.20927, 0.205342);
+        (B +=> X) = (1.21007, 0.204642);
+        (B_N -=> X) = (1.21007, 0.204642);
+        (A -=> X_N) = (0.916096, 0.333926);
+        (A_N +=> X_N) = (0.916096, 0.333926);
+        (B -=> X_N) = (0.931888, 0.335133);
+        (B_N +=> X_N) = (0.931888, 0.335133);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module zucas12t__tap_1 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+`endif
+endmodule
+`endcelldefine

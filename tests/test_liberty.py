@@ -1,0 +1,466 @@
+"""Liberty gates (the specification, sections 7 and 10.6; issue 2, section 5.5).
+
+(a) Every figure of the committed library/lib/zucas12t__tt_025C_1v80.lib lies within 1 % of the
+    one regenerated here from build/pex (times: within the larger of 1 % and 0.5 ps), and the
+    two files hold the same figures. Must fail: a delay halved; a figure just past 1 % on each
+    side; a time just past 0.5 ps on each side; a table removed; an unparsed line; a truncated
+    file; a missing file.
+(b) One arc per logic cell re-simulated by the independent bench below (its own deck text, PWL
+    inputs, waveform written by ngspice and crossings found here) lies within 5 % or 2 ps of
+    the table, whichever is larger. Must fail: the other edge (rise for fall) and the table x2
+    and /2.
+(c) Every greatest / least value the characterisation writes or judges, on unequal inputs in
+    both orders.
+ngspice, OpenSTA or a netlist missing: the tests fail (they never skip).
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from zucas.cells import BY_SHORT, CELLS
+from zucas.char import extrema, liberty, libparse
+from zucas.char.corners import LOADS_PF, SLEWS_NS
+
+ROOT = Path(__file__).resolve().parents[1]
+PEX = ROOT / "build" / "pex"
+MAG = ROOT / "library" / "mag"
+CORNER = "tt_025C_1v80"
+LIB = ROOT / "library" / "lib" / f"zucas12t__{CORNER}.lib"
+CASES = ROOT / "tests" / "cases" / "char"
+REPORT = ROOT / "build" / "char" / "liberty_regen_times.txt"
+JOBS = int(os.environ.get("ZUCAS_CHAR_JOBS", str(liberty.MAX_JOBS)))
+
+
+def need(tool):
+    exe = shutil.which(tool)
+    assert exe, f"{tool} is not on PATH: this test cannot run, and that is a failure"
+    return exe
+
+
+@pytest.fixture(scope="module")
+def pex_dir():
+    if not all((PEX / f"{c.name}.spice").is_file() for c in CELLS):
+        subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True)
+    for c in CELLS:
+        assert (PEX / f"{c.name}.spice").is_file(), f"no extracted netlist for {c.name}"
+    return PEX
+
+
+@pytest.fixture(scope="module")
+def regenerated(pex_dir, tmp_path_factory):
+    need("ngspice")
+    out = tmp_path_factory.mktemp("regen")
+    lines = []
+    path, secs = liberty.generate(pex_dir, MAG, out, CORNER, out / "work", jobs=JOBS, log=lines.append)
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text("Liberty regeneration (tests/test_liberty.py), ngspice session per cell:\n"
+                      + "\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return path
+
+
+@pytest.fixture(scope="module")
+def committed():
+    assert LIB.is_file(), f"missing committed Liberty {LIB}"
+    return LIB
+
+
+# --- (a) the gate ------------------------------------------------------------------------------
+def test_committed_liberty_matches_regenerated(committed, regenerated):
+    probs = libparse.compare(committed, regenerated)
+    assert probs == [], "\n".join(probs[:40])
+
+
+def _keys(probs):
+    return [p.split(": ")[0] for p in probs]
+
+
+def _locate_values_row(text, cell, out_pin, related, table, row):
+    """Index range of row `row` of a values table in the file text."""
+    i = text.index(f'cell ("{cell}")')
+    i = text.index(f'pin ("{out_pin}")', i)
+    while True:
+        i = text.index("timing () {", i)
+        j = text.index("related_pin", i)
+        if text[j:text.index(";", j)].endswith(f'"{related}"'):
+            break
+        i = j
+    i = text.index(f"{table} (", i)
+    i = text.index("values (", i)
+    start = text.index("\n", i) + 1
+    for _ in range(row):
+        start = text.index("\n", start) + 1
+    return start, text.index("\n", start)
+
+
+def _set_value(text, cell, out_pin, related, table, row, col, fn):
+    a, b = _locate_values_row(text, cell, out_pin, related, table, row)
+    line = text[a:b]
+    m = re.match(r'(\s*")([^"]*)(".*)$', line)
+    nums = [x.strip() for x in m.group(2).split(",")]
+    nums[col] = f"{fn(float(nums[col])):.9g}"
+    return text[:a] + m.group(1) + ", ".join(nums) + m.group(3) + text[b:]
+
+
+def _key(cell, out_pin, related, table, template, row, col):
+    return (f"library(zucas12t__{CORNER})/cell({cell})/pin({out_pin})/timing[related_pin={related}]/"
+            f"{table}({template})/values[{row}][{col}]")
+
+
+def _regen_value(regenerated, key):
+    return libparse.figures(libparse.parse(regenerated))[key][1]
+
+
+def _write(tmp_path, text, name="damaged.lib"):
+    p = tmp_path / name
+    p.write_text(text)
+    return p
+
+
+INV = BY_SHORT["inv_1"].name
+
+
+def test_a_delay_halved_fails(committed, regenerated, tmp_path):
+    text = _set_value(committed.read_text(), INV, "Y", "A", "cell_fall", 0, 0, lambda v: v / 2)
+    probs = libparse.compare(_write(tmp_path, text), regenerated)
+    assert _keys(probs) == [_key(INV, "Y", "A", "cell_fall", liberty.DELAY_TEMPLATE, 0, 0)], probs
+
+
+@pytest.mark.parametrize("factor,fails", [(1.0101, True), (0.9899, True), (1.0099, False), (0.9901, False)])
+def test_a_time_figure_just_past_one_percent_each_side(committed, regenerated, tmp_path, factor, fails):
+    key = _key(INV, "Y", "A", "cell_rise", liberty.DELAY_TEMPLATE, 0, 0)
+    ref = _regen_value(regenerated, key)
+    assert ref * 0.01 > libparse.TIME_FLOOR_NS, "this case needs a time where 1 % exceeds 0.5 ps"
+    text = _set_value(committed.read_text(), INV, "Y", "A", "cell_rise", 0, 0, lambda v: ref * factor)
+    probs = libparse.compare(_write(tmp_path, text), regenerated)
+    assert _keys(probs) == ([key] if fails else []), probs
+
+
+@pytest.mark.parametrize("factor,fails", [(1.0101, True), (0.9899, True), (1.0099, False), (0.9901, False)])
+def test_a_capacitance_just_past_one_percent_each_side(committed, regenerated, tmp_path, factor, fails):
+    key = f"library(zucas12t__{CORNER})/cell({INV})/pin(A)/capacitance"
+    ref = _regen_value(regenerated, key)
+    text = committed.read_text()
+    i = text.index(f'cell ("{INV}")')
+    i = text.index('pin ("A")', i)
+    j = text.index("capacitance :", i)
+    k = text.index(";", j)
+    text = text[:j] + f"capacitance : {ref * factor:.9g}" + text[k:]
+    probs = libparse.compare(_write(tmp_path, text), regenerated)
+    assert _keys(probs) == ([key] if fails else []), probs
+
+
+@pytest.mark.parametrize("delta_ps,fails", [(0.51, True), (-0.51, True), (0.49, False), (-0.49, False)])
+def test_a_time_just_past_half_a_picosecond_each_side(tmp_path, delta_ps, fails):
+    ref = CASES / "small_times.lib"
+    text = ref.read_text().replace('"0.02, 0.025"', f'"{0.02 + delta_ps / 1000:.9g}, 0.025"')
+    assert text != ref.read_text()
+    probs = libparse.compare(_write(tmp_path, text), ref)
+    key = ("library(zucas12t__case_small_times)/cell(zucas12t__case_buf)/pin(X)/"
+           "timing[related_pin=A]/cell_rise(zucas_delay_2x2)/values[0][0]")
+    assert _keys(probs) == ([key] if fails else []), probs
+
+
+def test_a_table_removed_fails(committed, regenerated, tmp_path):
+    text = committed.read_text()
+    a, _ = _locate_values_row(text, INV, "Y", "A", "rise_transition", 0)
+    start = text.rindex("rise_transition (", 0, a)
+    start = text.rindex("\n", 0, start) + 1
+    end = text.index("}\n", a) + 2
+    probs = libparse.compare(_write(tmp_path, text[:start] + text[end:]), regenerated)
+    assert probs and all("rise_transition" in k and "missing from the committed" in p
+                         for k, p in zip(_keys(probs), probs)), probs
+
+
+def test_an_unparsed_line_fails(committed, regenerated, tmp_path):
+    text = committed.read_text().replace("        area :", "        this line is not liberty\n        area :", 1)
+    probs = libparse.compare(_write(tmp_path, text), regenerated)
+    assert len(probs) == 1 and probs[0].startswith("unreadable Liberty"), probs
+
+
+def test_a_truncated_file_fails(committed, regenerated, tmp_path):
+    text = committed.read_text()
+    probs = libparse.compare(_write(tmp_path, text[: len(text) // 2]), regenerated)
+    assert len(probs) == 1 and probs[0].startswith("unreadable Liberty"), probs
+
+
+def test_a_missing_file_fails(regenerated, tmp_path):
+    probs = libparse.compare(tmp_path / "nothing.lib", regenerated)
+    assert len(probs) == 1 and "missing Liberty file" in probs[0], probs
+
+
+def test_an_empty_library_fails(tmp_path):
+    p = _write(tmp_path, "")
+    assert libparse.compare(p, p) != []
+
+
+def test_a_failed_measurement_is_refused_never_read_as_zero():
+    from zucas.char import bench
+    with pytest.raises(bench.BenchError):
+        bench._parse_kv("ZR ev=0 si=0 li=0 m_d_a_y_1= m_t_y_1=1e-10")
+    with pytest.raises(bench.BenchError):
+        bench._parse_kv("ZR ev=0 si=0 li=0 m_d_a_y_1=nan")
+
+
+def test_a_cell_that_does_not_switch_is_refused(pex_dir, tmp_path):
+    """inv_1 with its nfet removed never falls: the session's measurements fail and the
+    characterisation stops (one grid point, to keep it short)."""
+    from zucas.char import bench
+    need("ngspice")
+    cell = BY_SHORT["inv_1"]
+    text = (pex_dir / f"{cell.name}.spice").read_text()
+    bad = "\n".join(l for l in text.splitlines() if "sky130_fd_pr__nfet_01v8" not in l)
+    assert bad != text
+    (tmp_path / f"{cell.name}.spice").write_text(bad + "\n")
+    with pytest.raises(bench.BenchError):
+        raw = bench.characterise(cell, liberty.get_corner(CORNER), tmp_path / f"{cell.name}.spice",
+                                 tmp_path / "run", points=[(0, 0)])
+        liberty.figures(raw)
+
+
+# --- what the committed file states --------------------------------------------------------
+def _mag_width_um(name):
+    text = (MAG / f"{name}.mag").read_text()
+    assert re.search(r"^magscale 1 2$", text, re.M), f"{name}.mag: expected magscale 1 2"
+    m = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", text, re.M)
+    assert m, f"{name}.mag has no FIXED_BBOX"
+    x0, y0, x1, y1 = map(int, m.groups())
+    assert (y1 - y0) == 960, f"{name}: FIXED_BBOX height is not 4.8 um"
+    return (x1 - x0) / 200
+
+
+def test_committed_header_cells_and_limits(committed):
+    lib = libparse.parse(committed)
+    assert lib.args == [f"zucas12t__{CORNER}"]
+    a = {n: v for n, v, _ in lib.attrs}
+    for d in ("rise", "fall"):
+        assert float(a[f"input_threshold_pct_{d}"]) == 50
+        assert float(a[f"output_threshold_pct_{d}"]) == 50
+        assert float(a[f"slew_lower_threshold_pct_{d}"]) == 20
+        assert float(a[f"slew_upper_threshold_pct_{d}"]) == 80
+    assert float(a["slew_derate_from_library"]) == 1.0
+    assert float(a["default_max_transition"]) == 1.5
+    oc = lib.child("operating_conditions", CORNER)
+    assert (float(oc.attr("voltage")), float(oc.attr("temperature"))) == (1.8, 25.0)
+    cells = libparse.cells(lib)
+    assert sorted(cells) == sorted(c.name for c in CELLS)
+    for c in CELLS:
+        lc = cells[c.name]
+        assert float(lc.attr("area")) == pytest.approx(_mag_width_um(c.name) * 4.8, abs=1e-9)
+        pg = {g.args[0]: g.attr("pg_type") for g in lc.children("pg_pin")}
+        want = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+        assert pg == {p: want[p] for p in c.power}, (c.name, pg)
+        leaks = [float(g.attr("value")) for g in lc.children("leakage_power")]
+        if c.inputs:
+            whens = [g.attr("when") for g in lc.children("leakage_power")]
+            n_states = 2 ** (len(c.pairs) if c.pairs else len(c.inputs))
+            assert len(set(whens)) == n_states, whens
+            assert float(lc.attr("cell_leakage_power")) == pytest.approx(max(leaks), rel=1e-12)
+        else:
+            assert leaks == [] and lc.children("pin") == []
+            assert float(lc.attr("cell_leakage_power")) >= 0
+        for o in c.outputs:
+            pin = lc.child("pin", o)
+            assert pin.attr("function") == c.functions[o]
+            assert float(pin.attr("max_capacitance")) == max(LOADS_PF)
+            for p in c.inputs:
+                t = libparse.timing(lc, o, p)
+                for kind in liberty.TIME_TABLES:
+                    i1, i2, rows = libparse.table(t, kind)
+                    assert (tuple(i1), tuple(i2)) == (SLEWS_NS, LOADS_PF)
+        for p in c.inputs:
+            pin = lc.child("pin", p)
+            assert float(pin.attr("capacitance")) > 0
+
+
+def test_opensta_reads_the_committed_liberty(committed, tmp_path):
+    need("sta")
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_liberty {committed}\n"
+                   "foreach c [get_lib_cells */*] { puts \"CELL [get_full_name $c]\" }\nexit\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                       text=True, timeout=120)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out
+    assert not re.search(r"error|warning", out, re.I), out
+    got = sorted(l.split("/", 1)[1] for l in out.splitlines() if l.startswith("CELL "))
+    assert got == sorted(c.name for c in CELLS), out
+
+
+# --- (b) independent arc check -----------------------------------------------------------------
+# Written apart from zucas.char.bench: own deck text, PWL sources, ngspice `wrdata` waveforms,
+# 50 % crossings found here by linear interpolation. Conditions as the Liberty states them:
+# 20-80 % input slew s is a linear ramp of s / 0.6; every output carries the grid load; the
+# other pairs held complementary at the values given; delay from the switching pin's own 50 %.
+ARCS = {
+    # cell: (measured pin, its edge, partner pin (opposite edge) or None, output, output edge,
+    #        held inputs, slew index, load index)
+    "inv_1": ("A", "rise", None, "Y", "fall", {}, 2, 2),
+    "dcvs_and2_1": ("A_N", "fall", "A", "X_N", "fall", {"B": 1, "B_N": 0}, 2, 1),
+}
+TOL_REL, TOL_FLOOR_NS = 0.05, 0.002
+
+
+def _own_netlist(text):
+    out = []
+    for line in text.splitlines():
+        s = line.lstrip()
+        if s[:1] in "Mm" and "sky130_fd_pr__" in s:
+            line = "X" + s
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def _crossing(t, v, level, rising, after):
+    for k in range(1, len(t)):
+        if t[k] <= after:
+            continue
+        a, b = v[k - 1], v[k]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            return t[k - 1] + (level - a) * (t[k] - t[k - 1]) / (b - a)
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after}")
+
+
+def independent_delay(short, pin, edge, partner, out, out_edge, held, slew_ns, load_pf, work: Path):
+    """50 % - 50 % delay (ns) from `pin` (edge) to `out` (out_edge), by this file's own bench."""
+    need("ngspice")
+    cell = BY_SHORT[short]
+    vdd = 1.8
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("set num_threads=1\n")
+    (work / "dut.spice").write_text(_own_netlist((PEX / f"{cell.name}.spice").read_text()))
+    t1, ramp = 1.0, slew_ns / 0.6
+    lines = ["* independent arc bench (tests/test_liberty.py)",
+             f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
+             '.include "dut.spice"', ".temp 25", f"Vsupply vdd 0 {vdd}"]
+    moves = {pin: edge}
+    if partner:
+        moves[partner] = "fall" if edge == "rise" else "rise"
+    for p in cell.inputs:
+        if p in moves:
+            a, b = (0.0, vdd) if moves[p] == "rise" else (vdd, 0.0)
+            lines.append(f"Vin_{p} in_{p} 0 PWL(0 {a} {t1}n {a} {t1 + ramp:.6f}n {b})")
+        else:
+            lines.append(f"Vin_{p} in_{p} 0 {held[p] * vdd}")
+    for o in cell.outputs:
+        lines.append(f"Cload_{o} out_{o} 0 {load_pf}p")
+    nodes = {p: f"in_{p}" for p in cell.inputs}
+    nodes.update({o: f"out_{o}" for o in cell.outputs})
+    nodes.update({"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"})
+    lines.append("Xdut " + " ".join(nodes[p] for p in cell.ports) + f" {cell.name}")
+    tstop = t1 + ramp + 4 + 40 * load_pf
+    lines += [f".tran 1p {tstop:.4f}n", ".control", "run", "set wr_singlescale",
+              f"wrdata wave.txt v(in_{pin}) v(out_{out})", ".endc", ".end", ""]
+    (work / "arc.sp").write_text("\n".join(lines))
+    r = subprocess.run(["ngspice", "-b", "arc.sp"], cwd=work, capture_output=True, text=True, timeout=600)
+    wave = work / "wave.txt"
+    assert wave.is_file(), r.stdout[-2000:] + r.stderr[-2000:]
+    t, vin, vout = [], [], []
+    for line in wave.read_text().splitlines():
+        f = line.split()
+        if len(f) == 3 and not f[0][0].isalpha():
+            t.append(float(f[0]) * 1e9)
+            vin.append(float(f[1]))
+            vout.append(float(f[2]))
+    assert len(t) > 100, f"waveform too short ({len(t)} points)"
+    ti = _crossing(t, vin, vdd / 2, edge == "rise", t1 - 1e-6)
+    to = _crossing(t, vout, vdd / 2, out_edge == "rise", t1 - 1e-6)
+    return to - ti
+
+
+def table_value(lib_path, short, pin, out, out_edge, si, li):
+    lc = libparse.cells(libparse.parse(lib_path))[BY_SHORT[short].name]
+    i1, i2, rows = libparse.table(libparse.timing(lc, out, pin), f"cell_{out_edge}")
+    assert (i1[si], i2[li]) == (SLEWS_NS[si], LOADS_PF[li])
+    return float(rows[si][li])
+
+
+@pytest.fixture(scope="module")
+def measured(pex_dir, tmp_path_factory):
+    out = {}
+    for short, (pin, edge, partner, o, oedge, held, si, li) in ARCS.items():
+        out[short] = independent_delay(short, pin, edge, partner, o, oedge, held, SLEWS_NS[si], LOADS_PF[li],
+                                       tmp_path_factory.mktemp(f"arc_{short}"))
+    return out
+
+
+def test_every_logic_cell_has_an_independent_arc():
+    assert sorted(ARCS) == sorted(c.short for c in CELLS if c.outputs)
+
+
+@pytest.mark.parametrize("short", sorted(ARCS))
+def test_one_arc_per_cell_resimulates_within_5_percent_or_2_ps(committed, measured, short):
+    pin, edge, partner, o, oedge, held, si, li = ARCS[short]
+    tab = table_value(committed, short, pin, o, oedge, si, li)
+    got = measured[short]
+    print(f"{short} {pin}->{o} cell_{oedge} at {SLEWS_NS[si]} ns, {LOADS_PF[li]} pF: "
+          f"table {tab:.5f} ns, independent bench {got:.5f} ns")
+    assert extrema.within(got, tab, TOL_REL, TOL_FLOOR_NS), (got, tab)
+
+
+@pytest.mark.parametrize("short", sorted(ARCS))
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_independent_arc_check_fails_on_a_table_off_by_factor_2(committed, measured, short, factor):
+    pin, edge, partner, o, oedge, held, si, li = ARCS[short]
+    tab = table_value(committed, short, pin, o, oedge, si, li)
+    assert not extrema.within(measured[short], tab * factor, TOL_REL, TOL_FLOOR_NS)
+
+
+def test_independent_arc_check_fails_on_a_swapped_edge(committed, pex_dir, tmp_path):
+    # The DCVS cell's rise (weak loads) and fall (tree) differ by far more than 5 %; an inverter
+    # sized for equal rise and fall would not show a swapped edge, so it is not used here.
+    short = "dcvs_and2_1"
+    pin, edge, partner, o, oedge, held, si, li = ARCS[short]
+    flip = {"rise": "fall", "fall": "rise"}
+    got_other = independent_delay(short, pin, flip[edge], partner, o, flip[oedge], held, SLEWS_NS[si],
+                                  LOADS_PF[li], tmp_path)
+    tab = table_value(committed, short, pin, o, oedge, si, li)
+    assert not extrema.within(got_other, tab, TOL_REL, TOL_FLOOR_NS), (got_other, tab)
+
+
+# --- (c) greatest / least values, unequal inputs in both orders ----------------------------------
+def test_largest_and_smallest_both_orders():
+    assert extrema.largest([0.05, 1.6]) == 1.6 and extrema.largest([1.6, 0.05]) == 1.6
+    assert extrema.smallest([0.05, 1.6]) == 0.05 and extrema.smallest([1.6, 0.05]) == 0.05
+    with pytest.raises(ValueError):
+        extrema.largest([])
+    with pytest.raises(ValueError):
+        extrema.smallest([])
+
+
+def test_worst_leakage_is_the_greatest_both_orders():
+    assert extrema.worst_leakage([0.2, 0.8]) == 0.8
+    assert extrema.worst_leakage([0.8, 0.2]) == 0.8
+
+
+def test_max_capacitance_is_the_largest_grid_load():
+    assert extrema.largest(LOADS_PF) == 1.6 and extrema.largest(LOADS_PF[::-1]) == 1.6
+
+
+def test_allowed_error_takes_the_larger_term_both_orders():
+    # 1 % of 0.2 ns = 2 ps > 0.5 ps floor; 1 % of 0.02 ns = 0.2 ps < 0.5 ps floor
+    assert extrema.allowed_error(0.2, 0.01, 0.0005) == pytest.approx(0.002)
+    assert extrema.allowed_error(0.02, 0.01, 0.0005) == pytest.approx(0.0005)
+    # independent check: 5 % of 1 ns = 50 ps > 2 ps; 5 % of 0.01 ns = 0.5 ps < 2 ps
+    assert extrema.allowed_error(1.0, 0.05, 0.002) == pytest.approx(0.05)
+    assert extrema.allowed_error(0.01, 0.05, 0.002) == pytest.approx(0.002)
+    # just inside / just past each term
+    assert extrema.within(1.049, 1.0, 0.05, 0.002) and not extrema.within(1.051, 1.0, 0.05, 0.002)
+    assert extrema.within(0.0119, 0.01, 0.05, 0.002) and not extrema.within(0.0121, 0.01, 0.05, 0.002)
+    assert extrema.within(0.951, 1.0, 0.05, 0.002) and not extrema.within(0.949, 1.0, 0.05, 0.002)
+    assert extrema.within(0.0081, 0.01, 0.05, 0.002) and not extrema.within(0.0079, 0.01, 0.05, 0.002)
+
+
+def test_cell_leakage_written_is_the_worst_state():
+    from zucas.char import bench
+    cell = BY_SHORT["inv_1"]
+    for ip in ((-1e-9, -3e-9), (-3e-9, -1e-9)):      # two unequal states, in both orders
+        raw = bench.RawResult(cell, liberty.get_corner(CORNER))
+        raw.leak = [{"ip": ip[0], "ipb": 0.0, "v_y": 1.8}, {"ip": ip[1], "ipb": 0.0, "v_y": 0.0}]
+        states, worst = liberty.leakage(raw)
+        assert worst == pytest.approx(3e-9 * 1.8 * 1e9)
+        assert sorted(p for _, p in states) == pytest.approx([1.8, 5.4])
