@@ -23,7 +23,7 @@ import pytest
 
 from zucas.cells import BY_SHORT, CELLS
 from zucas.char import extrema, liberty, libparse
-from zucas.char.corners import LOADS_PF, SLEWS_NS
+from zucas.char.corners import DEFAULT_MAX_TRANSITION_NS, LOADS_PF, SLEWS_NS
 
 ROOT = Path(__file__).resolve().parents[1]
 PEX = ROOT / "build" / "pex"
@@ -266,7 +266,22 @@ def test_committed_header_cells_and_limits(committed):
         for o in c.outputs:
             pin = lc.child("pin", o)
             assert pin.attr("function") == c.functions[o]
-            assert float(pin.attr("max_capacitance")) == max(LOADS_PF)
+            # max_capacitance: recomputed here from the file's own transition tables, by a
+            # scan of its own (finest load at which every table stays within the limit)
+            rows = []
+            for p in c.inputs:
+                t = libparse.timing(lc, o, p)
+                for kind in ("rise_transition", "fall_transition"):
+                    rows += [[float(v) for v in r] for r in libparse.table(t, kind)[2]]
+            mc = float(pin.attr("max_capacitance"))
+            lim = DEFAULT_MAX_TRANSITION_NS
+            assert 0 < mc <= LOADS_PF[-1]
+            below = [l for l in LOADS_PF if l <= mc]
+            above = [l for l in LOADS_PF if l > mc]
+            assert all(r[LOADS_PF.index(l)] <= lim + 1e-9 for r in rows for l in below)
+            if above:
+                nxt = LOADS_PF.index(above[0])
+                assert any(r[nxt] > lim for r in rows)
             for p in c.inputs:
                 t = libparse.timing(lc, o, p)
                 for kind in liberty.TIME_TABLES:
@@ -437,8 +452,27 @@ def test_worst_leakage_is_the_greatest_both_orders():
     assert extrema.worst_leakage([0.8, 0.2]) == 0.8
 
 
-def test_max_capacitance_is_the_largest_grid_load():
-    assert extrema.largest(LOADS_PF) == 1.6 and extrema.largest(LOADS_PF[::-1]) == 1.6
+def test_max_capacitance_takes_the_least_crossing_both_orders():
+    loads = (0.1, 0.2, 0.4)
+    early = [[0.5, 2.5, 4.0]]          # reaches 1.5 ns at 0.15 pF
+    late = [[0.5, 1.0, 2.0]]           # reaches 1.5 ns at 0.3 pF
+    assert extrema.max_capacitance(loads, [early, late], 1.5) == pytest.approx(0.15)
+    assert extrema.max_capacitance(loads, [late, early], 1.5) == pytest.approx(0.15)
+    # rows of one table (input slews) in both orders
+    assert extrema.max_capacitance(loads, [early + late], 1.5) == pytest.approx(0.15)
+    assert extrema.max_capacitance(loads, [late + early], 1.5) == pytest.approx(0.15)
+    # none reaches the limit: the largest grid load
+    assert extrema.max_capacitance(loads, [[[0.1, 0.2, 0.3]]], 1.5) == 0.4
+    # past the limit at the smallest load: along the first segment, below the grid
+    assert extrema.max_capacitance(loads, [[[1.6, 2.6, 3.0]]], 1.5) == pytest.approx(0.09)
+    assert extrema.max_capacitance(loads, [early, [[1.6, 2.6, 3.0]]], 1.5) == pytest.approx(0.09)
+    assert extrema.max_capacitance(loads, [[[1.6, 2.6, 3.0]], early], 1.5) == pytest.approx(0.09)
+    with pytest.raises(ValueError):
+        extrema.max_capacitance(loads, [[[1.6, 1.6, 3.0]]], 1.5)     # flat first segment
+    with pytest.raises(ValueError):
+        extrema.max_capacitance(loads, [[[15.0, 16.0, 17.0]]], 1.5)  # past the limit at 0 load
+    with pytest.raises(ValueError):
+        extrema.max_capacitance(loads[::-1], [early], 1.5)
 
 
 def test_allowed_error_takes_the_larger_term_both_orders():

@@ -1,7 +1,7 @@
 /* zucas12t__tt_025C_1v80: written by zucas.char.liberty from ngspice runs (tt models, 25 C, 1.8 V). */
 /* Grid: input slew (20-80 %) 0.1, 0.2, 0.4, 0.8, 1.6, 3.2 ns; load 0.05, 0.1, 0.2, 0.4, 0.8, 1.6 pF. */
 /* Every output of a cell carries the grid load during each arc; a DCVS pair switches complementarily on one ramp; delays from each pin's own 50 % crossing. */
-/* max_capacitance = largest grid load (1.6 pF); cell_leakage_power = worst state; internal power attached to each pair's true pin. */
+/* max_capacitance = load at which the slowest transition reaches 1.5 ns; cell_leakage_power = worst state; internal power attached to each pair's true pin. */
 library ("zucas12t__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -95,7 +95,7 @@ library ("zucas12t__tt_025C_1v80") {
         pin ("Y") {
             direction : output;
             function : "!A";
-            max_capacitance : 1.6;
+            max_capacitance : 0.2867799;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -248,7 +248,7 @@ library ("zucas12t__tt_025C_1v80") {
         pin ("X") {
             direction : output;
             function : "A & B";
-            max_capacitance : 1.6;
+            max_capacitance : 0.09255783;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -501,7 +501,7 @@ library ("zucas12t__tt_025C_1v80") {
         pin ("X_N") {
             direction : output;
             function : "!(A & B)";
-            max_capacitance : 1.6;
+            max_capacitance : 0.0669144;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {

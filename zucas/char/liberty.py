@@ -7,9 +7,10 @@ most 3), each session on one thread. Netlists: <pex>/zucas12t__<short>.spice; ar
 <mag>/zucas12t__<short>.mag (FIXED_BBOX width x 4.8 um).
 
 Choices written into the file (the figures are also stated in its header comment):
-- max_capacitance of every output = the largest grid load (1.6 pF), so every legal load lies
-  inside the tables; transitions at large loads exceed default_max_transition (1.5 ns) and
-  are left to the max-transition check.
+- max_capacitance of each output = the load at which its slowest transition, over every
+  related pin, edge and input slew of the grid, reaches default_max_transition (1.5 ns),
+  linear between grid loads (zucas.char.extrema.max_capacitance); the largest grid load
+  (1.6 pF) where no transition reaches it.
 - cell_leakage_power = the worst (greatest) per-state leakage; per-state values as
   leakage_power groups with `when` (DCVS: complementary states only).
 - internal power (pJ), per output edge, as the kit's files: energy drawn from VPWR and VPB
@@ -30,7 +31,7 @@ from zucas.cells import CELLS, LIBRARY, BY_SHORT, Cell
 from zucas.char import bench, boolexpr
 from zucas.char.corners import (CORNERS, DEFAULT_MAX_TRANSITION_NS, DELAY_TH, LOADS_PF,
                                 SLEW_DERATE, SLEW_HI, SLEW_LO, SLEWS_NS, corner as get_corner)
-from zucas.char.extrema import largest, worst_leakage
+from zucas.char.extrema import largest, max_capacitance, worst_leakage
 from zucas.char.netlist import cell_area_um2, netlist_path
 
 MAX_JOBS = 3
@@ -168,6 +169,11 @@ def _pg_pins(cell: Cell, ind):
     return out
 
 
+def pin_max_capacitance(cell: Cell, fig, o):
+    tables = [fig["arcs"][(p, o)][t] for p in cell.inputs for t in ("rise_transition", "fall_transition")]
+    return max_capacitance(LOADS_PF, tables, DEFAULT_MAX_TRANSITION_NS)
+
+
 def cell_text(cell: Cell, fig, area):
     I1, I2, I3, I4 = "    ", " " * 8, " " * 12, " " * 16
     L = [f'{I1}cell ("{cell.name}") {{', f"{I2}area : {num(area)};",
@@ -186,7 +192,7 @@ def cell_text(cell: Cell, fig, area):
     for o in cell.outputs:
         L += [f'{I2}pin ("{o}") {{', f"{I3}direction : output;",
               f'{I3}function : "{cell.functions[o]}";',
-              f"{I3}max_capacitance : {num(largest(LOADS_PF))};",
+              f"{I3}max_capacitance : {num(pin_max_capacitance(cell, fig, o))};",
               f'{I3}related_power_pin : "VPWR";', f'{I3}related_ground_pin : "VGND";']
         for p in cell.inputs:
             arc = fig["arcs"][(p, o)]
@@ -218,7 +224,7 @@ def library_text(corner_name, cells_figs):
          f"load {', '.join(num(c) for c in LOADS_PF)} pF. */",
          "/* Every output of a cell carries the grid load during each arc; a DCVS pair switches "
          "complementarily on one ramp; delays from each pin's own 50 % crossing. */",
-         f"/* max_capacitance = largest grid load ({num(largest(LOADS_PF))} pF); "
+         f"/* max_capacitance = load at which the slowest transition reaches {num(DEFAULT_MAX_TRANSITION_NS)} ns; "
          "cell_leakage_power = worst state; internal power attached to each pair's true pin. */",
          f'library ("{lib_name(corner_name)}") {{',
          f'{I1}technology ("cmos");',
