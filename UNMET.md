@@ -29,7 +29,15 @@ no release is cut while it holds a row.
   are searched; a cell that none of them routes fails to build.
 
 ## Views (the specification, section 7)
-- Liberty for `ss_100C_1v60` and `ff_n40C_1v95`: not built (only `tt_025C_1v80`).
+- Liberty for `ss_100C_1v60` and `ff_n40C_1v95`: not in the library (only `tt_025C_1v80`).
+  `python -m zucas.char.liberty --corner ss_100C_1v60` (or `ff_n40C_1v95`) writes them, but at
+  ss the transition-limited max_capacitance of `dcvs_and2_1`'s X_N is 0.037 pF and of X
+  0.068 pF, below the block's 0.05 pF output load for X_N: the DCVS cell's 0.64 µm loads
+  rise too slowly at ss, and the cell needs sizing (section 4.2) before the ss corner can
+  gate the block.
+- `tap_1`'s Liberty has no VPB/VNB pg_pins (the cell has no such pins).
+- Internal power of a DCVS cell is attached to the true pin of each input pair only (the
+  complement switches in the same event; a second group would count it twice).
 - Datasheets (`library/datasheet/`): not built.
 
 ## Block (the specification, section 8)
