@@ -7,6 +7,8 @@ import os
 import re
 from pathlib import Path
 
+from zucas import spice
+
 from zucas.cells import Cell
 from zucas.tech import TEMPLATE
 
@@ -28,19 +30,8 @@ def netlist_path(pex_dir, cell: Cell) -> Path:
 
 
 def logical_lines(text):
-    """SPICE lines with '+' continuations joined; comments and blank lines dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise NetlistError("continuation line before any line")
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
+    """SPICE lines with '+' continuations joined (zucas.spice)."""
+    return spice.logical_lines(text, NetlistError)
 
 
 def subckt_ports(text, name):

@@ -36,6 +36,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from zucas import spice
+
 NETGEN_TIMEOUT_S = 300          # a hang is a FAIL, never a pass
 MATCH = "Circuits match uniquely."
 FAIL_AFTER = ("Property errors were found.", "failed", "do not match")
@@ -82,19 +84,8 @@ class NetlistError(ValueError):
 
 
 def logical_lines(text: str) -> list:
-    """SPICE lines with `+` continuations joined; comments and blank lines dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise NetlistError("continuation line with nothing to continue")
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
+    """SPICE lines with `+` continuations joined (zucas.spice)."""
+    return spice.logical_lines(text, NetlistError)
 
 
 def subckt_body(text: str, cell: str):

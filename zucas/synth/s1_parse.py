@@ -6,7 +6,7 @@ and `*` comments. Any other line inside the .subckt is an error, never skipped.
 from dataclasses import dataclass, replace
 import re
 
-from zucas import tech
+from zucas import spice, tech
 
 MODELS = {tech.NFET: "n", tech.PFET: "p"}
 
@@ -52,18 +52,7 @@ class Netlist:
 
 
 def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ParseError("continuation line with nothing to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    return spice.logical_lines(text, ParseError)
 
 
 def parse(text: str) -> Netlist:
