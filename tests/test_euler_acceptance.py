@@ -24,6 +24,20 @@ def run_case(path):
     return got, best
 
 
+N_CASES, N_REQUIRED = 20, 18   # the specification, section 5
+
+
+def accepted(n_equal, n_cases):
+    return n_cases == N_CASES and n_equal >= N_REQUIRED
+
+
+def test_acceptance_limit_each_side():
+    assert accepted(18, 20) and accepted(20, 20)
+    assert not accepted(17, 20)          # just past the limit
+    assert not accepted(19, 19)          # a case missing
+    assert not accepted(0, 0)            # no case read
+
+
 def test_twenty_cases_exist():
     assert len(glob.glob(os.path.join(HERE, "*.spice"))) == 20
 
@@ -42,7 +56,7 @@ def test_euler_matches_exhaustive_on_at_least_18():
     os.makedirs(os.path.join(root, "..", "build", "reports"), exist_ok=True)
     with open(os.path.join(root, "..", "build", "reports", "euler.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")
-    assert n == 20 and n - len(misses) >= 18
+    assert accepted(n - len(misses), n)
 
 
 def test_acceptance_counter_sees_a_miss():
