@@ -4,6 +4,7 @@ import os
 import shutil
 import subprocess
 from pathlib import Path
+from zucas import kit
 
 REPO = Path(__file__).resolve().parents[2]
 
@@ -13,13 +14,7 @@ class ToolError(Exception):
 
 
 def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ToolError("PDK_ROOT is not set")
-    p = Path(root) / "sky130A"
-    if not p.is_dir():
-        raise ToolError(f"{p} missing")
-    return Path(root)
+    return kit.pdk_root(ToolError)
 
 
 def flow_home() -> Path:

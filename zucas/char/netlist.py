@@ -11,6 +11,7 @@ from zucas import spice
 
 from zucas.cells import Cell
 from zucas.tech import TEMPLATE
+from zucas import kit
 
 KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+", re.I)
 
@@ -93,14 +94,9 @@ def cell_area_um2(mag_path):
 
 
 def pdk_root():
-    r = os.environ.get("PDK_ROOT")
-    if not r or not Path(r, "sky130A").is_dir():
-        raise NetlistError("PDK_ROOT is not set to a directory holding sky130A")
-    return Path(r)
+    return kit.pdk_root(NetlistError)
 
 
 def model_lib():
-    p = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not p.is_file():
-        raise NetlistError(f"missing model library {p}")
+    p = kit.model_lib(NetlistError)
     return p

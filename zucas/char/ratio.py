@@ -23,6 +23,7 @@ import tempfile
 from zucas.cells import BY_SHORT
 from zucas.synth.s2_merge import input_vectors
 from zucas.char import boolexpr
+from zucas import kit
 
 LOAD_FACTORS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32)
 TEMPS_C = (-40.0, 100.0)
@@ -83,12 +84,7 @@ def scale_loads(netlist_text, cell_name, k, new_name):
 
 
 def deck(cell, netlist_text, temp_c, factors):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise RatioError("PDK_ROOT is not set")
-    lib = os.path.join(pdk, "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not os.path.isfile(lib):
-        raise RatioError(f"model library not found: {lib}")
+    lib = kit.model_lib(RatioError)
     vecs = gray_vectors(cell)
     lines = [f"* ratio check of {cell.name}, ss, {temp_c} C, {VDD} V",
              f'.lib "{lib}" {SECTION}', f".temp {temp_c}",

@@ -19,6 +19,7 @@ import sys
 from pathlib import Path
 
 from zucas.cells import BY_SHORT
+from zucas import kit
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "scripts" / "magic" / "views.tcl"
@@ -32,13 +33,7 @@ class SignoffError(Exception):
 
 
 def pdk_dir() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SignoffError("PDK_ROOT is not set")
-    d = Path(root) / "sky130A"
-    if not d.is_dir():
-        raise SignoffError(f"no sky130A kit at {d}")
-    return d
+    return kit.pdk_root(SignoffError) / kit.KIT
 
 
 def magicrc() -> Path:

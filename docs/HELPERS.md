@@ -17,7 +17,7 @@ Other rules:
   ngspice run (`set num_threads=1` in a .spiceinit beside each deck). Use at most 2 cores at a time.
 - Python 3.11 (`python3`), stdlib + numpy + networkx + pytest; pytest is in build/venv once
   `make setup` has run (`build/venv/bin/python -m pytest`). KLayout Python: `$PYTHON_EXE` or
-  `klayout -b -r script.py`. Use $PDK_ROOT (never write /opt/... in a file). sky130A only;
+  `klayout -b -r script.py`. Reach the kit through $PDK_ROOT (zucas/kit.py), never a literal path. sky130A only;
   a test of a wrong kit name uses the made-up name `nokit`.
 - Models: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` (sections tt ss ff sf fs).
 - A check that can't run fails: a missing tool/file/report section, an unparsed line, a crash or a
@@ -25,10 +25,11 @@ Other rules:
   and must fail, and a case just past its limit on each side that must fail.
 - A bug planted to test a check is a patch that the test applies to a COPY (in a temp dir); never a
   switch or flag in the product. Each patch's first lines say it is a deliberate test bug.
-- Never loosen a check to pass. Never waive a DRC rule. Never copy or rename a kit cell.
+- Never loosen a check to pass; every DRC rule stays on. Never copy or rename a kit cell.
 - Test inputs the project writes itself go in tests/cases/; files taken from elsewhere in tests/fixtures/.
-- Words: comments short and true; don't write "verified", "reviewed", "held out" unless done in full.
-  Don't say a person did anything. Don't commit GDS, extraction output, waveforms, routed results, logs.
+- Words: comments short and true; a word that claims a full check or review stands only where that
+  was done in full. Say what was run, not who ran it. Don't commit GDS, extraction output, waveforms,
+  routed results, logs.
 - Limits by count, not seconds, where possible; fixed seeds.
 - Cells: zucas/cells.py is the registry (names zucas12t__<short>, port order = cells/<short>.spice
   .subckt line). Template numbers: zucas/tech.py (one place for technology data; add there via the lead).
