@@ -3,13 +3,13 @@ deck with every rule group on. Each returns (problems, summary); problems empty 
 A run that did not finish, a count that cannot be read, or a KLayout report with no rule
 categories is a problem, never a zero."""
 import re
-import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from zucas.block import tools
+from zucas.signoff import klayout_drc
+from zucas.signoff.views import SignoffError
 
 MAGIC_SCRIPT = tools.REPO / "scripts" / "magic" / "block_drc.tcl"
-KLAYOUT_SWITCHES = ("feol=1", "beol=1", "offgrid=1", "floating_met=1")
 
 
 def magic_rc() -> Path:
@@ -48,56 +48,28 @@ def parse_magic(text: str):
     return problems, {"total": total, "why": whys}
 
 
-def deck() -> Path:
-    return tools.pdk_root() / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
-
-
 def run_klayout(gds: Path, top: str, report: Path, log: Path) -> str:
+    """The kit's deck with the switches of the cell DRC gate (zucas.signoff.klayout_drc)."""
     if not Path(gds).is_file():
         raise tools.ToolError(f"GDS missing: {gds}")
-    report = Path(report).resolve()
-    report.unlink(missing_ok=True)
-    cmd = ["klayout", "-b", "-r", deck(), "-rd", f"input={Path(gds).resolve()}",
-           "-rd", f"top_cell={top}", "-rd", f"report={report}", "-rd", "thr=2"]
-    for s in KLAYOUT_SWITCHES:
-        cmd += ["-rd", s]
-    return tools.run(cmd, log, timeout=1200)
+    try:
+        klayout_drc.run(gds, top, report)
+    except SignoffError as e:
+        raise tools.ToolError(str(e)) from None
+    text = (Path(report).resolve().parent / (Path(report).stem + ".klayout.log")).read_text()
+    Path(log).write_text(text)
+    return text
 
 
 def parse_lyrdb(path: Path):
-    """(problems, {'categories': n, 'items': n, 'by_category': {name: n}})."""
-    path = Path(path)
-    if not path.is_file():
-        return [f"KLayout report missing: {path}"], {}
+    """(problems, {'categories': n, 'items': n, 'by_category': {name: n}}), read by the cell
+    DRC gate's parser."""
     try:
-        root = ET.parse(path).getroot()
-    except ET.ParseError as e:
-        return [f"KLayout report not readable: {e}"], {}
+        rep = klayout_drc.parse_lyrdb(path)
+    except SignoffError as e:
+        return [f"KLayout report: {e}"], {}
     problems = []
-    cats = root.find("categories")
-    items = root.find("items")
-    if cats is None or items is None:
-        return ["KLayout report has no <categories> or <items>"], {}
-
-    def names(elems, prefix=""):
-        out = []
-        for c in elems.findall("category"):
-            n = c.findtext("name", "").strip().strip("'")
-            out.append(prefix + n)
-            sub = c.find("categories")
-            if sub is not None:
-                out += names(sub, prefix + n + ".")
-        return out
-    cat_names = names(cats)
-    if not cat_names:
-        problems.append("KLayout report has 0 rule categories (rule groups off?): invalid")
-    by_cat = {}
-    n_items = 0
-    for it in items.findall("item"):
-        c = it.findtext("category", "").strip().strip("'")
-        by_cat[c] = by_cat.get(c, 0) + 1
-        n_items += 1
-    if n_items:
-        problems.append(f"KLayout deck: {n_items} errors: " +
-                        "; ".join(f"{k} ({v})" for k, v in sorted(by_cat.items())))
-    return problems, {"categories": len(cat_names), "items": n_items, "by_category": by_cat}
+    if rep.count:
+        problems.append(f"KLayout deck: {rep.count} errors: " +
+                        "; ".join(f"{k} ({v})" for k, v in sorted(rep.items.items())))
+    return problems, {"categories": rep.categories, "items": rep.count, "by_category": rep.items}

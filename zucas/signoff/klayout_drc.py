@@ -13,8 +13,9 @@ from zucas.signoff.views import SignoffError, pdk_dir
 
 # The deck's switches (read from the deck's own `if $<name> == ...` lines): the five rule
 # groups on; sram_exclude=0 so that no cell is left out by name. threads: one core per run.
-# Note: with seal=1 the deck leaves ring-shaped (holed) licons out of licon.1; Magic
-# drc(full) still checks every contact's size, and both tools must pass.
+# Note: with seal=1 the deck takes ring-shaped (holed) cuts out of licon.1/ct.1 and holds
+# them to its seal-ring rules instead (which need areaid_sl, absent from the cells); Magic
+# drc(full) checks every contact's size as well, and both tools must pass.
 SWITCHES = {"feol": "1", "beol": "1", "offgrid": "1", "floating_met": "1", "seal": "1",
             "sram_exclude": "0"}
 THREADS = 1
