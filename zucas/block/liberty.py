@@ -1,76 +1,33 @@
-"""Minimal Liberty reader for the block flow: units, cells, pins and their limits."""
-import re
-from pathlib import Path
+"""What the block flow needs from the Liberty: units, cells, pins and their limits."""
+from zucas.char import libparse
 
 
 class LibertyError(Exception):
     pass
 
 
-def _groups(text, start=0, end=None):
-    """Yield (kind, name, body_start, body_end) of the groups directly inside text[start:end]."""
-    end = len(text) if end is None else end
-    pat = re.compile(r"(\w+)\s*\(([^)]*)\)\s*\{")
-    i = start
-    while i < end:
-        m = pat.search(text, i, end)
-        if not m:
-            return
-        depth, j = 1, m.end()
-        while j < end and depth:
-            if text[j] == "{":
-                depth += 1
-            elif text[j] == "}":
-                depth -= 1
-            j += 1
-        if depth:
-            raise LibertyError(f"unbalanced braces after {m.group(0)!r}")
-        yield m.group(1), m.group(2).strip().strip('"'), m.end(), j - 1
-        i = j
-
-
-def _attrs(text, start, end):
-    """Simple attributes at the top level of text[start:end] (nested groups skipped)."""
-    body, depth, out = text[start:end], 0, []
-    for ch in body:
-        if ch == "{":
-            depth += 1
-        elif ch == "}":
-            depth -= 1
-        elif depth == 0:
-            out.append(ch)
-    flat = "".join(out)
-    attrs = {}
-    for m in re.finditer(r"(\w+)\s*:\s*([^;]+);", flat):
-        attrs[m.group(1)] = m.group(2).strip().strip('"')
-    for m in re.finditer(r"(\w+)\s*\(([^)]*)\)\s*;", flat):
-        attrs[m.group(1)] = m.group(2).strip()
-    return attrs
-
-
-def _strip_comments(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    return text.replace("\\\n", " ")
+def _flat(group):
+    """A group's simple attributes, and its complex ones joined (e.g. capacitive_load_unit)."""
+    out = {n: str(v).strip().strip('"') for n, v, _ in group.attrs}
+    for n, vals, _ in group.complex:
+        out[n] = ",".join(str(v).strip().strip('"') for v in vals)
+    return out
 
 
 def read(path) -> dict:
-    text = _strip_comments(Path(path).read_text())
-    libs = list(_groups(text))
-    if len(libs) != 1 or libs[0][0] != "library":
-        raise LibertyError(f"{path}: expected one library group")
-    _, libname, s, e = libs[0]
-    lib = {"name": libname, "attrs": _attrs(text, s, e), "cells": {}}
-    for kind, name, cs, ce in _groups(text, s, e):
-        if kind != "cell":
-            continue
-        cell = {"attrs": _attrs(text, cs, ce), "pins": {}, "pg_pins": {}}
-        for k2, n2, ps, pe in _groups(text, cs, ce):
-            if k2 == "pin":
-                cell["pins"][n2] = _attrs(text, ps, pe)
-            elif k2 == "pg_pin":
-                cell["pg_pins"][n2] = _attrs(text, ps, pe)
-        lib["cells"][name] = cell
-    return lib
+    """{'name', 'attrs', 'cells': {cell: {'attrs', 'pins', 'pg_pins'}}}, read by the
+    characterisation's strict Liberty parser (zucas.char.libparse)."""
+    try:
+        lib = libparse.parse(path)
+    except libparse.LibertyError as e:
+        raise LibertyError(f"{path}: {e}") from None
+    out = {"name": lib.args[0] if lib.args else "", "attrs": _flat(lib), "cells": {}}
+    for c in lib.children("cell"):
+        out["cells"][c.args[0]] = {
+            "attrs": _flat(c),
+            "pins": {p.args[0]: _flat(p) for p in c.children("pin")},
+            "pg_pins": {p.args[0]: _flat(p) for p in c.children("pg_pin")}}
+    return out
 
 
 def check_for_block(lib: dict, cells) -> list:
