@@ -75,3 +75,25 @@ a 0.46 µm site. The library's numbers:
 | implants | nsdm below, psdm above y = 1.55 µm (logic cells) and y = 1.13 µm (tap cell), full width |
 | pins | met1 on a horizontal track, covering at least two vertical tracks, over li1 |
 | tap spacing | every diffusion point within 15 µm of a tap (kit rule LU.2/LU.3): taps at most 30 µm apart |
+
+## Gates (`make test`)
+
+Each gate fails `make test` on a miss; each has must-fail cases beside it (damaged copies in
+temp dirs, from patches in `tests/cases/` whose first lines say they are deliberate test bugs).
+
+| gate | test file |
+|---|---|
+| every cell rebuilt from source equals `library/mag` byte for byte; `make library` reproduces every view | `tests/test_views.py`, `tests/test_synth_stages.py` |
+| Magic `drc(full)` and the kit's KLayout deck (every rule group on): each cell between `tap_1` cells in 3 mirrored rows, flattened | `tests/test_drc.py` |
+| netgen LVS against `cells/<cell>.spice`, plus the port order of the two `.subckt` lines | `tests/test_lvs.py` |
+| the extracted netlist (R and C) against the Verilog model at tt and ss, every vector; `tap_1` by a DC test of tap \| inv_1 \| tap | `tests/test_function.py`, `tests/test_tap_dc.py` |
+| DCVS ratio check at ss (−40 °C and 100 °C, 1.60 V, 3.2 ns slews), with its margin | `tests/test_ratio.py` |
+| committed LEF equals the regenerated one | `tests/test_lef.py` |
+| committed Liberty within 1 % (or 0.5 ps) of a regeneration; one arc per cell and every entry type against independent benches; Verilog delays from the Liberty | `tests/test_liberty.py`, `tests/test_liberty_independent.py`, `tests/test_verilog.py` |
+| no cell equals a `sky130_fd_sc_hd` cell (XOR of diff, poly, li1, met1) | `tests/test_kit_xor.py` |
+| the routed block: OpenSTA under the SDC of the specification, section 8.1; DRC and LVS of the merged GDS | `tests/test_block.py`, `tests/test_sdc.py` |
+| planted synthesiser bugs fail a check | `tests/test_synth_patches.py` |
+| Euler acceptance on 20 tree netlists | `tests/test_euler_acceptance.py` |
+
+Other targets: `make views` (GDS, LVS and parasitic netlists, LEF into `build/`), `make lvs`,
+`make ratio`, `make block` (the small routed block into `build/block/`).
