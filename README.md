@@ -83,7 +83,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 
 | gate | test file |
 |---|---|
-| every cell rebuilt from source equals `library/mag` byte for byte; `make library` reproduces every view | `tests/test_views.py`, `tests/test_synth_stages.py` |
+| every cell rebuilt from source equals `library/mag` byte for byte; the Magic views are complete | `tests/test_rebuild.py`, `tests/test_views.py` |
 | Magic `drc(full)` and the kit's KLayout deck (every rule group on): each cell between `tap_1` cells in 3 mirrored rows, flattened | `tests/test_drc.py` |
 | netgen LVS against `cells/<cell>.spice`, plus the port order of the two `.subckt` lines | `tests/test_lvs.py` |
 | the extracted netlist (R and C) against the Verilog model at tt and ss, every vector; `tap_1` by a DC test of tap \| inv_1 \| tap | `tests/test_function.py`, `tests/test_tap_dc.py` |
