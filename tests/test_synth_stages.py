@@ -154,3 +154,17 @@ def test_writer_is_byte_stable():
     text = build.mag_text("inv_1")
     assert "timestamp 0" in text and "magscale 1 2" in text
     assert "string FIXED_BBOX 0 0 276 960" in text
+
+
+@pytest.mark.parametrize("short", ["inv_1", "dcvs_and2_1"])
+def test_every_diffusion_node_has_two_contacts(short):
+    # layout practice of the specification, section 3.3
+    nl, rows = build.stages(short)
+    pl = next(build.placements(rows, bool(BY_SHORT[short].pairs)))
+    assert pl.contacts and all(len(c.cuts) >= 2 for c in pl.contacts)
+
+
+def test_a_narrow_device_gets_one_contact_and_is_seen():
+    from zucas.synth import s5_place
+    y0, y1 = s5_place.diff_span("p", 0.42)
+    assert len(s5_place.licon_stack(y0, y1)) == 1

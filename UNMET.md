@@ -22,6 +22,14 @@ no release is cut while it holds a row.
   1.60 V, with 3.2 ns input slews, and measures the margin (largest load-width factor that
   still flips).
 
+## Template and layout practice (the specification, section 3)
+- 3.3 horizontal poly contacts: the inverter's gate contact sits in the row between the device
+  rows, but the DCVS cell's gate contacts sit on several tracks (1.40 to 3.40 µm) wherever the
+  router finds room, not in one horizontal row.
+- 3.3 li1 pins widened over two tracks: the pins are met1 shapes on a horizontal track covering
+  two vertical tracks, over li1 pads; the li1 beneath is not part of the LEF pin and is not
+  widened over two tracks.
+
 ## Synthesiser (the specification, section 5)
 - A tree with devices of unequal widths in one Euler trail is refused by the placer (it would
   need stepped diffusion); not needed by the built cells.
