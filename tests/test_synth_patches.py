@@ -9,10 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from zucas.cells import BY_SHORT
+from zucas.cells import BY_SHORT, Cell
 from zucas.char import funcgate
 from zucas.char.corners import CORNERS
-from zucas.signoff import lvs
+from zucas.signoff import lvs, magic_drc
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCHES = ROOT / "tests" / "cases" / "patches"
@@ -65,3 +65,60 @@ def test_tree_gates_a_and_a_n_exchanged_fail_the_function_gate(tmp_path, corner)
     v = lvs.lvs(out / "lvs" / f"{cell.name}.spice", ROOT / "cells" / f"{cell.short}.spice",
                 cell.name, tmp_path / "lvs")
     assert not v.ok
+
+
+# --- folding: a fold shares its contact (the specification, sections 5.2 and 9.5) ----------
+FOLD_CASE = ROOT / "tests" / "cases" / "fold" / "fold_inv.spice"
+FOLD_CELL = ("Cell('case_fold_inv', ('A', 'Y', 'VPWR', 'VGND', 'VPB', 'VNB'), inputs=('A',), "
+             "outputs=('Y',), functions={'Y': '!A'})")
+EXTRACT = ROOT / "scripts" / "magic" / "extract_lvs.tcl"
+
+
+def synth_fold_case(code_root, magdir):
+    """Run the synthesiser found at code_root on the fold test case; returns the .mag path."""
+    magdir.mkdir(parents=True, exist_ok=True)
+    out = magdir / "zucas12t__case_fold_inv.mag"
+    prog = ("import sys\nfrom zucas.cells import Cell\nfrom zucas.synth import build\n"
+            f"open(sys.argv[2], 'w').write(build.mag_text_for({FOLD_CELL}, sys.argv[1]))\n")
+    r = subprocess.run([sys.executable, "-c", prog, str(FOLD_CASE), str(out)], cwd=code_root,
+                       env=dict(os.environ, PYTHONPATH=str(code_root)), capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr[-2000:]
+    shutil.copy(ROOT / "library" / "mag" / "zucas12t__tap_1.mag", magdir)
+    return out
+
+
+def extract(magdir, cell, outdir):
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    env = dict(os.environ, ZUCAS_MAG_DIR=str(magdir), ZUCAS_CELL=cell, ZUCAS_OUT_DIR=str(outdir))
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(EXTRACT)],
+                       cwd=outdir.parent, env=env, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    assert r.returncode == 0, r.stdout[-1500:] + r.stderr[-1500:]
+    return outdir / f"{cell}.spice"
+
+
+def test_fold_case_folds_shares_contacts_and_signs_off(tmp_path):
+    cell = eval(FOLD_CELL)
+    from zucas.synth import build
+    nl, rows = build.stages_for(cell, FOLD_CASE)
+    pl = next(build.placements(rows, False))
+    shared = [c for c in pl.contacts if c.fold_shared]
+    assert [d.w for d in nl.devices if d.kind == "n"] == [0.7] * 3 and len(shared) == 2
+    assert all(len(c.cuts) >= 2 for c in shared)
+    magdir = tmp_path / "mag"
+    synth_fold_case(ROOT, magdir)
+    row = [("zucas12t__tap_1", False), (cell.name, False), (cell.name, True), ("zucas12t__tap_1", False)]
+    res = magic_drc.check_array("drc_fold", magdir, row, tmp_path / "drc")
+    assert res.ok, res.summary()
+    v = lvs.lvs(extract(magdir, cell.name, tmp_path / "ext"), FOLD_CASE, cell.name, tmp_path / "lvs")
+    assert v.ok, v.summary()
+
+
+def test_dropped_fold_contact_fails_lvs(tmp_path):
+    copy = patched_copy(tmp_path, "drop_fold_contact.patch")
+    cell = eval(FOLD_CELL)
+    magdir = tmp_path / "mag"
+    synth_fold_case(copy, magdir)
+    assert "ndiffc" in (magdir / f"{cell.name}.mag").read_text()
+    v = lvs.lvs(extract(magdir, cell.name, tmp_path / "ext"), FOLD_CASE, cell.name, tmp_path / "lvs")
+    assert not v.ok, "LVS passed a folded device whose shared contacts were dropped"

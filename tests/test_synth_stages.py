@@ -69,13 +69,22 @@ def test_merge_never_changes_function():
 def test_fold_splits_wide_device_and_alternates():
     nl = s1_parse.parse(".subckt t A Y VGND VNB\nXN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.0 l=0.15\n.ends\n")
     f = s3_fold.fold(nl, tech.TEMPLATE.w_n_max, tech.TEMPLATE.w_p_max)
-    assert len(f.devices) == 3
+    # 2.0 um: 3 fingers at least; 2.0/3 is off the grid, so 4 equal fingers of 0.5 um
+    assert [d.w for d in f.devices] == [0.5] * 4
     assert sum(tech.du(d.w) for d in f.devices) == tech.du(2.0)
-    assert all(d.w <= tech.TEMPLATE.w_n_max for d in f.devices)
-    assert [d.d for d in f.devices] == ["Y", "VGND", "Y"]
+    assert [d.d for d in f.devices] == ["Y", "VGND", "Y", "VGND"]
+    assert {s3_fold.fold_base(d.name) for d in f.devices} == {"XN0"}
     # the fingers share their contacts: one Euler trail, fingers + 1 contact columns
     trails = s4_euler.order_row(f.devices)
-    assert len(trails) == 1 and len(trails[0]) == 2 * 3 + 1
+    assert len(trails) == 1 and len(trails[0]) == 2 * 4 + 1
+
+
+def test_fold_falls_back_to_unequal_fingers():
+    # 1.855 um = 371 grid steps: no count from 3 to 6 divides it
+    nl = s1_parse.parse(".subckt t A Y VGND VNB\nXN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.855 l=0.15\n.ends\n")
+    f = s3_fold.fold(nl, tech.TEMPLATE.w_n_max, tech.TEMPLATE.w_p_max)
+    assert len(f.devices) == 3 and sum(tech.du(d.w) for d in f.devices) == 371
+    assert s3_fold.fold_base("XN0_f12") == "XN0" and s3_fold.fold_base("XN0") is None
 
 
 def test_fold_keeps_narrow_device():

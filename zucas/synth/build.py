@@ -22,13 +22,17 @@ def netlist_of(short, cells_dir=CELLS_DIR):
 
 
 def stages(short, cells_dir=CELLS_DIR):
-    """Stages 1-4 for a logic cell: returns (netlist after folding, {row: trails})."""
-    cell = BY_SHORT[short]
-    nl = netlist_of(short, cells_dir)
+    """Stages 1-4 for a library cell: returns (netlist after folding, {row: trails})."""
+    return stages_for(BY_SHORT[short], os.path.join(cells_dir, f"{short}.spice"))
+
+
+def stages_for(cell, netlist_path):
+    """Stages 1-4 for `cell` (a zucas.cells.Cell) from its source netlist."""
+    nl = s1_parse.read(netlist_path)
     if nl.name != cell.name:
-        raise ValueError(f"{short}.spice defines {nl.name}, expected {cell.name}")
+        raise ValueError(f"{netlist_path} defines {nl.name}, expected {cell.name}")
     if tuple(nl.ports) != cell.ports:
-        raise ValueError(f"{short}.spice ports {nl.ports} differ from zucas/cells.py {cell.ports}")
+        raise ValueError(f"{netlist_path} ports {nl.ports} differ from the cell's {cell.ports}")
     nl = s2_merge.merge(nl, cell.inputs, cell.pairs, cell.outputs)
     nl = s3_fold.fold(nl, T.w_n_max, T.w_p_max)
     rows = {k: s4_euler.order_row([d for d in nl.devices if d.kind == k]) for k in ("n", "p")}
@@ -55,7 +59,11 @@ def layout(short, cells_dir=CELLS_DIR):
     cell = BY_SHORT[short]
     if cell.kind == "tap":
         return tap_layers(cell)
-    nl, rows = stages(short, cells_dir)
+    return layout_for(cell, os.path.join(cells_dir, f"{short}.spice"))
+
+
+def layout_for(cell, netlist_path):
+    nl, rows = stages_for(cell, netlist_path)
     errors = []
     for pl in placements(rows, bool(cell.pairs)):
         try:
@@ -64,7 +72,7 @@ def layout(short, cells_dir=CELLS_DIR):
         except s6_route.RouteError as e:
             errors.append(str(e))
     else:
-        raise s6_route.RouteError(f"{short}: no placement routes: {errors}")
+        raise s6_route.RouteError(f"{cell.short}: no placement routes: {errors}")
     return assemble(cell, pl, routed)
 
 
@@ -115,7 +123,15 @@ def common_properties(w, lef_class="CORE"):
 
 
 def mag_text(short, cells_dir=CELLS_DIR):
-    cell, w, L, labels, props = layout(short, cells_dir)
+    return _write(*layout(short, cells_dir))
+
+
+def mag_text_for(cell, netlist_path):
+    """The .mag text of a cell that is not in the library's list (test cases)."""
+    return _write(*layout_for(cell, netlist_path))
+
+
+def _write(cell, w, L, labels, props):
     props = [p for p in props if p is not None]
     return s7_magwrite.write_mag(cell.name, w, L, labels, props)
 

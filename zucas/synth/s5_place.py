@@ -10,6 +10,7 @@ import math
 
 from zucas import tech
 from zucas.tech import TEMPLATE as T, du, RULES
+from .s3_fold import fold_base
 
 LICON = du(RULES["licon.1"])
 LICON_SP = du(RULES["licon.2"])
@@ -25,6 +26,7 @@ class Contact:
     y0: int          # diffusion extent at this column
     y1: int
     cuts: list = field(default_factory=list)   # [(y0, y1)] of each licon
+    fold_shared: bool = False   # between two fingers of one folded device (stage 3)
 
 
 @dataclass
@@ -94,7 +96,11 @@ def place_row(row, trails, x_start, step):
         first = x
         for i, item in enumerate(trail):
             if i % 2 == 0:
-                contacts.append(Contact(row, x, item, y0, y1, licon_stack(y0, y1)))
+                left = trail[i - 1] if i > 0 else None
+                right = trail[i + 1] if i + 1 < len(trail) else None
+                shared = bool(left and right and fold_base(left.name)
+                              and fold_base(left.name) == fold_base(right.name))
+                contacts.append(Contact(row, x, item, y0, y1, licon_stack(y0, y1), shared))
                 last = x
             else:
                 gates.append(Gate(row, x + step, item.g, y0, y1, item))

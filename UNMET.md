@@ -43,9 +43,6 @@ no release is cut while it holds a row.
   0.068 pF, below the block's 0.05 pF output load for X_N: the DCVS cell's 0.64 µm loads
   rise too slowly at ss, and the cell needs sizing (section 4.2) before the ss corner can
   gate the block.
-- `tap_1`'s Liberty has no VPB/VNB pg_pins (the cell has no such pins).
-- Internal power of a DCVS cell is attached to the true pin of each input pair only (the
-  complement switches in the same event; a second group would count it twice).
 - Datasheets (`library/datasheet/`): not built.
 
 ## Block (the specification, section 8)
@@ -60,13 +57,13 @@ no release is cut while it holds a row.
 
 ## Acceptance (the specification, section 9)
 - 9.3 delay after extraction against the kit's cells: not tabulated.
-- 9.5 planted patches not built: the synthesiser drops the shared contact at a fold (no built
-  cell has a folded device yet); the `A1`/`B1` pins of `dcvs_ao21_1` swapped (cell not built).
+- 9.5 planted patch not built: the `A1`/`B1` pins of `dcvs_ao21_1` swapped (cell not built).
+  The dropped fold contact is planted on a test-case cell (`tests/cases/fold/`), since no
+  library cell has a folded device yet.
 
 ## Continuous integration (the specification, section 10)
 - 10.3 for `tap_1`: netgen does not compare a cell without devices (it reports "has no elements
   and/or nodes. Not checked."). The LVS gate accepts that only when both netlists have no devices
   and the port lists agree in order; the tap is judged by its DC test (tap | inv_1 | tap,
   extracted) instead of a netgen match.
-- 10.4: the ss corner of the extraction-and-simulation check uses `ss_100C_1v60` only.
 - Sequential cells and their Liberty arcs: none built.
