@@ -92,7 +92,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | committed Liberty within 1 % (or 0.5 ps) of a regeneration; one arc per cell and every entry type against independent benches; Verilog delays from the Liberty | `tests/test_liberty.py`, `tests/test_liberty_independent.py`, `tests/test_verilog.py` |
 | no cell equals a `sky130_fd_sc_hd` cell (XOR of diff, poly, li1, met1) | `tests/test_kit_xor.py` |
 | the routed block: OpenSTA under the SDC of the specification, section 8.1; DRC and LVS of the merged GDS | `tests/test_block.py`, `tests/test_sdc.py` |
-| planted synthesiser bugs fail a check | `tests/test_synth_patches.py` |
+| planted bugs (patches on a copy): a tree's A and A_N gates exchanged fails the function gate and LVS; a dropped fold contact fails LVS (on the fold test case); loads upsized 4× fail the ratio check | `tests/test_synth_patches.py`, `tests/test_ratio.py` |
 | Euler acceptance on 20 tree netlists | `tests/test_euler_acceptance.py` |
 
 Other targets: `make views` (GDS, LVS and parasitic netlists, LEF into `build/`), `make lvs`,
