@@ -67,3 +67,10 @@ no release is cut while it holds a row.
   and the port lists agree in order; the tap is judged by its DC test (tap | inv_1 | tap,
   extracted) instead of a netgen match.
 - Sequential cells and their Liberty arcs: none built.
+
+## Problems found in files this project cannot change
+- `shared/notes/toolchain.md`, netgen: it says the verdict follows `Final result:` on the next
+  line and that a property error shows as `Property errors were found.`. netgen 1.5.321 here
+  prints the verdict on the same line (`Final result: Circuits match uniquely.`) and, after a
+  property mismatch, `The following cells had property errors:`. The LVS gate
+  (`zucas/signoff/lvs.py`) reads both forms and fails on either error line.
