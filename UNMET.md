@@ -69,8 +69,8 @@ no release is cut while it holds a row.
 - Sequential cells and their Liberty arcs: none built.
 
 ## Problems found in files this project cannot change
-- `shared/notes/toolchain.md`, netgen: it says the verdict follows `Final result:` on the next
-  line and that a property error shows as `Property errors were found.`. netgen 1.5.321 here
-  prints the verdict on the same line (`Final result: Circuits match uniquely.`) and, after a
-  property mismatch, `The following cells had property errors:`. The LVS gate
-  (`zucas/signoff/lvs.py`) reads both forms and fails on either error line.
+- `shared/notes/toolchain.md`, netgen: it says the verdict is on the line after
+  `Final result:`. netgen 1.5.321 here prints it on the same line (`Final result: Circuits
+  match uniquely.`), then `Property errors were found.` and `The following cells had property
+  errors:` after a W/L mismatch (seen on `inv_1` with one W at 0.89 µm). The LVS gate
+  (`zucas/signoff/lvs.py`) reads the verdict in either place and fails on each error line.
