@@ -13,7 +13,6 @@ parasitics; a missing Verilog model; each side of each level threshold; one outp
 vector wrong while the rest pass. ngspice or iverilog missing: the tests fail.
 """
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,6 +24,7 @@ from zucas.char import funcgate
 from zucas.char.bench import BenchError
 from zucas.char.corners import CORNERS
 from zucas.char.netlist import NetlistError
+from tooling import need
 
 ROOT = Path(__file__).resolve().parents[1]
 PEX = ROOT / "build" / "pex"
@@ -34,8 +34,6 @@ GATE_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 JOBS = 2
 
 
-def need(tool):
-    assert shutil.which(tool), f"{tool} is not on PATH: this test cannot run, and that is a failure"
 
 
 @pytest.fixture(scope="module")

@@ -15,7 +15,6 @@ ngspice, OpenSTA or a netlist missing: the tests fail (they never skip).
 """
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -24,6 +23,7 @@ import pytest
 from zucas.cells import BY_SHORT, CELLS
 from zucas.char import extrema, liberty, libparse
 from zucas.char.corners import DEFAULT_MAX_TRANSITION_NS, LOADS_PF, SLEWS_NS
+from tooling import need
 
 ROOT = Path(__file__).resolve().parents[1]
 PEX = ROOT / "build" / "pex"
@@ -35,10 +35,6 @@ REPORT = ROOT / "build" / "char" / "liberty_regen_times.txt"
 JOBS = int(os.environ.get("ZUCAS_CHAR_JOBS", str(liberty.MAX_JOBS)))
 
 
-def need(tool):
-    exe = shutil.which(tool)
-    assert exe, f"{tool} is not on PATH: this test cannot run, and that is a failure"
-    return exe
 
 
 @pytest.fixture(scope="module")

@@ -28,6 +28,7 @@ import pytest
 
 from zucas.cells import BY_SHORT, CELLS
 from zucas.signoff import lvs as L
+from tooling import need, magicrc
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "lvs"
@@ -47,18 +48,8 @@ RESIDUES = {"polycont": ("poly", "locali"), "ndiffc": ("ndiff", "locali"),
 
 # --- tools -------------------------------------------------------------------------------
 
-def need(tool):
-    exe = shutil.which(tool)
-    assert exe, f"{tool} is not on PATH: this test cannot run, and that is a failure"
-    return exe
 
 
-def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    rc = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    assert rc.is_file(), f"missing {rc}"
-    return rc
 
 
 def run_magic(script, cwd, env=None):

@@ -26,6 +26,7 @@ from pathlib import Path
 import pytest
 
 from zucas.cells import BY_SHORT
+from tooling import need
 
 ROOT = Path(__file__).resolve().parents[1]
 MAG = ROOT / "library" / "mag"
@@ -37,10 +38,6 @@ TOP_PINS = ("A", "Y", "VPWR", "VGND")       # labels repeated at the top, in thi
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 
 
-def need(tool):
-    exe = shutil.which(tool)
-    assert exe, f"{tool} is not on PATH: this test cannot run, and that is a failure"
-    return exe
 
 
 def kit():

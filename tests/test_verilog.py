@@ -11,7 +11,6 @@ Must fail: a delay changed, a path removed, a garbled specify line, a missing fi
 that does not give X on a non-complementary pair. iverilog missing: the tests fail.
 """
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -20,6 +19,7 @@ import pytest
 from zucas.cells import CELLS
 from zucas.char import boolexpr, funcgate, libparse, verilog
 from zucas.char.corners import LOADS_PF, SLEWS_NS
+from tooling import need
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "library" / "lib" / "zucas12t__tt_025C_1v80.lib"
@@ -27,8 +27,6 @@ VLOG = ROOT / "library" / "verilog" / "zucas12t.v"
 LOGIC = [c for c in CELLS if c.outputs]
 
 
-def need(tool):
-    assert shutil.which(tool), f"{tool} is not on PATH: this test cannot run, and that is a failure"
 
 
 @pytest.fixture(scope="module")
