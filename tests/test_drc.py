@@ -1,8 +1,12 @@
 """DRC gate (the specification, section 10.2; issue 2, gate 1): Magic drc(full) and the kit's
 KLayout deck report zero on each cell placed between tap cells in a 3-row mirrored array, and
-on an array of all cells side by side; both checked flattened. Plus the must-fail cases.
+on an array of all cells side by side, and on the abutment arrays (every ordered pair of row
+cells, each as drawn and mirrored in X, right edge against left edge); all checked flattened.
+Plus the must-fail cases.
 Needs magic, klayout and $PDK_ROOT: a missing tool fails these tests (it never skips them)."""
+import collections
 import concurrent.futures
+import random
 import re
 import shutil
 import xml.etree.ElementTree as ET
@@ -33,7 +37,9 @@ def test_gate_every_array_clean_in_both_tools(gate_results):
 
 def test_gate_covers_every_cell_and_both_tools_ran(gate_results):
     names = {r.name for r in gate_results}
-    assert names == {f"drc_{s}" for s in LOGIC} | {"drc_all"}
+    pairs = {n for n, _ in magic_drc.pair_rows(MAGDIR, LOGIC)}
+    assert pairs and all(n.startswith("drc_pairs_") for n in pairs)
+    assert names == {f"drc_{s}" for s in LOGIC} | {"drc_all"} | pairs
     for r in gate_results:
         assert r.magic is not None and r.klayout is not None, r.summary()
         assert r.klayout.categories > 0
@@ -334,3 +340,135 @@ def test_deck_switches_cover_every_group_switch_of_the_deck():
 ])
 def test_verdict(magic, cats, kl, ok):
     assert (magic_drc.verdict(magic, cats, kl) == []) is ok
+
+
+# ---------------------------------------------------------------- abutment (pair) arrays
+def _pairs_of(rows):
+    return collections.Counter(p for _, r in rows for p in magic_drc.row_pairs(r))
+
+
+@pytest.mark.parametrize("n", list(range(1, 13)))
+def test_pair_walk_uses_every_ordered_pair_exactly_once(n):
+    nodes = [f"n{i}" for i in range(n)]
+    walk = magic_drc.pair_walk(nodes)
+    assert len(walk) == n * n + 1 and walk[0] == walk[-1]
+    seen = collections.Counter(zip(walk, walk[1:]))
+    assert seen == collections.Counter({(a, b): 1 for a in nodes for b in nodes})
+
+
+@pytest.mark.parametrize("nodes", [[], ["a", "b", "a"]])
+def test_pair_walk_refuses_no_or_repeated_nodes(nodes):
+    with pytest.raises(SignoffError):
+        magic_drc.pair_walk(nodes)
+
+
+def test_walk_pieces_lose_no_pair_at_a_tap():
+    """Random widths (fixed seed): the pieces hold the walk's pairs once each, each piece starts
+    with the cell the one before ended with, and stays within RUN_MAX unless it is one pair."""
+    rnd = random.Random(5)
+    nodes = [f"n{i}" for i in range(9)]
+    width = {v: rnd.choice([92, 276, 552, 1104, 2900]) for v in nodes}
+    walk = magic_drc.pair_walk(nodes)
+    pieces = magic_drc.walk_pieces(walk, width.get)
+    assert [p[0] for p in pieces[1:]] == [p[-1] for p in pieces[:-1]]
+    assert pieces[0][0] == walk[0] and pieces[-1][-1] == walk[-1]
+    got = collections.Counter(q for p in pieces for q in zip(p, p[1:]))
+    assert got == collections.Counter(zip(walk, walk[1:]))
+    for p in pieces:
+        assert len(p) >= 2
+        assert len(p) == 2 or sum(width[v] for v in p) <= magic_drc.RUN_MAX
+
+
+def test_pair_arrays_of_the_library_hold_every_ordered_pair_once():
+    rows = magic_drc.pair_rows(MAGDIR, LOGIC)
+    nodes = [(BY_SHORT[s].name, m) for s in LOGIC for m in (False, True)]
+    assert _pairs_of(rows) == collections.Counter({(a, b): 1 for a in nodes for b in nodes})
+    tap = (BY_SHORT["tap_1"].name, False)
+    for _, r in rows:
+        assert r[0] == tap and r[-1] == tap
+        assert sum(c != tap for c in r) <= magic_drc.PAIR_ARRAY_CELLS
+        assert all(not (a == tap and b == tap) for a, b in zip(r, r[1:]))
+
+
+def damaged_copy(tmp, cell_short, edit):
+    """Every cell's .mag copied to tmp/mag, `edit(text) -> text` applied to `cell_short`'s copy."""
+    d = Path(tmp) / "mag"
+    d.mkdir(parents=True)
+    for c in CELLS:
+        shutil.copyfile(MAGDIR / f"{c.name}.mag", d / f"{c.name}.mag")
+    p = d / f"{BY_SHORT[cell_short].name}.mag"
+    p.write_text(edit(p.read_text()))
+    return d
+
+
+def pull_nwell_left(text, pull):
+    """Cut the strip [x0, x0 + pull) of the FIXED_BBOX out of every nwell rect."""
+    x0 = int(re.search(r"(?m)^string FIXED_BBOX (-?\d+) ", text).group(1))
+    out, sec, changed = [], None, 0
+    for l in text.splitlines():
+        m = re.match(r"^<< (\S+) >>$", l)
+        if m:
+            sec = m.group(1)
+        elif sec == "nwell" and l.startswith("rect "):
+            a, b, c, d = map(int, l.split()[1:5])
+            if a < x0 + pull:
+                changed += 1
+                if c <= x0 + pull:
+                    continue
+                l = f"rect {x0 + pull} {b} {c} {d}"
+        out.append(l)
+    assert changed, "the cell has no nwell at its left edge to pull in"
+    return "\n".join(out) + "\n"
+
+
+@pytest.fixture(scope="module")
+def nwell_pulled(tmp_path_factory):
+    patch = read_patch(CASES / "nwell_left_edge.patch")
+    tmp = tmp_path_factory.mktemp("nwell_left")
+    d = damaged_copy(tmp, patch["cell"], lambda t: pull_nwell_left(t, tech.du(float(patch["pull_um"]))))
+    return patch, magic_drc.gate(d, tmp / "run", [patch["cell"], "tap_1"])
+
+
+def test_nwell_pulled_in_passes_the_tap_arrays(nwell_pulled):
+    """The hole: between taps the tap's nwell covers the gap."""
+    patch, res = nwell_pulled
+    taps = [r for r in res if r.name in (f"drc_{patch['cell']}", "drc_all")]
+    assert len(taps) == 2 and all(r.ok for r in taps), "\n".join(r.summary() for r in taps)
+
+
+def test_nwell_pulled_in_fails_the_pair_arrays_in_both_tools(nwell_pulled):
+    patch, res = nwell_pulled
+    pairs = [r for r in res if r.name.startswith("drc_pairs")]
+    assert pairs and not all(r.ok for r in pairs)
+    for r in pairs:
+        if r.ok:
+            continue
+        assert r.magic is not None and r.klayout is not None, r.summary()
+        assert any(patch["magic_expect"] in why for why in r.magic.rules), r.summary()
+        assert r.klayout.items.get(patch["klayout_expect"], 0) > 0, r.summary()
+
+
+@pytest.fixture(scope="module")
+def one_dirty(tmp_path_factory):
+    patch = read_patch(CASES / "dirty_cell.patch")
+    spacing = read_patch(CASES / patch["spacing_patch"])
+    tmp = tmp_path_factory.mktemp("one_dirty")
+    d = damaged_copy(tmp, patch["cell"], lambda t: apply_spacing_patch(t, spacing)[0])
+    return patch, spacing, magic_drc.gate(d, tmp / "run")
+
+
+def test_one_dirty_cell_fails_its_arrays_and_only_those(one_dirty):
+    patch, spacing, res = one_dirty
+    assert len(LOGIC) >= 2, "needs a clean logic cell beside the dirty one"
+    dirty = BY_SHORT[patch["cell"]].name
+    holding = {r.name for r in res if dirty in r.cells}
+    failing = {r.name for r in res if not r.ok}
+    assert f"drc_{patch['cell']}" in failing and "drc_all" in failing
+    assert any(n.startswith("drc_pairs") for n in failing)
+    assert failing == holding, "\n".join(r.summary() for r in res)
+    for r in res:
+        if not r.ok:
+            assert any(spacing["magic_expect"] in w for w in r.magic.rules), r.summary()
+            assert r.klayout.items.get(spacing["klayout_expect"], 0) > 0, r.summary()
+    clean = [r for r in res if r.ok]
+    assert {f"drc_{s}" for s in LOGIC if s != patch["cell"]} <= {r.name for r in clean}

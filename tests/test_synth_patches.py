@@ -25,7 +25,7 @@ def patched_copy(tmp_path, patch_name):
         shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
     patch = PATCHES / patch_name
     assert patch.read_text().startswith("DELIBERATE TEST BUG")
-    r = subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=copy,
+    r = subprocess.run(["patch", "-p1", "--batch", "-F0", "-i", str(patch)], cwd=copy,
                        capture_output=True, text=True)
     assert r.returncode == 0, f"the patch did not apply: {r.stdout}{r.stderr}"
     return copy

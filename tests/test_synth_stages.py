@@ -6,7 +6,6 @@ import pytest
 from zucas import tech
 from zucas.cells import CELLS, BY_SHORT
 from zucas.synth import s1_parse, s2_merge, s3_fold, s4_euler, s5_place, s6_route, s7_magwrite, build
-from zucas.synth.geometry import self_conflicts, Rect
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -121,31 +120,92 @@ def test_exhaustive_counts_a_forced_break():
 
 
 # --- stages 5 and 6: place and route -----------------------------------------------------
-@pytest.mark.parametrize("short", ["inv_1", "dcvs_and2_1"])
-def test_routed_cells_have_no_spacing_conflict(short):
+def _routed(short):
     cell = BY_SHORT[short]
     nl, rows = build.stages(short)
-    for pl in build.placements(rows, bool(cell.pairs)):
-        try:
-            routed = s6_route.route(pl, cell.ports)
-            break
-        except s6_route.RouteError:
-            continue
-    else:
-        pytest.fail("no placement routed")
-    assert not self_conflicts(routed.drawn)
+    return cell, build.route_first(cell, rows)
+
+
+def _crossings(r):
+    """Block routing-track crossings (x = 0.23 + 0.46 k, y = 0.20 + 0.40 j) that an mcon
+    centred on them would find covered by the rectangle r (5 nm units)."""
+    T = tech.TEMPLATE
+    xs = [tech.du(T.track_x_offset) + k * tech.du(T.track_x_pitch) for k in range(40)]
+    ys = [tech.du(y) for y in T.tracks_y()]
+    return [(x, y) for x in xs for y in ys
+            if r.x0 <= x - 17 and x + 17 <= r.x1 and r.y0 <= y - 17 and y + 17 <= r.y1]
+
+
+@pytest.mark.parametrize("short", ["inv_1", "dcvs_and2_1"])
+def test_routed_cells_keep_the_rules_and_pins_cover_two_crossings(short):
+    cell, (pl, routed) = _routed(short)
+    assert s6_route.check(routed.drawn, routed.width) == []
     assert routed.width % tech.du(tech.TEMPLATE.site_w) == 0
     for p in cell.inputs + cell.outputs:
         pin = routed.pins[p]
-        # a port's met1 covers two vertical tracks
-        xs = [tech.du(tech.TEMPLATE.track_x_offset) + k * tech.du(tech.TEMPLATE.track_x_pitch) for k in range(20)]
-        assert sum(pin.x0 <= x - 17 and x + 17 <= pin.x1 for x in xs) >= 2, p
+        assert pin.layer == "li1" and pin.net == p
+        assert len(_crossings(pin)) >= 2, p
+        # the pin lies on li1 of its own net
+        assert any(s.layer == "li1" and s.net == p and s.x0 <= pin.x0 and s.y0 <= pin.y0
+                   and s.x1 >= pin.x1 and s.y1 >= pin.y1 for s in routed.drawn), p
+
+
+@pytest.mark.parametrize("short", ["inv_1", "dcvs_and2_1"])
+def test_poly_contact_pads_are_horizontal_and_at_most_0_27_um_tall(short):
+    # the specification, section 3.3 (the thesis, section 3.1.1, Figure 7 b)
+    _, (pl, routed) = _routed(short)
+    pads = [s for s in routed.drawn if s.layer == "licon" and s.kind != "dcont"]
+    assert pads
+    for c in pads:
+        poly = [s for s in routed.drawn if s.layer == "poly" and s.kind != "gate"
+                and s.x0 <= c.x0 and s.x1 >= c.x1 and s.y0 <= c.y0 and s.y1 >= c.y1
+                and s.y1 - s.y0 < 2 * (s.x1 - s.x0)]
+        tall = [s for s in poly if (s.y1 - s.y0) <= tech.du(0.27) and (s.x1 - s.x0) > (s.y1 - s.y0)]
+        assert tall, f"no wide pad of at most 0.27 um around the poly contact at {c}"
+
+
+def test_routing_is_deterministic():
+    a = build.mag_text("dcvs_and2_1")
+    assert all(build.mag_text("dcvs_and2_1") == a for _ in range(2))
 
 
 def test_route_refuses_vgnd_in_p_row():
     from zucas.synth.s5_place import Contact
     with pytest.raises(s6_route.RouteError):
-        s6_route._contact_strip(Contact("p", 100, "VGND", 800, 900, [(820, 854)]))
+        s6_route.Grid.strip(Contact("p", 100, "VGND", 800, 900, [(820, 854)]))
+
+
+def _trail(*widths):
+    """A single trail of n devices of the given widths, sharing their contacts."""
+    lines = [f"XN{i} n{i} G{i} n{i + 1} VNB sky130_fd_pr__nfet_01v8 w={w} l=0.15" for i, w in enumerate(widths)]
+    nl = s1_parse.parse(".subckt t\n" + "\n".join(lines) + "\n.ends\n")
+    return [d for d in nl.devices]
+
+
+def test_unequal_widths_in_one_trail_step_without_a_break():
+    devs = _trail(0.88, 0.64, 0.64, 0.88)
+    trails = s4_euler.order_row(devs, keep_order=True)
+    assert len(trails) == 1
+    pl = s5_place.place({"n": trails, "p": []})
+    assert pl.breaks == 0 and pl.steps == 2
+    # the wide device's gate stands two columns from the stepped contact, poly.7 clear
+    for g in pl.gates:
+        for r in pl.diffs:
+            if r[1] < g.x < r[3]:
+                assert (r[4] - r[2]) == (g.y1 - g.y0)
+    step_x = [r[3] for r in pl.diffs[:-1]]
+    for x in step_x:
+        gates = sorted(pl.gates, key=lambda g: abs(g.x - x))[:2]
+        narrow, wide = sorted(gates, key=lambda g: g.y1 - g.y0)
+        assert abs(x - narrow.x) - 15 >= tech.du(tech.RULES["poly.4"])
+        assert abs(wide.x - x) - 15 >= tech.du(tech.RULES["poly.7"])
+
+
+def test_placements_are_tried_narrowest_first():
+    cell = BY_SHORT["dcvs_and2_1"]
+    nl, rows = build.stages("dcvs_and2_1")
+    widths = [pl.width for pl in build.placements(rows, True, extra_sites=(0,))]
+    assert widths == sorted(widths) and len(widths) <= build.MAX_PLACEMENTS
 
 
 # --- stage 7: .mag writer ---------------------------------------------------------------

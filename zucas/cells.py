@@ -18,10 +18,11 @@ class Cell:
     functions: dict = field(default_factory=dict)   # output -> Liberty function
     pairs: tuple = ()              # ((true, complement), ...) input pairs of a DCVS cell
     kind: str = "logic"            # "logic" or "tap"
+    full_name: str = ""            # a .subckt name not of the form zucas12t__<short> (user netlists)
 
     @property
     def name(self):
-        return f"{LIBRARY}__{self.short}"
+        return self.full_name or f"{LIBRARY}__{self.short}"
 
     @property
     def power(self):

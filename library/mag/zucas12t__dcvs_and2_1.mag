@@ -12,8 +12,8 @@ rect 215 47 245 223
 rect 307 47 337 223
 rect 399 47 429 223
 << pmos >>
-rect 146 777 176 905
-rect 284 777 314 905
+rect 215 777 245 905
+rect 307 777 337 905
 << ndiff >>
 rect 67 47 123 88
 rect 153 47 215 88
@@ -51,27 +51,27 @@ rect 245 190 307 223
 rect 337 190 399 223
 rect 429 190 485 223
 << pdiff >>
-rect 67 777 146 790
-rect 176 777 284 790
-rect 314 777 393 790
-rect 67 790 75 824
-rect 109 790 146 824
-rect 176 790 213 824
-rect 247 790 284 824
-rect 314 790 351 824
+rect 159 777 215 790
+rect 245 777 307 790
+rect 337 777 393 790
+rect 159 790 167 824
+rect 201 790 215 824
+rect 245 790 259 824
+rect 293 790 307 824
+rect 337 790 351 824
 rect 385 790 393 824
-rect 67 824 146 858
-rect 176 824 284 858
-rect 314 824 393 858
-rect 67 858 75 892
-rect 109 858 146 892
-rect 176 858 213 892
-rect 247 858 284 892
-rect 314 858 351 892
+rect 159 824 215 858
+rect 245 824 307 858
+rect 337 824 393 858
+rect 159 858 167 892
+rect 201 858 215 892
+rect 245 858 259 892
+rect 293 858 307 892
+rect 337 858 351 892
 rect 385 858 393 892
-rect 67 892 146 905
-rect 176 892 284 905
-rect 314 892 393 905
+rect 159 892 215 905
+rect 245 892 307 905
+rect 337 892 393 905
 << ndiffc >>
 rect 75 88 109 122
 rect 167 88 201 122
@@ -84,56 +84,60 @@ rect 259 156 293 190
 rect 351 156 385 190
 rect 443 156 477 190
 << pdiffc >>
-rect 75 790 109 824
-rect 213 790 247 824
+rect 167 790 201 824
+rect 259 790 293 824
 rect 351 790 385 824
-rect 75 858 109 892
-rect 213 858 247 892
+rect 167 858 201 892
+rect 259 858 293 892
 rect 351 858 385 892
 << poly >>
 rect 123 21 153 47
 rect 215 21 245 47
 rect 307 21 337 47
 rect 399 21 429 47
-rect 123 223 153 253
+rect 123 223 153 333
 rect 215 223 245 413
 rect 307 223 337 253
-rect 399 223 429 653
-rect 59 253 153 263
+rect 399 223 429 413
 rect 289 253 355 263
-rect 59 263 75 297
-rect 109 263 153 297
 rect 289 263 305 297
 rect 339 263 355 297
-rect 59 297 153 307
 rect 289 297 355 307
+rect 59 333 153 343
+rect 59 343 75 377
+rect 109 343 153 375
+rect 109 375 125 377
+rect 59 377 125 387
 rect 215 413 309 423
-rect 215 423 259 457
+rect 381 413 447 423
+rect 215 423 259 455
 rect 293 423 309 457
-rect 215 457 309 467
-rect 59 493 176 503
-rect 59 503 75 537
-rect 109 503 176 537
-rect 59 537 176 547
-rect 146 547 176 777
-rect 272 567 326 583
-rect 272 583 282 617
-rect 316 583 326 617
-rect 272 617 326 633
-rect 284 633 314 777
-rect 399 653 493 663
-rect 399 663 443 697
-rect 477 663 493 697
-rect 399 697 493 707
-rect 146 905 176 931
-rect 284 905 314 931
+rect 381 423 397 457
+rect 431 423 447 457
+rect 243 455 259 457
+rect 243 457 309 467
+rect 381 457 447 467
+rect 59 573 125 583
+rect 59 583 75 617
+rect 109 583 125 585
+rect 109 585 245 615
+rect 109 615 125 617
+rect 215 615 245 777
+rect 59 617 125 627
+rect 289 653 355 663
+rect 289 663 305 697
+rect 339 663 355 697
+rect 289 697 355 707
+rect 307 707 337 777
+rect 215 905 245 931
+rect 307 905 337 931
 << polycont >>
-rect 75 263 109 297
 rect 305 263 339 297
+rect 75 343 109 377
 rect 259 423 293 457
-rect 75 503 109 537
-rect 282 583 316 617
-rect 443 663 477 697
+rect 397 423 431 457
+rect 75 583 109 617
+rect 305 663 339 697
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -152,31 +156,43 @@ rect 167 122 201 156
 rect 259 122 293 156
 rect 351 122 385 156
 rect 443 122 477 156
+rect 477 183 523 190
 rect 75 190 109 206
-rect 167 190 201 503
+rect 167 190 201 663
 rect 259 190 293 206
 rect 351 190 385 206
-rect 443 190 477 583
-rect 59 263 75 297
-rect 109 263 125 297
+rect 443 190 523 217
+rect 489 217 523 503
+rect 29 263 63 343
 rect 289 263 305 297
 rect 339 263 355 297
+rect 305 297 339 377
+rect 29 343 75 377
+rect 109 343 125 377
+rect 397 343 431 423
 rect 243 423 259 457
-rect 293 423 309 457
-rect 59 503 75 537
-rect 109 503 125 537
-rect 351 537 385 790
-rect 282 567 316 583
-rect 75 617 109 790
-rect 282 617 316 633
-rect 427 663 443 697
-rect 477 663 493 697
-rect 213 774 247 790
-rect 75 824 109 858
-rect 213 824 247 858
-rect 351 824 385 858
-rect 75 892 109 908
-rect 213 892 247 943
+rect 293 423 339 457
+rect 381 423 397 457
+rect 431 423 447 457
+rect 305 457 339 537
+rect 397 503 523 537
+rect 397 537 431 583
+rect 59 583 75 617
+rect 109 583 125 617
+rect 397 617 431 774
+rect 305 647 339 663
+rect 121 663 305 697
+rect 167 697 201 790
+rect 305 697 339 713
+rect 259 774 293 790
+rect 351 774 431 790
+rect 385 790 431 824
+rect 167 824 201 858
+rect 259 824 293 858
+rect 351 824 431 857
+rect 351 857 385 858
+rect 167 892 201 908
+rect 259 892 293 943
 rect 351 892 385 908
 rect 0 943 29 977
 rect 63 943 121 977
@@ -192,16 +208,8 @@ rect 213 -17 247 17
 rect 305 -17 339 17
 rect 397 -17 431 17
 rect 489 -17 523 17
-rect 75 263 109 297
-rect 305 263 339 297
-rect 259 423 293 457
-rect 75 503 109 537
-rect 167 503 201 537
-rect 351 503 385 537
 rect 75 583 109 617
-rect 282 583 316 617
-rect 443 583 477 617
-rect 443 663 477 697
+rect 397 583 431 617
 rect 29 943 63 977
 rect 121 943 155 977
 rect 213 943 247 977
@@ -218,34 +226,17 @@ rect 339 -17 397 17
 rect 431 -17 489 17
 rect 523 -17 552 17
 rect 0 17 552 48
-rect 17 257 167 263
-rect 201 257 351 263
-rect 17 263 75 297
-rect 109 263 167 297
-rect 201 263 305 297
-rect 339 263 351 297
-rect 17 297 167 309
-rect 201 297 351 309
-rect 201 417 351 423
-rect 201 423 259 457
-rect 293 423 351 457
-rect 201 457 351 469
-rect 63 497 397 503
-rect 63 503 75 537
-rect 109 503 167 537
-rect 201 503 351 537
-rect 385 503 397 537
-rect 63 537 397 549
-rect 63 577 489 583
+rect 63 577 121 583
+rect 385 577 443 583
 rect 63 583 75 617
-rect 109 583 282 617
-rect 316 583 443 617
-rect 477 583 489 617
-rect 63 617 489 629
-rect 385 657 535 663
-rect 385 663 443 697
-rect 477 663 535 697
-rect 385 697 535 709
+rect 109 583 121 586
+rect 385 583 397 586
+rect 431 583 443 617
+rect 109 586 397 614
+rect 109 614 121 617
+rect 385 614 397 617
+rect 63 617 121 623
+rect 385 617 443 623
 rect 0 912 552 943
 rect 0 943 29 977
 rect 63 943 121 977
@@ -256,17 +247,17 @@ rect 431 943 489 977
 rect 523 943 552 977
 rect 0 977 552 1008
 << labels >>
-flabel metal1 s 385 657 535 709 0 FreeSans 200 0 0 0 A
+flabel locali s 397 343 431 457 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel metal1 s 201 417 351 469 0 FreeSans 200 0 0 0 A_N
+flabel locali s 305 423 339 537 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
-flabel metal1 s 201 257 351 309 0 FreeSans 200 0 0 0 B
+flabel locali s 305 263 339 377 0 FreeSans 200 0 0 0 B
 port 3 nsew signal input
-flabel metal1 s 17 257 167 309 0 FreeSans 200 0 0 0 B_N
+flabel locali s 29 263 63 377 0 FreeSans 200 0 0 0 B_N
 port 4 nsew signal input
-flabel metal1 s 63 497 397 549 0 FreeSans 200 0 0 0 X
+flabel locali s 121 663 247 697 0 FreeSans 200 0 0 0 X
 port 5 nsew signal output
-flabel metal1 s 63 577 489 629 0 FreeSans 200 0 0 0 X_N
+flabel locali s 397 503 431 617 0 FreeSans 200 0 0 0 X_N
 port 6 nsew signal output
 flabel metal1 s 0 912 552 1008 0 FreeSans 200 0 0 0 VPWR
 port 7 nsew power inout

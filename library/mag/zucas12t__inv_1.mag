@@ -101,14 +101,14 @@ rect 167 849 201 883
 << poly >>
 rect 123 21 153 47
 rect 123 223 153 253
-rect 59 253 153 263
-rect 59 263 75 297
-rect 109 263 153 297
-rect 59 297 153 307
+rect 105 253 171 263
+rect 105 263 121 297
+rect 155 263 171 297
+rect 105 297 171 307
 rect 123 307 153 351
 rect 123 913 153 939
 << polycont >>
-rect 75 263 109 297
+rect 121 263 155 297
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -116,15 +116,22 @@ rect 155 -17 213 17
 rect 247 -17 276 17
 rect 75 17 109 88
 rect 167 72 201 88
+rect 201 103 247 122
 rect 75 122 109 156
-rect 167 122 201 156
+rect 167 122 247 156
+rect 201 156 247 190
 rect 75 190 109 206
-rect 167 190 201 343
-rect 59 263 75 297
-rect 109 263 125 297
+rect 167 190 247 206
+rect 213 206 247 357
+rect 121 247 155 263
+rect 29 263 121 297
+rect 121 297 155 313
 rect 75 357 109 373
+rect 167 357 247 373
+rect 201 373 247 407
 rect 75 407 109 441
-rect 167 407 201 441
+rect 167 407 247 441
+rect 201 441 247 457
 rect 75 475 109 509
 rect 167 475 201 509
 rect 75 543 109 577
@@ -147,8 +154,6 @@ rect 247 943 276 977
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
-rect 75 263 109 297
-rect 167 343 201 377
 rect 29 943 63 977
 rect 121 943 155 977
 rect 213 943 247 977
@@ -159,14 +164,6 @@ rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 276 17
 rect 0 17 276 48
-rect 17 257 167 263
-rect 17 263 75 297
-rect 109 263 167 297
-rect 17 297 167 309
-rect 109 337 259 343
-rect 109 343 167 377
-rect 201 343 259 377
-rect 109 377 259 389
 rect 0 912 276 943
 rect 0 943 29 977
 rect 63 943 121 977
@@ -174,9 +171,9 @@ rect 155 943 213 977
 rect 247 943 276 977
 rect 0 977 276 1008
 << labels >>
-flabel metal1 s 17 257 167 309 0 FreeSans 200 0 0 0 A
+flabel locali s 29 263 155 297 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel metal1 s 109 337 259 389 0 FreeSans 200 0 0 0 Y
+flabel locali s 213 103 247 217 0 FreeSans 200 0 0 0 Y
 port 2 nsew signal output
 flabel metal1 s 0 912 276 1008 0 FreeSans 200 0 0 0 VPWR
 port 3 nsew power inout

@@ -1,11 +1,21 @@
-"""DRC gate: each cell placed between tap cells in a 3-row array with mirrored rows, and one
-array of all cells side by side between taps; each array flattened, then Magic `drc(full)`
-and the kit's KLayout deck (every rule group on). Both tools must report zero.
+"""DRC gate: each cell placed between tap cells in a 3-row array with mirrored rows, one
+array of all cells side by side between taps, and the abutment arrays (every ordered pair of
+row cells abutted); each array flattened, then Magic `drc(full)` and the kit's KLayout deck
+(every rule group on). Both tools must report zero.
 
     python -m zucas.signoff.magic_drc --mag library/mag --run build/signoff-views/drc [CELL...]
 
 Rows of a cell's array: tap_1 | cell | cell mirrored in X | tap_1; rows 0 and 2 as drawn,
 row 1 flipped in Y (rows share their rails). Without CELL: every cell of zucas/cells.py.
+
+Abutment arrays (drc_pairs_<k>): the tap cell's nwell reaches past its sides, so an array
+that puts a tap at every cell's left edge hides a cell whose nwell stops short of that edge.
+The nodes (cell, mirrored in X) of every non-tap cell form a complete directed graph with
+self-loops; one closed walk uses each edge once, so each ordered pair (a, b) stands once with
+a's right edge against b's left edge. The walk is cut into pieces of at most RUN_MAX (or one
+pair, if two cells alone are wider) between taps, each piece starting with the cell the
+previous one ended with (no pair is lost at a tap); consecutive pieces fill arrays of at most
+PAIR_ARRAY_CELLS cells, 3 mirrored rows each.
 """
 import argparse
 import concurrent.futures
@@ -27,6 +37,10 @@ TAP = "tap_1"
 # Longest run of cells between two taps in the all-cells array (tap edge to tap edge).
 # Kept well under TAP_MAX_SPACING so the array itself never trips the latch-up rule.
 RUN_MAX = tech.du(tech.TAP_MAX_SPACING) // 2
+# Logic cells per row of one abutment array (a count): more pairs make more arrays, which run
+# MAX_PROCS at a time. The KLayout deck took about 5 s an array up to ~100 cells here, so a
+# few larger arrays cost less than many small ones.
+PAIR_ARRAY_CELLS = 96
 
 
 def mag_bbox(path: Path):
@@ -91,6 +105,69 @@ def all_cells_row(magdir: Path, shorts) -> list:
         run += x1 - x0
     row.append((tap, False))
     return row
+
+
+def pair_walk(nodes) -> list:
+    """Closed walk over the complete directed graph with self-loops on `nodes` (Hierholzer,
+    fixed order): each ordered pair (a, b), a == b included, is consecutive exactly once.
+    len(walk) == len(nodes)**2 + 1."""
+    nodes = list(nodes)
+    if not nodes or len(set(nodes)) != len(nodes):
+        raise SignoffError(f"pair walk needs distinct nodes, got {nodes!r}")
+    nxt = {v: 0 for v in nodes}        # index of the next unused edge v -> nodes[i]
+    stack, walk = [nodes[0]], []
+    while stack:
+        v = stack[-1]
+        if nxt[v] < len(nodes):
+            stack.append(nodes[nxt[v]])
+            nxt[v] += 1
+        else:
+            walk.append(stack.pop())
+    walk.reverse()
+    return walk
+
+
+def walk_pieces(walk, width) -> list:
+    """Cut `walk` into pieces whose cells add up to at most RUN_MAX (a piece has at least two
+    cells, so a pair wider than RUN_MAX stands alone); each piece starts with the last cell of the one before, so every consecutive pair
+    of the walk lies in exactly one piece. `width(node)` in 5 nm units."""
+    pieces, s = [], 0
+    while s < len(walk) - 1:
+        e, run = s + 1, width(walk[s]) + width(walk[s + 1])
+        while e + 1 < len(walk) and run + width(walk[e + 1]) <= RUN_MAX:
+            e += 1
+            run += width(walk[e])
+        pieces.append(walk[s:e + 1])
+        s = e
+    return pieces
+
+
+def pair_rows(magdir: Path, shorts) -> list:
+    """[(array name, row)] of the abutment arrays over the non-tap cells `shorts`: each row is
+    tap | piece | tap | piece | ... | tap."""
+    names = [BY_SHORT[s].name for s in shorts]
+    w = {}
+    for n in names:
+        x0, _, x1, _ = mag_bbox(Path(magdir) / f"{n}.mag")
+        w[n] = x1 - x0
+    nodes = [(n, m) for n in names for m in (False, True)]
+    pieces = walk_pieces(pair_walk(nodes), lambda node: w[node[0]])
+    tap = (BY_SHORT[TAP].name, False)
+    rows, row, count = [], [tap], 0
+    for p in pieces:
+        if count and count + len(p) > PAIR_ARRAY_CELLS:
+            rows.append(row)
+            row, count = [tap], 0
+        row += list(p) + [tap]
+        count += len(p)
+    rows.append(row)
+    return [(f"drc_pairs_{k + 1}", r) for k, r in enumerate(rows)]
+
+
+def row_pairs(row) -> list:
+    """Ordered pairs of abutted non-tap cells in a row: [((cell, mirror), (cell, mirror))]."""
+    tap = BY_SHORT[TAP].name
+    return [(a, b) for a, b in zip(row, row[1:]) if a[0] != tap and b[0] != tap]
 
 
 @dataclass
@@ -167,6 +244,11 @@ class ArrayResult:
     klayout: klayout_drc.KlayoutReport = None
     failures: list = field(default_factory=list)
     report: Path = None          # the KLayout report database
+    row: list = field(default_factory=list)    # (cell, mirrored in X) left to right
+
+    @property
+    def cells(self) -> set:
+        return {c for c, _ in self.row}
 
     @property
     def ok(self):
@@ -174,6 +256,9 @@ class ArrayResult:
 
     def summary(self) -> str:
         s = [f"{self.name}: {'clean' if self.ok else 'FAIL'}"]
+        if self.row:
+            s.append("  row: " + " | ".join(c.split("__")[-1] + ("(mx)" if m else "")
+                                           for c, m in self.row))
         if self.magic:
             s.append(f"  magic drc(full) errors={self.magic.count}")
             for why, n in self.magic.rules.items():
@@ -192,7 +277,7 @@ def check_array(name: str, magdir: Path, row: list, run_dir: Path) -> ArrayResul
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
-    res = ArrayResult(name)
+    res = ArrayResult(name, row=list(row))
     try:
         mag = array_mag(name, magdir, row, d)
         gds = d / f"{name}_flat.gds"
@@ -222,6 +307,10 @@ def gate(magdir, run_dir, shorts=None, procs: int = MAX_PROCS) -> list:
         jobs.append(("drc_all", all_cells_row(magdir, logic)))
     except SignoffError as e:          # a cell without a usable .mag: that array fails
         early.append(ArrayResult("drc_all", failures=[str(e)]))
+    try:
+        jobs += pair_rows(magdir, logic)
+    except SignoffError as e:
+        early.append(ArrayResult("drc_pairs", failures=[str(e)]))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(procs, MAX_PROCS))) as ex:
         return list(ex.map(lambda j: check_array(j[0], magdir, j[1], run_dir), jobs)) + early
 

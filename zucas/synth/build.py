@@ -3,6 +3,7 @@
     python -m zucas.synth.build --out library/mag inv_1 dcvs_and2_1 tap_1
 """
 import argparse
+from dataclasses import dataclass
 import os
 import sys
 
@@ -33,26 +34,81 @@ def stages_for(cell, netlist_path):
         raise ValueError(f"{netlist_path} defines {nl.name}, expected {cell.name}")
     if tuple(nl.ports) != cell.ports:
         raise ValueError(f"{netlist_path} ports {nl.ports} differ from the cell's {cell.ports}")
-    nl = s2_merge.merge(nl, cell.inputs, cell.pairs, cell.outputs)
-    nl = s3_fold.fold(nl, T.w_n_max, T.w_p_max)
-    rows = {k: s4_euler.order_row([d for d in nl.devices if d.kind == k]) for k in ("n", "p")}
-    return nl, rows
+    _, folded, rows = front_end(cell, nl)
+    return folded, rows
 
 
-def placements(rows, dcvs):
-    """Placements to try, in order: tight steps first, then a wider p-row step for the
-    cross-coupled loads of a DCVS cell, then p-row shifts."""
-    tight, wide = du(0.23), du(0.345)
-    site = du(T.site_w)
-    cands = [(tight, tight, du(0.46), du(0.46))]
-    for step_p in ((wide, tight) if dcvs else (tight,)):
-        for shift in range(0, 6):
-            cands.append((tight, step_p, du(0.46), du(0.46) + shift * site // 2))
-    seen = []
-    for c in cands:
-        if c not in seen:
-            seen.append(c)
-            yield s5_place.place(rows, *c)
+def front_end(cell, nl):
+    """Stages 2-4: (netlist after merging, after folding, {row: Euler trails})."""
+    merged = s2_merge.merge(nl, cell.inputs, cell.pairs, cell.outputs)
+    folded = s3_fold.fold(merged, T.w_n_max, T.w_p_max)
+    rows = {k: s4_euler.order_row([d for d in folded.devices if d.kind == k]) for k in ("n", "p")}
+    return merged, folded, rows
+
+
+MAX_ORDERS = 6          # least-break trail sets tried per row
+MAX_PLACEMENTS = 16     # placements routed at most at each width
+
+
+def _row_variants(devices):
+    """Least-break trail sets of one row (stage 4), each also mirrored end to end."""
+    if not devices:
+        return [[]]
+    out, seen = [], set()
+    for trails in s4_euler.orders(devices, limit=MAX_ORDERS):
+        for v in (trails, [t[::-1] for t in trails[::-1]]):
+            k = s4_euler._key(v)
+            if k not in seen:
+                seen.add(k)
+                out.append(v)
+    return out
+
+
+def _wirelength(pl):
+    cols = {}
+    for c in pl.contacts:
+        if c.net not in ("VGND", "VPWR"):
+            cols.setdefault(c.net, []).append(c.col)
+    for g in pl.gates:
+        cols.setdefault(g.net, []).append(g.col)
+    return sum(max(v) - min(v) for v in cols.values())
+
+
+def placements(rows, dcvs=True, extra_sites=(0, 1)):
+    """Placements to try, in order: for each width allowance, the orders and orientations of
+    stage 4's least-break trails and a few relative shifts of the rows, narrowest first, then
+    by estimated wire length; at most MAX_PLACEMENTS at each allowance."""
+    devs = {k: [d for t in rows.get(k, []) for d in t[1::2]] for k in ("n", "p")}
+    cands = []
+    for ns in _row_variants(devs["n"]):
+        for ps in _row_variants(devs["p"]):
+            span_n = s5_place.row_span(ns) if ns else 0
+            span_p = s5_place.row_span(ps) if ps else 0
+            diff = span_n - span_p
+            shifts = sorted({0, (diff // 2) // 2 * 2, diff // 2 * 2})
+            for s in shifts:
+                col_n = s5_place.FIRST_COL + max(0, -s)
+                col_p = s5_place.FIRST_COL + max(0, s)
+                cands.append(({"n": ns, "p": ps}, col_n, col_p))
+    scored = []
+    for i, (r, cn, cp) in enumerate(cands):
+        pl = s5_place.place(r, cn, cp)
+        scored.append((pl.width, _wirelength(pl), i, r, cn, cp))
+    scored.sort(key=lambda s: s[:3])
+    for extra in extra_sites:
+        for (_, _, _, r, cn, cp) in scored[:MAX_PLACEMENTS]:
+            yield s5_place.place(r, cn, cp, extra)
+
+
+def route_first(cell, rows):
+    """The first placement (narrowest first) that routes, and its routing."""
+    errors = []
+    for pl in placements(rows, bool(cell.pairs)):
+        try:
+            return pl, s6_route.route(pl, cell.ports)
+        except s6_route.RouteError as e:
+            errors.append(str(e))
+    raise SynthesisError(f"{cell.name}: no placement routes ({len(errors)} tried); first: {errors[:2]}")
 
 
 def layout(short, cells_dir=CELLS_DIR):
@@ -64,15 +120,7 @@ def layout(short, cells_dir=CELLS_DIR):
 
 def layout_for(cell, netlist_path):
     nl, rows = stages_for(cell, netlist_path)
-    errors = []
-    for pl in placements(rows, bool(cell.pairs)):
-        try:
-            routed = s6_route.route(pl, cell.ports)
-            break
-        except s6_route.RouteError as e:
-            errors.append(str(e))
-    else:
-        raise s6_route.RouteError(f"{cell.short}: no placement routes: {errors}")
+    pl, routed = route_first(cell, rows)
     return assemble(cell, pl, routed)
 
 
@@ -89,8 +137,10 @@ def assemble(cell, pl, routed):
         for (y0, y1) in c.cuts:
             L["ndiffc" if c.row == "n" else "pdiffc"].append((c.x - ch, y0, c.x + ch, y1))
     name_of = {"li1": "locali", "mcon": "viali", "met1": "metal1", "poly": "poly",
-               "polycont": "polycont"}
+               "licon": "polycont"}
     for r in routed.drawn:
+        if r.kind in ("diff", "dcont"):      # drawn above from the placement
+            continue
         L[name_of[r.layer]].append((r.x0, r.y0, r.x1, r.y1))
     H = du(T.height)
     L["nwell"].append((0, du(T.nwell_y0), w, H))
@@ -108,7 +158,7 @@ def assemble(cell, pl, routed):
         else:
             r = routed.pins[p]
             pclass = "input" if p in cell.inputs else "output"
-            labels.append(("metal1", (r.x0, r.y0, r.x1, r.y1), p, i, pclass, "signal"))
+            labels.append(("locali", (r.x0, r.y0, r.x1, r.y1), p, i, pclass, "signal"))
     props = common_properties(w)
     return cell, w, L, labels, props
 
@@ -120,6 +170,26 @@ def common_properties(w, lef_class="CORE"):
             ("LEFsite", T.site_name), ("LEFsymmetry", "X Y"),
             ("MASKHINTS_NSDM", f"0 0 {w} {split}") if lef_class == "CORE" else None,
             ("MASKHINTS_PSDM", f"0 {split} {w} {H}") if lef_class == "CORE" else None]
+
+
+class SynthesisError(RuntimeError):
+    """A netlist that passed the input checks but could not be laid out."""
+
+
+@dataclass
+class Synthesis:
+    mag_text: str          # the cell's .mag file
+    merged: object         # s1_parse.Netlist after the merge stage (the LVS reference)
+    breaks: int            # diffusion breaks of the placed rows
+    width_sites: int       # cell width in sites
+
+
+def synthesise(cell, netlist) -> Synthesis:
+    """All stages for `cell` (a zucas.cells.Cell) from its parsed source netlist."""
+    merged, _, rows = front_end(cell, netlist)
+    pl, routed = route_first(cell, rows)
+    text = _write(*assemble(cell, pl, routed))
+    return Synthesis(text, merged, pl.breaks, routed.width // du(T.site_w))
 
 
 def mag_text(short, cells_dir=CELLS_DIR):

@@ -1,12 +1,26 @@
-"""Rectangles in 5 nm units and a small same-layer spacing check used while routing.
+"""Shapes in 5 nm units and the kit's rules the router plans and checks by.
 
-The check is the synthesiser's own guide, not a sign-off: Magic drc(full) and the kit's KLayout
-deck judge the written cells.
+`relation` says how two shapes relate under the rules; `check` applies the same rules to a
+drawn cell (shapes of different nets pair by pair; each layer merged, for width and spacing,
+by KLayout's region checks). The check is the synthesiser's own guard, not a sign-off: Magic
+drc(full) and the kit's KLayout deck judge the written cells.
 """
 from dataclasses import dataclass
-import math
 
-from zucas import tech
+from zucas.tech import du, RULES
+
+LI_W = du(RULES["li.1"]) // 2              # 17
+M1_W = du(RULES["m1.1"]) // 2              # 14
+POLY_W = du(RULES["poly.1a"]) // 2         # 15
+SPACE = {"li1": du(RULES["li.3"]), "met1": du(RULES["m1.2"]), "poly": du(RULES["poly.2"]),
+         "mcon": du(RULES["ct.2"]), "licon": du(RULES["licon.2"])}
+CUTS = ("mcon", "licon")
+CROSS = {("licon", "ndiff"): du(RULES["licon.14"]), ("licon", "pdiff"): du(RULES["licon.9"]),
+         ("poly", "ndiff"): du(RULES["poly.4"]), ("poly", "pdiff"): du(RULES["poly.4"])}
+EDGE = {k: (v + 1) // 2 for k, v in SPACE.items()}   # half spacing from the cell's sides
+MIN_AREA = {"li1": 0.0561, "met1": 0.083}           # li.6, m1.6 (um^2)
+
+MIN_WIDTH = {"li1": 2 * LI_W, "met1": 2 * M1_W, "poly": 2 * POLY_W}
 
 
 @dataclass(frozen=True)
@@ -17,66 +31,205 @@ class Rect:
     x1: int
     y1: int
     net: str = ""
+    kind: str = ""    # "gate" for a transistor's own poly, "rail", "" otherwise
 
     def __post_init__(self):
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise ValueError(f"empty rectangle {self}")
 
-    def gap(self, o):
-        """Euclidean distance between two rectangles (0 when they touch or overlap)."""
-        dx = max(0, max(self.x0, o.x0) - min(self.x1, o.x1))
-        dy = max(0, max(self.y0, o.y0) - min(self.y1, o.y1))
-        return math.hypot(dx, dy)
 
-    def overlaps(self, o):
-        return self.x0 < o.x1 and o.x0 < self.x1 and self.y0 < o.y1 and o.y0 < self.y1
-
-
-def R(layer, x0, y0, x1, y1, net=""):
-    """A rectangle from micrometre corners."""
-    return Rect(layer, tech.du(x0), tech.du(y0), tech.du(x1), tech.du(y1), net)
+def _gap2(a, b):
+    """Squared Euclidean gap between rectangles (tuples x0, y0, x1, y1) and whether they share
+    an edge segment of positive length or overlap (a corner alone does not count)."""
+    dx = max(0, max(a[0], b[0]) - min(a[2], b[2]))
+    dy = max(0, max(a[1], b[1]) - min(a[3], b[3]))
+    ox = min(a[2], b[2]) - max(a[0], b[0])
+    oy = min(a[3], b[3]) - max(a[1], b[1])
+    joined = dx == 0 and dy == 0 and (ox > 0 or oy > 0)
+    return dx * dx + dy * dy, joined
 
 
-# Same-layer spacing between shapes of different nets (um), from the kit's rules.
-SPACING = {
-    "li1": tech.RULES["li.3"],
-    "met1": tech.RULES["m1.2"],
-    "poly": tech.RULES["poly.2"],
-    "mcon": tech.RULES["ct.2"],
-    "polycont": tech.RULES["licon.2"],
-}
-# Spacing between shapes of two layers whatever their nets.
-CROSS = {
-    ("polycont", "ndiff"): tech.RULES["licon.14"],
-    ("polycont", "pdiff"): tech.RULES["licon.9"],
-    ("polyext", "ndiff"): tech.RULES["poly.4"],
-    ("polyext", "pdiff"): tech.RULES["poly.4"],
-}
+def relation(la, ra, lb, rb):
+    """How two shapes relate under the kit's rules:
+    None: no rule between them; "join": same layer, touching or overlapping (fine for one net);
+    "near": same layer, facing each other closer than the spacing (a conflict; one net needs a
+    bridge); "cut": cuts closer than their spacing, or a diagonal near miss (never fine unless
+    identical cuts); "cross": a two-layer rule broken (never fine)."""
+    if la == lb:
+        sp = SPACE.get(la)
+        if sp is None:
+            return None
+        if la in CUTS:
+            if ra == rb:
+                return "join"
+            g2, _ = _gap2(ra, rb)
+            return "cut" if g2 < sp * sp else None
+        g2, joined = _gap2(ra, rb)
+        if joined:
+            return "join"
+        if g2 >= sp * sp:
+            return None
+        facing = min(ra[2], rb[2]) > max(ra[0], rb[0]) or min(ra[3], rb[3]) > max(ra[1], rb[1])
+        return "near" if facing else "cut"      # a diagonal near miss cannot be bridged
+    need = CROSS.get((la, lb)) or CROSS.get((lb, la))
+    if need is None:
+        return None
+    g2, _ = _gap2(ra, rb)
+    return "cross" if g2 < need * need else None
 
 
-def conflicts(new, placed):
-    """Rules broken between the shapes `new` and `placed` (lists of Rect)."""
-    out = []
-    for a in new:
-        for b in placed:
-            if a.layer == b.layer and a.layer in SPACING:
-                same = a.net and a.net == b.net
-                need = tech.du(SPACING[a.layer])
-                if a.layer in ("mcon", "polycont"):
-                    same = False  # cuts keep their spacing whatever the net
-                    if a == b:
+def dedupe(shapes):
+    seen, out = set(), []
+    for s in shapes:
+        k = (s.layer, s.x0, s.y0, s.x1, s.y1, s.net)
+        if k not in seen:
+            seen.add(k)
+            out.append(s)
+    return out
+
+
+BRIDGE_ROUNDS = 4
+
+
+def bridge(shapes):
+    """Join same-net shapes of one layer that face each other closer than the spacing rule
+    (bridges may face others in turn: at most BRIDGE_ROUNDS rounds)."""
+    for _ in range(BRIDGE_ROUNDS):
+        added = []
+        by = {}
+        for s in shapes:
+            if s.layer in SPACE and s.layer not in CUTS and s.net:
+                by.setdefault((s.layer, s.net), []).append(s)
+        have = {(s.layer, s.x0, s.y0, s.x1, s.y1, s.net) for s in shapes}
+        for (layer, net), ss in sorted(by.items()):
+            sp = SPACE[layer]
+            for i, a in enumerate(ss):
+                for b in ss[i + 1:]:
+                    ra, rb = (a.x0, a.y0, a.x1, a.y1), (b.x0, b.y0, b.x1, b.y1)
+                    g2, joined = _gap2(ra, rb)
+                    if joined or g2 >= sp * sp or _filled(layer, a, b, ss):
                         continue
-                if not same and a.gap(b) < need:
-                    out.append((a, b, a.layer))
-            for (la, lb), need in CROSS.items():
-                if (a.layer, b.layer) in ((la, lb), (lb, la)):
-                    if a.gap(b) < tech.du(need):
-                        out.append((a, b, f"{la}-{lb}"))
-    return out
+                    r = _bridge_rect(layer, a, b)
+                    if r[0] < r[2] and r[1] < r[3] and (layer,) + r + (net,) not in have:
+                        have.add((layer,) + r + (net,))
+                        added.append(Rect(layer, *r, net))
+        if not added:
+            break
+        shapes = shapes + added
+    return shapes
 
 
-def self_conflicts(rects):
+def _bridge_rect(layer, a, b):
+    """The rectangle that joins two same-layer shapes across their gap."""
+    x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+    y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+    if x0 < x1:        # facing along y
+        return x0, min(y0, y1), x1, max(y0, y1)
+    if y0 < y1:        # facing along x
+        return min(x0, x1), y0, max(x0, x1), y1
+    return 0, 0, 0, 0                                              # diagonal: none
+
+
+def _filled(layer, a, b, shapes):
+    """Whether one shape of their net covers the bridge between a and b."""
+    x0, y0, x1, y1 = _bridge_rect(layer, a, b)
+    if x0 >= x1 or y0 >= y1:
+        return False
+    return any(s.net == a.net and s.x0 <= x0 and s.y0 <= y0 and s.x1 >= x1 and s.y1 >= y1
+               for s in shapes)
+
+
+def check(shapes, width):
+    """Every rule the router plans by, on the drawn shapes; returns a list of problems.
+    Shapes of different nets are checked pair by pair (spacing, shorts); each layer's merged
+    shapes are checked for width and spacing (which covers notches within one net) by
+    KLayout's region checks; cuts and two-layer rules pair by pair."""
+    import klayout.db as db
+    probs = []
+    by_layer = {}
+    for s in shapes:
+        by_layer.setdefault(s.layer, []).append(s)
+    for layer, ss in by_layer.items():
+        if layer not in SPACE:
+            continue
+        sp = SPACE[layer]
+        for i, a in enumerate(ss):
+            ra = (a.x0, a.y0, a.x1, a.y1)
+            if a.kind != "rail" and (a.x0 < EDGE[layer] or a.x1 > width - EDGE[layer]):
+                probs.append(f"{layer} {a.net} too close to the cell side at {ra}")
+            for b in ss[i + 1:]:
+                rb = (b.x0, b.y0, b.x1, b.y1)
+                g2, joined = _gap2(ra, rb)
+                if g2 >= sp * sp:
+                    continue
+                if layer in CUTS:
+                    if ra != rb:
+                        probs.append(f"{layer} spacing {a.net}/{b.net} at {ra} {rb}")
+                elif a.net != b.net or not a.net:
+                    probs.append(f"{layer} spacing {a.net}/{b.net} at {ra} {rb}")
+        if layer in MIN_WIDTH:
+            region = db.Region()
+            for s in ss:
+                region.insert(db.Box(s.x0, s.y0, s.x1, s.y1))
+            region.merge()
+            for kind, found in (("spacing", region.space_check(sp, False, db.Metrics.Euclidian)),
+                                ("width", region.width_check(MIN_WIDTH[layer], False, db.Metrics.Euclidian))):
+                for ep in found.each():
+                    probs.append(f"{layer} {kind} (merged) at {ep.first} / {ep.second}")
+    for (la, lb), need in CROSS.items():
+        for a in by_layer.get(la, []):
+            if a.kind in ("gate", "dcont"):
+                continue
+            for b in by_layer.get(lb, []):
+                g2, _ = _gap2((a.x0, a.y0, a.x1, a.y1), (b.x0, b.y0, b.x1, b.y1))
+                if g2 < need * need:
+                    probs.append(f"{la}-{lb} spacing at {(a.x0, a.y0, a.x1, a.y1)}")
+    for layer, amin in MIN_AREA.items():
+        for area, net in islands(by_layer.get(layer, [])):
+            if area < amin - 1e-9:
+                probs.append(f"{layer} island of {net} has area {area:.4f} um2 < {amin}")
+    return probs
+
+
+def islands(rects):
+    """(area in um^2, net) of each connected group of touching rectangles."""
+    n = len(rects)
+    parent = list(range(n))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i in range(n):
+        a = rects[i]
+        for k in range(i + 1, n):
+            b = rects[k]
+            if a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1:
+                parent[find(i)] = find(k)
+    groups = {}
+    for i in range(n):
+        groups.setdefault(find(i), []).append(rects[i])
     out = []
-    for i, a in enumerate(rects):
-        out += conflicts([a], rects[i + 1:])
+    for g in groups.values():
+        out.append((_union_area(g) * 25e-6, g[0].net))
     return out
+
+
+def _union_area(rects):
+    xs = sorted({v for r in rects for v in (r.x0, r.x1)})
+    area = 0
+    for xa, xb in zip(xs, xs[1:]):
+        spans = sorted((r.y0, r.y1) for r in rects if r.x0 <= xa and r.x1 >= xb)
+        cov, cur = 0, None
+        for y0, y1 in spans:
+            if cur is None or y0 > cur[1]:
+                if cur:
+                    cov += cur[1] - cur[0]
+                cur = [y0, y1]
+            else:
+                cur[1] = max(cur[1], y1)
+        if cur:
+            cov += cur[1] - cur[0]
+        area += cov * (xb - xa)
+    return area

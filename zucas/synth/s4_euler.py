@@ -7,6 +7,8 @@ pairing the odd vertices through a virtual vertex and cutting an Euler circuit t
 `exhaustive_breaks` finds the least number by search over every device order and
 orientation (dynamic programming over subsets), for the acceptance test.
 """
+import random
+
 import networkx as nx
 
 VIRTUAL = "\0virtual"
@@ -19,9 +21,11 @@ def _row_graph(devices):
     return g
 
 
-def order_row(devices, prefer_end=("VGND", "VPWR")):
-    """Return a list of trails; each trail is [net0, dev0, net1, dev1, ..., netk]."""
-    devices = sorted(devices, key=lambda d: d.name)
+def order_row(devices, prefer_end=("VGND", "VPWR"), keep_order=False):
+    """Return a list of trails; each trail is [net0, dev0, net1, dev1, ..., netk].
+    Devices are taken in name order unless keep_order (then in the order given)."""
+    if not keep_order:
+        devices = sorted(devices, key=lambda d: d.name)
     g = _row_graph(devices)
     trails = []
     for comp in sorted(nx.connected_components(g), key=lambda c: sorted(c)):
@@ -48,6 +52,31 @@ def order_row(devices, prefer_end=("VGND", "VPWR")):
         if len(cur) > 1:
             trails.append(cur)
     return [_orient(t, prefer_end) for t in trails]
+
+
+def orders(devices, limit=8, tries=12, seed=1):
+    """Up to `limit` distinct trail sets with the least number of breaks: the name-ordered
+    one first, then those from `tries` device orders drawn with a fixed seed."""
+    devices = list(devices)
+    first = order_row(devices)
+    least = breaks(first)
+    out, seen = [first], {_key(first)}
+    rng = random.Random(seed)
+    for _ in range(tries):
+        if len(out) >= limit:
+            break
+        devs = sorted(devices, key=lambda d: d.name)
+        rng.shuffle(devs)
+        trails = order_row(devs, keep_order=True)
+        k = _key(trails)
+        if breaks(trails) == least and k not in seen:
+            seen.add(k)
+            out.append(trails)
+    return out
+
+
+def _key(trails):
+    return tuple(tuple(x if isinstance(x, str) else x.name for x in t) for t in trails)
 
 
 def _orient(trail, prefer_end):

@@ -1,38 +1,57 @@
-"""Stage 6: route inside the cell on poly, li1 and met1.
+"""Stage 6: route inside the cell on poly, li1 and met1 by negotiated congestion (PathFinder).
 
-Style: every contact column gets a vertical li1 strip over its licons; VGND strips of the n row
-run down to the VGND rail, VPWR strips of the p row up to the VPWR rail. Every other net gets
-one horizontal met1 track (the template's 0.40 um tracks); each of its contact strips runs on
-li1 to that track and drops an mcon; each of its gates runs on poly to a pad (polycont, li1,
-mcon) on that track, the pad either on the gate's own column or one column step aside.
-A port's met1 covers at least two vertical tracks so that the router has two access points.
-Tracks and pad places are searched (backtracking) against the spacing rules of
-geometry.conflicts; the first assignment without a conflict is kept.
+The routing graph is the cell's grid: columns x = 0.23 c (the placement's contact and gate
+columns) and the template's horizontal tracks y = 0.20 + 0.40 j, j = 1..10, on three layers
+(li1, met1, poly), with mcon vias (li1-met1), horizontal poly contact pads (poly-li1; the pad
+0.33 x 0.27 um, its li1 along x or along y), contact stubs (a diffusion contact's li1 strip
+run on to a track) and gate risers (a gate's poly run on to a track). Each vertex has a
+footprint of kit-rule shapes; two vertices conflict when their footprints would break a
+spacing rule if they carried different nets. A vertex is barred for a net when its footprint
+breaks a rule against the placement's fixed shapes (diffusion, gates, contact strips, rails)
+or the cell edge (half the spacing rule, so that cells abut).
+
+Every net is routed as a tree (cheapest path from the tree to the next terminal), ports also
+reach a pin: li1 covering two crossings of the block's routing tracks (x = 0.23 + 0.46 k,
+y = 0.20 + 0.40 j) with the met1 above both crossings kept free. PathFinder: nets that share
+conflicting vertices are ripped up and routed again with a growing present-congestion factor
+and a history cost, for at most MAX_ITERATIONS rounds (a count, never a time). Orders and ties
+are fixed, so the result is deterministic. The drawn result is checked again, shape by shape,
+against the same rules, and a route that fails that check is refused.
 """
 from dataclasses import dataclass
+import heapq
+import math
 
-from zucas import tech
 from zucas.tech import TEMPLATE as T, du, RULES
-from .geometry import Rect, conflicts, self_conflicts
+from .geometry import (EDGE, LI_W, M1_W, POLY_W, Rect, bridge, check, dedupe, relation)
 
 H = du(T.height)
-P_HALF = du(RULES["poly.1a"]) // 2          # 15: half gate length
-ENDCAP = du(RULES["poly.8"])                # 26
-C_HALF = du(RULES["licon.1"]) // 2          # 17
-LI_ENC = du(RULES["li.5"])                  # 16
-PC_NDIFF = du(RULES["licon.14"])            # 38: poly contact to n diffusion
-PC_PDIFF = du(RULES["licon.9"])             # 47: poly contact to p diffusion
-PAD_PX = C_HALF + du(RULES["licon.8a"])     # 33: poly pad half width (x)
-PAD_PY = C_HALF + du(RULES["licon.8"])      # 27: poly pad half height (y)
-M1_X = C_HALF + du(RULES["m1.5"])           # 29: met1 beyond an end mcon (x)
-M1_DN = C_HALF + du(RULES["m1.4"])          # 23: met1 below the mcon centre
-M1_UP = C_HALF + du(RULES["m1.5"])          # 29: met1 above the mcon centre
-TRACKS_Y = [du(y) for y in T.tracks_y()]
-TRACKS_X_OFF, TRACKS_X_PITCH = du(T.track_x_offset), du(T.track_x_pitch)
+COL = du(0.23)
+TRACKS = [du(T.track_y_offset) + k * du(T.track_y_pitch) for k in range(12)]
+J_MIN, J_MAX = 1, 10                       # tracks inside the row (0 and 11 lie under the rails)
+PIN_X0, PIN_XP = du(T.track_x_offset), du(T.track_x_pitch)
+MAX_ITERATIONS = 40
+PRES_FAC0, PRES_MULT, HIST_INC = 0.5, 1.6, 1.0
+
+# half sizes (5 nm units)
+CUT = du(RULES["licon.1"]) // 2            # 17: licon and mcon
+LI_ENC = du(RULES["li.5"])                 # 16
+PAD_X = CUT + du(RULES["licon.8a"])        # 33: pad poly (and li1 along x) half width
+PAD_Y = CUT + du(RULES["licon.8"])         # 27: pad poly half height (0.27 um pad)
+M1_VX = CUT + du(RULES["m1.5"])            # 29: met1 over an mcon, along x
+M1_VY = CUT + du(RULES["m1.4"])            # 23: met1 over an mcon, along y
+ENDCAP = du(RULES["poly.8"])               # 26
 RAIL_LI = du(T.rail_li_w) // 2
 RAIL_M1 = du(T.rail_m1_w) // 2
-EDGE_HALF = {"li1": du(RULES["li.3"]) // 2 + 1, "met1": du(RULES["m1.2"]) // 2,
-             "poly": du(0.105)}
+
+# cost of a step along a wire (per layer, h / v) and of each vertex kind
+WIRE_COST = {("L", "h"): 2.0, ("L", "v"): 3.0, ("M", "h"): 4.0, ("M", "v"): 5.0,
+             ("P", "h"): 3.0, ("P", "v"): 4.0}
+VERTEX_COST = {"L": 1.0, "M": 1.5, "P": 1.0, "V": 6.0, "Ch": 6.0, "Cv": 6.0, "T": 0.0}
+KEEPOUT_COST = 0.5
+
+BLOCK = object()
+BUCKET = 48                                # spatial index cell (5 nm units) >= largest rule
 
 
 class RouteError(RuntimeError):
@@ -42,229 +61,517 @@ class RouteError(RuntimeError):
 @dataclass
 class Routed:
     width: int
-    drawn: list       # Rects to write (layers li1, mcon, met1, poly, polycont)
-    pins: dict        # net -> Rect (met1) carrying the port label
-    tracks: dict      # net -> track y (du)
+    drawn: list       # Rects to write (layers li1, mcon, met1, poly, licon as polycont)
+    pins: dict        # net -> Rect (li1) carrying the port label
+    iterations: int
 
 
-def _rails(width):
-    out = []
-    for net, yc in (("VGND", 0), ("VPWR", H)):
-        out.append(Rect("li1", 0, yc - RAIL_LI, width, yc + RAIL_LI, net))
-        out.append(Rect("met1", 0, yc - RAIL_M1, width, yc + RAIL_M1, net))
-        x = TRACKS_X_OFF
-        while x + C_HALF <= width:
-            out.append(Rect("mcon", x - C_HALF, yc - C_HALF, x + C_HALF, yc + C_HALF, net))
-            x += TRACKS_X_PITCH
-    return out
+GRID_KINDS = ("L", "M", "P", "V", "Ch", "Cv")
 
 
-def _contact_strip(c):
-    lo = c.cuts[0][0] - LI_ENC
-    hi = c.cuts[-1][1] + LI_ENC
-    if c.net == "VGND":
-        if c.row != "n":
-            raise RouteError(f"VGND contact in the {c.row} row is not supported")
-        lo = 0
-    if c.net == "VPWR":
-        if c.row != "p":
-            raise RouteError(f"VPWR contact in the {c.row} row is not supported")
-        hi = H
-    return Rect("li1", c.x - C_HALF, lo, c.x + C_HALF, hi, c.net)
+def grid_feet(c, j):
+    """Footprints of the grid vertices at column c, track j."""
+    x, y = c * COL, TRACKS[j]
+
+    def sq(h):
+        return (x - h, y - h, x + h, y + h)
+    return {
+        "L": [("li1",) + sq(LI_W)],
+        "M": [("met1",) + sq(M1_W)],
+        "P": [("poly",) + sq(POLY_W)],
+        "V": [("mcon",) + sq(CUT), ("li1",) + sq(CUT),
+              ("met1", x - M1_VX, y - M1_VY, x + M1_VX, y + M1_VY)],
+        "Ch": [("poly", x - PAD_X, y - PAD_Y, x + PAD_X, y + PAD_Y), ("licon",) + sq(CUT),
+               ("li1", x - PAD_X, y - LI_W, x + PAD_X, y + LI_W)],
+        "Cv": [("poly", x - PAD_X, y - PAD_Y, x + PAD_X, y + PAD_Y), ("licon",) + sq(CUT),
+               ("li1", x - LI_W, y - PAD_X, x + LI_W, y + PAD_X)],
+    }
 
 
-def _gate_fixed(g):
-    """Poly over the diffusion and its end caps (both sides)."""
-    return Rect("poly", g.x - P_HALF, g.y0 - ENDCAP, g.x + P_HALF, g.y1 + ENDCAP, g.net)
+def pair_relation(fa, fb):
+    """The worst relation between two footprints: "cut" (never shared, even by one net),
+    "conf" (not shared by two nets) or None."""
+    worst = None
+    for (la, *ra) in fa:
+        for (lb, *rb) in fb:
+            r = relation(la, tuple(ra), lb, tuple(rb))
+            if r in ("cut", "cross"):
+                return "cut"
+            if r:
+                worst = "conf"
+    return worst
 
 
-def _terminals(pl, nets_needing):
-    terms = {}
-    gates = list(pl.gates)
-    # a static gate: the same net on an n gate and a p gate in the same column -> one poly
-    shared = []
-    for gn in [g for g in gates if g.row == "n"]:
-        for gp in [g for g in gates if g.row == "p"]:
-            if gn.x == gp.x and gn.net == gp.net:
-                shared.append((gn, gp))
-    used = {id(g) for pair in shared for g in pair}
-    for gn, gp in shared:
-        terms.setdefault(gn.net, []).append(("g2", gn, gp))
-    for g in gates:
-        if id(g) not in used:
-            terms.setdefault(g.net, []).append(("g", g))
-    for c in pl.contacts:
-        if c.net in ("VGND", "VPWR"):
-            continue
-        terms.setdefault(c.net, []).append(("c", c))
-    return {n: t for n, t in terms.items() if n in nets_needing}
+_OFFSETS = None
 
 
-def _pin_span(xs, width):
-    """met1 x range over the mcons, widened to cover two vertical tracks."""
-    lo, hi = min(xs), max(xs)
-    tracks = []
-    k = 0
-    while TRACKS_X_OFF + k * TRACKS_X_PITCH < width:
-        tracks.append(TRACKS_X_OFF + k * TRACKS_X_PITCH)
-        k += 1
-    best = None
-    for a, b in zip(tracks, tracks[1:]):
-        l2, h2 = min(lo, a), max(hi, b)
-        cost = (h2 - l2, abs((a + b) // 2 - (lo + hi) // 2))
-        if best is None or cost < best[0]:
-            best = (cost, l2, h2)
-    return best[1], best[2]
+def grid_offsets():
+    """Translation-invariant conflicts of grid vertices: kind -> [(kind2, dc, dj, relation)]."""
+    global _OFFSETS
+    if _OFFSETS is None:
+        c0, j0 = 10, 5
+        base = grid_feet(c0, j0)
+        out = {k: [] for k in GRID_KINDS}
+        for dc in range(-3, 4):
+            for dj in range(-2, 3):
+                other = grid_feet(c0 + dc, j0 + dj)
+                for k1 in GRID_KINDS:
+                    for k2 in GRID_KINDS:
+                        r = pair_relation(base[k1], other[k2])
+                        if r:
+                            out[k1].append((k2, dc, dj, r))
+        _OFFSETS = out
+    return _OFFSETS
 
 
-def _net_shapes(net, terms, t, offsets, is_port, width, steps):
-    """Shapes (drawn, check-only) for one net on track t with the given pad offsets."""
-    drawn, check = [], []
-    mx = []
-    gi = 0
-    for term in terms:
-        kind = term[0]
-        if kind == "c":
-            c = term[1]
-            base = _contact_strip(c)
-            r = Rect("li1", base.x0, min(base.y0, t - C_HALF), base.x1, max(base.y1, t + C_HALF), net)
-            drawn.append(r)
-            mx.append(c.x)
-            continue
-        m, orient = offsets[gi]
-        gi += 1
-        if kind == "g2":
-            gn, gp = term[1], term[2]
-            x = gn.x
-            lo, hi = gn.y1 + ENDCAP, gp.y0 - ENDCAP
-            if not (gn.y1 + PC_NDIFF + C_HALF <= t <= gp.y0 - PC_PDIFF - C_HALF):
-                return None
-            vert = Rect("poly", x - P_HALF, lo, x + P_HALF, hi, net)
-        else:
-            g = term[1]
-            x = g.x
-            if g.row == "n":
-                if t - C_HALF < g.y1 + PC_NDIFF:
-                    return None
-                lo, hi = g.y1 + ENDCAP, t + P_HALF
-            else:
-                if t + C_HALF > g.y0 - PC_PDIFF:
-                    return None
-                lo, hi = t - P_HALF, g.y0 - ENDCAP
-            vert = Rect("poly", x - P_HALF, min(lo, hi - 1), x + P_HALF, max(hi, lo + 1), net)
-        o = m * steps[term[1].row]
-        px = x + o
-        # a pad's poly and li1 take the larger enclosure (licon.8a, li.5) along x ("h") or y ("v")
-        ex, ey = (PAD_PX, PAD_PY) if orient == "h" else (PAD_PY, PAD_PX)
-        lx, ly = (PAD_PX, C_HALF) if orient == "h" else (C_HALF, PAD_PX)
-        polys = [vert, Rect("poly", px - ex, t - ey, px + ex, t + ey, net)]
-        if o:
-            # the jog is as tall as the pad, so that pad, jog and gate leave no poly notch
-            polys.append(Rect("poly", min(x - P_HALF, px - ex), t - ey, max(x + P_HALF, px + ex), t + ey, net))
-        drawn += polys
-        check += [Rect("polyext", p.x0, p.y0, p.x1, p.y1, net) for p in polys]
-        drawn.append(Rect("polycont", px - C_HALF, t - C_HALF, px + C_HALF, t + C_HALF, net))
-        drawn.append(Rect("li1", px - lx, t - ly, px + lx, t + ly, net))
-        mx.append(px)
-    need_m1 = is_port or len(terms) > 1
-    pin = None
-    if need_m1:
-        for x in mx:
-            drawn.append(Rect("mcon", x - C_HALF, t - C_HALF, x + C_HALF, t + C_HALF, net))
-        lo, hi = (min(mx), max(mx))
-        if is_port:
-            lo, hi = _pin_span(mx, width)
-        pin = Rect("met1", lo - M1_X, t - M1_DN, hi + M1_X, t + M1_UP, net)
-        drawn.append(pin)
-    for r in drawn:
-        if r.layer in EDGE_HALF and (r.x0 < EDGE_HALF[r.layer] or r.x1 > width - EDGE_HALF[r.layer]):
-            return None
-    return drawn, check, pin
+class Grid:
+    """The routing graph of one placement."""
+
+    def __init__(self, pl, ports):
+        self.pl = pl
+        self.width = pl.width
+        self.ncols = self.width // COL
+        self.kind, self.pos, self.foot, self.base = [], [], [], []
+        self.adj = []
+        self.index = {}
+        self.fixed = self._fixed_shapes()
+        self._build_grid()
+        self._build_terminals()
+        self._conflicts()
+        self._bar()
+
+    # -- fixed shapes of the placement ---------------------------------------------------
+    def _fixed_shapes(self):
+        pl, w = self.pl, self.width
+        out = []
+        for net, yc in (("VGND", 0), ("VPWR", H)):
+            out.append(Rect("li1", 0, yc - RAIL_LI, w, yc + RAIL_LI, net, "rail"))
+            out.append(Rect("met1", 0, yc - RAIL_M1, w, yc + RAIL_M1, net, "rail"))
+            x = PIN_X0
+            while x + CUT <= w:
+                out.append(Rect("mcon", x - CUT, yc - CUT, x + CUT, yc + CUT, net, "rail"))
+                x += PIN_XP
+        for (row, x0, y0, x1, y1) in pl.diffs:
+            out.append(Rect("ndiff" if row == "n" else "pdiff", x0, y0, x1, y1, "", "diff"))
+        for g in pl.gates:
+            out.append(Rect("poly", g.x - POLY_W, g.y0 - ENDCAP, g.x + POLY_W, g.y1 + ENDCAP, g.net, "gate"))
+        for c in pl.contacts:
+            out.append(self.strip(c))
+            for (y0, y1) in c.cuts:
+                out.append(Rect("licon", c.x - CUT, y0, c.x + CUT, y1, c.net, "dcont"))
+        return out
+
+    @staticmethod
+    def strip(c):
+        lo, hi = c.cuts[0][0] - LI_ENC, c.cuts[-1][1] + LI_ENC
+        if c.net == "VGND":
+            if c.row != "n":
+                raise RouteError(f"VGND contact in the {c.row} row is not supported")
+            lo = 0
+        if c.net == "VPWR":
+            if c.row != "p":
+                raise RouteError(f"VPWR contact in the {c.row} row is not supported")
+            hi = H
+        return Rect("li1", c.x - LI_W, lo, c.x + LI_W, hi, c.net, "strip")
+
+    # -- vertices ------------------------------------------------------------------------
+    def _add(self, kind, key, foot, base):
+        v = len(self.kind)
+        self.kind.append(kind)
+        self.pos.append(key)
+        self.foot.append(foot)
+        self.base.append(base)
+        self.adj.append([])
+        self.index[(kind,) + key] = v
+        return v
+
+    def _link(self, a, b, cost=0.0):
+        self.adj[a].append((b, cost))
+        self.adj[b].append((a, cost))
+
+    def _inside(self, foot):
+        for (layer, x0, y0, x1, y1) in foot:
+            m = EDGE.get(layer, 0)
+            if x0 < m or x1 > self.width - m:
+                return False
+        return True
+
+    def _build_grid(self):
+        for c in range(1, self.ncols):
+            for j in range(J_MIN, J_MAX + 1):
+                for k, f in grid_feet(c, j).items():
+                    if self._inside(f):
+                        self._add(k, (c, j), f, VERTEX_COST[k])
+        ix = self.index
+        for c in range(1, self.ncols):
+            for j in range(J_MIN, J_MAX + 1):
+                for layer in ("L", "M", "P"):
+                    v = ix.get((layer, c, j))
+                    if v is None:
+                        continue
+                    h = ix.get((layer, c + 1, j))
+                    if h is not None:
+                        self._link(v, h, WIRE_COST[(layer, "h")])
+                    u = ix.get((layer, c, j + 1))
+                    if u is not None:
+                        self._link(v, u, WIRE_COST[(layer, "v")])
+                via = ix.get(("V", c, j))
+                if via is not None and ("L", c, j) in ix and ("M", c, j) in ix:
+                    self._link(via, ix[("L", c, j)])
+                    self._link(via, ix[("M", c, j)])
+                for pad in ("Ch", "Cv"):
+                    p = ix.get((pad, c, j))
+                    if p is not None and ("L", c, j) in ix and ("P", c, j) in ix:
+                        self._link(p, ix[("L", c, j)])
+                        self._link(p, ix[("P", c, j)])
+
+    def _build_terminals(self):
+        """A terminal vertex per contact and gate, with stubs/risers to every track."""
+        self.terms = {}          # net -> [terminal vertex]
+        ix = self.index
+        for k, c in enumerate(self.pl.contacts):
+            if c.net in ("VGND", "VPWR"):
+                continue
+            t = self._add("T", ("c", k), [], 0.0)
+            self.terms.setdefault(c.net, []).append(t)
+            s = self.strip(c)
+            for j in range(J_MIN, J_MAX + 1):
+                y = TRACKS[j]
+                lo, hi = min(s.y0, y - LI_W), max(s.y1, y + LI_W)
+                ext = (hi - lo) - (s.y1 - s.y0)
+                v = self._add("S", (k, j), [("li1", s.x0, lo, s.x1, hi)], 1.0 + ext / 20.0)
+                self._link(t, v)
+                node = ix.get(("L", c.col, j))
+                if node is not None:
+                    self._link(v, node)
+        for k, g in enumerate(self.pl.gates):
+            t = self._add("T", ("g", k), [], 0.0)
+            self.terms.setdefault(g.net, []).append(t)
+            for j in range(J_MIN, J_MAX + 1):
+                y = TRACKS[j]
+                if g.row == "n":
+                    e = g.y1 + ENDCAP
+                    if y - POLY_W < e:
+                        continue
+                    r = (g.x - POLY_W, e, g.x + POLY_W, y + POLY_W)
+                else:
+                    e = g.y0 - ENDCAP
+                    if y + POLY_W > e:
+                        continue
+                    r = (g.x - POLY_W, y - POLY_W, g.x + POLY_W, e)
+                v = self._add("G", (k, j), [("poly",) + r], 1.0 + (r[3] - r[1]) / 20.0)
+                self._link(t, v)
+                node = ix.get(("P", g.col, j))
+                if node is not None:
+                    self._link(v, node)
+
+    # -- conflicts -----------------------------------------------------------------------
+    @staticmethod
+    def _cells(x0, y0, x1, y1, halo=BUCKET):
+        return [(i, k) for i in range((x0 - halo) // BUCKET, (x1 + halo) // BUCKET + 1)
+                for k in range((y0 - halo) // BUCKET, (y1 + halo) // BUCKET + 1)]
+
+    def _buckets(self, feet_of, ids):
+        """Square buckets (BUCKET wide) of the ids whose shapes reach into them."""
+        b = {}
+        for v in ids:
+            for (layer, x0, y0, x1, y1) in feet_of(v):
+                for cell in self._cells(x0, y0, x1, y1, 0):
+                    b.setdefault(cell, set()).add(v)
+        return b
+
+    def _near(self, buckets, foot):
+        near = set()
+        for (layer, x0, y0, x1, y1) in foot:
+            for cell in self._cells(x0, y0, x1, y1):
+                near |= buckets.get(cell, set())
+        return near
+
+    def _conflicts(self):
+        n = len(self.kind)
+        self.conf = [set() for _ in range(n)]      # different nets may not share these
+        self.cut = [set() for _ in range(n)]       # even one net may not use both
+        offsets = grid_offsets()
+
+        def mark(v, w, r):
+            self.conf[v].add(w)
+            self.conf[w].add(v)
+            if r == "cut":
+                self.cut[v].add(w)
+                self.cut[w].add(v)
+        for v in range(n):
+            k = self.kind[v]
+            if k in offsets:
+                c, j = self.pos[v]
+                for (k2, dc, dj, r) in offsets[k]:
+                    w = self.index.get((k2, c + dc, j + dj))
+                    if w is not None and w != v:
+                        mark(v, w, r)
+        # stubs and risers against everything near them
+        ids = [v for v in range(n) if self.foot[v]]
+        buckets = self._buckets(lambda v: self.foot[v], ids)
+        for v in ids:
+            if self.kind[v] not in ("S", "G"):
+                continue
+            for w in self._near(buckets, self.foot[v]):
+                if w == v or (self.kind[w] in ("S", "G") and w < v):
+                    continue
+                r = pair_relation(self.foot[v], self.foot[w])
+                if r:
+                    mark(v, w, r)
+        self.conf = [sorted(s | {v}) for v, s in enumerate(self.conf)]
+        self.cut = [sorted(s) for s in self.cut]
+
+    def _bar(self):
+        """allowed[v]: None (any net), a net name (only that net), or BLOCK."""
+        n = len(self.kind)
+        self.allowed = [None] * n
+        fixed = list(self.fixed)
+        buckets = self._buckets(lambda i: [(fixed[i].layer, fixed[i].x0, fixed[i].y0, fixed[i].x1, fixed[i].y1)],
+                               range(len(fixed)))
+        for v in range(n):
+            if not self.foot[v]:
+                continue
+            near = self._near(buckets, self.foot[v])
+            state = None
+            for i in sorted(near):
+                f = fixed[i]
+                for (la, *ra) in self.foot[v]:
+                    r = relation(la, tuple(ra), f.layer, (f.x0, f.y0, f.x1, f.y1))
+                    if r is None:
+                        continue
+                    if r in ("join", "near") and f.net:
+                        # a near shape of the same net is joined by a bridge when drawn
+                        if state is None or state == f.net:
+                            state = f.net
+                        else:
+                            state = BLOCK
+                    else:
+                        state = BLOCK
+                    if state is BLOCK:
+                        break
+                if state is BLOCK:
+                    break
+            self.allowed[v] = state
+
+    def ok_for(self, v, net):
+        a = self.allowed[v]
+        return a is None or (a is not BLOCK and a == net)
+
+    # -- pins ----------------------------------------------------------------------------
+    def pin_candidates(self, net):
+        """(li1 members, keep-out vias, drawn li1 rect) covering two track crossings."""
+        ix = self.index
+        out = []
+        for c in range(1, self.ncols):
+            x = c * COL
+            if (x - PIN_X0) % PIN_XP:
+                continue
+            for j in range(J_MIN, J_MAX + 1):
+                y = TRACKS[j]
+                shapes = []
+                if j + 1 <= J_MAX:
+                    shapes.append(([("L", c, j), ("L", c, j + 1)], [("V", c, j), ("V", c, j + 1)],
+                                   (x - LI_W, y - LI_W, x + LI_W, TRACKS[j + 1] + LI_W)))
+                c2 = c + PIN_XP // COL
+                if c2 < self.ncols:
+                    shapes.append(([("L", cc, j) for cc in range(c, c2 + 1)], [("V", c, j), ("V", c2, j)],
+                                   (x - LI_W, y - LI_W, c2 * COL + LI_W, y + LI_W)))
+                for members, keeps, rect in shapes:
+                    if all(m in ix for m in members + keeps):
+                        mv = [ix[m] for m in members]
+                        kv = [ix[k] for k in keeps]
+                        if all(self.ok_for(v, net) for v in mv + kv):
+                            out.append((mv, kv, rect))
+        return out
 
 
-def _offset_choices(n_gates):
-    """Pad place and orientation of each gate: own column first, then one step aside."""
-    import itertools
-    opts = [(m, r) for m in (0, -1, 1) for r in ("h", "v")]
-    return list(itertools.product(opts, repeat=n_gates))
+class Router:
+    def __init__(self, grid, nets, ports):
+        self.g = grid
+        self.nets = nets                  # ordered
+        self.ports = set(ports)
+        n = len(grid.kind)
+        self.hist = [0.0] * n
+        self.press = [dict() for _ in range(n)]
+        self.used = {}                    # net -> set of vertices (drawn)
+        self.keep = {}                    # net -> set of keep-out vertices (not drawn)
+        self.wires = {}                   # net -> set of (u, w) wire steps
+        self.pin = {}                     # net -> li1 rect of its pin
+        self.pfac = PRES_FAC0
+
+    def _occupy(self, net, v, sign):
+        for w in self.g.conf[v]:
+            d = self.press[w]
+            d[net] = d.get(net, 0) + sign
+            if d[net] == 0:
+                del d[net]
+
+    def ripup(self, net):
+        for v in self.used.get(net, set()) | self.keep.get(net, set()):
+            self._occupy(net, v, -1)
+        self.used[net], self.keep[net], self.wires[net] = set(), set(), set()
+        self.pin.pop(net, None)
+
+    def cost(self, net, v):
+        others = sum(1 for m in self.press[v] if m != net)
+        return (self.g.base[v] + self.hist[v]) * (1.0 + self.pfac * others)
+
+    def _dijkstra(self, net, sources, targets, barred):
+        g = self.g
+        dist = {s: 0.0 for s in sources}
+        prev = {}
+        heap = [(0.0, s) for s in sorted(sources)]
+        heapq.heapify(heap)
+        done = set()
+        while heap:
+            d, v = heapq.heappop(heap)
+            if v in done:
+                continue
+            done.add(v)
+            if targets is not None and v in targets:
+                path = [v]
+                while path[-1] in prev:
+                    path.append(prev[path[-1]])
+                return path[::-1], dist
+            for w, ec in g.adj[v]:
+                if w in done or w in barred or not g.ok_for(w, net):
+                    continue
+                nd = d + ec + self.cost(net, w)
+                if nd < dist.get(w, math.inf):
+                    dist[w] = nd
+                    prev[w] = v
+                    heapq.heappush(heap, (nd, w))
+        return None, dist
+
+    def _barred(self, net):
+        """Vertices this net may not use because a cut of its own is too close."""
+        out = set()
+        for v in self.used[net]:
+            out.update(w for w in self.g.cut[v] if w != v)
+        return out
+
+    def _add_path(self, net, path):
+        for a, b in zip(path, path[1:]):
+            self.wires[net].add((min(a, b), max(a, b)))
+        for v in path:
+            if v not in self.used[net]:
+                self.used[net].add(v)
+                self._occupy(net, v, +1)
+
+    def route_net(self, net):
+        self.ripup(net)
+        terms = self.g.terms.get(net, [])
+        if not terms:
+            raise RouteError(f"net {net} has no terminal")
+        tree = {terms[0]}
+        self._add_path(net, [terms[0]])
+        left = list(terms[1:])
+        while left:
+            path, _ = self._dijkstra(net, tree, set(left), self._barred(net))
+            if path is None:
+                raise RouteError(f"net {net}: a terminal cannot be reached")
+            self._add_path(net, path)
+            tree |= set(path)
+            left.remove(path[-1])
+        if net in self.ports:
+            self._route_pin(net, tree)
+
+    def _route_pin(self, net, tree):
+        barred = self._barred(net)
+        _, dist = self._dijkstra(net, tree, None, barred)
+        best = None
+        for mv, kv, rect in self.g.pin_candidates(net):
+            if any(v in barred for v in mv):
+                continue
+            for i, m in enumerate(mv):
+                if m not in dist:
+                    continue
+                c = dist[m] + sum(self.cost(net, v) for v in mv if v != m and v not in self.used[net]) \
+                    + KEEPOUT_COST * sum(self.cost(net, k) for k in kv)
+                if best is None or c < best[0]:
+                    best = (c, m, mv, kv, rect)
+        if best is None:
+            raise RouteError(f"port {net}: no pin place can be reached")
+        _, m, mv, kv, rect = best
+        path, _ = self._dijkstra(net, tree, {m}, barred)
+        self._add_path(net, path)
+        for a, b in zip(mv, mv[1:]):
+            self._add_path(net, [a, b])
+        for k in kv:
+            if k not in self.keep[net]:
+                self.keep[net].add(k)
+                self._occupy(net, k, +1)
+        self.pin[net] = rect
+
+    def overused(self):
+        bad, nets = set(), set()
+        for net in self.nets:
+            for v in self.used[net] | self.keep[net]:
+                others = [m for m in self.press[v] if m != net]
+                if others:
+                    bad.add(v)
+                    nets.add(net)
+                    nets.update(others)
+        return bad, nets
+
+    def run(self):
+        for net in self.nets:
+            self.route_net(net)
+        for it in range(1, MAX_ITERATIONS + 1):
+            bad, nets = self.overused()
+            if not bad:
+                return it
+            for v in bad:
+                self.hist[v] += HIST_INC
+            self.pfac *= PRES_MULT
+            for net in self.nets:
+                if net in nets:
+                    self.route_net(net)
+        bad, nets = self.overused()
+        if not bad:
+            return MAX_ITERATIONS
+        raise RouteError(f"congestion left after {MAX_ITERATIONS} rounds on nets {sorted(nets)}")
 
 
-def route(pl, ports, max_tries=200000):
-    width = pl.width
+# -- drawing and the final check --------------------------------------------------------------
+WIRE_LAYER = {"L": ("li1", LI_W), "M": ("met1", M1_W), "P": ("poly", POLY_W)}
+
+
+def draw(grid, router):
+    shapes = list(grid.fixed)
+    for net in router.nets:
+        for v in sorted(router.used[net]):
+            for (layer, x0, y0, x1, y1) in grid.foot[v]:
+                shapes.append(Rect(layer, x0, y0, x1, y1, net))
+        for a, b in sorted(router.wires[net]):
+            ka, kb = grid.kind[a], grid.kind[b]
+            if ka == kb and ka in WIRE_LAYER:
+                layer, h = WIRE_LAYER[ka]
+                (ca, ja), (cb, jb) = grid.pos[a], grid.pos[b]
+                xa, xb = sorted((ca * COL, cb * COL))
+                ya, yb = sorted((TRACKS[ja], TRACKS[jb]))
+                shapes.append(Rect(layer, xa - h, ya - h, xb + h, yb + h, net))
+        if net in router.pin:
+            x0, y0, x1, y1 = router.pin[net]
+            shapes.append(Rect("li1", x0, y0, x1, y1, net))
+    return bridge(dedupe(shapes))
+
+
+def route(pl, ports):
+    """Route placement `pl`; `ports` are the cell's ports in order. Raises RouteError."""
+    grid = Grid(pl, ports)
     signal_ports = [p for p in ports if p not in ("VPWR", "VGND", "VPB", "VNB")]
-    # nets that need a track: ports, and nets with more than one terminal
-    counts = {}
-    for c in pl.contacts:
-        counts[c.net] = counts.get(c.net, 0) + 1
-    for g in pl.gates:
-        counts[g.net] = counts.get(g.net, 0) + 1
-    needing = {n for n, k in counts.items() if k > 1 and n not in ("VGND", "VPWR")}
-    needing |= set(signal_ports)
-    terms = _terminals(pl, needing)
-    missing = [p for p in signal_ports if p not in terms]
+    missing = [p for p in signal_ports if p not in grid.terms]
     if missing:
         raise RouteError(f"ports with no device terminal: {missing}")
-    # nets whose terminals are all adjacent contacts of one column need nothing more
-    fixed_draw = _rails(width)
-    fixed_check = []
-    for (row, x0, y0, x1, y1) in pl.diffs:
-        fixed_check.append(Rect("ndiff" if row == "n" else "pdiff", x0, y0, x1, y1, ""))
-    for g in pl.gates:
-        fixed_draw.append(_gate_fixed(g))
-    for c in pl.contacts:
-        fixed_draw.append(_contact_strip(c))
-    bad = self_conflicts(fixed_draw)
-    if bad:
-        raise RouteError(f"placement conflicts before routing: {bad[:3]}")
-    order = sorted(terms, key=lambda n: (-len(terms[n]), n))
-    tries = [0]
-    result = {}
-
-    def search(i, placed):
-        if i == len(order):
-            return True
-        net = order[i]
-        tl = terms[net]
-        ys = [(_term_y(tm)) for tm in tl]
-        mean = sum(ys) / len(ys)
-        n_g = sum(1 for tm in tl if tm[0] != "c")
-        for t in sorted(TRACKS_Y[1:-1], key=lambda y: (abs(y - mean), y)):
-            for offs in _offset_choices(n_g):
-                tries[0] += 1
-                if tries[0] > max_tries:
-                    raise RouteError(f"no route within {max_tries} tries")
-                got = _net_shapes(net, tl, t, offs, net in signal_ports, width, pl.step)
-                if got is None:
-                    continue
-                drawn, check, pin = got
-                if self_conflicts(drawn):
-                    continue
-                if conflicts(drawn + check, placed):
-                    continue
-                result[net] = (t, drawn, pin)
-                if search(i + 1, placed + drawn + check):
-                    return True
-                del result[net]
-        return False
-
-    if not search(0, fixed_draw + fixed_check):
-        raise RouteError("no conflict-free track assignment")
-    drawn = list(fixed_draw)
-    pins, tracks = {}, {}
-    for net in order:
-        t, d, pin = result[net]
-        drawn += d
-        tracks[net] = t
-        if pin is not None:
-            pins[net] = pin
-    return Routed(width, drawn, pins, tracks)
-
-
-def _term_y(tm):
-    if tm[0] == "c":
-        c = tm[1]
-        return (c.y0 + c.y1) // 2
-    if tm[0] == "g2":
-        return (tm[1].y1 + tm[2].y0) // 2
-    g = tm[1]
-    return g.y1 + du(0.4) if g.row == "n" else g.y0 - du(0.4)
+    nets = [n for n in grid.terms if len(grid.terms[n]) > 1 or n in signal_ports]
+    nets.sort(key=lambda n: (-len(grid.terms[n]), n))
+    router = Router(grid, nets, signal_ports)
+    iterations = router.run()
+    shapes = draw(grid, router)
+    probs = check(shapes, pl.width)
+    if probs:
+        raise RouteError(f"drawn route breaks {len(probs)} rules, first: {probs[:3]}")
+    pins = {n: Rect("li1", *router.pin[n], n) for n in signal_ports}
+    return Routed(pl.width, shapes, pins, iterations)
