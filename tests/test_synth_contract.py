@@ -55,6 +55,7 @@ def refused(tmp_path, name, problem, names):
     that one line and no traceback, writes no DIR that did not exist, and leaves one that did
     unchanged."""
     path = case(name)
+    tmp_path.mkdir(parents=True, exist_ok=True)
     text = open(path).read()
     assert "Deliberate bad input" in text.splitlines()[0], f"{name}: header must say it is a bad input"
     with pytest.raises(contract.InputError) as e:
@@ -131,6 +132,11 @@ def test_refuses_floating_or_undriven_node(tmp_path, name, problem, nets):
     refused(tmp_path, name, problem, nets)
 
 
+def test_refuses_names_that_differ_only_in_letter_case(tmp_path):
+    # a syntax error in SPICE's terms: b and B are one net to SPICE and netgen
+    refused(tmp_path, "name_case_clash.spice", r"nets (B and b|b and B) differ only in letter case", ["b", "B"])
+
+
 @pytest.mark.parametrize("name, problem, names", [
     ("gate_not_input.spice", r"gate X is not an input", ["XNB", "X"]),
     # not in section 5's words: a tree joining a port other than X, X_N, VGND by diffusion
@@ -180,9 +186,18 @@ def test_refuses_missing_or_extra_port(tmp_path, name, problem, names):
 
 
 # --- numeric limits, one grid step past each side -----------------------------------------
-def test_width_limit_0p42():
+def test_width_limit_0p42(tmp_path):
     assert contract.kit_limits()["w_min"] == 0.42
-    accepted("ok_w_0p42.spice")                       # 0.415 refused above
+    # 0.415 is refused by the kit's rule (above); 0.42 passes it and is refused by the template's
+    refused(tmp_path, "w_0p42.spice", r"W = 0\.42 um \(one finger\) takes 1 licon a contact.*two contacts", ["XNB"])
+
+
+def test_width_limit_two_contacts(tmp_path):
+    # the least width whose contacts take two licons (the specification, section 3.3)
+    refused(tmp_path / "a", "w_0p625.spice", r"W = 0\.625 um \(one finger\) takes 1 licon", ["XNB"])
+    accepted("ok_w_0p63.spice")
+    refused(tmp_path / "b", "fold_n_1p255.spice", r"W = 1\.255 um \(2 fingers, the narrowest 0\.625 um\)", ["XNA"])
+    accepted("ok_fold_n_1p26.spice")
 
 
 def test_length_limit_0p15():

@@ -20,7 +20,7 @@ from zucas import kit, tech
 from zucas.char import boolexpr
 from zucas.cells import Cell, LIBRARY
 from zucas.tech import TEMPLATE as T
-from . import s1_parse, s2_merge, s3_fold
+from . import s1_parse, s2_merge, s3_fold, s5_place
 
 OUTPUTS = ("X", "X_N")
 POWER = ("VPWR", "VGND", "VPB", "VNB")
@@ -86,6 +86,7 @@ def read_dcvs(path):
     def fail(problem, device=None):
         raise InputError(path, problem, lines.get(device) if device else sub_line)
 
+    _letter_case(nl, fail)
     inputs, pairs = _ports(nl, fail)
     _devices(nl, fail)
     _loads(nl, fail)
@@ -164,12 +165,26 @@ def _devices(nl, fail):
             fail(f"device {d.name}: W = {d.w} um folds into {n} fingers of the {w_row} um "
                  f"{kind} row; at most {MAX_FINGERS}", d.name)
         try:
-            s3_fold.fold(s1_parse.Netlist(nl.name, (), (d,)), T.w_n_max, T.w_p_max)
+            fingers(d)
         except ValueError as e:
             fail(f"device {d.name}: W = {d.w} um cannot be folded into the {w_row} um {kind} "
                  f"row ({e})", d.name)
+        else:
+            fs = fingers(d)
+            narrow = min(f.w for f in fs)
+            cuts = len(s5_place.licon_stack(*s5_place.diff_span(d.kind, narrow)))
+            if cuts < 2:
+                shape = f"{len(fs)} fingers, the narrowest {narrow} um" if len(fs) > 1 else "one finger"
+                fail(f"device {d.name}: W = {d.w} um ({shape}) takes {cuts} licon a contact; the "
+                     f"template needs at least two contacts on every diffusion node (the "
+                     f"specification, section 3.3)", d.name)
         if d.b != BODY[d.kind]:
             fail(f"device {d.name}: {kind} body on {d.b}, not {BODY[d.kind]}", d.name)
+
+
+def fingers(d):
+    """The device as the fold stage lays it out."""
+    return s3_fold.fold(s1_parse.Netlist("one", (), (d,)), T.w_n_max, T.w_p_max).devices
 
 
 def _loads(nl, fail):
@@ -208,6 +223,23 @@ def _trees(nl, inputs, fail):
             if net in nl.ports and net not in ("X", "X_N", "VGND"):
                 fail(f"tree device {d.name}: {term} on port {net}; tree diffusion joins only X, "
                      "X_N, VGND and internal nodes", d.name)
+
+
+def _letter_case(nl, fail):
+    """SPICE names are case-insensitive (netgen reads them so): two names that differ only in
+    letter case are one net there, and the netlist means something else than it seems."""
+    seen = {}
+    for d in nl.devices:
+        for net in (d.d, d.g, d.s, d.b):
+            other = seen.setdefault(net.lower(), (net, d.name))
+            if other[0] != net:
+                fail(f"nets {other[0]} and {net} differ only in letter case (SPICE names are "
+                     f"case-insensitive): rename one", d.name)
+    for p in nl.ports:
+        other = seen.get(p.lower())
+        if other and other[0] != p:
+            fail(f"nets {p} and {other[0]} differ only in letter case (SPICE names are "
+                 f"case-insensitive): rename one", other[1])
 
 
 def _nodes(nl, fail):

@@ -38,8 +38,17 @@ write("w_off_grid.spice", "W off the 0.005 um grid: XNB w=0.883.", replace={"XNB
 write("l_off_grid.spice", "L off the 0.005 um grid: XNA l=0.152.", replace={"XNA": n("XNA", "X_N", "A", "n1", l=0.152)})
 write("w_0p415.spice", "W below the kit's least transistor width (0.42 um): XNB w=0.415.",
       replace={"XNB": n("XNB", "n1", "B", "VGND", w=0.415)})
-write("ok_w_0p42.spice", "W at the kit's least transistor width: XNB w=0.42.",
-      replace={"XNB": n("XNB", "n1", "B", "VGND", w=0.42)}, good=True)
+write("w_0p42.spice", "W at the kit's least transistor width (0.42 um), too narrow for two contacts "
+      "on each of its diffusion nodes (the specification, section 3.3): XNB w=0.42.",
+      replace={"XNB": n("XNB", "n1", "B", "VGND", w=0.42)})
+write("w_0p625.spice", "W one grid step below the least n width with two licons per contact "
+      "(0.63 um): XNB w=0.625.", replace={"XNB": n("XNB", "n1", "B", "VGND", w=0.625)})
+write("ok_w_0p63.spice", "W at the least n width with two licons per contact: XNB w=0.63.",
+      replace={"XNB": n("XNB", "n1", "B", "VGND", w=0.63)}, good=True)
+write("fold_n_1p255.spice", "XNA w=1.255: folds into two fingers (0.63, 0.625 um); the narrower "
+      "takes one licon a contact.", replace={"XNA": n("XNA", "X_N", "A", "n1", w=1.255)})
+write("ok_fold_n_1p26.spice", "XNA w=1.26: folds into two fingers of 0.63 um, two licons a contact.",
+      replace={"XNA": n("XNA", "X_N", "A", "n1", w=1.26)}, good=True)
 write("l_0p145.spice", "L below the kit's least gate length (0.15 um): XNA l=0.145.",
       replace={"XNA": n("XNA", "X_N", "A", "n1", l=0.145)})
 write("l_0p155.spice", "L above the only gate length the synthesiser draws (0.15 um): XNA l=0.155.",
@@ -56,6 +65,9 @@ write("floating_node.spice", "Floating node: XN9 hangs from X_N to n9, which no 
       add=[n("XN9", "X_N", "A", "n9")])
 write("undriven_node.spice", "Undriven nodes: XN9 and XN10 join n5 and n6 to each other only.",
       add=[n("XN9", "n5", "A", "n6"), n("XN10", "n6", "B", "n5")])
+write("name_case_clash.spice", "Names that differ only in letter case: XNA and XNB meet at node b, "
+      "which SPICE (and netgen) read as the input B.",
+      replace={"XNA": n("XNA", "X_N", "A", "b"), "XNB": n("XNB", "b", "B", "VGND")})
 write("gate_not_input.spice", "Tree device whose gate is not an input: XNB's gate is the output X.",
       replace={"XNB": n("XNB", "n1", "X", "VGND")})
 write("tree_diffusion_on_port.spice", "Tree device with its source on an input port: XNB n1 B A.",

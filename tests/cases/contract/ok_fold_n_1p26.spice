@@ -1,0 +1,11 @@
+* Good input for tests/test_synth_contract.py: the synthesiser must accept it.
+* XNA w=1.26: folds into two fingers of 0.63 um, two licons a contact.
+* Otherwise the DCVS AND2 of cells/dcvs_and2_1.spice (X = A & B).
+.subckt t_and2 A A_N B B_N X X_N VPWR VGND VPB VNB
+XNA X_N A n1 VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XNB n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XNAN X A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XNBN X B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XPX X X_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XPXN X_N X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+.ends t_and2

@@ -38,9 +38,17 @@ Everything the specification asks for and that is not built or not met is on `UN
   pitches, the SITE, tracks, rails, device rows, nwell and implant edges, tap reach).
 - `zucas/cells.py`: the cell list (ports, directions, functions, DCVS input pairs).
 - `zucas/synth/`: the synthesiser, one module a stage:
-  `s1_parse` (SPICE) → `s2_merge` (share tree nodes and devices) → `s3_fold` (fingers) →
-  `s4_euler` (diffusion order) → `s5_place` → `s6_route` (li1 and met1) → `s7_magwrite` (`.mag`);
-  `build.py` runs them, `tapcell.py` draws the tap cell from the template.
+  `s1_parse` (SPICE) → `s2_merge` (share tree nodes and devices) → `s3_fold` (fingers, at most 8)
+  → `s4_euler` (diffusion order) → `s5_place` (column grid; unequal widths in one trail step the
+  diffusion) → `s6_route` (poly, li1 and met1, negotiated congestion) → `s7_magwrite` (`.mag`);
+  `geometry.py` holds the rule shapes the router plans and checks by, `contract.py` the input
+  checks of the specification, section 5, `build.py` runs the stages for the library's cells,
+  `tapcell.py` draws the tap cell from the template.
+- `python3 -m zucas.synth NETLIST --out DIR`: any DCVS tree netlist of the specification,
+  section 5 (ports, input pairs and function read from the netlist) → `DIR/<subckt>.mag` and
+  `DIR/<subckt>.spice` (the netlist after the merge stage: the LVS reference for that layout).
+  A netlist that cannot become a working cell is refused with one line naming the problem, the
+  file and the device or net, a non-zero exit status, and nothing written.
 - `zucas/signoff/`: Magic views (GDS, LVS and parasitic netlists, LEF), DRC (Magic and the kit's
   KLayout deck), LVS (netgen, plus a port-order check), CDL, the kit-copy XOR check.
 - `zucas/char/`: ngspice characterisation, Liberty and Verilog writers.
@@ -73,7 +81,8 @@ a 0.46 µm site. The library's numbers:
 | p diffusion | y from at least 1.755 to 4.565 (or 4.525) µm (W_P ≤ 2.81 µm unfolded) |
 | nwell edge | y = 1.54 µm, every cell (the tap cell's nwell reaches 0.19 µm past its sides) |
 | implants | nsdm below, psdm above y = 1.55 µm (logic cells) and y = 1.13 µm (tap cell), full width |
-| pins | met1 on a horizontal track, covering at least two vertical tracks, over li1 |
+| pins | li1 covering at least two crossings of the routing tracks (x = 0.23 + 0.46 k, y = 0.20 + 0.40 j), no in-cell met1 over those crossings; LEF pins on li1 |
+| poly contacts | horizontal pads, 0.33 × 0.27 µm of poly around one licon; neighbouring pads at any track |
 | tap spacing | every diffusion point within 15 µm of a tap (kit rule LU.2/LU.3): taps at most 30 µm apart |
 
 ## Gates (`make test`)
