@@ -8,7 +8,7 @@ CELLS  := $(shell $(PY_SYS) -c "from zucas.cells import CELLS; print(' '.join(c.
 DCVS_CELLS := $(shell $(PY_SYS) -c "from zucas.cells import CELLS; print(' '.join(c.short for c in CELLS if c.pairs))")
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup library mag views lef cdl lib verilog lvs ratio test block clean
+.PHONY: setup library mag views lef cdl lib verilog lvs pins ratio test block clean
 
 setup: $(VENV)/.ok
 $(VENV)/.ok: requirements.txt
@@ -42,6 +42,10 @@ verilog: setup
 # LVS of every cell (netgen with the kit's setup, plus the port-order check)
 lvs: views
 	$(PY) -m zucas.signoff.lvs --layout build/lvs --schematic cells --work build/signoff-lvs $(CELLS)
+
+# every LEF pin shape on its own net's layout shapes, touching no other net's
+pins: views
+	$(PY) -m zucas.signoff.pin_geometry --mag library/mag --gds build/gds --lef build/lef $(CELLS)
 
 # ratio margin of every DCVS cell at ss (the specification, section 4.2)
 ratio: views

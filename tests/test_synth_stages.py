@@ -169,6 +169,20 @@ def test_routing_is_deterministic():
     assert all(build.mag_text("dcvs_and2_1") == a for _ in range(2))
 
 
+def test_synthesis_does_not_depend_on_the_string_hash_seed(tmp_path):
+    import subprocess
+    import sys
+    case = os.path.join(CASES, "synth", "case_maj3.spice")
+    out = []
+    for seed in ("1", "2"):
+        env = dict(os.environ, PYTHONHASHSEED=seed, PYTHONPATH=ROOT)
+        r = subprocess.run([sys.executable, "-m", "zucas.synth", case, "--out", str(tmp_path / seed)],
+                           env=env, capture_output=True, text=True)
+        assert r.returncode == 0, r.stderr
+        out.append((tmp_path / seed / "case_maj3.mag").read_text())
+    assert out[0] == out[1]
+
+
 def test_route_refuses_vgnd_in_p_row():
     from zucas.synth.s5_place import Contact
     with pytest.raises(s6_route.RouteError):

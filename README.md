@@ -85,6 +85,27 @@ a 0.46 µm site. The library's numbers:
 | poly contacts | horizontal pads, 0.33 × 0.27 µm of poly around one licon; neighbouring pads at any track |
 | tap spacing | every diffusion point within 15 µm of a tap (kit rule LU.2/LU.3): taps at most 30 µm apart |
 
+## Placer and router (the specification, section 5)
+
+- Placement: stage 4 gives each row's least-break Euler trails; the placer tries up to 6 trail
+  sets a row (a fixed-seed draw of device orders, kept only at the least break count), each also
+  mirrored end to end, and a few shifts of the p row against the n row; narrowest first, then
+  by estimated wire length; at most 16 placements at the least width, then the same 16 one site
+  wider. The first that routes is kept. A contact between devices of unequal widths steps the
+  diffusion (the wide gate two columns from it, poly.7 and poly.4 kept); a step is not a break.
+- Routing: a graph over the cell's grid (columns 0.23 µm apart, the 10 tracks inside the row)
+  on li1, met1 and poly, with mcon vias, poly contact pads (0.33 × 0.27 µm), contact stubs and
+  gate risers. Every vertex carries the kit-rule shapes it would draw; two vertices conflict
+  when those shapes would break a spacing rule on different nets, and a vertex is barred where
+  it would break one against the placement's fixed shapes or the cell's side (half the rule).
+  Nets are routed as trees (Dijkstra from the tree to the next terminal); a port also reaches a
+  pin (li1 over two routing-track crossings, met1 kept off both). Negotiated congestion
+  (PathFinder): nets that share conflicting vertices are routed again with a growing present
+  cost and a history cost, at most 40 rounds. All bounds are counts; orders and ties are fixed.
+- The drawn cell is checked again by the same rules (`zucas/synth/geometry.py`, with KLayout's
+  region checks for merged shapes) before it is written; Magic `drc(full)` and the kit's deck
+  sign it off. No solver is taken from PyPI.
+
 ## Gates (`make test`)
 
 Each gate fails `make test` on a miss; each has must-fail cases beside it (damaged copies in
@@ -93,16 +114,20 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | gate | test file |
 |---|---|
 | every cell rebuilt from source equals `library/mag` byte for byte; the Magic views are complete | `tests/test_rebuild.py`, `tests/test_views.py` |
-| Magic `drc(full)` and the kit's KLayout deck (every rule group on): each cell between `tap_1` cells in 3 mirrored rows, flattened | `tests/test_drc.py` |
+| Magic `drc(full)` and the kit's KLayout deck (every rule group on): each cell between `tap_1` cells in 3 mirrored rows, and every ordered pair of row cells abutted (each unmirrored and mirrored), flattened | `tests/test_drc.py` |
 | netgen LVS against `cells/<cell>.spice`, plus the port order of the two `.subckt` lines | `tests/test_lvs.py` |
 | the extracted netlist (R and C) against the Verilog model at tt and ss, every vector; `tap_1` by a DC test of tap \| inv_1 \| tap | `tests/test_function.py`, `tests/test_tap_dc.py` |
 | DCVS ratio check at ss (−40 °C and 100 °C, 1.60 V, 3.2 ns slews), with its margin | `tests/test_ratio.py` |
 | committed LEF equals the regenerated one | `tests/test_lef.py` |
+| every LEF pin shape lies on its own net's shapes of its layer in the layout (net named by Magic's extraction, shapes joined by KLayout's netlist extraction from the GDS) and touches no other net's | `tests/test_pin_geometry.py` |
+| the synthesiser's input checks (the specification, section 5): each bad netlist refused with one line naming the problem, the file and the device or net, nothing written | `tests/test_synth_contract.py` |
 | committed Liberty within 1 % (or 0.5 ps) of a regeneration; one arc per cell and every entry type against independent benches; Verilog delays from the Liberty | `tests/test_liberty.py`, `tests/test_liberty_independent.py`, `tests/test_verilog.py` |
 | no cell equals a `sky130_fd_sc_hd` cell (XOR of diff, poly, li1, met1) | `tests/test_kit_xor.py` |
 | the routed block: OpenSTA under the SDC of the specification, section 8.1; DRC and LVS of the merged GDS | `tests/test_block.py`, `tests/test_sdc.py` |
 | planted bugs (patches on a copy): a tree's A and A_N gates exchanged fails the function gate and LVS; a dropped fold contact fails LVS (on the fold test case); loads upsized 4× fail the ratio check | `tests/test_synth_patches.py`, `tests/test_ratio.py` |
 | Euler acceptance on 20 tree netlists | `tests/test_euler_acceptance.py` |
+| synthesiser stages: rules of the drawn cell, pads, pins over two crossings, stepped diffusion, narrowest placement first, determinism | `tests/test_synth_stages.py` |
 
 Other targets: `make views` (GDS, LVS and parasitic netlists, LEF into `build/`), `make lvs`,
+`make pins` (the LEF pin geometry gate),
 `make ratio`, `make block` (the small routed block into `build/block/`).
