@@ -98,7 +98,7 @@ rect 399 21 429 47
 rect 123 223 153 333
 rect 215 223 245 413
 rect 307 223 337 253
-rect 399 223 429 413
+rect 399 223 429 345
 rect 289 253 355 263
 rect 289 263 305 297
 rect 339 263 355 297
@@ -106,17 +106,15 @@ rect 289 297 355 307
 rect 59 333 153 343
 rect 59 343 75 377
 rect 109 343 153 375
+rect 399 345 521 375
 rect 109 375 125 377
+rect 491 375 521 745
 rect 59 377 125 387
 rect 215 413 309 423
-rect 381 413 447 423
 rect 215 423 259 455
 rect 293 423 309 457
-rect 381 423 397 457
-rect 431 423 447 457
 rect 243 455 259 457
 rect 243 457 309 467
-rect 381 457 447 467
 rect 59 573 125 583
 rect 59 583 75 617
 rect 109 583 125 585
@@ -129,15 +127,21 @@ rect 289 663 305 697
 rect 339 663 355 697
 rect 289 697 355 707
 rect 307 707 337 777
+rect 445 745 521 775
+rect 445 775 493 813
+rect 427 813 493 823
+rect 427 823 443 857
+rect 477 823 493 857
+rect 427 857 493 867
 rect 215 905 245 931
 rect 307 905 337 931
 << polycont >>
 rect 305 263 339 297
 rect 75 343 109 377
 rect 259 423 293 457
-rect 397 423 431 457
 rect 75 583 109 617
 rect 305 663 339 697
+rect 443 823 477 857
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -156,41 +160,38 @@ rect 167 122 201 156
 rect 259 122 293 156
 rect 351 122 385 156
 rect 443 122 477 156
-rect 477 183 523 190
 rect 75 190 109 206
 rect 167 190 201 663
 rect 259 190 293 206
 rect 351 190 385 206
-rect 443 190 523 217
-rect 489 217 523 503
+rect 443 190 477 423
 rect 29 263 63 343
 rect 289 263 305 297
 rect 339 263 355 297
 rect 305 297 339 377
 rect 29 343 75 377
 rect 109 343 125 377
-rect 397 343 431 423
 rect 243 423 259 457
 rect 293 423 339 457
-rect 381 423 397 457
-rect 431 423 447 457
+rect 397 423 477 457
 rect 305 457 339 537
-rect 397 503 523 537
-rect 397 537 431 583
+rect 397 457 431 583
 rect 59 583 75 617
 rect 109 583 125 617
-rect 397 617 431 774
-rect 305 647 339 663
-rect 121 663 305 697
+rect 293 583 431 617
+rect 397 617 431 743
+rect 167 663 305 697
+rect 339 663 355 697
 rect 167 697 201 790
-rect 305 697 339 713
+rect 351 743 431 777
+rect 489 743 523 823
 rect 259 774 293 790
-rect 351 774 431 790
-rect 385 790 431 824
+rect 351 777 385 790
+rect 427 823 443 857
+rect 477 823 523 857
 rect 167 824 201 858
 rect 259 824 293 858
-rect 351 824 431 857
-rect 351 857 385 858
+rect 351 824 385 858
 rect 167 892 201 908
 rect 259 892 293 943
 rect 351 892 385 908
@@ -209,7 +210,7 @@ rect 305 -17 339 17
 rect 397 -17 431 17
 rect 489 -17 523 17
 rect 75 583 109 617
-rect 397 583 431 617
+rect 259 583 293 617
 rect 29 943 63 977
 rect 121 943 155 977
 rect 213 943 247 977
@@ -227,16 +228,16 @@ rect 431 -17 489 17
 rect 523 -17 552 17
 rect 0 17 552 48
 rect 63 577 121 583
-rect 385 577 443 583
+rect 247 577 305 583
 rect 63 583 75 617
 rect 109 583 121 586
-rect 385 583 397 586
-rect 431 583 443 617
-rect 109 586 397 614
+rect 247 583 259 586
+rect 293 583 305 617
+rect 109 586 259 614
 rect 109 614 121 617
-rect 385 614 397 617
+rect 247 614 259 617
 rect 63 617 121 623
-rect 385 617 443 623
+rect 247 617 305 623
 rect 0 912 552 943
 rect 0 943 29 977
 rect 63 943 121 977
@@ -247,7 +248,7 @@ rect 431 943 489 977
 rect 523 943 552 977
 rect 0 977 552 1008
 << labels >>
-flabel locali s 397 343 431 457 0 FreeSans 200 0 0 0 A
+flabel locali s 489 743 523 857 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
 flabel locali s 305 423 339 537 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
@@ -255,9 +256,9 @@ flabel locali s 305 263 339 377 0 FreeSans 200 0 0 0 B
 port 3 nsew signal input
 flabel locali s 29 263 63 377 0 FreeSans 200 0 0 0 B_N
 port 4 nsew signal input
-flabel locali s 121 663 247 697 0 FreeSans 200 0 0 0 X
+flabel locali s 213 663 339 697 0 FreeSans 200 0 0 0 X
 port 5 nsew signal output
-flabel locali s 397 503 431 617 0 FreeSans 200 0 0 0 X_N
+flabel locali s 397 423 431 537 0 FreeSans 200 0 0 0 X_N
 port 6 nsew signal output
 flabel metal1 s 0 912 552 1008 0 FreeSans 200 0 0 0 VPWR
 port 7 nsew power inout

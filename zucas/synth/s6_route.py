@@ -31,6 +31,7 @@ TRACKS = [du(T.track_y_offset) + k * du(T.track_y_pitch) for k in range(12)]
 J_MIN, J_MAX = 1, 10                       # tracks inside the row (0 and 11 lie under the rails)
 PIN_X0, PIN_XP = du(T.track_x_offset), du(T.track_x_pitch)
 MAX_ITERATIONS = 40
+STUB_REACH = 2 * du(T.track_y_pitch)         # stubs and risers reach two tracks past their shapes
 PRES_FAC0, PRES_MULT, HIST_INC = 0.5, 1.6, 1.0
 
 # half sizes (5 nm units)
@@ -134,6 +135,7 @@ class Grid:
         self.kind, self.pos, self.foot, self.base = [], [], [], []
         self.adj = []
         self.index = {}
+        self._pins = {}
         self.fixed = self._fixed_shapes()
         self._build_grid()
         self._build_terminals()
@@ -237,6 +239,8 @@ class Grid:
             s = self.strip(c)
             for j in range(J_MIN, J_MAX + 1):
                 y = TRACKS[j]
+                if y + LI_W < s.y0 - STUB_REACH or y - LI_W > s.y1 + STUB_REACH:
+                    continue            # further tracks are reached along li1 from nearer ones
                 lo, hi = min(s.y0, y - LI_W), max(s.y1, y + LI_W)
                 ext = (hi - lo) - (s.y1 - s.y0)
                 v = self._add("S", (k, j), [("li1", s.x0, lo, s.x1, hi)], 1.0 + ext / 20.0)
@@ -251,12 +255,12 @@ class Grid:
                 y = TRACKS[j]
                 if g.row == "n":
                     e = g.y1 + ENDCAP
-                    if y - POLY_W < e:
+                    if y - POLY_W < e or y - POLY_W > e + STUB_REACH:
                         continue
                     r = (g.x - POLY_W, e, g.x + POLY_W, y + POLY_W)
                 else:
                     e = g.y0 - ENDCAP
-                    if y + POLY_W > e:
+                    if y + POLY_W > e or y + POLY_W < e - STUB_REACH:
                         continue
                     r = (g.x - POLY_W, y - POLY_W, g.x + POLY_W, e)
                 v = self._add("G", (k, j), [("poly",) + r], 1.0 + (r[3] - r[1]) / 20.0)
@@ -361,6 +365,11 @@ class Grid:
     # -- pins ----------------------------------------------------------------------------
     def pin_candidates(self, net):
         """(li1 members, keep-out vias, drawn li1 rect) covering two track crossings."""
+        if net not in self._pins:
+            self._pins[net] = self._pin_candidates(net)
+        return self._pins[net]
+
+    def _pin_candidates(self, net):
         ix = self.index
         out = []
         for c in range(1, self.ncols):
@@ -414,7 +423,8 @@ class Router:
         self.pin.pop(net, None)
 
     def cost(self, net, v):
-        others = sum(1 for m in self.press[v] if m != net)
+        d = self.press[v]
+        others = len(d) - (net in d)
         return (self.g.base[v] + self.hist[v]) * (1.0 + self.pfac * others)
 
     def _dijkstra(self, net, sources, targets, barred):
@@ -478,24 +488,48 @@ class Router:
             self._route_pin(net, tree)
 
     def _route_pin(self, net, tree):
-        barred = self._barred(net)
-        _, dist = self._dijkstra(net, tree, None, barred)
-        best = None
-        for mv, kv, rect in self.g.pin_candidates(net):
+        """The cheapest pin place: path from the tree to one of its li1 members, plus the
+        members' and keep-outs' own costs. Dijkstra stops once the next distance exceeds the
+        best total found (the extra costs are never negative)."""
+        g, barred = self.g, self._barred(net)
+        by_member = {}
+        for mv, kv, rect in g.pin_candidates(net):
             if any(v in barred for v in mv):
                 continue
-            for i, m in enumerate(mv):
-                if m not in dist:
+            own = {v: (0.0 if v in self.used[net] else self.cost(net, v)) for v in mv}
+            base = KEEPOUT_COST * sum(self.cost(net, k) for k in kv) + sum(own.values())
+            for m in mv:
+                by_member.setdefault(m, []).append((base - own[m], mv, kv, rect))
+        dist = {s: 0.0 for s in tree}
+        prev = {}
+        heap = [(0.0, s) for s in sorted(tree)]
+        heapq.heapify(heap)
+        done, best = set(), None
+        while heap:
+            d, v = heapq.heappop(heap)
+            if v in done:
+                continue
+            if best is not None and d >= best[0]:
+                break
+            done.add(v)
+            for extra, mv, kv, rect in by_member.get(v, ()):
+                if best is None or d + extra < best[0]:
+                    best = (d + extra, v, mv, kv, rect)
+            for w, ec in g.adj[v]:
+                if w in done or w in barred or not g.ok_for(w, net):
                     continue
-                c = dist[m] + sum(self.cost(net, v) for v in mv if v != m and v not in self.used[net]) \
-                    + KEEPOUT_COST * sum(self.cost(net, k) for k in kv)
-                if best is None or c < best[0]:
-                    best = (c, m, mv, kv, rect)
+                nd = d + ec + self.cost(net, w)
+                if nd < dist.get(w, math.inf):
+                    dist[w] = nd
+                    prev[w] = v
+                    heapq.heappush(heap, (nd, w))
         if best is None:
             raise RouteError(f"port {net}: no pin place can be reached")
         _, m, mv, kv, rect = best
-        path, _ = self._dijkstra(net, tree, {m}, barred)
-        self._add_path(net, path)
+        path = [m]
+        while path[-1] in prev:
+            path.append(prev[path[-1]])
+        self._add_path(net, path[::-1])
         for a, b in zip(mv, mv[1:]):
             self._add_path(net, [a, b])
         for k in kv:
