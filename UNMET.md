@@ -22,25 +22,22 @@ no release is cut while it holds a row.
   1.60 V, with 3.2 ns input slews, and measures the margin (largest load-width factor that
   still flips).
 
-## Template and layout practice (the specification, section 3)
-- 3.3 horizontal poly contacts: the inverter's gate contact sits in the row between the device
-  rows, but the DCVS cell's gate contacts sit on several tracks (1.40 to 3.40 µm) wherever the
-  router finds room, not in one horizontal row.
-- 3.3 li1 pins widened over two tracks: the pins are met1 shapes on a horizontal track covering
-  two vertical tracks, over li1 pads; the li1 beneath is not part of the LEF pin and is not
-  widened over two tracks.
-
-## Synthesiser (the specification, section 5)
-- A tree with devices of unequal widths in one Euler trail is refused by the placer (it would
-  need stepped diffusion); not needed by the built cells.
-- Only the placements the placer tries (tight steps, a wider step for the p row, p-row shifts)
-  are searched; a cell that none of them routes fails to build.
+## Synthesiser (the specification, sections 3.3 and 5)
+- Widths from the kit's least (0.42 µm) up to 0.625 µm, and n widths from 0.93 to 1.255 µm
+  (which fold into two fingers narrower than 0.63 µm), are refused by the input checks: the
+  contacts of such a device would take one licon, and section 3.3 asks for two on every
+  diffusion node. Licons side by side along a contact (a wider contact column) are not built.
+- Only L = 0.15 µm is drawn; a netlist with another gate length is refused.
+- A tree that no placement of the bounded search routes (6 trail sets a row, 16 placements at
+  the least width and 16 one site wider, 40 negotiation rounds) fails to build with a message;
+  it has not happened on the trees of `tests/cases/synth/`.
 
 ## Views (the specification, section 7)
 - Liberty for `ss_100C_1v60` and `ff_n40C_1v95`: not in the library (only `tt_025C_1v80`).
   `python -m zucas.char.liberty --corner ss_100C_1v60` (or `ff_n40C_1v95`) writes them, but at
-  ss the transition-limited max_capacitance of `dcvs_and2_1`'s X_N is 0.037 pF and of X
-  0.068 pF, below the block's 0.05 pF output load for X_N: the DCVS cell's 0.64 µm loads
+  ss the transition-limited max_capacitance of `dcvs_and2_1`'s X_N is 0.038 pF and of X
+  0.069 pF (layout of commit 29e8ef2 and later; `python -m zucas.char.liberty --pex build/pex
+  --out DIR --corner ss_100C_1v60`), below the block's 0.05 pF output load for X_N: the DCVS cell's 0.64 µm loads
   rise too slowly at ss, and the cell needs sizing (section 4.2) before the ss corner can
   gate the block.
 - Datasheets (`library/datasheet/`): not built.
