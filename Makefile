@@ -8,7 +8,7 @@ CELLS  := $(shell $(PY_SYS) -c "from zucas.cells import CELLS; print(' '.join(c.
 DCVS_CELLS := $(shell $(PY_SYS) -c "from zucas.cells import CELLS; print(' '.join(c.short for c in CELLS if c.pairs))")
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup library mag views lef cdl lib verilog lvs pins ratio test block clean
+.PHONY: setup library mag views lef cdl lib verilog lvs pins ratio bench test block clean
 
 setup: $(VENV)/.ok
 $(VENV)/.ok: requirements.txt
@@ -50,6 +50,12 @@ pins: views
 # ratio margin of every DCVS cell at ss (the specification, section 4.2)
 ratio: views
 	$(PY) -m zucas.char.ratio --pex build/pex --report build/reports/ratio_margin.txt $(DCVS_CELLS)
+
+# Synthesiser benchmark and acceptance (the specification, section 5): every library cell and
+# every tree of tests/cases/synth synthesised in a fresh process, one at a time (time, peak
+# memory, breaks, width), then signed off two at a time -> build/reports/synth_bench.txt
+bench: setup
+	$(PY) -m zucas.synth.bench --report build/reports/synth_bench.txt --run build/synth-bench
 
 library: mag views lef cdl lib verilog
 

@@ -161,3 +161,50 @@ def test_subckt_ports_parsing():
     assert views.subckt_ports(t, "a") == ["X", "Y", "Z"]
     with pytest.raises(SignoffError):
         views.subckt_ports(t, "b")
+
+
+# ---------------------------------------------------------------- byte-stable parasitics
+def test_canonical_pex_orders_parasitics():
+    """The same R and C elements in another order (and with their nodes swapped) give the same
+    text; other lines keep their place."""
+    a = ("* x\n.subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15\n"
+         "R0 A A.t0 12.5\nR1 Y.n0 Y 3.1\nC0 A Y 0.1f\nC1 VGND A 0.02f\nC2 A VGND 0.01f\n.ends\n")
+    b = ("* x\n.subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15\n"
+         "R7 Y Y.n0 3.1\nC4 A VGND 0.01f\nR3 A.t0 A 12.5\nC9 Y A 0.1f\nC0 A VGND 0.02f\n.ends\n")
+    ca, cb = views.canonical_pex(a), views.canonical_pex(b)
+    assert ca == cb
+    assert ca.splitlines() == ["* x", ".subckt c A Y",
+                               "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15",
+                               "R0 A A.t0 12.5", "R1 Y Y.n0 3.1",
+                               "C0 A VGND 0.01f", "C1 A VGND 0.02f", "C2 A Y 0.1f", ".ends"]
+    assert views.canonical_pex(ca) == ca
+    with pytest.raises(SignoffError, match="unreadable"):
+        views.canonical_pex(a.replace("C1 VGND A 0.02f", "C1 VGND"))
+
+
+def test_two_extractions_give_identical_netlists(tmp_path):
+    """Magic writes the parasitic capacitors in another order from run to run; after
+    canonical_pex two extractions of one layout are byte-identical (so is the LVS netlist)."""
+    cell = BY_SHORT["dcvs_and2_1"]
+    mag = MAGDIR / f"{cell.name}.mag"
+    runs = [views.extract_views(cell.name, mag, tmp_path / f"run{k}", cell.ports) for k in (1, 2, 3)]
+    for view in ("pex", "lvs", "lef"):
+        texts = [r[view].read_bytes() for r in runs]
+        assert texts[0] == texts[1] == texts[2], view
+    assert re.search(rb"(?m)^C0 ", runs[0]["pex"].read_bytes()), "no parasitic capacitor"
+
+
+def test_extract_views_any_cell_and_port_order(tmp_path):
+    """extract_views works on a cell outside zucas/cells.py's list (a copy under another name)
+    and fails when the expected port order differs."""
+    cell = BY_SHORT["dcvs_and2_1"]
+    text = (MAGDIR / f"{cell.name}.mag").read_text()
+    mag = tmp_path / "other_and2.mag"
+    mag.write_text(text)
+    made = views.extract_views("other_and2", mag, tmp_path / "run", cell.ports)
+    assert views.subckt_ports(made["pex"].read_text(), "other_and2") == list(cell.ports)
+    swapped = (cell.ports[1], cell.ports[0]) + cell.ports[2:]
+    with pytest.raises(SignoffError, match="ports"):
+        views.extract_views("other_and2", mag, tmp_path / "run2", swapped)
+    with pytest.raises(SignoffError, match="missing"):
+        views.extract_views("other_and2", tmp_path / "nothing.mag", tmp_path / "run3")

@@ -6,8 +6,15 @@ CELL is a short name from zucas/cells.py. For each cell Magic runs in batch
 (scripts/magic/views.tcl, inputs by environment variables) in its own run folder
 <out>/signoff-views/<cell>/, at most MAX_PROCS at a time, and the results are copied to
 <out>/gds/<cell>.gds, <out>/lvs/<cell>.spice, <out>/pex/<cell>.spice, <out>/lef/<cell>.lef.
-Any missing input, wrong cell, missing output, or a .subckt port order in the parasitic
-netlist that differs from cells/<short>.spice fails the run (exit 1) with a message.
+Any missing input, wrong cell, missing output, or a .subckt port order in the parasitic or
+LVS netlist that differs from cells/<short>.spice fails the run (exit 1) with a message.
+
+extract_views(name, mag, run, ports) does the same for any cell (a synthesised test tree, say):
+it runs Magic in `run` and returns the paths of the views there.
+
+The parasitic netlist is rewritten in a canonical order (canonical_pex): Magic writes its
+parasitic capacitors in a different order from run to run, which changes the simulated
+figures in their last digits; sorted, two extractions of one layout give the same file.
 """
 import argparse
 import concurrent.futures
@@ -87,20 +94,46 @@ def source_ports(short: str) -> list:
     return ports
 
 
-def build_cell(short: str, magdir: Path, out: Path) -> dict:
-    """Run Magic on one cell; returns {view: path}. Raises SignoffError on any miss."""
-    if short not in BY_SHORT:
-        raise SignoffError(f"unknown cell '{short}' (not in zucas/cells.py)")
-    name = BY_SHORT[short].name
-    mag = Path(magdir).resolve() / f"{name}.mag"
-    targets = {"gds": out / "gds" / f"{name}.gds", "lvs": out / "lvs" / f"{name}.spice",
-               "pex": out / "pex" / f"{name}.spice", "lef": out / "lef" / f"{name}.lef"}
-    for t in targets.values():          # no stale view survives a failed run
-        if t.exists():
-            t.unlink()
+_PARASITIC = re.compile(r"^([CR])\d+\s+(\S+)\s+(\S+)\s+(\S.*?)\s*$")
+
+
+def canonical_pex(text: str) -> str:
+    """`text` with its parasitic R and C lines in a canonical order: each element's two nodes
+    sorted, the lines sorted by (nodes, value), renumbered R0.. and C0.., and written where
+    the first of them stood (R lines, then C lines). Other lines keep their place. An R or C
+    line that does not read as `<name> <node> <node> <value>` raises SignoffError."""
+    lines = text.split("\n")
+    kept, par, first = [], {"R": [], "C": []}, None
+    for line in lines:
+        if line[:1] in ("R", "C"):
+            m = _PARASITIC.match(line)
+            if not m:
+                raise SignoffError(f"parasitic netlist: unreadable line {line!r}")
+            kind, a, b, rest = m.groups()
+            a, b = sorted((a, b))
+            par[kind].append((a, b, rest))
+            if first is None:
+                first = len(kept)
+            continue
+        kept.append(line)
+    if first is None:
+        return text
+    block = []
+    for kind in ("R", "C"):
+        for i, (a, b, rest) in enumerate(sorted(par[kind])):
+            block.append(f"{kind}{i} {a} {b} {rest}")
+    return "\n".join(kept[:first] + block + kept[first:])
+
+
+def extract_views(name: str, mag, run, ports=None, ports_from: str = "the expected ports") -> dict:
+    """Run Magic on one cell `name` drawn in `mag`, in the run folder `run` (emptied first).
+    Returns {"gds", "lvs", "pex", "lef": path in run}. With `ports`, the .subckt port order
+    of the parasitic and LVS netlists must equal it (`ports_from` names where it came from).
+    Raises SignoffError on any miss; the parasitic netlist is canonical_pex'ed in place."""
+    mag = Path(mag).resolve()
     if not mag.is_file():
         raise SignoffError(f"{name}: missing {mag}")
-    run = (out / "signoff-views" / name).resolve()
+    run = Path(run).resolve()
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
@@ -116,11 +149,31 @@ def build_cell(short: str, magdir: Path, out: Path) -> dict:
     for view, p in made.items():
         if not p.is_file() or p.stat().st_size == 0:
             raise SignoffError(f"{name}: magic wrote no {view} view ({p})")
+    made["pex"].write_text(canonical_pex(made["pex"].read_text()))
+    if ports is not None:
+        want = list(ports)
+        for view in ("pex", "lvs"):
+            got = subckt_ports(made[view].read_text(), name)
+            if got != want:
+                raise SignoffError(f"{name}: {view} netlist .subckt ports {got} != {ports_from} {want}")
+    return made
+
+
+def build_cell(short: str, magdir: Path, out: Path) -> dict:
+    """Run Magic on one library cell; returns {view: path}. Raises SignoffError on any miss."""
+    if short not in BY_SHORT:
+        raise SignoffError(f"unknown cell '{short}' (not in zucas/cells.py)")
+    name = BY_SHORT[short].name
+    mag = Path(magdir).resolve() / f"{name}.mag"
+    targets = {"gds": out / "gds" / f"{name}.gds", "lvs": out / "lvs" / f"{name}.spice",
+               "pex": out / "pex" / f"{name}.spice", "lef": out / "lef" / f"{name}.lef"}
+    for t in targets.values():          # no stale view survives a failed run
+        if t.exists():
+            t.unlink()
+    if not mag.is_file():
+        raise SignoffError(f"{name}: missing {mag}")
     want = source_ports(short)
-    for view in ("pex",):
-        got = subckt_ports(made[view].read_text(), name)
-        if got != want:
-            raise SignoffError(f"{name}: {view} netlist .subckt ports {got} != cells/{short}.spice {want}")
+    made = extract_views(name, mag, out / "signoff-views" / name, want, f"cells/{short}.spice")
     for view, p in made.items():
         targets[view].parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(p, targets[view])

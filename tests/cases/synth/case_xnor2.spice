@@ -1,0 +1,17 @@
+* case_xnor2: a DCVS tree netlist written by tests/cases/synth/make_cases.py
+* function: X = !(A ^ B)
+* devices: 10 (8 tree nfets, 2 cross-coupled pfet loads)
+* after merge: 6 tree nfets (zucas/synth/s2_merge.py)
+* about: unshared form of xnor2 (8 tree nfets); the merge stage shares the bottom devices (8 to 6)
+.subckt case_xnor2 A A_N B B_N X X_N VPWR VGND VPB VNB
+XN1 X_N B p1 VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XN2 p1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XN3 X_N B_N q1 VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XN4 q1 A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XN5 X B_N p2 VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XN6 p2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XN7 X B q2 VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XN8 q2 A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XPX X X_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XPXN X_N X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+.ends case_xnor2

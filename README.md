@@ -126,8 +126,11 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | the routed block: OpenSTA under the SDC of the specification, section 8.1; DRC and LVS of the merged GDS | `tests/test_block.py`, `tests/test_sdc.py` |
 | planted bugs (patches on a copy): a tree's A and A_N gates exchanged fails the function gate and LVS; a dropped fold contact fails LVS (on the fold test case); loads upsized 4× fail the ratio check | `tests/test_synth_patches.py`, `tests/test_ratio.py` |
 | Euler acceptance on 20 tree netlists | `tests/test_euler_acceptance.py` |
+| the synthesiser's reach: the DCVS trees of `tests/cases/synth/` (written by its `make_cases.py`; headers checked at switch level) synthesised by `python3 -m zucas.synth` and signed off by `zucas/synth/acceptance.py` (Magic views; Magic `drc(full)` and the KLayout deck between taps and abutted to itself; netgen LVS against the merged netlist; the merged netlist against the input at switch level; ngspice with parasitics at tt and ss); at least 18 must sign off, misses printed; must-fail: swapped gate labels, nwell pulled in at the left edge, no `.mag`, A/A_N exchanged in the reference, a crashing step | `tests/test_synth_acceptance.py` |
+| two extractions of one layout give byte-identical netlists (parasitic R and C in a canonical order, `canonical_pex`), so two runs of `make library` give identical files; CI runs `make library` and fails if a committed view changes | `tests/test_views.py`, `.ci/run` |
 | synthesiser stages: rules of the drawn cell, pads, pins over two crossings, stepped diffusion, narrowest placement first, determinism | `tests/test_synth_stages.py` |
 
 Other targets: `make views` (GDS, LVS and parasitic netlists, LEF into `build/`), `make lvs`,
-`make pins` (the LEF pin geometry gate),
+`make pins` (the LEF pin geometry gate), `make bench` (synthesis time, peak memory, breaks,
+width and sign-off of every library cell and test tree, into `build/reports/synth_bench.txt`),
 `make ratio`, `make block` (the small routed block into `build/block/`).
