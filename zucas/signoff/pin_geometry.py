@@ -41,6 +41,7 @@ from pathlib import Path
 
 from zucas.cells import BY_SHORT
 from zucas.signoff.views import MAX_PROCS, ROOT, SignoffError, run_magic
+from zucas.signoff import kit_xor
 
 # GDS layers the net model uses: name -> (layer, datatype) (sky130A drawing layers).
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -400,15 +401,7 @@ def run_magic_extract(name: str, mag: Path, run: Path):
 
 # ------------------------------------------------------------------------------ GDS nets
 def read_gds(path: Path, name: str):
-    db = _db()
-    path = Path(path)
-    if not path.is_file():
-        raise SignoffError(f"missing GDS {path}")
-    ly = db.Layout()
-    try:
-        ly.read(str(path))
-    except Exception as e:          # KLayout raises RuntimeError on a damaged stream
-        raise SignoffError(f"unreadable GDS {path}: {e}") from e
+    ly = kit_xor.read_layout(path)
     tops = [c.name for c in ly.top_cells()]
     if tops != [name]:
         raise SignoffError(f"{path}: top cell(s) {tops}, not [{name!r}]")

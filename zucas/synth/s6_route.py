@@ -128,7 +128,7 @@ def grid_offsets():
 class Grid:
     """The routing graph of one placement."""
 
-    def __init__(self, pl, ports):
+    def __init__(self, pl):
         self.pl = pl
         self.width = pl.width
         self.ncols = self.width // COL
@@ -594,7 +594,7 @@ def draw(grid, router):
 
 def route(pl, ports):
     """Route placement `pl`; `ports` are the cell's ports in order. Raises RouteError."""
-    grid = Grid(pl, ports)
+    grid = Grid(pl)
     signal_ports = [p for p in ports if p not in ("VPWR", "VGND", "VPB", "VNB")]
     missing = [p for p in signal_ports if p not in grid.terms]
     if missing:
