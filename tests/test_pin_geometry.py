@@ -123,12 +123,19 @@ def signal_pin_rect(lay, short, layer):
 
 
 def pick_pin(layouts, layer):
-    """The first logic cell with a signal pin shape on `layer` (or an mcon under one)."""
+    """The first logic cell with a signal pin shape on `layer` (or an mcon under one); else the
+    first power pin shape on `layer` (the met1 rails, when the router keeps met1 off the pins)."""
     for s in LOGIC:
         got = signal_pin_rect(layouts[s], s, layer)
         if got:
             return s, got[0], got[1]
-    pytest.fail(f"no signal pin on {layer} and no mcon under a pin in {LOGIC}")
+    for s in LOGIC:
+        boxes = lef_boxes((LEFDIR / f"{layouts[s].name}.lef").read_text())
+        for p in ("VGND", "VPWR"):
+            for l, b in boxes.get(p, ()):
+                if l == layer:
+                    return s, p, b
+    pytest.fail(f"no pin on {layer} and no mcon under a signal pin in {LOGIC}")
 
 
 SIDES = {"left": (0, -1), "bottom": (1, -1), "right": (2, 1), "top": (3, 1)}
