@@ -1,70 +1,83 @@
 # Zucas: `make library` builds every view of every built cell from source;
 # `make test` runs every test and sign-off gate. Both set up what they need.
+# `make help` lists the targets.
 SHELL := /bin/bash
 PY_SYS ?= python3
 VENV   := build/venv
 PY     := $(VENV)/bin/python
 CELLS  := $(shell $(PY_SYS) -c "from zucas.cells import CELLS; print(' '.join(c.short for c in CELLS))")
 DCVS_CELLS := $(shell $(PY_SYS) -c "from zucas.cells import CELLS; print(' '.join(c.short for c in CELLS if c.pairs))")
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup library mag views lef cdl lib verilog lvs pins ratio bench test block clean
+# Order under `make -j`: `views` reads library/mag and `verilog` reads the tt Liberty. When the
+# target that writes those is named in the same run (`make library`, `make mag views`, ...),
+# they wait for it (order-only). Alone, `make views` (and `make test`) reads the committed mag.
+MAG_FIRST := $(if $(filter mag library,$(MAKECMDGOALS)),mag)
+LIB_FIRST := $(if $(filter lib library,$(MAKECMDGOALS)),lib)
 
-setup: $(VENV)/.ok
+.PHONY: help setup library mag views lef cdl lib verilog lvs pins ratio sizing compare bench \
+        test block clean
+
+help: ## list the targets
+	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z]+):.*## (.*)/  make \1\t\2/' | expand -t 18
+
+setup: $(VENV)/.ok ## the virtual environment build/venv with requirements.txt
 $(VENV)/.ok: requirements.txt
 	$(PY_SYS) -m venv --system-site-packages $(VENV)
 	$(PY) -m pip install -q -r requirements.txt
 	touch $@
 
-# 1. layout: synthesiser, cells/<cell>.spice -> library/mag/zucas12t__<cell>.mag
-mag: setup
+mag: setup ## 1. synthesiser: cells/<cell>.spice -> library/mag/zucas12t__<cell>.mag
 	$(PY) -m zucas.synth.build --out library/mag $(CELLS)
 
-# 2. Magic: GDS, LVS netlist, parasitic netlist and LEF of each cell -> build/
-views: setup
+views: setup | $(MAG_FIRST) ## 2. Magic: GDS, LVS and parasitic netlists, LEF of each cell -> build/
 	$(PY) -m zucas.signoff.views --mag library/mag --out build $(CELLS)
 
-# 3. released LEF (one per cell, plus the SITE), CDL
-lef: views
+lef: views ## 3. released LEF (one per cell, plus the SITE) -> library/lef
 	$(PY) -m zucas.signoff.lef --from build/lef --out library/lef
 
-cdl: setup
+cdl: setup ## 3. CDL of every cell -> library/cdl
 	$(PY) -m zucas.signoff.cdl --out library/cdl/zucas12t.cdl
 
-# 4. Liberty from the project's own ngspice runs on the extracted netlists
-lib: views
-	$(PY) -m zucas.char.liberty --pex build/pex --out library/lib --corner tt_025C_1v80
+lib: views ## 4. Liberty at tt, ss and ff from ngspice on the extracted netlists -> library/lib
+	for c in $(CORNERS); do \
+	  $(PY) -m zucas.char.liberty --pex build/pex --out library/lib --corner $$c --work build/char/run-$$c || exit 1; \
+	done
 
-# 5. Verilog with specify delays taken from the Liberty
-verilog: setup
+verilog: setup | $(LIB_FIRST) ## 5. Verilog with specify delays from the tt Liberty -> library/verilog
 	$(PY) -m zucas.char.verilog --lib library/lib/zucas12t__tt_025C_1v80.lib --out library/verilog/zucas12t.v
 
-# LVS of every cell (netgen with the kit's setup, plus the port-order check)
-lvs: views
+library: mag views lef cdl lib verilog ## build every view of every cell (the main job)
+
+lvs: views ## LVS of every cell (netgen with the kit's setup, plus the port-order check)
 	$(PY) -m zucas.signoff.lvs --layout build/lvs --schematic cells --work build/signoff-lvs $(CELLS)
 
-# every LEF pin shape on its own net's layout shapes, touching no other net's
-pins: views
+pins: views ## every LEF pin shape on its own net's layout shapes, touching no other net's
 	$(PY) -m zucas.signoff.pin_geometry --mag library/mag --gds build/gds --lef build/lef $(CELLS)
 
-# ratio margin of every DCVS cell at ss (the specification, section 4.2)
-ratio: views
+ratio: views ## ratio margin of every DCVS cell at ss -> build/reports/ratio_margin.txt
 	$(PY) -m zucas.char.ratio --pex build/pex --report build/reports/ratio_margin.txt $(DCVS_CELLS)
 
-# Synthesiser benchmark and acceptance (the specification, section 5): every library cell and
-# every tree of tests/cases/synth synthesised in a fresh process, one at a time (time, peak
-# memory, breaks, width), then signed off two at a time -> build/reports/synth_bench.txt
-bench: setup
+# The sizing of the specification, section 4 (minutes; not part of `make test`, whose gates
+# check the committed widths): the inverter sweep over five corners and the DCVS load and
+# tree search -> build/reports/sizing_*.txt (+ PNG, JSON)
+sizing: setup ## sizing of section 4: inverter sweep and DCVS search -> build/reports/sizing_*
+	$(PY) -m zucas.sizing.inverter --report build/reports/sizing_inverter.txt \
+	  --plot build/reports/sizing_inverter.png --work build/sizing/inverter
+	$(PY) -m zucas.sizing.dcvs --report build/reports/sizing_dcvs.txt --work build/sizing/dcvs $(DCVS_CELLS)
+
+compare: views ## kit comparison (section 9.3, reported, not gated) -> docs/kit_comparison.md
+	$(PY) -m zucas.compare --out docs/kit_comparison.md --work build/compare
+
+bench: setup ## synthesiser benchmark and acceptance -> build/reports/synth_bench.txt
 	$(PY) -m zucas.synth.bench --report build/reports/synth_bench.txt --run build/synth-bench
 
-library: mag views lef cdl lib verilog
-
-# The small routed block of issue 2 (4-input AND tree), placed and routed by OpenROAD.
-block: views
+block: views ## the routed block: OpenROAD, OpenSTA at three corners, DRC, LVS -> build/block
 	$(PY) -m zucas.block.flow --out build/block
 
-test: setup views
+test: setup views ## every test and sign-off gate
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
-clean:
+clean: ## remove build/
 	rm -rf build

@@ -1,9 +1,11 @@
 """The routed block of issue 2 (section 5.7): `zucas_and4` placed and routed by OpenROAD, timed
-by OpenSTA under the SDC of the specification, section 8.1, its merged GDS clean in Magic
-drc(full) and the kit's KLayout deck, and LVS-clean against its powered Verilog.
+by OpenSTA under the SDC of the specification, section 8.1 (one run per corner: setup and hold
+at every corner, max transition, fanout and capacitance at every corner), its merged GDS clean
+in Magic drc(full) and the kit's KLayout deck, and LVS-clean against its powered Verilog.
 
 The flow runs once (into a temp folder) and its outputs are then damaged on copies: each
-damage must fail its gate.
+damage must fail its gate. Planted single-corner violations re-time copies of the routed
+block with one corner's Liberty patched (tests/cases/block/corner_patches.py).
 """
 import importlib.util
 import os
@@ -14,11 +16,14 @@ from pathlib import Path
 
 import pytest
 
-from zucas.block import drc, flow, liberty, lvs, netlist, sta, tools
+from zucas.block import corners, drc, flow, liberty, lvs, netlist, sta, tools
 
 REPO = tools.REPO
 CASES = REPO / "tests" / "cases" / "block"
 TOP = "zucas_and4"
+CORNERS = [c for c, _ in corners.CORNER_RC]
+# the committed Liberty of the three corners
+LIB_DIR = REPO / "library" / "lib"
 
 
 def _case(name):
@@ -31,8 +36,9 @@ def _case(name):
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     out = tmp_path_factory.mktemp("block")
-    gate = flow.run(out)
-    return {"gate": gate, "out": out}
+    setup = flow.project_setup(out, lib_dir=LIB_DIR)
+    gate = flow.run(out, setup)
+    return {"gate": gate, "out": out, "setup": setup}
 
 
 def _step(run, name):
@@ -104,32 +110,111 @@ def test_whole_flow_passes(run):
     assert run["gate"].ok, run["gate"].text()
 
 
-# --- STA must-fail cases ---------------------------------------------------------------------
-def _sta_expect(run):
+# --- STA: every corner timed, the section 8.1 assignment ----------------------------------------
+def _sta_expect(corner):
     from zucas.cells import CELLS
-    return dict(corners=["tt_025C_1v80"], outputs=["y", "y_n"], power_ports=["VPWR", "VGND"],
+    return dict(corner=corner, outputs=["y", "y_n"], power_ports=["VPWR", "VGND"],
                 lef_macros=sorted(c.name for c in CELLS))
 
 
-def _report(run):
-    p = run["out"] / "sta_report.txt"
-    assert p.is_file(), "no STA report"
+def _report(run, corner):
+    p = run["out"] / f"sta_report_{corner}.txt"
+    assert p.is_file(), f"no STA report for {corner}"
     return p.read_text()
 
 
-def test_sta_report_parses_clean(run):
-    problems, summary = sta.check(_report(run), **_sta_expect(run))
-    assert problems == []
-    assert summary["counts"] and set(summary["limits"]) == set(sta.LIMIT_BLOCKS)
+def _new(bad, base):
+    """Problems of a damaged report that the undamaged one does not have."""
+    return set(bad) - set(base)
+
+
+# problem texts that report a violation (not a parse failure)
+VIOLATION = re.compile(r"^(limits: max (slew|fanout|capacitance) on \S+: .* \((MET|VIOLATED)\)"
+                       r"|counts: \w+_violations = \d+"
+                       r"|(setup|hold) \S+: \S+ -> \S+ slack \S+ \((MET|VIOLATED)\))$")
+
+
+def test_sta_times_every_corner(run):
+    s = _step(run, "sta")["summary"]
+    assert set(s["corners"]) == set(CORNERS)
+    assert s["setup_slack"]["corner"] == corners.SETUP_CORNER
+    assert s["hold_slack"]["corner"] == corners.HOLD_CORNER
+    assert isinstance(s["setup_slack"]["slack"], float)
+    assert isinstance(s["hold_slack"]["slack"], float)
+    assert s["setup_slack"]["slack"] == s["corners"][corners.SETUP_CORNER]["setup_wns"]
+    assert s["hold_slack"]["slack"] == s["corners"][corners.HOLD_CORNER]["hold_wns"]
+    for c in CORNERS:
+        cs = s["corners"][c]
+        assert set(cs["limits"]) == set(sta.LIMIT_BLOCKS), c
+        # each corner read the SPEF extracted with its own RC rules
+        assert cs["spef"] == {c: "SPEF"}, c
+        assert f"SPEF {c} {run['out'] / f'{TOP}_{c}.spef'}\n" in _report(run, c)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_report_parses_clean(run, corner):
+    """Every problem of each corner's report is a violation, none a parse failure; a
+    corner whose values pass has no problem at all."""
+    problems, summary = sta.check(_report(run, corner), **_sta_expect(corner))
+    assert [p for p in problems if not VIOLATION.match(p)] == []
+    if not sta.failing(summary):
+        assert problems == []
+    assert set(summary["counts"]) == set(sta.COUNT_KIND)
+    assert set(summary["limits"]) == set(sta.LIMIT_BLOCKS)
+
+
+def test_spef_per_corner_from_its_rc_rules(run):
+    cfg = (run["out"] / "pnr_config.tcl").read_text()
+    m = re.search(r"^set rcx \{(.*)\}$", cfg, re.M)
+    assert m, cfg
+    pairs = re.findall(r"\{(\S+) (\S+)\}", m.group(1))
+    assert pairs == [(c, str(corners.rc_rules(c))) for c in CORNERS]
+    # the max rules give the most wire capacitance, the min rules the least
+    total = {}
+    for c in CORNERS:
+        text = (run["out"] / f"{TOP}_{c}.spef").read_text()
+        total[c] = sum(float(x) for x in re.findall(r"^\*D_NET \S+ (\S+)", text, re.M))
+    rc = dict(corners.CORNER_RC)
+    by_rule = {rc[c].split(".")[3]: total[c] for c in CORNERS}
+    assert by_rule["max"] > by_rule["nom"] > by_rule["min"] > 0, by_rule
+
+
+def test_missing_corner_liberty_fails_sta(run, tmp_path):
+    """A corner of corners.CORNER_RC without its Liberty fails the STA gate (named)."""
+    setup = run["setup"]
+    lib_dir = tmp_path / "lib"
+    lib_dir.mkdir()
+    for c, p in setup.libs:
+        if c != corners.HOLD_CORNER:
+            shutil.copy(p, lib_dir / p.name)
+    s2 = flow.project_setup(tmp_path, lib_dir=lib_dir)
+    assert [c for c, _ in s2.missing_corners] == [corners.HOLD_CORNER]
+    spefs = {c: run["out"] / f"{TOP}_{c}.spef" for c in CORNERS}
+    assert flow.ALL_CORNERS_REQUIRED
+    problems, summary = flow.time_block(s2, run["out"] / f"{TOP}_routed.v", spefs, tmp_path)
+    assert f"{corners.HOLD_CORNER}: not timed (no Liberty for this corner)" in problems
+    assert summary["hold_slack"]["slack"] is None
+    # garbled: the hold corner's Liberty cut in half fails too
+    half = tmp_path / "half.lib"
+    text = dict(setup.libs)[corners.HOLD_CORNER].read_text()
+    half.write_text(text[:len(text) // 2])
+    libs = [(c, half if c == corners.HOLD_CORNER else p) for c, p in setup.libs]
+    with pytest.raises(tools.ToolError):
+        flow.time_block(setup, run["out"] / f"{TOP}_routed.v", spefs, tmp_path, libs=libs)
+    # and a corner's SPEF missing
+    spefs2 = dict(spefs, **{corners.SETUP_CORNER: tmp_path / "none.spef"})
+    with pytest.raises(tools.ToolError, match="SPEF"):
+        flow.time_block(setup, run["out"] / f"{TOP}_routed.v", spefs2, tmp_path)
 
 
 def test_missing_sdc_fails(run, tmp_path):
-    cfg = (run["out"] / "sta_config.tcl").read_text()
+    c = corners.SETUP_CORNER
+    cfg = (run["out"] / f"sta_config_{c}.tcl").read_text()
     m = re.search(r"^set corners \{\{(\S+) (\S+) (\S*)\}\}$", cfg, re.M)
     assert m, cfg
-    corners = [(m.group(1), m.group(2), m.group(3))]
+    corner = (m.group(1), m.group(2), m.group(3))
     with pytest.raises(tools.ToolError, match="SDC"):
-        sta.run(corners, run["out"] / f"{TOP}_routed.v", TOP, tmp_path / "none.sdc",
+        sta.run(corner, run["out"] / f"{TOP}_routed.v", TOP, tmp_path / "none.sdc",
                 ["x"], tmp_path)
     # the Tcl script refuses it on its own too (exit 1), without the Python check
     bad = re.sub(r"^set sdc .*$", f"set sdc {tmp_path / 'none.sdc'}", cfg, flags=re.M)
@@ -139,128 +224,407 @@ def test_missing_sdc_fails(run, tmp_path):
                   env={"ZUCAS_STA_CONFIG": str(tmp_path / "cfg.tcl")})
 
 
-def _damages(text):
+def test_sta_script_refuses_two_corners(run, tmp_path):
+    cfg = (run["out"] / f"sta_config_{CORNERS[0]}.tcl").read_text()
+    m = re.search(r"^set corners \{(\{.*\})\}$", cfg, re.M)
+    two = cfg.replace(m.group(0), f"set corners {{{m.group(1)} {m.group(1)}}}")
+    (tmp_path / "cfg.tcl").write_text(two)
+    with pytest.raises(tools.ToolError, match="one corner per run"):
+        tools.run(["sta", "-no_init", "-no_splash", "-exit", sta.SCRIPT], tmp_path / "sta.log",
+                  env={"ZUCAS_STA_CONFIG": str(tmp_path / "cfg.tcl")})
+
+
+# --- STA report damage (parser must-fail cases, every corner) -----------------------------------
+def _damages(text, corner):
     """Deliberate test damage to copies of a real STA report: (label, damaged text)."""
     lines = text.splitlines()
     out = [("truncated at half", "\n".join(lines[:len(lines) // 2])),
            ("last line cut", "\n".join(lines[:-1])),
            ("empty", ""),
-           ("garbled number", re.sub(r"(\d+\.\d+)(\s+slack \(MET\))", r"\1x\2", text, count=1)),
+           ("garbled number", re.sub(r"(\d+\.\d+)(\s+slack \((MET|VIOLATED)\))", r"\1x\2", text,
+                                     count=1)),
            ("garbled section line", text.replace("FOUND ", "FUOND ", 1))]
-    for sec in ("lib_cells", "link", "parasitics", "check_setup", "setup tt_025C_1v80",
-                "hold tt_025C_1v80", "limits", "counts"):
+    for sec in ("lib_cells", "link", "parasitics", "check_setup", f"setup {corner}",
+                f"hold {corner}", f"limits {corner}", f"counts {corner}"):
         pat = rf"^ZUCAS_SECTION {re.escape(sec)}\n.*?^ZUCAS_END {re.escape(sec)}\n"
         new, n = re.subn(pat, "", text, count=1, flags=re.M | re.S)
         assert n == 1, sec
         out.append((f"section {sec} removed", new))
-    out.append(("section end removed", text.replace("ZUCAS_END limits\n", "", 1)))
+    out.append(("section end removed", text.replace(f"ZUCAS_END limits {corner}\n", "", 1)))
+    out.append(("another corner's name", text.replace(f"ZUCAS_SECTION hold {corner}\n",
+                                                      "ZUCAS_SECTION hold nokit\n", 1)
+                .replace(f"ZUCAS_END hold {corner}\n", "ZUCAS_END hold nokit\n", 1)))
     return out
 
 
-def test_damaged_sta_report_fails(run):
-    text = _report(run)
-    for label, bad in _damages(text):
-        problems, _ = sta.check(bad, **_sta_expect(run))
-        assert problems, label
+@pytest.mark.parametrize("corner", CORNERS)
+def test_damaged_sta_report_fails(run, corner):
+    text = _report(run, corner)
+    base, _ = sta.check(text, **_sta_expect(corner))
+    for label, bad in _damages(text, corner):
+        assert bad != text, label
+        problems, _ = sta.check(bad, **_sta_expect(corner))
+        assert _new(problems, base), label
 
 
-def _set_slack(text, section, new_slack, state):
-    """Deliberate test damage: the first path of a section gets the given slack; its
-    required time is moved with it so that the report stays self-consistent."""
+def _path_spans(text, section):
     pat = rf"(^ZUCAS_SECTION {re.escape(section)}\n)(.*?)(^ZUCAS_END {re.escape(section)}\n)"
     m = re.search(pat, text, re.M | re.S)
+    assert m, section
     body = m.group(2)
-    arr = float(re.search(r"^\s+(-?[\d.]+)\s+data arrival time", body, re.M).group(1))
+    starts = [x.start() for x in re.finditer(r"^Startpoint: ", body, re.M)] + [len(body)]
+    return m.start(2), body, [(a, b) for a, b in zip(starts, starts[1:])]
+
+
+def _set_slack(text, section, new_slack, state, index=0):
+    """Deliberate test damage: path `index` of a section gets the given slack; its required
+    time is moved with it so that the report stays self-consistent."""
+    off, body, spans = _path_spans(text, section)
+    a, b = spans[index]
+    path = body[a:b]
+    arr = float(re.search(r"^\s+(-?[\d.]+)\s+data arrival time", path, re.M).group(1))
     req = arr + new_slack if section.startswith("setup") else arr - new_slack
 
     def fix(mm):
         return mm.group(0).replace(mm.group(1), f"{req:.4f}")
-    body2 = re.sub(r"^\s+(-?[\d.]+)\s+data required time", fix, body, count=2, flags=re.M)
-    body2 = re.sub(r"^(\s+)(-?[\d.]+)(\s+)slack \((MET|VIOLATED)\)",
+    path2 = re.sub(r"^\s+(-?[\d.]+)\s+data required time", fix, path, count=2, flags=re.M)
+    path2 = re.sub(r"^(\s+)(-?[\d.]+)(\s+)slack \((MET|VIOLATED)\)",
                    lambda mm: f"{mm.group(1)}{new_slack:.4f}{mm.group(3)}slack ({state})",
-                   body2, count=1, flags=re.M)
-    return text[:m.start(2)] + body2 + text[m.end(2):]
+                   path2, count=1, flags=re.M)
+    return text[:off + a] + path2 + text[off + b:]
 
 
-@pytest.mark.parametrize("section", ["setup tt_025C_1v80", "hold tt_025C_1v80"])
-def test_slack_just_past_zero_fails(run, section):
-    text = _report(run)
-    ok, _ = sta.check(_set_slack(text, section, 0.0, "MET"), **_sta_expect(run))
-    assert ok == [], "a slack of exactly 0 meets timing"
-    bad, _ = sta.check(_set_slack(text, section, -0.0001, "VIOLATED"), **_sta_expect(run))
-    assert bad
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("key", ["setup", "hold"])
+def test_slack_just_past_zero_fails(run, corner, key):
+    text = _report(run, corner)
+    section = f"{key} {corner}"
+    base, base_s = sta.check(text, **_sta_expect(corner))
+    ok, s = sta.check(_set_slack(text, section, 0.0, "MET"), **_sta_expect(corner))
+    assert not _new(ok, base), "a slack of exactly 0 meets timing"
+    assert (key in sta.failing(s)) == (key in sta.failing(base_s))
+    bad, _ = sta.check(_set_slack(text, section, -0.0001, "VIOLATED"), **_sta_expect(corner))
+    assert _new(bad, base)
     # a negative slack mislabelled MET still fails
-    bad, _ = sta.check(_set_slack(text, section, -0.0001, "MET"), **_sta_expect(run))
-    assert bad
+    bad, _ = sta.check(_set_slack(text, section, -0.0001, "MET"), **_sta_expect(corner))
+    assert _new(bad, base)
 
 
+@pytest.mark.parametrize("corner", [corners.SETUP_CORNER, corners.HOLD_CORNER, "tt_025C_1v80"])
+@pytest.mark.parametrize("key", ["setup", "hold"])
+def test_worst_slack_is_the_least_in_either_order(run, corner, key):
+    """Two paths with slacks 1.0 and 2.0, in both orders: the worst slack is 1.0, and so is
+    the slack the summary names for the section 8.1 corner."""
+    assert sta.worst_slack([1.0, 2.0]) == 1.0 and sta.worst_slack([2.0, 1.0]) == 1.0
+    assert sta.worst_slack([]) is None
+    text = _report(run, corner)
+    section = f"{key} {corner}"
+    assert len(_path_spans(text, section)[2]) == 2
+    for first, second in ((1.0, 2.0), (2.0, 1.0)):
+        t = _set_slack(_set_slack(text, section, first, "MET", 0), section, second, "MET", 1)
+        problems, s = sta.check(t, **_sta_expect(corner))
+        assert s[f"{key}_wns"] == 1.0, (first, second)
+        others = {c: _report(run, c) for c in CORNERS if c != corner}
+        _, total = sta.check_corners(
+            {corner: t, **others}, required=CORNERS, setup_corner=corner, hold_corner=corner,
+            outputs=["y", "y_n"], power_ports=["VPWR", "VGND"],
+            lef_macros=_sta_expect(corner)["lef_macros"])
+        assert total[f"{key}_slack"] == {"corner": corner, "slack": 1.0}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("block,word", [("max slew", "slew"), ("max fanout", "fanout"),
                                         ("max capacitance", "capacitance")])
-def test_limit_just_past_fails(run, block, word):
-    text = _report(run)
+def test_limit_just_past_fails(run, corner, block, word):
+    text = _report(run, corner)
+    base, _ = sta.check(text, **_sta_expect(corner))
     m = re.search(rf"^{block}\n\n(Pin .*)\n{block}\s+(-?[\d.]+)\n{word}\s+(-?[\d.]+)\n-+\n"
-                  rf"Slack\s+(-?[\d.]+) \(MET\)\n", text, re.M)
+                  rf"Slack\s+(-?[\d.]+) \((MET|VIOLATED)\)\n", text, re.M)
     assert m, block
     pin, limit = m.group(1), float(m.group(2))
 
     def with_actual(actual, state):
         # deliberate test damage: the worst pin of this check gets the given value
-        new = (f"{block}\n\n{pin}\n{block}    {limit:.4f}\n{word}    {actual:.4f}\n"
-               f"----------\nSlack    {limit - actual:.4f} ({state})\n")
+        new = (f"{block}\n\n{pin}\n{block}    {limit:.6f}\n{word}    {actual:.6f}\n"
+               f"----------\nSlack    {limit - actual:.6f} ({state})\n")
         return text.replace(m.group(0), new, 1)
-    ok, _ = sta.check(with_actual(limit, "MET"), **_sta_expect(run))
-    assert ok == [], "a value equal to its limit passes"
-    step = 1 if block == "max fanout" else 0.0001
-    bad, _ = sta.check(with_actual(limit + step, "VIOLATED"), **_sta_expect(run))
-    assert bad
-    bad, _ = sta.check(with_actual(limit + step, "MET"), **_sta_expect(run))
-    assert bad
+    ok, _ = sta.check(with_actual(limit, "MET"), **_sta_expect(corner))
+    assert not _new(ok, base) and not any(p.startswith(f"limits: {block} on") for p in ok), \
+        "a value equal to its limit passes"
+    step = 1 if block == "max fanout" else 0.000001
+    for state in ("VIOLATED", "MET"):     # MET: a value past the limit mislabelled
+        bad, _ = sta.check(with_actual(limit + step, state), **_sta_expect(corner))
+        assert any(p.startswith(f"limits: {block} on") for p in bad), state
 
 
-@pytest.mark.parametrize("name", ["max_slew_violations", "max_capacitance_violations",
-                                  "max_fanout_violations", "setup_violations",
-                                  "hold_violations"])
-def test_violation_count_fails(run, name):
-    bad = re.sub(rf"^{name} 0$", f"{name} 1", _report(run), count=1, flags=re.M)
-    assert sta.check(bad, **_sta_expect(run))[0]
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", sorted(sta.COUNT_KIND))
+def test_violation_count_fails(run, corner, name):
+    text = _report(run, corner)
+    base, _ = sta.check(text, **_sta_expect(corner))
+    bad, n = re.subn(rf"^{name} (\d+)$", lambda m: f"{name} {int(m.group(1)) + 1}", text,
+                     count=1, flags=re.M)
+    assert n == 1
+    assert _new(sta.check(bad, **_sta_expect(corner))[0], base)
 
 
 def test_missing_lib_cell_and_unlinked_instance_fail(run):
-    text = _report(run)
+    c = CORNERS[0]
+    text = _report(run, c)
     bad = re.sub(r"^FOUND (\S+)$", r"MISSING \1", text, count=1, flags=re.M)
-    assert sta.check(bad, **_sta_expect(run))[0]
+    assert sta.check(bad, **_sta_expect(c))[0]
     bad = re.sub(r"^LINKED (\S+) (\S+)$", r"UNLINKED \1 \2", text, count=1, flags=re.M)
-    assert sta.check(bad, **_sta_expect(run))[0]
+    assert sta.check(bad, **_sta_expect(c))[0]
     bad = text.replace("ZUCAS_SECTION link\n",
                        "Warning: x.v line 1, module y not found. Creating black box for z.\n"
                        "ZUCAS_SECTION link\n", 1)
-    assert sta.check(bad, **_sta_expect(run))[0]
-    exp = _sta_expect(run)
+    assert sta.check(bad, **_sta_expect(c))[0]
+    exp = _sta_expect(c)
     exp["lef_macros"] = exp["lef_macros"] + ["zucas12t__nokit_1"]
     assert sta.check(text, **exp)[0]
 
 
-@pytest.mark.parametrize("section", ["setup tt_025C_1v80", "hold tt_025C_1v80"])
-def test_one_endpoint_missing_fails(run, section):
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("key", ["setup", "hold"])
+def test_one_endpoint_missing_fails(run, corner, key):
     # deliberate test damage: the section loses the path to one output; the other stays
-    text = _report(run)
-    m = re.search(rf"^ZUCAS_SECTION {re.escape(section)}\n(Startpoint: .*?)(?=^Startpoint: )",
-                  text, re.M | re.S)
-    assert m
-    bad = text.replace(m.group(1), "", 1)
-    assert sta.check(bad, **_sta_expect(run))[0]
+    text = _report(run, corner)
+    base, _ = sta.check(text, **_sta_expect(corner))
+    off, body, spans = _path_spans(text, f"{key} {corner}")
+    a, b = spans[0]
+    bad = text[:off + a] + text[off + b:]
+    assert _new(sta.check(bad, **_sta_expect(corner))[0], base)
+    # the same path twice instead of the other
+    a2, b2 = spans[1]
+    dup = text[:off + a2] + body[a:b] + text[off + b2:]
+    assert _new(sta.check(dup, **_sta_expect(corner))[0], base)
 
 
-def test_unconstrained_signal_endpoint_fails(run):
-    text = _report(run)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_unconstrained_signal_endpoint_fails(run, corner):
+    text = _report(run, corner)
+    base, _ = sta.check(text, **_sta_expect(corner))
     bad = text.replace("ZUCAS_SECTION check_setup\n", "ZUCAS_SECTION check_setup\n"
                        "Warning: There is 1 unconstrained endpoint.\n  y\n", 1)
-    assert sta.check(bad, **_sta_expect(run))[0]
+    assert _new(sta.check(bad, **_sta_expect(corner))[0], base)
 
 
-def test_spef_not_read_fails(run):
-    bad = re.sub(r"^SPEF (\S+) \S+$", r"NONE \1", _report(run), count=1, flags=re.M)
-    assert sta.check(bad, **_sta_expect(run))[0]
+@pytest.mark.parametrize("corner", CORNERS)
+def test_spef_not_read_fails(run, corner):
+    text = _report(run, corner)
+    base, _ = sta.check(text, **_sta_expect(corner))
+    bad = re.sub(r"^SPEF (\S+) \S+$", r"NONE \1", text, count=1, flags=re.M)
+    assert bad != text
+    assert _new(sta.check(bad, **_sta_expect(corner))[0], base)
+    other = [c for c in CORNERS if c != corner][0]
+    bad = re.sub(r"^SPEF (\S+) (\S+)$", rf"SPEF {other} \2", text, count=1, flags=re.M)
+    assert _new(sta.check(bad, **_sta_expect(corner))[0], base)
+
+
+# --- STA: planted single-corner violations (real OpenSTA runs) ---------------------------------
+# One corner's Liberty is patched on a copy (tests/cases/block/corner_patches.py) and the
+# routed block (copies of its Verilog and SPEF files) is timed again at all three corners by
+# the flow's own STA gate (flow.time_block). The patch's size is found by re-timing the
+# patched corner until its worst value lands just past (or just inside) the limit:
+#   limits: relative margin 1 - value/limit = -0.5 % (past) or +0.5 % (inside), within 0.2 %
+#   setup/hold: slack -5 ps (past) or +5 ps (inside), within 2 ps
+# The verdicts are compared with the unpatched run's: past fails the planted (corner, kind),
+# inside passes it, neither fails anything the unpatched run passes, and the other two
+# corners' results are unchanged. With no failure in the unpatched run, inside passes the gate.
+TARGET = {"past": -0.005, "inside": 0.005}
+LAND_TOL = 0.002
+MAX_RUNS = 12
+
+
+@pytest.fixture(scope="module")
+def copies(run, tmp_path_factory):
+    """Copies of the routed block's Verilog and SPEF files, and the unpatched verdicts."""
+    d = tmp_path_factory.mktemp("sta_copies")
+    v = d / f"{TOP}_routed.v"
+    shutil.copy(run["out"] / f"{TOP}_routed.v", v)
+    spefs = {}
+    for c in CORNERS:
+        spefs[c] = d / f"{TOP}_{c}.spef"
+        shutil.copy(run["out"] / f"{TOP}_{c}.spef", spefs[c])
+    (d / "base").mkdir()
+    problems, summary = flow.time_block(run["setup"], v, spefs, d / "base")
+    return {"dir": d, "verilog": v, "spefs": spefs, "problems": problems, "summary": summary}
+
+
+def _pairs(summary):
+    return {(c, k) for c, s in summary["corners"].items() for k in s["failing"]}
+
+
+def _patched_libs(run, corner, text, d):
+    libs = []
+    for c, p in run["setup"].libs:
+        if c == corner:
+            q = d / p.name
+            q.write_text(text)
+            libs.append((c, q))
+        else:
+            libs.append((c, p))
+    return libs
+
+
+def _margin(corner_summary, kind):
+    """Margin of one kind at one corner: negative = violated."""
+    if kind in ("setup", "hold"):
+        return corner_summary[f"{kind}_wns"]
+    v = corner_summary["limits"][kind]
+    return 1.0 - v["actual"] / v["limit"]
+
+
+def _land(measure, x0, m0, x1, target):
+    """Find x with |measure(x) - target| <= LAND_TOL, at most MAX_RUNS runs: secant steps
+    until the target is bracketed, then false position on the bracket (Illinois rule)."""
+    pts = [(x0, m0 - target)]
+    xa, fa = x0, m0 - target
+    xb = x1
+    bracket, kept = None, None
+    for _ in range(MAX_RUNS):
+        fb = measure(xb) - target
+        pts.append((xb, fb))
+        if abs(fb) <= LAND_TOL:
+            return xb, fb + target
+        if bracket is None:
+            if fa * fb < 0:
+                bracket = [(xa, fa), (xb, fb)]
+        else:
+            # replace the end on the new point's side; halve the other end's value when the
+            # same end is kept twice (Illinois)
+            side = 0 if (bracket[0][1] < 0) == (fb < 0) else 1
+            other = 1 - side
+            bracket[side] = (xb, fb)
+            if kept == other:
+                bracket[other] = (bracket[other][0], bracket[other][1] / 2)
+            kept = other
+        if bracket is None:
+            xn = xb - fb * (xb - xa) / (fb - fa)
+        else:
+            (x_l, f_l), (x_h, f_h) = bracket
+            xn = x_l - f_l * (x_h - x_l) / (f_h - f_l)
+        xa, fa, xb = xb, fb, xn
+    raise AssertionError(f"did not land within {LAND_TOL} of {target} in {MAX_RUNS} runs: {pts}")
+
+
+# (kind, patch(text, x), x of the unpatched file, first guess from the unpatched margin m0)
+def _kinds():
+    cp = _case("corner_patches")
+    return {
+        # delay and transition tables scaled together (the cells uniformly slower or
+        # faster): the worst slew scales about in proportion. Transition tables alone do not
+        # do: with SPEF parasitics OpenSTA's output slew also follows the delay tables, and
+        # at ss today the worst slew jumps from 1.59 ns to 1.13 ns as they shrink.
+        "max slew": (lambda t, x: cp.scale_tables(
+                         t, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"), x),
+                     1.0, lambda m0, tgt: (1 - tgt) / (1 - m0)),
+        # every max_capacitance scaled: value/limit falls in proportion
+        "max capacitance": (lambda t, x: cp.scale_attr(t, "max_capacitance", x),
+                            1.0, lambda m0, tgt: (1 - m0) / (1 - tgt)),
+        # delay tables scaled: the setup slack falls as the delays grow
+        "setup": (lambda t, x: cp.scale_tables(t, ("cell_rise", "cell_fall"), x),
+                  1.0, lambda m0, tgt: 2.0),
+        # delay tables shifted (ns). With 0.5 ns input and output delays the hold slack at
+        # an output is 1.0 ns plus the (derated) path delay, so it fails only below -1.0 ns
+        # of path delay: the shift takes the cells' delays negative.
+        "hold": (lambda t, x: cp.shift_tables(t, ("cell_rise", "cell_fall"), x),
+                 0.0, lambda m0, tgt: -0.3),
+    }
+
+
+def _planted_case(run, copies, tmp_path, corner, kind, side):
+    lib = dict(run["setup"].libs)[corner]
+    text = lib.read_text()
+    base = copies["summary"]["corners"][corner]
+    target = TARGET[side]
+    work = tmp_path / "search"
+    work.mkdir()
+    if kind == "max fanout":
+        # every input pin's fanout_load scaled: each pin's fanout scales exactly
+        base_fo = base["limits"][kind]["actual"]
+        limit = base["limits"][kind]["limit"]
+        x = limit * (1 - target) / base_fo
+        patched = _case("corner_patches").scale_fanout_load(text, x)
+    else:
+        patch, x0, guess = _kinds()[kind]
+        m0 = _margin(base, kind)
+        n = [0]
+
+        def measure(x):
+            n[0] += 1
+            d = work / str(n[0])
+            d.mkdir()
+            q = d / lib.name
+            q.write_text(patch(text, x))
+            # the patched corner alone while searching; all three in the final run below
+            rep = sta.run((corner, q, copies["spefs"][corner]), copies["verilog"], TOP,
+                          run["setup"].sdc, sorted(run["setup"].lef["macros"]), d)
+            _, s = sta.check(rep, **_sta_expect(corner))
+            return _margin(s, kind)
+        x, _ = _land(measure, x0, m0, guess(m0, target), target)
+        patched = patch(text, x)
+    d = tmp_path / "final"
+    d.mkdir()
+    libs = _patched_libs(run, corner, patched, d)
+    problems, summary = flow.time_block(run["setup"], copies["verilog"], copies["spefs"], d,
+                                        libs=libs)
+    return x, problems, summary
+
+
+PLANTED = ([(c, k) for k in sta.LIMIT_BLOCKS for c in CORNERS]
+           + [(corners.SETUP_CORNER, "setup"), (corners.HOLD_CORNER, "hold")])
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+@pytest.mark.parametrize("corner,kind", PLANTED)
+def test_planted_single_corner_violation(run, copies, tmp_path, corner, kind, side):
+    x, problems, summary = _planted_case(run, copies, tmp_path, corner, kind, side)
+    base = copies["summary"]
+    got = summary["corners"][corner]
+    m = _margin(got, kind)
+    print(f"{corner} {kind} {side}: patch {x:.6g}, margin {m:.6g}, failing {_pairs(summary)}")
+    if kind == "max fanout":
+        # printed as a whole number: judge by the verdict OpenSTA prints
+        v = got["limits"][kind]
+        assert v["state"] == ("VIOLATED" if side == "past" else "MET"), (x, v)
+        assert v["actual"] == round(base["corners"][corner]["limits"][kind]["actual"] * x)
+    else:
+        assert abs(m - TARGET[side]) <= LAND_TOL, (x, m)
+    # the other two corners are untouched: same values as the unpatched run
+    for c in CORNERS:
+        if c != corner:
+            assert summary["corners"][c] == base["corners"][c], c
+    # the patch adds no failure but the planted one (at the patched corner it may clear
+    # another: with SPEF parasitics OpenSTA's output slews depend on the delay tables too)
+    if side == "past":
+        assert (corner, kind) in _pairs(summary), (x, summary["headline"])
+        assert _pairs(summary) <= _pairs(base) | {(corner, kind)}, (x, summary["headline"])
+    else:
+        assert _pairs(summary) <= _pairs(base) - {(corner, kind)}, (x, summary["headline"])
+    if side == "past":
+        assert problems, "the gate passed a planted violation"
+        assert any(p.startswith(f"{corner}: ") and kind in p for p in problems), problems
+    else:
+        assert not any(p.startswith(f"{corner}: ") and kind in p.replace("_", " ")
+                       for p in problems), problems
+        if _pairs(base) <= {(corner, kind)}:
+            assert problems == [], problems
+
+
+def test_planted_cases_change_one_corner_file(run, tmp_path):
+    """Each patch changes its corner's Liberty text, and factor 1 (shift 0) leaves the
+    tables' values as they are."""
+    cp = _case("corner_patches")
+    text = dict(run["setup"].libs)[corners.HOLD_CORNER].read_text()
+    for kind, (patch, x0, _) in _kinds().items():
+        assert patch(text, x0 * 1.1 if x0 else -0.1) != text, kind
+    assert cp.scale_fanout_load(text, 2.0) != text
+    nums = re.findall(r"values \(.*?\);", text, re.S)
+    same = re.findall(r"values \(.*?\);", cp.scale_tables(text, ("cell_rise",), 1.0), re.S)
+    as_float = [[float(v) for v in re.findall(r"-?\d+\.?\d*(?:e-?\d+)?", t)] for t in nums]
+    as_float2 = [[float(v) for v in re.findall(r"-?\d+\.?\d*(?:e-?\d+)?", t)] for t in same]
+    assert as_float == as_float2
 
 
 # --- Liberty pre-checks ------------------------------------------------------------------------

@@ -1,14 +1,16 @@
-"""Liberty gates (the specification, sections 7 and 10.6; issue 2, section 5.5).
+"""Liberty gates (the specification, sections 7 and 10.6), at each of the three corners
+(tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95).
 
-(a) Every figure of the committed library/lib/zucas12t__tt_025C_1v80.lib lies within 1 % of the
+(a) Every figure of each committed library/lib/zucas12t__<corner>.lib lies within 1 % of the
     one regenerated here from build/pex (times: within the larger of 1 % and 0.5 ps), and the
     two files hold the same figures. Must fail: a delay halved; a figure just past 1 % on each
     side; a time just past 0.5 ps on each side; a table removed; an unparsed line; a truncated
-    file; a missing file.
-(b) One arc per logic cell re-simulated by the independent bench below (its own deck text, PWL
-    inputs, waveform written by ngspice and crossings found here) lies within 5 % or 2 ps of
-    the table, whichever is larger. Must fail: the other edge (rise for fall) and the table x2
-    and /2.
+    file; a missing file; and, for each corner, one figure of that corner alone just past 1 %
+    while the other two corners pass.
+(b) One arc per logic cell and corner re-simulated by the independent bench below (its own
+    deck text, PWL inputs, waveform written by ngspice and crossings found here) lies within
+    5 % or 2 ps of the table, whichever is larger. Must fail: the other edge (rise for fall),
+    the table x2 and /2, and, for each corner, that corner's table alone just past 5 %.
 (c) Every greatest / least value the characterisation writes or judges, on unequal inputs in
     both orders.
 ngspice, OpenSTA or a netlist missing: the tests fail (they never skip).
@@ -22,14 +24,15 @@ import pytest
 
 from zucas.cells import BY_SHORT, CELLS
 from zucas.char import extrema, liberty, libparse
-from zucas.char.corners import DEFAULT_MAX_TRANSITION_NS, LOADS_PF, SLEWS_NS
+from zucas.char.corners import CORNERS, DEFAULT_MAX_TRANSITION_NS, LOADS_PF, SLEWS_NS
 from tooling import need
 
 ROOT = Path(__file__).resolve().parents[1]
 PEX = ROOT / "build" / "pex"
 MAG = ROOT / "library" / "mag"
-CORNER = "tt_025C_1v80"
-LIB = ROOT / "library" / "lib" / f"zucas12t__{CORNER}.lib"
+CORNER = "tt_025C_1v80"              # the damage cases of (a) use this corner's file
+ALL = tuple(CORNERS)                 # tt, ss, ff
+LIBDIR = ROOT / "library" / "lib"
 CASES = ROOT / "tests" / "cases" / "char"
 REPORT = ROOT / "build" / "char" / "liberty_regen_times.txt"
 JOBS = int(os.environ.get("ZUCAS_CHAR_JOBS", str(liberty.MAX_JOBS)))
@@ -47,28 +50,78 @@ def pex_dir():
 
 
 @pytest.fixture(scope="module")
-def regenerated(pex_dir, tmp_path_factory):
+def regenerated_all(pex_dir, tmp_path_factory):
+    """{corner: regenerated Liberty}, one characterisation run a corner."""
     need("ngspice")
     out = tmp_path_factory.mktemp("regen")
-    lines = []
-    path, secs = liberty.generate(pex_dir, MAG, out, CORNER, out / "work", jobs=JOBS, log=lines.append)
+    lines, paths = [], {}
+    for c in ALL:
+        lines.append(f"{c}:")
+        paths[c], _ = liberty.generate(pex_dir, MAG, out, c, out / f"work-{c}", jobs=JOBS,
+                                       log=lines.append)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text("Liberty regeneration (tests/test_liberty.py), ngspice session per cell:\n"
-                      + "\n".join(lines) + "\n")
+    REPORT.write_text("Liberty regeneration (tests/test_liberty.py), ngspice session per cell "
+                      "and corner:\n" + "\n".join(lines) + "\n")
     print("\n".join(lines))
-    return path
+    return paths
 
 
 @pytest.fixture(scope="module")
-def committed():
-    assert LIB.is_file(), f"missing committed Liberty {LIB}"
-    return LIB
+def committed_all():
+    paths = {c: LIBDIR / f"zucas12t__{c}.lib" for c in ALL}
+    for c, p in paths.items():
+        assert p.is_file(), f"missing committed Liberty {p}"
+    return paths
+
+
+@pytest.fixture(scope="module")
+def regenerated(regenerated_all):
+    return regenerated_all[CORNER]
+
+
+@pytest.fixture(scope="module")
+def committed(committed_all):
+    return committed_all[CORNER]
 
 
 # --- (a) the gate ------------------------------------------------------------------------------
-def test_committed_liberty_matches_regenerated(committed, regenerated):
-    probs = libparse.compare(committed, regenerated)
+def test_committed_liberty_matches_regenerated_at_every_corner(committed_all, regenerated_all):
+    probs = libparse.compare_corners(committed_all, regenerated_all)
     assert probs == [], "\n".join(probs[:40])
+
+
+def test_the_library_holds_the_three_corners():
+    got = sorted(p.name for p in LIBDIR.glob("*.lib"))
+    assert got == sorted(f"zucas12t__{c}.lib" for c in ALL), got
+    assert ALL == ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+
+
+@pytest.mark.parametrize("bad", ALL)
+@pytest.mark.parametrize("factor,fails", [(1.0101, True), (1.0099, False)])
+def test_one_corner_just_past_one_percent_fails_alone(committed_all, regenerated_all, tmp_path,
+                                                      bad, factor, fails):
+    """One figure of one corner's committed file set just past (or inside) 1 % of its
+    regenerated value; the other two corners' files untouched."""
+    key_tail = "/pin(Y)/timing[related_pin=A]/cell_rise(zucas_delay_6x6)/values[0][0]"
+    key = f"library(zucas12t__{bad})/cell({INV})" + key_tail
+    ref = _regen_value(regenerated_all[bad], key)
+    assert ref * 0.01 > libparse.TIME_FLOOR_NS
+    copies = {}
+    for c in ALL:
+        text = committed_all[c].read_text()
+        if c == bad:
+            text = _set_value(text, INV, "Y", "A", "cell_rise", 0, 0, lambda v: ref * factor)
+        copies[c] = _write(tmp_path, text, f"zucas12t__{c}.lib")
+    probs = libparse.compare_corners(copies, regenerated_all)
+    assert probs == ([f"{bad}: {key}"] if fails else []) or \
+        (fails and len(probs) == 1 and probs[0].startswith(f"{bad}: {key}:")), probs
+
+
+def test_a_corner_missing_on_either_side_fails(committed_all, regenerated_all):
+    some = {c: p for c, p in committed_all.items() if c != "ff_n40C_1v95"}
+    assert libparse.compare_corners(some, regenerated_all) == ["ff_n40C_1v95: no committed Liberty"]
+    some = {c: p for c, p in regenerated_all.items() if c != "ss_100C_1v60"}
+    assert libparse.compare_corners(committed_all, some) == ["ss_100C_1v60: no regenerated Liberty"]
 
 
 def _keys(probs):
@@ -229,9 +282,10 @@ def _mag_width_um(name):
     return (x1 - x0) / 200
 
 
-def test_committed_header_cells_and_limits(committed):
-    lib = libparse.parse(committed)
-    assert lib.args == [f"zucas12t__{CORNER}"]
+@pytest.mark.parametrize("corner", ALL)
+def test_committed_header_cells_and_limits(committed_all, corner):
+    lib = libparse.parse(committed_all[corner])
+    assert lib.args == [f"zucas12t__{corner}"]
     a = {n: v for n, v, _ in lib.attrs}
     for d in ("rise", "fall"):
         assert float(a[f"input_threshold_pct_{d}"]) == 50
@@ -240,8 +294,10 @@ def test_committed_header_cells_and_limits(committed):
         assert float(a[f"slew_upper_threshold_pct_{d}"]) == 80
     assert float(a["slew_derate_from_library"]) == 1.0
     assert float(a["default_max_transition"]) == 1.5
-    oc = lib.child("operating_conditions", CORNER)
-    assert (float(oc.attr("voltage")), float(oc.attr("temperature"))) == (1.8, 25.0)
+    oc = lib.child("operating_conditions", corner)
+    want = {"tt_025C_1v80": (1.8, 25.0), "ss_100C_1v60": (1.6, 100.0), "ff_n40C_1v95": (1.95, -40.0)}
+    assert (float(oc.attr("voltage")), float(oc.attr("temperature"))) == want[corner]
+    assert a["default_operating_conditions"] == corner
     cells = libparse.cells(lib)
     assert sorted(cells) == sorted(c.name for c in CELLS)
     for c in CELLS:
@@ -288,8 +344,22 @@ def test_committed_header_cells_and_limits(committed):
             assert float(pin.attr("capacitance")) > 0
 
 
-def test_opensta_reads_the_committed_liberty(committed, tmp_path):
+@pytest.mark.parametrize("corner", ALL)
+def test_ss_max_capacitance_at_least_the_output_load(committed_all, corner):
+    """The specification, sections 4.2 and 8.1: at ss every output's max_capacitance is at
+    least the block's 0.05 pF output load (reported at the other corners)."""
+    lc = libparse.cells(libparse.parse(committed_all[corner]))
+    got = {(c.short, o): float(lc[c.name].child("pin", o).attr("max_capacitance"))
+           for c in CELLS for o in c.outputs}
+    print(corner, got)
+    if corner == "ss_100C_1v60":
+        assert all(v >= 0.05 for v in got.values()), got
+
+
+@pytest.mark.parametrize("corner", ALL)
+def test_opensta_reads_the_committed_liberty(committed_all, corner, tmp_path):
     need("sta")
+    committed = committed_all[corner]
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_liberty {committed}\n"
                    "foreach c [get_lib_cells */*] { puts \"CELL [get_full_name $c]\" }\nexit\n")
@@ -336,18 +406,20 @@ def _crossing(t, v, level, rising, after):
     raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after}")
 
 
-def independent_delay(short, pin, edge, partner, out, out_edge, held, slew_ns, load_pf, work: Path):
+def independent_delay(short, pin, edge, partner, out, out_edge, held, slew_ns, load_pf, work: Path,
+                      corner=CORNER):
     """50 % - 50 % delay (ns) from `pin` (edge) to `out` (out_edge), by this file's own bench."""
     need("ngspice")
     cell = BY_SHORT[short]
-    vdd = 1.8
+    section, temp, vdd = {"tt_025C_1v80": ("tt", 25, 1.8), "ss_100C_1v60": ("ss", 100, 1.6),
+                          "ff_n40C_1v95": ("ff", -40, 1.95)}[corner]
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set num_threads=1\n")
     (work / "dut.spice").write_text(_own_netlist((PEX / f"{cell.name}.spice").read_text()))
     t1, ramp = 1.0, slew_ns / 0.6
     lines = ["* independent arc bench (tests/test_liberty.py)",
-             f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
-             '.include "dut.spice"', ".temp 25", f"Vsupply vdd 0 {vdd}"]
+             f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" {section}',
+             '.include "dut.spice"', f".temp {temp}", f"Vsupply vdd 0 {vdd}"]
     moves = {pin: edge}
     if partner:
         moves[partner] = "fall" if edge == "rise" else "rise"
@@ -392,10 +464,31 @@ def table_value(lib_path, short, pin, out, out_edge, si, li):
 
 @pytest.fixture(scope="module")
 def measured(pex_dir, tmp_path_factory):
+    """{(cell, corner): delay} by the independent bench, one arc per cell and corner."""
     out = {}
-    for short, (pin, edge, partner, o, oedge, held, si, li) in ARCS.items():
-        out[short] = independent_delay(short, pin, edge, partner, o, oedge, held, SLEWS_NS[si], LOADS_PF[li],
-                                       tmp_path_factory.mktemp(f"arc_{short}"))
+    for c in ALL:
+        for short, (pin, edge, partner, o, oedge, held, si, li) in ARCS.items():
+            out[(short, c)] = independent_delay(short, pin, edge, partner, o, oedge, held, SLEWS_NS[si],
+                                                LOADS_PF[li], tmp_path_factory.mktemp(f"arc_{short}_{c}"), c)
+    return out
+
+
+def arc_problems(tables, measured):
+    """The gate of (b): {(cell, corner): table value} against the independent bench; the
+    (cell, corner) pairs outside 5 % or 2 ps (the larger), and pairs on one side only."""
+    bad = sorted(set(tables) ^ set(measured))
+    for k in sorted(set(tables) & set(measured)):
+        if not extrema.within(measured[k], tables[k], TOL_REL, TOL_FLOOR_NS):
+            bad.append(k)
+    return bad
+
+
+@pytest.fixture(scope="module")
+def tables(committed_all):
+    out = {}
+    for c in ALL:
+        for short, (pin, edge, partner, o, oedge, held, si, li) in ARCS.items():
+            out[(short, c)] = table_value(committed_all[c], short, pin, o, oedge, si, li)
     return out
 
 
@@ -403,25 +496,35 @@ def test_every_logic_cell_has_an_independent_arc():
     assert sorted(ARCS) == sorted(c.short for c in CELLS if c.outputs)
 
 
-@pytest.mark.parametrize("short", sorted(ARCS))
-def test_one_arc_per_cell_resimulates_within_5_percent_or_2_ps(committed, measured, short):
-    pin, edge, partner, o, oedge, held, si, li = ARCS[short]
-    tab = table_value(committed, short, pin, o, oedge, si, li)
-    got = measured[short]
-    print(f"{short} {pin}->{o} cell_{oedge} at {SLEWS_NS[si]} ns, {LOADS_PF[li]} pF: "
-          f"table {tab:.5f} ns, independent bench {got:.5f} ns")
-    assert extrema.within(got, tab, TOL_REL, TOL_FLOOR_NS), (got, tab)
+def test_one_arc_per_cell_and_corner_resimulates_within_5_percent_or_2_ps(tables, measured):
+    for k in sorted(tables):
+        print(f"{k[0]} at {k[1]}: table {tables[k]:.5f} ns, independent bench {measured[k]:.5f} ns")
+    assert arc_problems(tables, measured) == []
 
 
 @pytest.mark.parametrize("short", sorted(ARCS))
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_independent_arc_check_fails_on_a_table_off_by_factor_2(committed, measured, short, factor):
-    pin, edge, partner, o, oedge, held, si, li = ARCS[short]
-    tab = table_value(committed, short, pin, o, oedge, si, li)
-    assert not extrema.within(measured[short], tab * factor, TOL_REL, TOL_FLOOR_NS)
+def test_independent_arc_check_fails_on_a_table_off_by_factor_2(tables, measured, short, factor):
+    for c in ALL:
+        assert arc_problems({**tables, (short, c): tables[(short, c)] * factor}, measured) == [(short, c)]
 
 
-def test_independent_arc_check_fails_on_a_swapped_edge(committed, pex_dir, tmp_path):
+@pytest.mark.parametrize("bad", ALL)
+def test_one_corner_just_past_5_percent_fails_alone(tables, measured, bad):
+    """One corner's table value of one cell moved just past 5 % (and just inside) of the
+    independent figure, the other corners untouched."""
+    for short in ARCS:
+        k = (short, bad)
+        ref = measured[k]
+        assert ref * TOL_REL > TOL_FLOOR_NS, "this case needs a delay where 5 % exceeds 2 ps"
+        # within() takes the tolerance from the table's value: a table t is off when
+        # |m - t| > 0.05 t, i.e. t < m / 1.05 or t > m / 0.95
+        for t, fails in ((ref / 1.0501, True), (ref / 1.0499, False),
+                         (ref / 0.9499, True), (ref / 0.9501, False)):
+            assert arc_problems({**tables, k: t}, measured) == ([k] if fails else []), (k, t)
+
+
+def test_independent_arc_check_fails_on_a_swapped_edge(tables, pex_dir, tmp_path):
     # The DCVS cell's rise (weak loads) and fall (tree) differ by far more than 5 %; an inverter
     # sized for equal rise and fall would not show a swapped edge, so it is not used here.
     short = "dcvs_and2_1"
@@ -429,8 +532,8 @@ def test_independent_arc_check_fails_on_a_swapped_edge(committed, pex_dir, tmp_p
     flip = {"rise": "fall", "fall": "rise"}
     got_other = independent_delay(short, pin, flip[edge], partner, o, flip[oedge], held, SLEWS_NS[si],
                                   LOADS_PF[li], tmp_path)
-    tab = table_value(committed, short, pin, o, oedge, si, li)
-    assert not extrema.within(got_other, tab, TOL_REL, TOL_FLOOR_NS), (got_other, tab)
+    k = (short, CORNER)
+    assert arc_problems({k: tables[k]}, {k: got_other}) == [k], (got_other, tables[k])
 
 
 # --- (c) greatest / least values, unequal inputs in both orders ----------------------------------

@@ -117,20 +117,36 @@ def ids(paths):
     return [p.stem for p in paths]
 
 
-def set_param(text, model, wref, param, value):
-    """Set `param` of the first `model` device line with w == wref; exactly one line."""
-    out, done = [], False
+def _selected(f, model, selector):
+    """A device line's fields `f` match `model` and `selector` ("w=<um>" or "gate=<net>")."""
+    if not (len(f) > 5 and f[0][:1] in "XxMm" and f[5] == model):
+        return False
+    key, _, want = selector.partition("=")
+    if key == "gate":
+        return f[2] == want
+    w = next((x for x in f if x.startswith("w=")), None)
+    return w is not None and abs(float(w[2:]) - float(want)) < 1e-9
+
+
+def set_param(text, model, selector, param, value, every=False):
+    """Set `param` of the first `model` device line that matches `selector` ("w=<um>" or
+    "gate=<net>"), or of every such line (every finger of a folded device) with `every`."""
+    out, n = [], 0
     for line in text.splitlines():
         f = line.split()
-        if not done and len(f) > 5 and f[0][:1] in "XxMm" and f[5] == model:
-            w = re.search(r"\bw=([0-9.eE+-]+)", line)
-            if w and abs(float(w.group(1)) - float(wref)) < 1e-9:
-                new, n = re.subn(rf"(\s{param}=)[0-9.eE+-]+", rf"\g<1>{value}", line)
-                assert n == 1, f"no single {param}= in {line!r}"
-                line, done = new, True
+        if (every or n == 0) and _selected(f, model, selector):
+            new, k = re.subn(rf"(\s{param}=)[0-9.eE+-]+", rf"\g<1>{value}", line)
+            assert k == 1, f"no single {param}= in {line!r}"
+            line, n = new, n + 1
         out.append(line)
-    assert done, f"no {model} device with w={wref} in the layout netlist"
+    assert n, f"no {model} device with {selector} in the layout netlist"
     return "\n".join(out) + "\n"
+
+
+def finger_values(drawn, total, values):
+    """Widths of one finger that move its device's total width (netgen adds parallel fingers)
+    from `total` to each of `values`."""
+    return [round(drawn + v - total, 4) for v in values]
 
 
 def swap_ports(text, cell, a, b):
@@ -260,28 +276,40 @@ def test_patch_set_covers_the_required_cases():
 @pytest.mark.parametrize("patch", patches("layout-netlist", "param"),
                          ids=ids(patches("layout-netlist", "param")))
 def test_wl_just_past_tolerance_fails_just_inside_passes(patch, base, tmp_path):
+    """One device's W or L just past netgen's tolerance fails LVS, just inside passes. A W
+    change on a folded device goes on one finger and is judged on the device's total width
+    (`total:`); an L change goes on every finger of the device (`change: every finger`)."""
     kv = read_patch(patch)
     b = base(kv["cell"])
     name = BY_SHORT[kv["cell"]].name
-    model, wref = kv["device"].split()
-    wref = wref.removeprefix("w=")
+    model, selector = kv["device"].split()
+    every = kv.get("change", "one finger") == "every finger"
     drawn = float(kv["drawn"])
-    # the values in the patch file are the limits of netgen's rule, on each grid
-    ph, fh, pl, fl = limits(drawn, 0.005)
-    assert floats(kv["fail"]) == [fh, fl], f"{patch.name}: just-past values are {fh}, {fl}"
-    assert floats(kv["pass"]) == list(dict.fromkeys([ph, pl])), \
-        f"{patch.name}: just-inside values are {ph}, {pl}"
-    ph, fh, pl, fl = limits(drawn, 0.0001)
-    assert floats(kv["fail-fine"]) == [fh, fl] and floats(kv["pass-fine"]) == [ph, pl]
-
+    total = float(kv.get("total", kv["drawn"]))
     text = b.netlist.read_text()
+    lines = [l.split() for l in text.splitlines() if _selected(l.split(), model, selector)]
+    widths = [float(next(x for x in f if x.startswith("w="))[2:]) for f in lines]
+    assert lines, f"{patch.name}: no {model} with {selector} in the layout netlist"
+    if kv["param"] == "w":
+        assert not every and abs(sum(widths) - total) < 1e-9 and abs(widths[0] - drawn) < 1e-9, \
+            f"{patch.name}: fingers {widths} do not add up to total {total} from drawn {drawn}"
+    # the values in the patch file are the limits of netgen's rule, on each grid
+    ref = total if kv["param"] == "w" else drawn
+    conv = (lambda vs: finger_values(drawn, total, vs)) if kv["param"] == "w" else (lambda vs: list(vs))
+    ph, fh, pl, fl = limits(ref, 0.005)
+    assert floats(kv["fail"]) == conv([fh, fl]), f"{patch.name}: just-past values are {conv([fh, fl])}"
+    assert floats(kv["pass"]) == list(dict.fromkeys(conv([ph, pl]))), \
+        f"{patch.name}: just-inside values are {conv([ph, pl])}"
+    ph, fh, pl, fl = limits(ref, 0.0001)
+    assert floats(kv["fail-fine"]) == conv([fh, fl]) and floats(kv["pass-fine"]) == conv([ph, pl])
+
     sch = SRC / f"{kv['cell']}.spice"
     for label, expect_ok in (("fail", False), ("fail-fine", False),
                              ("pass", True), ("pass-fine", True)):
         for val in floats(kv[label]):
             tag = f"{label}-{val}"
             dam = tmp_path / f"{tag}.spice"
-            dam.write_text(set_param(text, model, wref, kv["param"], val))
+            dam.write_text(set_param(text, model, selector, kv["param"], val, every))
             v = L.lvs(dam, sch, name, tmp_path / tag)
             if expect_ok:
                 assert v.ok, f"{kv['param']}={val} is inside the tolerance:\n" + v.summary()
@@ -291,8 +319,6 @@ def test_wl_just_past_tolerance_fails_just_inside_passes(patch, base, tmp_path):
                     "LVS (netgen) itself must catch this:\n" + v.summary()
                 assert any("roperty errors" in r for r in v.reasons), v.summary()
 
-
-# --- ports swapped in the .subckt line ----------------------------------------------------
 
 @pytest.mark.parametrize("patch", patches("layout-netlist", "swap-ports"),
                          ids=ids(patches("layout-netlist", "swap-ports")))
@@ -512,6 +538,68 @@ def test_inner_node_cut_fails(patch, base, tmp_path):
     ext = (b.extdir / f"{name}.ext").read_text()
     ports = ext_ports(ext)
     devs = [d for d in ext_devices(ext) if d[0] == model]
+    text = (b.magdir / f"{name}.mag").read_text()
+    # a device may be folded into fingers: take the finger gated by ga and the finger gated by
+    # gb that share one inner node and stand nearest each other along the diffusion
+    pairs = []
+    for da in (d for d in devs if d[3][1] == ga):
+        for db in (d for d in devs if d[3][1] == gb):
+            shared = set(da[3][2:]) & set(db[3][2:])
+            if len(shared) == 1 and not shared & ports:
+                ra, rb = gate_rect(text, da[1], da[2]), gate_rect(text, db[1], db[2])
+                left, right = sorted((ra, rb))
+                if left[2] < right[0]:
+                    pairs.append((right[0] - left[2], da, db, ra, rb))
+    assert pairs, f"no {model} fingers gated by {ga} and {gb} side by side on one inner node"
+    _, da, db, ra, rb = min(pairs, key=lambda p: (p[0], p[1][1:3], p[2][1:3]))
+    magdir = tmp_path / "mag"
+    shutil.copytree(b.magdir, magdir)
+    left, right = sorted((ra, rb))
+    x1, x2 = left[2] + 10, right[0] - 10           # keep 0.05 um from each gate
+    assert x2 - x1 >= 10, "no room between the gates"
+    y1, y2 = min(ra[1], rb[1]), max(ra[3], rb[3])
+    diff = "ndiff,ndiffc" if "nfet" in model else "pdiff,pdiffc"
+    save_edit(magdir, name, [f"box {x1} {y1} {x2} {y2}", f"erase {diff}"], tmp_path, "cut")
+    net = extract(magdir, name, tmp_path / "ext")
+    ext2 = (tmp_path / "ext" / f"{name}.ext").read_text()
+    devs2 = [d for d in ext_devices(ext2) if d[0] == model]
+    assert len(devs2) == len(devs), "the cut changed the device count"
+    at = {(d[1], d[2]): d for d in devs2}
+    da2, db2 = at.get((da[1], da[2])), at.get((db[1], db[2]))
+    assert da2 and db2, "the two fingers moved"
+    assert not set(da2[3][2:]) & set(db2[3][2:]), "the copy still joins the two devices"
+    v = L.lvs(net, SRC / f"{kv['cell']}.spice", name, tmp_path / "lvs")
+    assert not v.ok, v.summary()
+    assert not v.netgen_ok, "netgen itself must fail this:\n" + v.summary()
+
+
+def gate_rect(text, x, y):
+    """The full gate of the device whose .ext point is (x, y): nmos/pmos rects stacked."""
+    rects = mag_rects(text, "nmos") + mag_rects(text, "pmos")
+    hit = [r for r in rects if r[0] <= x < r[2] and r[1] <= y < r[3]]
+    assert len(hit) == 1, f"no single gate tile at ({x}, {y})"
+    x1, y1, x2, y2 = hit[0]
+    grown = True
+    while grown:
+        grown = False
+        for r in rects:
+            if r[0] == x1 and r[2] == x2 and (r[3] == y1 or r[1] == y2):
+                y1, y2, grown = min(y1, r[1]), max(y2, r[3]), True
+                rects.remove(r)
+                break
+    return x1, y1, x2, y2
+
+
+@pytest.mark.parametrize("patch", patches("mag", "cut-between-gates"),
+                         ids=ids(patches("mag", "cut-between-gates")))
+def test_inner_node_cut_fails(patch, base, tmp_path):
+    kv = read_patch(patch)
+    b = base(kv["cell"])
+    name = BY_SHORT[kv["cell"]].name
+    ga, gb, model = kv["cut-between-gates"].split()
+    ext = (b.extdir / f"{name}.ext").read_text()
+    ports = ext_ports(ext)
+    devs = [d for d in ext_devices(ext) if d[0] == model]
     da = [d for d in devs if d[3][1] == ga]
     db = [d for d in devs if d[3][1] == gb]
     assert len(da) == 1 and len(db) == 1, f"need one {model} gated by each of {ga}, {gb}"
@@ -553,10 +641,10 @@ def test_cli_one_cell_fails_the_rest_pass(base, tmp_path, capsys):
     lay.mkdir()
     for c in CELLS:
         shutil.copy(base(c.short).netlist, lay / f"{c.name}.spice")
-    model, wref = kv["device"].split()
+    model, selector = kv["device"].split()
     bad = floats(kv["fail"])[0]
     f = lay / f"{BY_SHORT['inv_1'].name}.spice"
-    f.write_text(set_param(f.read_text(), model, wref.removeprefix("w="), kv["param"], bad))
+    f.write_text(set_param(f.read_text(), model, selector, kv["param"], bad))
     rc = L.main(["--layout", str(lay), "--schematic", str(SRC), "--work", str(tmp_path / "w")])
     out = capsys.readouterr().out
     assert rc == 1, out

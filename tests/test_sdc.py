@@ -76,12 +76,54 @@ def test_sdc_equals_specification():
     assert compare(facts) == []
 
 
+def compare_corners(corner_rc, setup_corner, hold_corner, limit_corners) -> list:
+    """Differences between a corner assignment and the specification (empty = equal)."""
+    bad = []
+    if len(corner_rc) != len(SPEC_CORNER_RC) or dict(corner_rc) != SPEC_CORNER_RC:
+        bad.append(f"corner <-> RC pairs {corner_rc} != {SPEC_CORNER_RC}")
+    if setup_corner != SPEC_SETUP_CORNER:
+        bad.append(f"setup corner {setup_corner} != {SPEC_SETUP_CORNER}")
+    if hold_corner != SPEC_HOLD_CORNER:
+        bad.append(f"hold corner {hold_corner} != {SPEC_HOLD_CORNER}")
+    if sorted(limit_corners) != sorted(SPEC_CORNER_RC):
+        bad.append(f"limit corners {limit_corners} != {sorted(SPEC_CORNER_RC)}")
+    return bad
+
+
 def test_corner_rc_pairs_equal_specification():
-    assert dict(corners.CORNER_RC) == SPEC_CORNER_RC
-    assert len(corners.CORNER_RC) == len(SPEC_CORNER_RC)
-    assert corners.SETUP_CORNER == SPEC_SETUP_CORNER
-    assert corners.HOLD_CORNER == SPEC_HOLD_CORNER
-    assert set(corners.LIMIT_CORNERS) == set(SPEC_CORNER_RC)
+    assert compare_corners(corners.CORNER_RC, corners.SETUP_CORNER, corners.HOLD_CORNER,
+                           corners.LIMIT_CORNERS) == []
+
+
+def _swap_rc(a, b):
+    rc = dict(corners.CORNER_RC)
+    rc[a], rc[b] = rc[b], rc[a]
+    return tuple(rc.items())
+
+
+# each a corner assignment just off the specification's
+OFF_CORNERS = [
+    ("ss and ff RC rules swapped", dict(corner_rc=_swap_rc("ss_100C_1v60", "ff_n40C_1v95"))),
+    ("tt and ss RC rules swapped", dict(corner_rc=_swap_rc("tt_025C_1v80", "ss_100C_1v60"))),
+    ("a pair left out", dict(corner_rc=corners.CORNER_RC[:2])),
+    ("a pair twice", dict(corner_rc=corners.CORNER_RC + corners.CORNER_RC[:1])),
+    ("a pair with the nokit corner", dict(corner_rc=corners.CORNER_RC[:2] + (
+        ("nokit_025C_1v80", "rules.openrcx.sky130A.min.calibre"),))),
+    ("setup at ff", dict(setup_corner="ff_n40C_1v95")),
+    ("setup at tt", dict(setup_corner="tt_025C_1v80")),
+    ("hold at ss", dict(hold_corner="ss_100C_1v60")),
+    ("hold at tt", dict(hold_corner="tt_025C_1v80")),
+    ("setup and hold swapped", dict(setup_corner="ff_n40C_1v95", hold_corner="ss_100C_1v60")),
+    ("limits at two corners", dict(limit_corners=("tt_025C_1v80", "ss_100C_1v60"))),
+]
+
+
+@pytest.mark.parametrize("label,change", OFF_CORNERS, ids=[x[0] for x in OFF_CORNERS])
+def test_corner_assignment_off_specification_fails(label, change):
+    args = dict(corner_rc=corners.CORNER_RC, setup_corner=corners.SETUP_CORNER,
+                hold_corner=corners.HOLD_CORNER, limit_corners=corners.LIMIT_CORNERS)
+    args.update(change)
+    assert compare_corners(**args) != [], label
 
 
 def test_rc_rules_files_exist():

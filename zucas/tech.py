@@ -2,8 +2,11 @@
 
 Lengths are in micrometres in the tables below; layout coordinates are integers in Magic's
 internal unit of 5 nm (`magscale 1 2` with the kit's `scalegrid 1 2`), see `du()`.
-Rule values are the kit's sky130A periphery rules (the names are those of the kit's KLayout
-deck, libs.tech/klayout/drc/sky130A_mr.drc); tests/test_tech.py reads that deck and compares.
+Rule values are the kit's sky130A periphery rules, named as the kit's KLayout deck
+(libs.tech/klayout/drc/sky130A_mr.drc) names them, or as Magic's tech file
+(libs.tech/magic/sky130A.tech) does for the rules the deck does not check. tests/test_tech.py
+compares every value of RULES with the kit: with the deck where the deck states the value, else
+with Magic's tech file (its SOURCES table says which, rule by rule).
 """
 from dataclasses import dataclass
 
@@ -37,7 +40,7 @@ RULES = {
     "poly.7": 0.25,       # diff extension past poly (source/drain length)
     "poly.8": 0.13,       # poly extension past diff (end cap)
     # licon (diff and poly contacts)
-    "licon.1": 0.17,      # licon size
+    "licon.1": 0.17,      # licon size (the deck checks it as licon.3, min. licon width)
     "licon.2": 0.17,      # licon spacing
     "licon.5a": 0.04,     # diff enclosure of licon
     "licon.5c": 0.06,     # diff enclosure of licon, one of two opposite sides
@@ -49,16 +52,17 @@ RULES = {
     # li1
     "li.1": 0.17,         # li1 width
     "li.3": 0.17,         # li1 spacing
-    "li.5": 0.08,         # li1 enclosure of licon, one of two opposite sides
+    "li.5": 0.08,         # li1 enclosure of licon on two opposite sides (Magic: "in one
+                          # direction"; the deck words it "of 2 adjacent edges")
     # mcon / met1
-    "ct.1": 0.17,         # mcon size
+    "ct.1": 0.17,         # mcon size (the deck: ct.1_a min. width, ct.1_b max. length)
     "ct.2": 0.19,         # mcon spacing
     "m1.1": 0.14,         # met1 width
     "m1.2": 0.14,         # met1 spacing
-    "m1.4": 0.03,         # met1 enclosure of mcon
+    "m1.4": 0.03,         # met1 enclosure of mcon (the deck's value is under 791_m1.4)
     "m1.5": 0.06,         # met1 enclosure of mcon, two adjacent edges
     # via / met2
-    "via.1a": 0.15,       # via size
+    "via.1a": 0.15,       # via size (the deck: via.1a_a min. width, via.1a_b max. length)
     "via.2": 0.17,        # via spacing
     "m2.1": 0.14,         # met2 width
     "m2.2": 0.14,         # met2 spacing
@@ -69,6 +73,13 @@ RULES = {
     "nwell.2a": 1.27,     # nwell spacing
     "LU.2": 15.0,         # n diff to nearest p tap (Magic tech: "must be < 15.0um")
     "LU.3": 15.0,         # p diff to nearest n tap
+    # implants (Magic draws nsdm/psdm from the diffusion; the template adds mask hints)
+    "nsdm.1": 0.38,       # nsdm spacing
+    "nsdm.2": 0.38,       # nsdm width
+    "psdm.1": 0.38,       # psdm spacing
+    "psdm.2": 0.38,       # psdm width
+    "sdm.enc": 0.125,     # implant around diffusion: Magic's cifoutput grows diffusion by this
+                          # to draw nsdm/psdm (not a rule name of the kit's; the deck has none)
 }
 
 
@@ -107,7 +118,7 @@ class Template:
     rail_li_w: float = 0.17
     # device rows (diffusion y ranges)
     ndiff_y0: float = 0.235       # poly end cap (0.13) + half poly spacing (0.105)
-    ndiff_y1_max: float = 1.16    # = nwell edge - difftap.9 (rounded down to grid)
+    ndiff_y1_max: float = 1.16    # keeps difftap.9 (0.34) from the nwell edge (0.38 here)
     pdiff_y0_min: float = 1.755   # a gate pad on the track at 1.40 keeps licon.9 (0.235) below it
     pdiff_y1: float = 4.565       # 4.8 - 0.235
     nwell_y0: float = 1.54        # nwell bottom edge (all cells)
@@ -115,9 +126,11 @@ class Template:
     # li.3 from the li1 rails: 0.085 + 0.17 + 0.08 from each row edge
     cut_y_min: float = 0.335
     cut_y_max: float = 4.465
-    # implants (drawn full width as Magic mask hints): nsdm below, psdm above this y.
-    # Logic cells and the tap cell split at heights 0.42 um apart (>= nsdm.1/psdm.1, 0.38 um),
-    # so that no corner of one implant touches a corner of the same implant across a cell edge.
+    # implants (drawn full width as Magic mask hints): in logic cells nsdm below, psdm above
+    # implant_split_y; in the tap cell the other way round, psdm (p tap) below, nsdm (n tap)
+    # above tap_implant_split_y. The two heights are 0.42 um apart (>= nsdm.1/.2, psdm.1/.2,
+    # 0.38 um), so that no corner of one implant touches a corner of the same implant across a
+    # cell edge.
     implant_split_y: float = 1.55
     tap_implant_split_y: float = 1.13
     # diffusion margin to the cell's left/right edge (half of difftap.3, on grid)

@@ -3,18 +3,18 @@
 
 .SUBCKT zucas12t__inv_1 A Y VPWR VGND VPB VNB
 *.PININFO A:I Y:O VPWR:I VGND:I VPB:I VNB:I
-MN0 Y A VGND VNB nfet_01v8 m=1 w=0.88 l=0.15 mult=1
-MP0 Y A VPWR VPB pfet_01v8 m=1 w=2.81 l=0.15 mult=1
+MN0 Y A VGND VNB nfet_01v8 m=1 w=0.89 l=0.15 mult=1
+MP0 Y A VPWR VPB pfet_01v8 m=1 w=2.8 l=0.15 mult=1
 .ENDS zucas12t__inv_1
 
 .SUBCKT zucas12t__dcvs_and2_1 A A_N B B_N X X_N VPWR VGND VPB VNB
 *.PININFO A:I A_N:I B:I B_N:I X:O X_N:O VPWR:I VGND:I VPB:I VNB:I
-MNA X_N A n1 VNB nfet_01v8 m=1 w=0.88 l=0.15 mult=1
-MNB n1 B VGND VNB nfet_01v8 m=1 w=0.88 l=0.15 mult=1
-MNAN X A_N VGND VNB nfet_01v8 m=1 w=0.88 l=0.15 mult=1
-MNBN X B_N VGND VNB nfet_01v8 m=1 w=0.88 l=0.15 mult=1
-MPX X X_N VPWR VPB pfet_01v8 m=1 w=0.64 l=0.15 mult=1
-MPXN X_N X VPWR VPB pfet_01v8 m=1 w=0.64 l=0.15 mult=1
+MNA X_N A n1 VNB nfet_01v8 m=1 w=1.85 l=0.15 mult=1
+MNB n1 B VGND VNB nfet_01v8 m=1 w=1.85 l=0.15 mult=1
+MNAN X A_N VGND VNB nfet_01v8 m=1 w=1.28 l=0.15 mult=1
+MNBN X B_N VGND VNB nfet_01v8 m=1 w=1.28 l=0.15 mult=1
+MPX X X_N VPWR VPB pfet_01v8 m=1 w=1.6 l=0.15 mult=1
+MPXN X_N X VPWR VPB pfet_01v8 m=1 w=1.6 l=0.15 mult=1
 .ENDS zucas12t__dcvs_and2_1
 
 .SUBCKT zucas12t__tap_1 VPWR VGND

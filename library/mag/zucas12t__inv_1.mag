@@ -7,105 +7,105 @@ rect 0 308 276 960
 << pwell >>
 rect 0 0 276 268
 << nmos >>
-rect 123 47 153 223
+rect 123 47 153 225
 << pmos >>
-rect 123 351 153 913
+rect 123 353 153 913
 << ndiff >>
-rect 67 47 123 88
-rect 153 47 209 88
-rect 67 88 75 122
-rect 109 88 123 122
-rect 153 88 167 122
-rect 201 88 209 122
-rect 67 122 123 156
-rect 153 122 209 156
-rect 67 156 75 190
-rect 109 156 123 190
-rect 153 156 167 190
-rect 201 156 209 190
-rect 67 190 123 223
-rect 153 190 209 223
+rect 67 47 123 89
+rect 153 47 209 89
+rect 67 89 75 123
+rect 109 89 123 123
+rect 153 89 167 123
+rect 201 89 209 123
+rect 67 123 123 157
+rect 153 123 209 157
+rect 67 157 75 191
+rect 109 157 123 191
+rect 153 157 167 191
+rect 201 157 209 191
+rect 67 191 123 225
+rect 153 191 209 225
 << pdiff >>
-rect 67 351 123 373
-rect 153 351 209 373
-rect 67 373 75 407
-rect 109 373 123 407
-rect 153 373 167 407
-rect 201 373 209 407
-rect 67 407 123 441
-rect 153 407 209 441
-rect 67 441 75 475
-rect 109 441 123 475
-rect 153 441 167 475
-rect 201 441 209 475
-rect 67 475 123 509
-rect 153 475 209 509
-rect 67 509 75 543
-rect 109 509 123 543
-rect 153 509 167 543
-rect 201 509 209 543
-rect 67 543 123 577
-rect 153 543 209 577
-rect 67 577 75 611
-rect 109 577 123 611
-rect 153 577 167 611
-rect 201 577 209 611
-rect 67 611 123 645
-rect 153 611 209 645
-rect 67 645 75 679
-rect 109 645 123 679
-rect 153 645 167 679
-rect 201 645 209 679
-rect 67 679 123 713
-rect 153 679 209 713
-rect 67 713 75 747
-rect 109 713 123 747
-rect 153 713 167 747
-rect 201 713 209 747
-rect 67 747 123 781
-rect 153 747 209 781
-rect 67 781 75 815
-rect 109 781 123 815
-rect 153 781 167 815
-rect 201 781 209 815
-rect 67 815 123 849
-rect 153 815 209 849
-rect 67 849 75 883
-rect 109 849 123 883
-rect 153 849 167 883
-rect 201 849 209 883
-rect 67 883 123 913
-rect 153 883 209 913
+rect 67 353 123 374
+rect 153 353 209 374
+rect 67 374 75 408
+rect 109 374 123 408
+rect 153 374 167 408
+rect 201 374 209 408
+rect 67 408 123 442
+rect 153 408 209 442
+rect 67 442 75 476
+rect 109 442 123 476
+rect 153 442 167 476
+rect 201 442 209 476
+rect 67 476 123 510
+rect 153 476 209 510
+rect 67 510 75 544
+rect 109 510 123 544
+rect 153 510 167 544
+rect 201 510 209 544
+rect 67 544 123 578
+rect 153 544 209 578
+rect 67 578 75 612
+rect 109 578 123 612
+rect 153 578 167 612
+rect 201 578 209 612
+rect 67 612 123 646
+rect 153 612 209 646
+rect 67 646 75 680
+rect 109 646 123 680
+rect 153 646 167 680
+rect 201 646 209 680
+rect 67 680 123 714
+rect 153 680 209 714
+rect 67 714 75 748
+rect 109 714 123 748
+rect 153 714 167 748
+rect 201 714 209 748
+rect 67 748 123 782
+rect 153 748 209 782
+rect 67 782 75 816
+rect 109 782 123 816
+rect 153 782 167 816
+rect 201 782 209 816
+rect 67 816 123 850
+rect 153 816 209 850
+rect 67 850 75 884
+rect 109 850 123 884
+rect 153 850 167 884
+rect 201 850 209 884
+rect 67 884 123 913
+rect 153 884 209 913
 << ndiffc >>
-rect 75 88 109 122
-rect 167 88 201 122
-rect 75 156 109 190
-rect 167 156 201 190
+rect 75 89 109 123
+rect 167 89 201 123
+rect 75 157 109 191
+rect 167 157 201 191
 << pdiffc >>
-rect 75 373 109 407
-rect 167 373 201 407
-rect 75 441 109 475
-rect 167 441 201 475
-rect 75 509 109 543
-rect 167 509 201 543
-rect 75 577 109 611
-rect 167 577 201 611
-rect 75 645 109 679
-rect 167 645 201 679
-rect 75 713 109 747
-rect 167 713 201 747
-rect 75 781 109 815
-rect 167 781 201 815
-rect 75 849 109 883
-rect 167 849 201 883
+rect 75 374 109 408
+rect 167 374 201 408
+rect 75 442 109 476
+rect 167 442 201 476
+rect 75 510 109 544
+rect 167 510 201 544
+rect 75 578 109 612
+rect 167 578 201 612
+rect 75 646 109 680
+rect 167 646 201 680
+rect 75 714 109 748
+rect 167 714 201 748
+rect 75 782 109 816
+rect 167 782 201 816
+rect 75 850 109 884
+rect 167 850 201 884
 << poly >>
 rect 123 21 153 47
-rect 123 223 153 253
+rect 123 225 153 253
 rect 105 253 171 263
 rect 105 263 121 297
 rect 155 263 171 297
 rect 105 297 171 307
-rect 123 307 153 351
+rect 123 307 153 353
 rect 123 913 153 939
 << polycont >>
 rect 121 263 155 297
@@ -114,38 +114,38 @@ rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 276 17
-rect 75 17 109 88
-rect 167 72 201 88
-rect 201 103 247 122
-rect 75 122 109 156
-rect 167 122 247 156
-rect 201 156 247 190
-rect 75 190 109 206
-rect 167 190 247 206
-rect 213 206 247 357
+rect 75 17 109 89
+rect 167 73 201 89
+rect 201 103 247 123
+rect 75 123 109 157
+rect 167 123 247 157
+rect 201 157 247 191
+rect 75 191 109 207
+rect 167 191 247 207
+rect 213 207 247 358
 rect 121 247 155 263
 rect 29 263 121 297
 rect 121 297 155 313
-rect 75 357 109 373
-rect 167 357 247 373
-rect 201 373 247 407
-rect 75 407 109 441
-rect 167 407 247 441
-rect 201 441 247 457
-rect 75 475 109 509
-rect 167 475 201 509
-rect 75 543 109 577
-rect 167 543 201 577
-rect 75 611 109 645
-rect 167 611 201 645
-rect 75 679 109 713
-rect 167 679 201 713
-rect 75 747 109 781
-rect 167 747 201 781
-rect 75 815 109 849
-rect 167 815 201 849
-rect 75 883 109 943
-rect 167 883 201 899
+rect 75 358 109 374
+rect 167 358 247 374
+rect 201 374 247 408
+rect 75 408 109 442
+rect 167 408 247 442
+rect 201 442 247 457
+rect 75 476 109 510
+rect 167 476 201 510
+rect 75 544 109 578
+rect 167 544 201 578
+rect 75 612 109 646
+rect 167 612 201 646
+rect 75 680 109 714
+rect 167 680 201 714
+rect 75 748 109 782
+rect 167 748 201 782
+rect 75 816 109 850
+rect 167 816 201 850
+rect 75 884 109 943
+rect 167 884 201 900
 rect 0 943 29 977
 rect 63 943 121 977
 rect 155 943 213 977

@@ -46,9 +46,9 @@ ext2spice cthresh 0 rthresh 0
 ext2spice extresist on
 ext2spice -o $run/pex/$cell.spice
 
-# 3. GDS and LEF (LEF: pins as drawn, the rest as OBS)
+# 3. GDS and LEF (LEF: pins as drawn, every other shape as its own OBS rectangle)
 cd $run
 gds write $run/$cell.gds
-lef write $run/$cell.lef -hide
+lef write $run/$cell.lef
 puts "ZUCAS DONE $cell"
 quit -noprompt

@@ -1,9 +1,15 @@
-# OpenSTA timing of a routed Zucas block (run by zucas.block.flow with `sta -no_init -exit`).
+# OpenSTA timing of a routed Zucas block at ONE corner (run by zucas.block.sta with
+# `sta -no_init -exit`, once per corner).
 # Inputs: named `set` lines in the file given by $::env(ZUCAS_STA_CONFIG):
-#   corners  {{corner liberty spef} ...}   (spef may be "" when no extraction was run)
+#   corners  {{corner liberty spef}}   (exactly one; spef may be "" when no extraction was run)
 #   verilog top sdc lef_macros
 # Output: sections between "ZUCAS_SECTION <name>" and "ZUCAS_END <name>" lines, read by
 # zucas/block/sta.py; a section that is missing or not understood fails the gate.
+#
+# One corner per run: in a run with several corners (scenes), OpenSTA 3.1.0 takes the
+# fanout_load of every load pin from the linked (first read) Liberty at all corners, and its
+# violation counts (sta::max_slew_violation_count, ...) take no corner; one run per corner
+# links that corner's own Liberty and counts its own violations.
 source $::env(ZUCAS_STA_CONFIG)
 
 proc section {name body} {
@@ -12,12 +18,13 @@ proc section {name body} {
   puts "ZUCAS_END $name"
 }
 
-set names {}
-foreach c $corners { lappend names [lindex $c 0] }
-define_corners {*}$names
-foreach c $corners {
-  read_liberty -corner [lindex $c 0] [lindex $c 1]
+if {[llength $corners] != 1} {
+  puts "ZUCAS_STA_ERROR one corner per run, got [llength $corners]"
+  exit 1
 }
+lassign [lindex $corners 0] corner liberty spef
+define_corners $corner
+read_liberty -corner $corner $liberty
 
 section lib_cells {
   foreach m $lef_macros {
@@ -54,14 +61,11 @@ if {![file exists $sdc]} {
 read_sdc $sdc
 
 section parasitics {
-  foreach c $corners {
-    set spef [lindex $c 2]
-    if {$spef eq ""} {
-      puts "NONE [lindex $c 0]"
-    } else {
-      read_spef -corner [lindex $c 0] $spef
-      puts "SPEF [lindex $c 0] $spef"
-    }
+  if {$spef eq ""} {
+    puts "NONE $corner"
+  } else {
+    read_spef -corner $corner $spef
+    puts "SPEF $corner $spef"
   }
 }
 
@@ -69,23 +73,21 @@ section check_setup {
   check_setup -verbose
 }
 
-foreach c $corners {
-  set name [lindex $c 0]
-  section "setup $name" {
-    report_checks -path_delay max -corner $name -group_path_count 1000 \
-      -endpoint_path_count 1 -unique_paths_to_endpoint -digits 4 -fields {slew cap fanout}
-  }
-  section "hold $name" {
-    report_checks -path_delay min -corner $name -group_path_count 1000 \
-      -endpoint_path_count 1 -unique_paths_to_endpoint -digits 4 -fields {slew cap fanout}
-  }
+section "setup $corner" {
+  report_checks -path_delay max -scenes $corner -group_path_count 1000 \
+    -endpoint_path_count 1 -unique_paths_to_endpoint -digits 4 -fields {slew cap fanout}
+}
+section "hold $corner" {
+  report_checks -path_delay min -scenes $corner -group_path_count 1000 \
+    -endpoint_path_count 1 -unique_paths_to_endpoint -digits 4 -fields {slew cap fanout}
 }
 
-section limits {
-  report_check_types -max_slew -max_capacitance -max_fanout -verbose -digits 4
+# the worst pin of each limit check (fanout is printed as a whole number whatever -digits)
+section "limits $corner" {
+  report_check_types -scenes $corner -max_slew -max_capacitance -max_fanout -verbose -digits 6
 }
 
-section counts {
+section "counts $corner" {
   puts "max_slew_violations [sta::max_slew_violation_count]"
   puts "max_capacitance_violations [sta::max_capacitance_violation_count]"
   puts "max_fanout_violations [sta::max_fanout_violation_count]"

@@ -6,7 +6,9 @@ Magic drc(full) and the kit's KLayout deck on the merged GDS -> netgen LVS of it
 extraction against the powered Verilog and the cells' schematics.
 
 Every step is a gate: a problem, a missing input or a step that could not run fails the
-flow (exit 1). Corners whose Liberty is not built yet are listed as not run.
+flow (exit 1). STA runs once per corner of zucas/block/corners.py (Liberty with the SPEF
+of its paired RC rules); a corner without a Liberty fails the STA step while
+ALL_CORNERS_REQUIRED is True (else it is listed as not run).
 """
 import argparse
 import json
@@ -20,6 +22,9 @@ from zucas.cells import CELLS, BY_NAME, BY_SHORT
 from zucas.block import corners, drc, gds, lef, liberty, lvs, netlist, pnr, sdc, sta, tools
 
 REPO = tools.REPO
+# Every corner of corners.CORNER_RC must have its Liberty in the Liberty folder; a corner
+# without one fails the STA step. False lists such a corner as NOT RUN instead.
+ALL_CORNERS_REQUIRED = True
 
 
 @dataclass
@@ -31,7 +36,7 @@ class Setup:
     lefs: list                         # site LEF first, then the cells'
     lef: dict                          # parsed LEFs
     libs: list                         # [(corner, Liberty path)] of the corners built
-    missing_corners: list
+    missing_corners: list              # [(corner, Liberty path)] of the corners not built
     cell_gds: list
     schematics: list
     site: str
@@ -61,9 +66,10 @@ def _cell_file(folder: Path, name: str, ext: str):
 
 def project_setup(out: Path, *, lef_dir=None, lib_dir=None, gds_dir=None, sdc_file=None):
     """The project's inputs. Raises tools.ToolError listing every missing one."""
-    lef_dir = Path(lef_dir or REPO / "library" / "lef")
-    lib_dir = Path(lib_dir or REPO / "library" / "lib")
-    gds_dir = Path(gds_dir or REPO / "build" / "gds")
+    # absolute: the tools run in the output folder
+    lef_dir = Path(lef_dir or REPO / "library" / "lef").resolve()
+    lib_dir = Path(lib_dir or REPO / "library" / "lib").resolve()
+    gds_dir = Path(gds_dir or REPO / "build" / "gds").resolve()
     t = tech.TEMPLATE
     missing = []
     tech_lef = (tools.pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "techlef"
@@ -84,7 +90,7 @@ def project_setup(out: Path, *, lef_dir=None, lib_dir=None, gds_dir=None, sdc_fi
     libs, not_built = [], []
     for corner, _ in corners.CORNER_RC:
         p = lib_dir / f"zucas12t__{corner}.lib"
-        (libs.append((corner, p)) if p.is_file() else not_built.append(corner))
+        (libs.append((corner, p)) if p.is_file() else not_built.append((corner, p)))
     if not any(c == "tt_025C_1v80" for c, _ in libs):
         missing.append(f"Liberty {lib_dir / 'zucas12t__tt_025C_1v80.lib'}")
     if missing:
@@ -145,6 +151,8 @@ class Gate:
         for name, s in self.steps.items():
             lines.append(f"{'PASS' if s['ok'] else 'FAIL'}  {name}  ({s['seconds']} s)")
             lines += [f"      - {p}" for p in s["problems"]]
+            if s["summary"].get("headline"):
+                lines += [f"      {w}" for w in s["summary"]["headline"].split("; ")]
         lines += [f"NOT RUN  {n}" for n in self.not_run]
         lines.append("block flow: " + ("PASS" if self.ok else "FAIL"))
         return "\n".join(lines)
@@ -170,9 +178,9 @@ def run(out: Path, setup: Setup = None) -> Gate:
         setup = _step(gate, "inputs", lambda: ([], {}, project_setup(out)))
         if setup is None:
             return gate
-    for c in setup.missing_corners:
-        gate.not_run.append(f"{c}: no Liberty yet (library/lib/zucas12t__{c}.lib); "
-                            f"its checks (section 8.1) are not run")
+    if not ALL_CORNERS_REQUIRED:
+        for c, p in setup.missing_corners:
+            gate.not_run.append(f"{c}: no Liberty ({p}); its checks (section 8.1) are not run")
 
     def do_netlist():
         netlist.truth_check(setup.block)
@@ -196,8 +204,10 @@ def run(out: Path, setup: Setup = None) -> Gate:
     sdc_ok = _step(gate, "sdc", do_sdc)
 
     def do_pnr():
+        # one SPEF per corner of CORNER_RC, with its paired rules (a corner without a
+        # Liberty still gets its SPEF)
         rcx = []
-        for c, _ in setup.libs:
+        for c, _ in corners.CORNER_RC:
             rules = corners.rc_rules(c)
             if not rules.is_file():
                 raise tools.ToolError(f"RC rules missing: {rules}")
@@ -209,14 +219,7 @@ def run(out: Path, setup: Setup = None) -> Gate:
         return _finish(gate, out)
 
     def do_sta():
-        # every corner whose Liberty exists, each with the SPEF of its paired RC rules
-        cs = [(c, p, routed["spef"][c]) for c, p in setup.libs]
-        macros = sorted(setup.lef["macros"])
-        text = sta.run(cs, routed["verilog"], setup.top, setup.sdc, macros, out)
-        problems, summary = sta.check(text, corners=[c for c, _, _ in cs],
-                                      outputs=list(setup.block.outputs),
-                                      power_ports=list(setup.power_ports),
-                                      lef_macros=macros)
+        problems, summary = time_block(setup, routed["verilog"], routed["spef"], out)
         return problems, summary, True
     if lib_ok and sdc_ok:
         _step(gate, "sta", do_sta)
@@ -254,6 +257,22 @@ def run(out: Path, setup: Setup = None) -> Gate:
         return problems, {"report": str(report)}, True
     _step(gate, "lvs", do_lvs)
     return _finish(gate, out)
+
+
+def time_block(setup: Setup, verilog, spefs: dict, out: Path, libs=None):
+    """The STA gate: one OpenSTA run per corner whose Liberty exists (libs, default
+    setup.libs: [(corner, Liberty)]), each with the SPEF of its paired RC rules
+    (spefs: {corner: SPEF}), judged by sta.check_corners. Returns (problems, summary)."""
+    libs = setup.libs if libs is None else libs
+    cs = [(c, p, spefs[c]) for c, p in libs]
+    macros = sorted(setup.lef["macros"])
+    reports = sta.run_corners(cs, verilog, setup.top, setup.sdc, macros, out)
+    required = ([c for c, _ in corners.CORNER_RC] if ALL_CORNERS_REQUIRED
+                else [c for c, _ in libs])
+    return sta.check_corners(reports, required=required, setup_corner=corners.SETUP_CORNER,
+                             hold_corner=corners.HOLD_CORNER,
+                             outputs=list(setup.block.outputs),
+                             power_ports=list(setup.power_ports), lef_macros=macros)
 
 
 def _finish(gate, out):

@@ -1,9 +1,10 @@
-"""OpenSTA run of the routed block and the reader of its report.
+"""OpenSTA runs of the routed block, one per corner, and the reader of their reports.
 
 scripts/openroad/sta.tcl prints sections between `ZUCAS_SECTION <name>` and
 `ZUCAS_END <name>`; `check()` reads every one of them and returns the problems found. A
 section that is missing, repeated or holds a line it does not understand is a problem, so a
-truncated or garbled report fails; so does any violation.
+truncated or garbled report fails; so does any violation. `check_corners()` judges every
+corner's report on its own and fails when a required corner has none.
 """
 import re
 from pathlib import Path
@@ -11,29 +12,38 @@ from pathlib import Path
 from zucas.block import tools
 
 SCRIPT = tools.REPO / "scripts" / "openroad" / "sta.tcl"
-TOL = 1.5e-4      # report printed with 4 digits: slack = required - arrival to this
+TOL = 1.5e-4      # paths printed with 4 digits (limits with 6): slack = limit - value to this
 
 
-def run(corners, verilog, top, sdc, lef_macros, out: Path) -> str:
-    """corners: [(corner, liberty, spef or "")]. Returns the report text (also in
-    out/sta_report.txt). A missing SDC or Liberty or a tool failure raises ToolError."""
+def run(corner, verilog, top, sdc, lef_macros, out: Path) -> str:
+    """One OpenSTA run at one corner: corner = (name, liberty, spef or ""). Returns the
+    report text (also in out/sta_report_<name>.txt). A missing SDC or Liberty or a tool
+    failure raises ToolError."""
     out = Path(out)
-    for _, lib, spef in corners:
-        if not Path(lib).is_file():
-            raise tools.ToolError(f"Liberty missing: {lib}")
-        if spef and not Path(spef).is_file():
-            raise tools.ToolError(f"SPEF missing: {spef}")
+    name, lib, spef = corner
+    if not Path(lib).is_file():
+        raise tools.ToolError(f"Liberty missing: {lib}")
+    if spef and not Path(spef).is_file():
+        raise tools.ToolError(f"SPEF missing: {spef}")
     if not Path(sdc).is_file():
         raise tools.ToolError(f"SDC file missing: {sdc}")
-    cfg = {"corners": [[c, str(l), str(s) if s else ""] for c, l, s in corners],
+    cfg = {"corners": [[name, str(lib), str(spef) if spef else ""]],
            "verilog": verilog, "top": top, "sdc": sdc, "lef_macros": sorted(lef_macros)}
-    (out / "sta_config.tcl").write_text(tools.tcl_set_lines(cfg))
-    report = out / "sta_report.txt"
+    config = out / f"sta_config_{name}.tcl"
+    config.write_text(tools.tcl_set_lines(cfg))
+    report = out / f"sta_report_{name}.txt"
     report.unlink(missing_ok=True)
-    text = tools.run(["sta", "-no_init", "-no_splash", "-exit", SCRIPT], report,
-                     cwd=out, env={"ZUCAS_STA_CONFIG": str(out / "sta_config.tcl")},
-                     timeout=600)
-    return text
+    return tools.run(["sta", "-no_init", "-no_splash", "-exit", SCRIPT], report,
+                     cwd=out, env={"ZUCAS_STA_CONFIG": str(config)}, timeout=600)
+
+
+def run_corners(corner_files, verilog, top, sdc, lef_macros, out: Path) -> dict:
+    """One OpenSTA run per corner (scripts/openroad/sta.tcl says why):
+    corner_files = [(name, liberty, spef)]. Returns {name: report text}."""
+    names = [c[0] for c in corner_files]
+    if len(set(names)) != len(names):
+        raise tools.ToolError(f"corner named twice: {names}")
+    return {c[0]: run(c, verilog, top, sdc, lef_macros, out) for c in corner_files}
 
 
 def _sections(text, problems):
@@ -101,9 +111,20 @@ def _paths(lines, kind, problems, label):
 
 
 LIMIT_BLOCKS = ("max slew", "max fanout", "max capacitance")
+# what is judged at each corner: setup and hold on every path to an output, and the limits
+KINDS = ("setup", "hold") + LIMIT_BLOCKS
+COUNT_KIND = {"setup_violations": "setup", "hold_violations": "hold",
+              "max_slew_violations": "max slew", "max_fanout_violations": "max fanout",
+              "max_capacitance_violations": "max capacitance"}
 
 
-def _limits(lines, problems):
+def worst_slack(slacks):
+    """The worst (least) of some slacks; None when there are none."""
+    slacks = list(slacks)
+    return min(slacks) if slacks else None
+
+
+def _limits(lines, problems, corner):
     """The worst pin of each limit check (report_check_types -verbose)."""
     found = {}
     i, n = 0, len(lines)
@@ -120,22 +141,25 @@ def _limits(lines, problems):
                 body.append(lines[i])
                 i += 1
             t = "\n".join(body)
-            pin = re.search(r"^Pin (\S+)", t, re.M)
+            pin = re.search(r"^Pin (\S+)(?: [\^v])?\s*(?:\(corner (\S+)\))?\s*$", t, re.M)
             lim = re.search(rf"^{block}\s+(-?[\d.]+)\s*$", t, re.M)
             act = re.search(r"^(slew|fanout|capacitance)\s+(-?[\d.]+)\s*$", t, re.M)
             sl = re.search(r"^Slack\s+(-?[\d.]+) \((MET|VIOLATED)\)\s*$", t, re.M)
             if not (pin and lim and act and sl):
                 problems.append(f"limits: {block} block not understood")
                 continue
+            if pin.group(2) and pin.group(2) != corner:
+                problems.append(f"limits: {block} reported at corner {pin.group(2)}")
             limit, actual, slack = float(lim.group(1)), float(act.group(2)), float(sl.group(1))
             if abs((limit - actual) - slack) > TOL:
                 problems.append(f"limits: {block} slack {slack} != {limit} - {actual}")
             if sl.group(2) != "MET" or slack < 0 or actual > limit:
-                problems.append(f"limits: {block} on {pin.group(1)}: {actual} > {limit}")
+                problems.append(f"limits: {block} on {pin.group(1)}: {actual} > {limit} "
+                                f"({sl.group(2)})")
             if block in found:
                 problems.append(f"limits: {block} reported twice")
             found[block] = {"pin": pin.group(1), "limit": limit, "actual": actual,
-                            "slack": slack}
+                            "slack": slack, "state": sl.group(2)}
             continue
         problems.append(f"limits: line not understood: {line[:80]!r}")
         i += 1
@@ -145,9 +169,9 @@ def _limits(lines, problems):
     return found
 
 
-def check(text: str, *, corners, outputs, power_ports, lef_macros, need_spef=True):
-    """Problems in an STA report (empty list = pass) and a summary."""
-    problems, summary = [], {}
+def check(text: str, *, corner, outputs, power_ports, lef_macros, need_spef=True):
+    """Problems in the STA report of one corner (empty list = pass) and a summary."""
+    problems, summary = [], {"corner": corner}
     secs, outside = _sections(text, problems)
     lines_out = [l for l in outside if l.strip()]
     if not lines_out or lines_out[-1] != "ZUCAS_STA_DONE":
@@ -159,10 +183,8 @@ def check(text: str, *, corners, outputs, power_ports, lef_macros, need_spef=Tru
             problems.append(f"tool message: {l[:120]}")
         else:
             problems.append(f"line outside the sections: {l[:120]!r}")
-    want = ["lib_cells", "link", "parasitics", "check_setup"]
-    for c in corners:
-        want += [f"setup {c}", f"hold {c}"]
-    want += ["limits", "counts"]
+    want = ["lib_cells", "link", "parasitics", "check_setup", f"setup {corner}",
+            f"hold {corner}", f"limits {corner}", f"counts {corner}"]
     for w in want:
         if w not in secs:
             problems.append(f"section {w!r} missing")
@@ -205,12 +227,15 @@ def check(text: str, *, corners, outputs, power_ports, lef_macros, need_spef=Tru
             if not m:
                 problems.append(f"parasitics: line not understood: {l!r}")
                 continue
+            if m.group(2) in seen:
+                problems.append(f"parasitics: corner {m.group(2)} listed twice")
             seen[m.group(2)] = m.group(1)
-        for c in corners:
-            if c not in seen:
-                problems.append(f"parasitics: corner {c} not listed")
-            elif seen[c] == "NONE" and need_spef:
-                problems.append(f"parasitics: no SPEF read at {c}")
+        if set(seen) - {corner}:
+            problems.append(f"parasitics: other corners listed {sorted(set(seen) - {corner})}")
+        if corner not in seen:
+            problems.append(f"parasitics: corner {corner} not listed")
+        elif seen[corner] == "NONE" and need_spef:
+            problems.append(f"parasitics: no SPEF read at {corner}")
         summary["spef"] = seen
     if "check_setup" in secs:
         ls = [l for l in secs["check_setup"] if l.strip()]
@@ -232,33 +257,89 @@ def check(text: str, *, corners, outputs, power_ports, lef_macros, need_spef=Tru
                 continue
             problems.append(f"check_setup: {ls[i].strip()[:120]}")
             i += 1
-    for c in corners:
-        for kind, key in (("max", "setup"), ("min", "hold")):
-            name = f"{key} {c}"
-            if name not in secs:
-                continue
-            paths = _paths(secs[name], kind, problems, name)
-            ends = {p["end"] for p in paths}
-            if ends != set(outputs):
-                problems.append(f"{name}: endpoints {sorted(ends)} != outputs {sorted(outputs)}")
-            if paths:
-                summary[f"{key}_wns_{c}"] = min(p["slack"] for p in paths)
-    if "limits" in secs:
-        summary["limits"] = _limits(secs["limits"], problems)
-    if "counts" in secs:
-        names = ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations",
-                 "setup_violations", "hold_violations")
+    for kind, key in (("max", "setup"), ("min", "hold")):
+        name = f"{key} {corner}"
+        if name not in secs:
+            continue
+        paths = _paths(secs[name], kind, problems, name)
+        ends = [p["end"] for p in paths]
+        if sorted(ends) != sorted(set(outputs)):
+            problems.append(f"{name}: endpoints {sorted(ends)} != outputs {sorted(outputs)}")
+        wns = worst_slack(p["slack"] for p in paths)
+        if wns is not None:
+            summary[f"{key}_wns"] = wns
+    if f"limits {corner}" in secs:
+        summary["limits"] = _limits(secs[f"limits {corner}"], problems, corner)
+    if f"counts {corner}" in secs:
         got = {}
-        for l in secs["counts"]:
+        for l in secs[f"counts {corner}"]:
             m = re.fullmatch(r"(\w+) (\d+)", l.strip())
-            if not m or m.group(1) not in names:
+            if not m or m.group(1) not in COUNT_KIND:
                 problems.append(f"counts: line not understood: {l!r}")
                 continue
+            if m.group(1) in got:
+                problems.append(f"counts: {m.group(1)} twice")
             got[m.group(1)] = int(m.group(2))
-        for k in names:
+        for k in COUNT_KIND:
             if k not in got:
                 problems.append(f"counts: {k} missing")
             elif got[k] != 0:
                 problems.append(f"counts: {k} = {got[k]}")
         summary["counts"] = got
+    return problems, summary
+
+
+def failing(corner_summary) -> set:
+    """The kinds (KINDS) that fail in one corner's summary, from its values: a negative
+    slack, a VIOLATED limit or a non-zero violation count. A kind whose value is missing
+    counts as failing."""
+    bad = set()
+    for key in ("setup", "hold"):
+        wns = corner_summary.get(f"{key}_wns")
+        if wns is None or wns < 0:
+            bad.add(key)
+    lim = corner_summary.get("limits", {})
+    for b in LIMIT_BLOCKS:
+        v = lim.get(b)
+        if v is None or v["slack"] < 0 or v["state"] != "MET" or v["actual"] > v["limit"]:
+            bad.add(b)
+    counts = corner_summary.get("counts", {})
+    for k, kind in COUNT_KIND.items():
+        if counts.get(k) != 0:
+            bad.add(kind)
+    return bad
+
+
+def check_corners(reports: dict, *, required, setup_corner, hold_corner, outputs,
+                  power_ports, lef_macros, need_spef=True):
+    """Problems in the reports of the block's corners ({corner: report text}) and a
+    summary. Every corner in `required` must have a report; each report is judged on its
+    own (setup, hold and the three limits). The summary names the setup slack at
+    setup_corner and the hold slack at hold_corner (the specification, section 8.1)."""
+    problems, summary = [], {"corners": {}}
+    for c in required:
+        if c not in reports:
+            problems.append(f"{c}: not timed (no Liberty for this corner)")
+    for c, text in reports.items():
+        p, s = check(text, corner=c, outputs=outputs, power_ports=power_ports,
+                     lef_macros=lef_macros, need_spef=need_spef)
+        problems += [f"{c}: {x}" for x in p]
+        s["failing"] = sorted(failing(s))
+        summary["corners"][c] = s
+    for key, c in (("setup", setup_corner), ("hold", hold_corner)):
+        wns = summary["corners"].get(c, {}).get(f"{key}_wns")
+        summary[f"{key}_slack"] = {"corner": c, "slack": wns}
+        if wns is None and c in required:
+            problems.append(f"{c}: no {key} slack (the {key} corner of section 8.1)")
+    words = []
+    for key in ("setup", "hold"):
+        v = summary[f"{key}_slack"]
+        words.append(f"{key} slack at {v['corner']}: "
+                     + ("not timed" if v["slack"] is None else f"{v['slack']:.4f} ns"))
+    for c, s in summary["corners"].items():
+        lim = s.get("limits", {})
+        words.append(f"{c} limit slack: " + ", ".join(
+            f"{b} {lim[b]['slack']:g} ({lim[b]['actual']:g} of {lim[b]['limit']:g} on "
+            f"{lim[b]['pin']})" for b in LIMIT_BLOCKS if b in lim))
+    summary["headline"] = "; ".join(words)
     return problems, summary

@@ -244,6 +244,18 @@ def compare(committed, regenerated):
     return probs
 
 
+def compare_corners(committed: dict, regenerated: dict):
+    """The gate over several corners: {corner: committed path} against {corner: regenerated
+    path}; every problem is prefixed with its corner. A corner on one side only is a problem."""
+    probs = []
+    for c in sorted(set(committed) | set(regenerated)):
+        if c not in committed or c not in regenerated:
+            probs.append(f"{c}: no {'committed' if c not in committed else 'regenerated'} Liberty")
+            continue
+        probs += [f"{c}: {p}" for p in compare(committed[c], regenerated[c])]
+    return probs
+
+
 # --- look-ups used by the Verilog writer and the tests ---------------------------------------
 def cells(lib: Group):
     return {c.args[0]: c for c in lib.children("cell")}

@@ -1,0 +1,225 @@
+"""The checks of .ci/run, called as functions (`source .ci/run` runs nothing) with PATH, PDK_ROOT
+and FLOW_HOME pointing at temp dirs of stub programs and empty files. apt-get and id are stubs
+here: these tests never run the real apt-get."""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CI = ROOT / ".ci" / "run"
+BASH = shutil.which("bash")
+# system programs the functions and the stubs use besides the tools checked
+UTILS = ("awk", "tr", "cat", "head", "readlink", "chmod", "rm", "touch")
+
+
+def run(body, path, env=None, cwd=ROOT):
+    """`source .ci/run; <body>` in bash with PATH = path (a list of dirs)."""
+    e = {"PATH": os.pathsep.join(str(p) for p in path), "HOME": str(cwd)}
+    e.update(env or {})
+    return subprocess.run([BASH, "-c", f"source {CI}; {body}"], env=e, cwd=cwd,
+                          capture_output=True, text=True, timeout=60)
+
+
+def ci_var(name):
+    r = run(f'echo "${name}"', [])
+    assert r.returncode == 0, r.stderr
+    return r.stdout.split()
+
+
+def stub(d, name, script="exit 0"):
+    d.mkdir(parents=True, exist_ok=True)
+    p = d / name
+    p.write_text("#!/bin/sh\n" + script + "\n")
+    p.chmod(0o755)
+    return p
+
+
+def utils_dir(tmp_path):
+    d = tmp_path / "utils"
+    d.mkdir(exist_ok=True)
+    for u in UTILS:
+        real = shutil.which(u)
+        assert real, f"{u} is not on PATH: this test cannot run"
+        if not (d / u).exists():
+            (d / u).symlink_to(real)
+    return d
+
+
+def tools_dir(tmp_path, without=()):
+    d = tmp_path / "tools"
+    for t in ci_var("TOOLS"):
+        if t not in without:
+            stub(d, t)
+    d.mkdir(exist_ok=True)
+    return d
+
+
+def test_sourcing_runs_nothing(tmp_path):
+    marker = tmp_path / "apt-ran"
+    d = tools_dir(tmp_path)
+    stub(d, "apt-get", f"touch {marker}")
+    stub(d, "make", f"touch {marker}")
+    r = run("echo sourced", [d, utils_dir(tmp_path)])
+    assert r.returncode == 0 and r.stdout == "sourced\n", r.stdout + r.stderr
+    assert not marker.exists()
+
+
+def test_tool_list_holds_what_the_project_runs():
+    assert set(ci_var("TOOLS")) >= {"magic", "netgen", "klayout", "ngspice", "openroad", "sta",
+                                    "iverilog", "vvp", "python3", "make", "patch", "git"}
+    assert set(ci_var("DEBIAN_PACKAGES")) >= {"iverilog", "make", "patch", "git"}
+
+
+def test_check_tools_passes_with_every_tool(tmp_path):
+    r = run("check_tools && echo ok", [tools_dir(tmp_path)])
+    assert r.returncode == 0 and r.stdout.strip() == "ok", r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("tool", ci_var("TOOLS"))
+def test_check_tools_fails_naming_a_missing_tool(tmp_path, tool):
+    r = run("check_tools; echo reached", [tools_dir(tmp_path, without=(tool,))])
+    assert r.returncode == 1 and "reached" not in r.stdout
+    assert r.stdout.strip() == f"CI FAIL: not on PATH: {tool}"
+
+
+def test_check_tools_names_magic_and_vvp_together(tmp_path):
+    r = run("check_tools", [tools_dir(tmp_path, without=("magic", "vvp"))])
+    assert r.returncode == 1 and r.stdout.strip() == "CI FAIL: not on PATH: magic vvp"
+
+
+def fake_kit(tmp_path):
+    pdk, flow = tmp_path / "pdk", tmp_path / "flow"
+    for f in ci_var("KIT_FILES"):
+        (pdk / "sky130A" / f).parent.mkdir(parents=True, exist_ok=True)
+        (pdk / "sky130A" / f).write_text("")
+    for f in ci_var("FLOW_FILES"):
+        (flow / f).parent.mkdir(parents=True, exist_ok=True)
+        (flow / f).write_text("")
+    return pdk, flow
+
+
+def test_kit_list_holds_what_the_project_reads():
+    assert set(ci_var("KIT_FILES")) >= {
+        "libs.tech/combined/sky130.lib.spice", "libs.tech/netgen/sky130A_setup.tcl",
+        "libs.tech/magic/sky130A.magicrc", "libs.tech/magic/sky130A.tech",
+        "libs.tech/klayout/drc/sky130A_mr.drc",
+        "libs.tech/openlane/rules.openrcx.sky130A.nom.calibre",
+        "libs.tech/openlane/rules.openrcx.sky130A.max.calibre",
+        "libs.tech/openlane/rules.openrcx.sky130A.min.calibre"}
+    assert "util/def2stream.py" in ci_var("FLOW_FILES")
+
+
+def test_check_kit_passes_on_a_complete_kit(tmp_path):
+    pdk, flow = fake_kit(tmp_path)
+    r = run("check_kit && echo ok", [], {"PDK_ROOT": str(pdk), "FLOW_HOME": str(flow)})
+    assert r.returncode == 0 and r.stdout.strip() == "ok", r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("where,f", [("kit", f) for f in ci_var("KIT_FILES")] +
+                         [("flow", f) for f in ci_var("FLOW_FILES")])
+def test_check_kit_fails_naming_a_missing_file(tmp_path, where, f):
+    pdk, flow = fake_kit(tmp_path)
+    (pdk / "sky130A" / f if where == "kit" else flow / f).unlink()
+    r = run("check_kit; echo reached", [], {"PDK_ROOT": str(pdk), "FLOW_HOME": str(flow)})
+    name = f"$PDK_ROOT/sky130A/{f}" if where == "kit" else f"$FLOW_HOME/{f}"
+    assert r.returncode == 1 and r.stdout.strip() == f"CI FAIL: missing: {name}"
+
+
+def test_check_kit_fails_without_pdk_root_or_flow_home_or_on_another_kit(tmp_path):
+    pdk, flow = fake_kit(tmp_path)
+    r = run("check_kit", [], {"FLOW_HOME": str(flow)})
+    assert r.returncode == 1 and "PDK_ROOT is not set" in r.stdout
+    r = run("check_kit", [], {"PDK_ROOT": str(pdk)})
+    assert r.returncode == 1 and "FLOW_HOME is not set" in r.stdout
+    (pdk / "sky130A").rename(pdk / "nokit")
+    r = run("check_kit", [], {"PDK_ROOT": str(pdk), "FLOW_HOME": str(flow)})
+    assert r.returncode == 1 and "no sky130A kit under PDK_ROOT" in r.stdout
+
+
+PY_STUB = 'case "$2" in *version_info*) echo {v};; *) exit {imp};; esac'
+
+
+@pytest.mark.parametrize("version,imp,ok", [("3.11", 0, True), ("3.13", 0, False),
+                                            ("3.10", 0, False), ("3.11", 1, False)])
+def test_check_python(tmp_path, version, imp, ok):
+    d = tmp_path / "py"
+    stub(d, "python3", PY_STUB.format(v=version, imp=imp))
+    r = run("check_python && echo ok", [d])
+    if ok:
+        assert r.returncode == 0 and r.stdout.strip() == "ok", r.stdout + r.stderr
+    else:
+        assert r.returncode == 1 and r.stdout.startswith("CI FAIL: python3")
+        assert (f"is {version}, not 3.11" if version != "3.11" else "no venv") in r.stdout
+
+
+@pytest.mark.parametrize("where,ok", [("own", True), ("machine", False), ("crash", False)])
+def test_check_venv_klayout(tmp_path, where, ok):
+    venv = (tmp_path / "venv").resolve()
+    script = {"own": f"echo {venv}/lib/python3.11/site-packages/klayout/db/__init__.py",
+              "machine": f"echo {tmp_path.resolve()}/machine/site-packages/klayout/db/__init__.py",
+              "crash": "echo ModuleNotFoundError: No module named klayout; exit 1"}[where]
+    stub(venv / "bin", "python", script)
+    r = run(f"check_venv_klayout {venv} && echo ok", [utils_dir(tmp_path)])
+    if ok:
+        assert r.returncode == 0 and r.stdout.strip().endswith("ok"), r.stdout + r.stderr
+    else:
+        assert r.returncode == 1 and r.stdout.startswith("CI FAIL: the venv")
+
+
+def test_check_venv_klayout_fails_without_a_venv(tmp_path):
+    r = run(f"check_venv_klayout {tmp_path / 'none'}", [utils_dir(tmp_path)])
+    assert r.returncode == 1 and "no venv at" in r.stdout
+
+
+def apt_env(tmp_path, sim_output="", install=""):
+    """Stubs: id (root), apt-get (logs its calls; `-s` prints sim_output; an install runs
+    `install`), the tools in a dir behind an empty dir `front` that an install may write to."""
+    log = tmp_path / "apt.log"
+    front, stubs = tmp_path / "front", tmp_path / "stubs"
+    front.mkdir()
+    stub(stubs, "id", "echo 0")
+    stub(stubs, "apt-get", f'echo "$*" >> {log}\n'
+         f'case "$*" in *" -s "*) printf "{sim_output}";; update) ;; *) {install or ":"};; esac')
+    return [front, stubs, tools_dir(tmp_path), utils_dir(tmp_path)], log, front
+
+
+def test_install_runs_update_then_install_without_upgrades(tmp_path):
+    path, log, _ = apt_env(tmp_path)
+    r = run("install_debian_packages && echo ok", path)
+    assert r.returncode == 0 and r.stdout.strip().endswith("ok"), r.stdout + r.stderr
+    calls = log.read_text().splitlines()
+    pk = " ".join(ci_var("DEBIAN_PACKAGES"))
+    assert calls == ["update",
+                     f"install -s -y --no-install-recommends --no-upgrade {pk}",
+                     f"install -y --no-install-recommends --no-upgrade {pk}"]
+
+
+def test_install_refuses_when_apt_would_remove_a_package(tmp_path):
+    path, log, _ = apt_env(tmp_path, sim_output="Remv python3-distutils [3.11.2-3]\\n")
+    r = run("install_debian_packages", path)
+    assert r.returncode == 1 and "would remove: python3-distutils" in r.stdout
+    assert len(log.read_text().splitlines()) == 2          # update and the simulation only
+
+
+@pytest.mark.parametrize("tool", ["iverilog", "vvp", "magic"])
+def test_install_fails_when_apt_takes_the_place_of_a_tool(tmp_path, tool):
+    front = tmp_path / "front"
+    path, _, _ = apt_env(tmp_path, install=f": > {front}/{tool}; chmod 755 {front}/{tool}")
+    r = run("install_debian_packages", path)
+    assert r.returncode == 1 and r.stdout.strip().startswith(f"CI FAIL: apt changed the {tool}")
+
+
+def test_install_fails_when_a_tool_vanishes(tmp_path):
+    path, _, _ = apt_env(tmp_path, install=f"rm {tmp_path}/tools/vvp")
+    r = run("install_debian_packages", path)
+    assert r.returncode == 1 and "apt changed the vvp" in r.stdout
+
+
+def test_install_needs_root(tmp_path):
+    path, log, _ = apt_env(tmp_path)
+    stub(tmp_path / "stubs", "id", "echo 1000")
+    r = run("install_debian_packages", path)
+    assert r.returncode == 1 and "apt-get needs root" in r.stdout and not log.exists()

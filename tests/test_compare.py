@@ -1,0 +1,850 @@
+"""Kit comparison (zucas.compare; the specification, section 9.3; issue 6, part 4).
+
+The comparison is reported, not gated; these tests check that its figures are right.
+(a) Our cells: every figure type the table reports, from the comparison's own bench (not
+    zucas/char/bench.py), against the committed tt Liberty at (0.1 ns, 0.05 pF) and
+    (1.6 ns, 0.4 pF): delays and transitions of every arc within 5 %, input capacitance
+    within 10 %, leakage within 10 % of the mean of the leakage_power states, energy per output
+    cycle within 15 % of the Liberty's rise_power + fall_power summed over the outputs plus
+    C V^2 per loaded output (the Liberty's internal power is the supply energy less 1/2 C V^2
+    per output edge), area equal. Each check must fail on the figures x2 and x0.5, the timing
+    check on a swapped edge, and the worst-over-arcs figure on the least in its place.
+(b) Kit cells (each nearest kit cell, and each DCVS cell's kit pair): every arc's delays and
+    transitions, rise and fall, at both points within 5 % (2 ps floor) and input capacitance
+    within 10 % of the project's characterisation bench (zucas/char/bench.py, a deck and
+    measurements of its own) run on the same extracted netlists; must fail on x2, x0.5, a
+    swapped edge, a swapped sense, the least over arcs for the greatest, and just past each
+    limit. The kit's own Liberty is not a reference (its rising arcs sit 1.17-1.36x below
+    this bench); its comparison is a reported section of the table, whose presence is tested.
+(c) Every worst value taken, on unequal inputs in both orders.
+(d) A missing kit GDS, a missing cell, garbled ngspice output: each fails.
+Magic, ngspice or the kit missing: the tests fail (they never skip).
+"""
+import copy
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from zucas.cells import BY_SHORT, CELLS, Cell
+from zucas.char import bench as charbench
+from zucas.char import libparse
+from zucas.char.corners import LOADS_PF, SLEWS_NS, corner as char_corner
+from zucas.char.netlist import NetlistError, check_ports
+from zucas.compare import CompareError
+from zucas.compare import __main__ as cmpmain
+from zucas.compare import bench, dut, extract, figures, kitfiles, kitlib, nearest, provenance, table
+from tooling import need
+
+ROOT = Path(__file__).resolve().parents[1]
+GDS = ROOT / "build" / "gds"
+MAG = ROOT / "library" / "mag"
+LIB = ROOT / "library" / "lib" / "zucas12t__tt_025C_1v80.lib"
+LOGIC = [c for c in CELLS if c.outputs]
+VDD = 1.8
+TOL_TIME, TOL_CAP, TOL_LEAK, TOL_ENERGY = 0.05, 0.10, 0.10, 0.15
+SWAP = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
+        "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
+
+
+def close(value, ref, rel):
+    return abs(value - ref) <= rel * abs(ref)
+
+
+# --- the run ---------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    need("magic")
+    need("ngspice")
+    stale = [c for c in LOGIC if not (GDS / f"{c.name}.gds").is_file()
+             or (GDS / f"{c.name}.gds").stat().st_mtime < (MAG / f"{c.name}.mag").stat().st_mtime]
+    if stale:
+        subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True)
+    tmp = tmp_path_factory.mktemp("compare")
+    out = tmp / "kit_comparison.md"
+    rows, figs = cmpmain.compare(out, tmp / "work", GDS, MAG, command="pytest tests/test_compare.py",
+                                 log=lambda *_: None)
+    return {"rows": {r.short: r for r in rows}, "figs": figs, "out": out, "work": tmp / "work"}
+
+
+@pytest.fixture(scope="module")
+def lib():
+    return libparse.cells(libparse.parse(LIB))
+
+
+def lib_value(group, kind, slew, load):
+    i1, i2, rows = libparse.table(group, kind)
+    return kitlib.bilinear(i1, i2, rows, slew, load)
+
+
+# --- (a) our cells against the committed Liberty ----------------------------------------------
+def timing_problems(cell, f, lc):
+    """Every arc, point and kind of the bench figures `f` against the Liberty cell `lc`."""
+    probs = []
+    for (p, o), arc in f.arcs.items():
+        t = libparse.timing(lc, o, p)
+        if t.attr("timing_sense") != arc["sense"]:
+            probs.append(f"{p}->{o}: sense {arc['sense']} vs Liberty {t.attr('timing_sense')}")
+        for pi, (slew, load) in enumerate(bench.POINTS):
+            for kind in figures.KINDS:
+                ref = lib_value(t, kind, slew, load)
+                if not close(arc[pi][kind], ref, TOL_TIME):
+                    probs.append(f"{cell.short} {p}->{o} {kind} ({slew}, {load}): "
+                                 f"{arc[pi][kind]:.4g} vs Liberty {ref:.4g}")
+    return probs
+
+
+def cap_problems(cell, f, lc):
+    probs = []
+    for p in cell.inputs:
+        pin = lc.child("pin", p)
+        for edge, attr in (("rise", "rise_capacitance"), ("fall", "fall_capacitance")):
+            ref = float(pin.attr(attr))
+            if not close(f.caps[p][edge], ref, TOL_CAP):
+                probs.append(f"{cell.short} {p} {attr}: {f.caps[p][edge]:.4g} vs {ref:.4g}")
+    return probs
+
+
+def leakage_problems(cell, f, lc, gmin):
+    ref = figures.mean(float(g.attr("value")) for g in lc.children("leakage_power"))
+    got = figures.mean(p for _, p in f.leakage[gmin])
+    return [] if close(got, ref, TOL_LEAK) else [f"{cell.short} leakage {got:.4g} vs {ref:.4g} nW"]
+
+
+def energy_reference(cell, lc, true_pin):
+    """Liberty energy of one output cycle of the event on `true_pin` at ENERGY_POINT (pJ)."""
+    slew, load = bench.POINTS[bench.ENERGY_POINT]
+    e = 0.0
+    for o in cell.outputs:
+        groups = [g for g in lc.child("pin", o).children("internal_power")
+                  if g.attr("related_pin") == true_pin]
+        assert len(groups) == 1, f"{cell.short}: {len(groups)} internal_power groups {true_pin}->{o}"
+        e += lib_value(groups[0], "rise_power", slew, load) + lib_value(groups[0], "fall_power", slew, load)
+    return e + len(cell.outputs) * load * VDD * VDD
+
+
+def energy_problems(cell, f, lc):
+    probs = []
+    for p, e in f.energy.items():
+        ref = energy_reference(cell, lc, p)
+        if not close(e, ref, TOL_ENERGY):
+            probs.append(f"{cell.short} energy of {p}: {e:.4g} vs {ref:.4g} pJ")
+    return probs
+
+
+def ours(run, lib, short):
+    cell = BY_SHORT[short]
+    return cell, run["figs"][cell.name], lib[cell.name]
+
+
+@pytest.mark.parametrize("short", [c.short for c in LOGIC])
+def test_our_timing_matches_the_liberty(run, lib, short):
+    cell, f, lc = ours(run, lib, short)
+    assert {p for p, _ in f.arcs} == set(cell.inputs) and {o for _, o in f.arcs} == set(cell.outputs)
+    assert timing_problems(cell, f, lc) == []
+
+
+@pytest.mark.parametrize("short", [c.short for c in LOGIC])
+def test_our_capacitance_leakage_energy_area_match_the_liberty(run, lib, short):
+    cell, f, lc = ours(run, lib, short)
+    assert cap_problems(cell, f, lc) == []
+    # like for like (ngspice's default gmin, as the Liberty bench) and the table's own figure
+    assert leakage_problems(cell, f, lc, bench.GMIN_DEFAULT) == []
+    assert leakage_problems(cell, f, lc, bench.GMIN_TABLE) == []
+    assert energy_problems(cell, f, lc) == []
+    assert abs(run["rows"][short].ours_area - float(lc.attr("area"))) < 1e-6
+
+
+def _scaled(f, factor, what):
+    g = copy.deepcopy(f)
+    if what == "timing":
+        for arc in g.arcs.values():
+            for pi in range(len(bench.POINTS)):
+                arc[pi] = {k: v * factor for k, v in arc[pi].items()}
+    elif what == "caps":
+        g.caps = {p: {e: v * factor for e, v in c.items()} for p, c in g.caps.items()}
+    elif what == "leakage":
+        g.leakage = {gm: [(s, v * factor) for s, v in rows] for gm, rows in g.leakage.items()}
+    elif what == "energy":
+        g.energy = {p: v * factor for p, v in g.energy.items()}
+    return g
+
+
+CHECKS = {
+    "timing": timing_problems,
+    "caps": cap_problems,
+    "leakage": lambda c, f, lc: leakage_problems(c, f, lc, bench.GMIN_DEFAULT),
+    "energy": energy_problems,
+}
+
+
+@pytest.mark.parametrize("short", [c.short for c in LOGIC])
+@pytest.mark.parametrize("what", sorted(CHECKS))
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_each_liberty_check_fails_on_x2_and_x_half(run, lib, short, what, factor):
+    cell, f, lc = ours(run, lib, short)
+    assert CHECKS[what](cell, _scaled(f, factor, what), lc), f"{what} x{factor} passed"
+
+
+def test_the_timing_check_fails_on_a_swapped_edge(run, lib):
+    """Rise read for fall: every arc whose Liberty rise and fall differ by more than twice the
+    tolerance must fail, and the library must hold such arcs for each kind."""
+    caught = {k: 0 for k in figures.KINDS}
+    for cell in LOGIC:
+        f, lc = run["figs"][cell.name], lib[cell.name]
+        for (p, o), arc in f.arcs.items():
+            t = libparse.timing(lc, o, p)
+            for pi, (slew, load) in enumerate(bench.POINTS):
+                for kind in figures.KINDS:
+                    a, b = lib_value(t, kind, slew, load), lib_value(t, SWAP[kind], slew, load)
+                    if abs(a - b) > 2 * TOL_TIME * max(a, b):
+                        g = copy.deepcopy(f)
+                        g.arcs[(p, o)][pi][kind] = arc[pi][SWAP[kind]]
+                        assert timing_problems(cell, g, lc), f"{cell.short} {p}->{o} {kind} swapped passed"
+                        caught[kind] += 1
+    assert all(caught.values()), f"no arc shows a swapped edge for some kind: {caught}"
+
+
+def test_the_worst_over_arcs_is_the_liberty_greatest_not_least(run, lib):
+    """The table's timing figure against the greatest Liberty value over the cell's arcs; the
+    least in its place must fail where the arcs differ."""
+    differ = 0
+    for cell in LOGIC:
+        f, lc = run["figs"][cell.name], lib[cell.name]
+        s = run["rows"][cell.short].ours
+        for pi, (slew, load) in enumerate(bench.POINTS):
+            for kind in figures.KINDS:
+                refs = [lib_value(libparse.timing(lc, o, p), kind, slew, load) for p, o in f.arcs]
+                assert close(s.timing[(pi, kind)], max(refs), TOL_TIME), (cell.short, pi, kind)
+                if max(refs) > (1 + 2 * TOL_TIME) * min(refs):
+                    differ += 1
+                    least = min(arc[pi][kind] for arc in f.arcs.values())
+                    assert not close(least, max(refs), TOL_TIME)
+    assert differ, "no cell has arcs that differ: min for max is not shown to fail"
+
+
+# --- (b) kit cells against the characterisation bench -------------------------------------------
+# The kit's own Liberty is no reference here: on this bench and these models its cells' rising
+# arcs come out 1.17-1.36x slower than it (reported in the table's last section), so a tolerance
+# that passes them would let a factor of 2 through. The kit figures are set instead against the
+# project's characterisation bench (zucas/char/bench.py: its own deck and its own measurements)
+# run on the same extracted netlists, at the comparison's points, which lie on its grid.
+KIT_CELLS = {      # ports in the order of the extracted .subckt line (checked by check_ports)
+    "sky130_fd_sc_hd__inv_1": Cell(
+        "inv_1", ("VPB", "VNB", "VGND", "VPWR", "A", "Y"), inputs=("A",), outputs=("Y",),
+        functions={"Y": "!A"}, full_name="sky130_fd_sc_hd__inv_1"),
+    "sky130_fd_sc_hd__and2_1": Cell(
+        "and2_1", ("VPWR", "VGND", "X", "B", "A", "VPB", "VNB"), inputs=("A", "B"),
+        outputs=("X",), functions={"X": "A & B"}, full_name="sky130_fd_sc_hd__and2_1"),
+}
+PAIR_INV = nearest.kit_name(nearest.KIT_INV)
+KIT_POWER = ("VPWR", "VGND", "VPB", "VNB")
+TOL_KIT, FLOOR_KIT_NS, TOL_KIT_CAP = 0.05, 0.002, 0.10
+
+
+def grid_points():
+    """The comparison's points as (slew index, load index) of the characterisation grid."""
+    pts = []
+    for slew, load in bench.POINTS:
+        assert slew in SLEWS_NS and load in LOADS_PF, f"({slew} ns, {load} pF) is off the grid"
+        pts.append((SLEWS_NS.index(slew), LOADS_PF.index(load)))
+    return pts
+
+
+def kit_labels():
+    """The kit sessions of the comparison: each nearest kit cell, and each DCVS cell's pair."""
+    out = []
+    for c in LOGIC:
+        kn = nearest.nearest(c.short)
+        out.append(kn)
+        if c.pairs:
+            out.append(f"{kn} + {PAIR_INV}")
+    return sorted(set(out))
+
+
+def kit_record(name):
+    assert name in KIT_CELLS, f"no characterisation record for {name}: add it to KIT_CELLS"
+    return KIT_CELLS[name]
+
+
+def extracted(run, name):
+    return run["work"] / "magic" / "kit" / name / "pex" / f"{name}.spice"
+
+
+def pair_record(name):
+    """The kit cell `name` driving the kit inverter, both outputs loaded, as one Cell."""
+    k = kit_record(name)
+    assert len(k.outputs) == 1, f"{name}: a pair needs one output"
+    out = k.outputs[0]
+    return Cell(f"{k.short}_pair", k.inputs + (out, f"{out}_N") + KIT_POWER, inputs=k.inputs,
+                outputs=(out, f"{out}_N"),
+                functions={out: k.functions[out], f"{out}_N": f"!({k.functions[out]})"},
+                full_name=f"zucas_check__{k.short}__with__inv_1")
+
+
+def pair_netlist(run, name, folder: Path) -> Path:
+    """A netlist whose subckt instantiates the extracted kit cell and kit inverter (included
+    from the comparison's own extraction, not copied)."""
+    k, inv, pair = kit_record(name), kit_record(PAIR_INV), pair_record(name)
+    files = [extracted(run, name), extracted(run, PAIR_INV)]
+    for rec, f in ((k, files[0]), (inv, files[1])):
+        check_ports(f.read_text(), rec)
+    out = k.outputs[0]
+    inv_net = {inv.inputs[0]: out, inv.outputs[0]: f"{out}_N"}
+    text = ["* check netlist of tests/test_compare.py: a kit cell driving the kit inverter"]
+    text += [f'.include "{f.resolve()}"' for f in files]
+    text += [".subckt " + " ".join((pair.name,) + pair.ports),
+             "Xk " + " ".join(k.ports) + f" {k.name}",
+             "Xi " + " ".join(inv_net.get(p, p) for p in inv.ports) + f" {inv.name}",
+             ".ends", ""]
+    folder.mkdir(parents=True, exist_ok=True)
+    p = folder / f"{pair.name}.spice"
+    p.write_text("\n".join(text))
+    return p
+
+
+def kit_job(run, label, folder: Path):
+    """(Cell, netlist, [extracted netlists it uses]) for one kit session of the comparison."""
+    if " + " in label:
+        name, inv = label.split(" + ")
+        assert inv == PAIR_INV, label
+        return pair_record(name), pair_netlist(run, name, folder), [extracted(run, name),
+                                                                    extracted(run, inv)]
+    return kit_record(label), extracted(run, label), [extracted(run, label)]
+
+
+def char_figures(raw, cell):
+    """({(pin, out): {"sense", point index: {kind: ns}}}, {pin: {"rise", "fall": pF}}) from a
+    characterisation session's raw measurements at grid_points()."""
+    V = raw.corner.vdd
+    arcs, caps = {}, {}
+
+    def get(m, key, where):
+        if key not in m:
+            raise AssertionError(f"{cell.name}: no measurement {key} at {where}")
+        return m[key]
+
+    grid = grid_points()
+    for e, ev in enumerate(charbench.events(cell)):
+        for pi, (si, li) in enumerate(grid):
+            where = f"event {e}, point {(si, li)}"
+            if (e, si, li) not in raw.points:
+                raise AssertionError(f"{cell.name}: no results at {where}")
+            m = raw.points[(e, si, li)]
+            for k in (1, 2):
+                for o, o1 in ev.outputs:
+                    up = o1 if k == 1 else not o1
+                    v_end = get(m, f"m_v_{o}_{k}".lower(), where)
+                    if abs(v_end - (V if up else 0.0)) > charbench.SETTLE_TOL * V:
+                        raise AssertionError(f"{cell.name}: {o} not settled ({v_end:.4f} V) at {where}")
+                for p, p1 in ev.pins:
+                    pr = p1 if k == 1 else not p1
+                    for o, o1 in ev.outputs:
+                        up = o1 if k == 1 else not o1
+                        arc = arcs.setdefault((p, o), {
+                            "sense": "positive_unate" if p1 == o1 else "negative_unate"})
+                        fig = arc.setdefault(pi, {})
+                        fig["cell_rise" if up else "cell_fall"] = get(m, f"m_d_{p}_{o}_{k}".lower(), where) * 1e9
+                        fig["rise_transition" if up else "fall_transition"] = \
+                            get(m, f"m_t_{o}_{k}".lower(), where) * 1e9
+                    if pi == bench.CAP_POINT:
+                        q = -get(m, f"m_q_{p}_{k}".lower(), where)
+                        caps.setdefault(p, {})["rise" if pr else "fall"] = (q if pr else -q) / V * 1e12
+    return arcs, caps
+
+
+@pytest.fixture(scope="module")
+def kitref(run, tmp_path_factory):
+    """label -> (Cell, raw session, char_figures) for every kit session of the comparison."""
+    need("ngspice")
+    tmp = tmp_path_factory.mktemp("kitchar")
+    jobs = {label: kit_job(run, label, tmp / cmpmain.folder(label)) for label in kit_labels()}
+    tt = char_corner(bench.CORNER)
+    with ThreadPoolExecutor(max_workers=cmpmain.MAX_JOBS) as ex:
+        futs = {label: ex.submit(charbench.characterise, cell, tt, netlist,
+                                 tmp / cmpmain.folder(label), points=grid_points())
+                for label, (cell, netlist, _) in jobs.items()}
+        raws = {label: f.result() for label, f in futs.items()}
+    return {label: {"cell": jobs[label][0], "uses": jobs[label][2], "raw": raws[label],
+                    "ref": char_figures(raws[label], jobs[label][0])} for label in jobs}
+
+
+def close_floor(value, ref, rel, floor):
+    return abs(value - ref) <= max(rel * abs(ref), floor)
+
+
+def kit_problems(label, f, ref):
+    """The comparison's figures `f` of one kit session against the characterisation bench's
+    `ref` (char_figures): every arc, point and kind within TOL_KIT (FLOOR_KIT_NS at least),
+    the same senses, input capacitance within TOL_KIT_CAP."""
+    arcs, caps = ref
+    probs = []
+    if set(f.arcs) != set(arcs):
+        probs.append(f"{label}: arcs {sorted(f.arcs)} vs characterisation {sorted(arcs)}")
+    for key in sorted(set(f.arcs) & set(arcs)):
+        a, r = f.arcs[key], arcs[key]
+        if a["sense"] != r["sense"]:
+            probs.append(f"{label} {key}: sense {a['sense']} vs characterisation {r['sense']}")
+        for pi in range(len(bench.POINTS)):
+            for kind in figures.KINDS:
+                if not close_floor(a[pi][kind], r[pi][kind], TOL_KIT, FLOOR_KIT_NS):
+                    probs.append(f"{label} {key} {kind} at {bench.POINTS[pi]}: {a[pi][kind]:.4g} vs "
+                                 f"characterisation {r[pi][kind]:.4g} ns")
+    if set(f.caps) != set(caps):
+        probs.append(f"{label}: capacitance pins {sorted(f.caps)} vs {sorted(caps)}")
+    for p in sorted(set(f.caps) & set(caps)):
+        for edge in ("rise", "fall"):
+            if not close(f.caps[p][edge], caps[p][edge], TOL_KIT_CAP):
+                probs.append(f"{label} {p} {edge} capacitance: {f.caps[p][edge]:.4g} vs "
+                             f"{caps[p][edge]:.4g} pF")
+    return probs
+
+
+def test_every_kit_session_has_a_characterisation_record():
+    for label in kit_labels():
+        for name in label.split(" + "):
+            kit_record(name)
+
+
+@pytest.mark.parametrize("label", kit_labels())
+def test_kit_sessions_used_the_netlists_the_check_simulates(run, kitref, label):
+    """The comparison's session and the check read the same extracted files."""
+    deck = (run["work"] / "spice" / cmpmain.folder(label) / "bench.sp").read_text()
+    inc = [Path(l.split(None, 1)[1].strip().strip('"')).resolve() for l in deck.splitlines()
+           if l.lower().startswith(".include")]
+    assert inc == [p.resolve() for p in kitref[label]["uses"]]
+
+
+@pytest.mark.parametrize("label", kit_labels())
+def test_kit_figures_match_the_characterisation_bench(run, kitref, label):
+    assert kit_problems(label, run["figs"][label], kitref[label]["ref"]) == []
+
+
+@pytest.mark.parametrize("label", kit_labels())
+@pytest.mark.parametrize("what", ["timing", "caps"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_the_kit_check_fails_on_x2_and_x_half(run, kitref, label, what, factor):
+    assert kit_problems(label, _scaled(run["figs"][label], factor, what), kitref[label]["ref"])
+
+
+def _as_ref(label, ref):
+    """Figures equal to the reference, to move one figure just past (or inside) a limit."""
+    g = figures.Figures(label, ())
+    g.arcs, g.caps = copy.deepcopy(ref[0]), copy.deepcopy(ref[1])
+    return g
+
+
+@pytest.mark.parametrize("label", kit_labels())
+def test_the_kit_check_fails_just_past_its_limits(kitref, label):
+    ref = kitref[label]["ref"]
+    assert kit_problems(label, _as_ref(label, ref), ref) == []
+    key = sorted(ref[0])[0]
+    for pi in range(len(bench.POINTS)):
+        for kind in figures.KINDS:
+            r = ref[0][key][pi][kind]
+            lim = max(TOL_KIT * r, FLOOR_KIT_NS)
+            for side in (1, -1):
+                for k, fails in ((1.01, True), (0.99, False)):
+                    g = _as_ref(label, ref)
+                    g.arcs[key][pi][kind] = r + side * k * lim
+                    assert bool(kit_problems(label, g, ref)) == fails, (key, pi, kind, side, k)
+    p = sorted(ref[1])[0]
+    for edge in ("rise", "fall"):
+        r = ref[1][p][edge]
+        for side in (1, -1):
+            for k, fails in ((1.01, True), (0.99, False)):
+                g = _as_ref(label, ref)
+                g.caps[p][edge] = r + side * k * TOL_KIT_CAP * r
+                assert bool(kit_problems(label, g, ref)) == fails, (p, edge, side, k)
+
+
+def test_the_kit_check_floor_is_2_ps():
+    assert close_floor(0.020 + 0.0019, 0.020, TOL_KIT, FLOOR_KIT_NS)
+    assert close_floor(0.020 - 0.0019, 0.020, TOL_KIT, FLOOR_KIT_NS)
+    assert not close_floor(0.020 + 0.0021, 0.020, TOL_KIT, FLOOR_KIT_NS)
+    assert not close_floor(0.020 - 0.0021, 0.020, TOL_KIT, FLOOR_KIT_NS)
+    assert not close_floor(0.400 * 1.051, 0.400, TOL_KIT, FLOOR_KIT_NS)
+
+
+def test_the_kit_check_fails_on_a_swapped_edge(run, kitref):
+    """Rise read for fall: every arc and point whose rise and fall differ by more than twice the
+    tolerance must fail, and such arcs must exist for each kind."""
+    caught = {k: 0 for k in figures.KINDS}
+    for label in kit_labels():
+        f, ref = run["figs"][label], kitref[label]["ref"]
+        for key, r in ref[0].items():
+            for pi in range(len(bench.POINTS)):
+                for kind in figures.KINDS:
+                    a, b = r[pi][kind], r[pi][SWAP[kind]]
+                    if abs(a - b) > 2 * TOL_KIT * max(a, b):
+                        g = copy.deepcopy(f)
+                        g.arcs[key][pi][kind] = f.arcs[key][pi][SWAP[kind]]
+                        assert kit_problems(label, g, ref), f"{label} {key} {kind} swapped passed"
+                        caught[kind] += 1
+    assert all(caught.values()), f"no kit arc shows a swapped edge for some kind: {caught}"
+
+
+def test_the_kit_check_fails_on_a_swapped_sense(run, kitref):
+    for label in kit_labels():
+        f, ref = run["figs"][label], kitref[label]["ref"]
+        for key in f.arcs:
+            g = copy.deepcopy(f)
+            g.arcs[key]["sense"] = {"positive_unate": "negative_unate",
+                                    "negative_unate": "positive_unate"}[f.arcs[key]["sense"]]
+            assert kit_problems(label, g, ref), f"{label} {key} swapped sense passed"
+
+
+def test_the_kit_worst_over_arcs_is_the_greatest_not_least(run, kitref):
+    """The table's kit figure (worst over arcs) against the greatest characterisation value
+    over the arcs; the least in its place must fail where the arcs differ."""
+    differ = 0
+    for label in kit_labels():
+        f, arcs = run["figs"][label], kitref[label]["ref"][0]
+        s = figures.summary(f, VDD)
+        for pi in range(len(bench.POINTS)):
+            for kind in figures.KINDS:
+                refs = [a[pi][kind] for a in arcs.values()]
+                assert close_floor(s.timing[(pi, kind)], max(refs), TOL_KIT, FLOOR_KIT_NS), \
+                    (label, pi, kind)
+                if max(refs) > (1 + 2 * TOL_KIT) * min(refs):
+                    differ += 1
+                    least = min(a[pi][kind] for a in f.arcs.values())
+                    assert not close_floor(least, max(refs), TOL_KIT, FLOOR_KIT_NS)
+    assert differ, "no kit session has arcs that differ: min for max is not shown to fail"
+
+
+@pytest.mark.parametrize("damage", ["arc", "cap_pin", "kind"])
+def test_the_kit_check_fails_on_missing_figures(run, kitref, damage):
+    label = kit_labels()[0]
+    g = copy.deepcopy(run["figs"][label])
+    key = sorted(g.arcs)[0]
+    if damage == "arc":
+        del g.arcs[key]
+        assert kit_problems(label, g, kitref[label]["ref"])
+    elif damage == "cap_pin":
+        del g.caps[sorted(g.caps)[0]]
+        assert kit_problems(label, g, kitref[label]["ref"])
+    else:
+        del g.arcs[key][0]["cell_rise"]
+        with pytest.raises(KeyError):
+            kit_problems(label, g, kitref[label]["ref"])
+
+
+@pytest.mark.parametrize("damage", ["measurement", "point", "unsettled"])
+def test_garbled_characterisation_results_fail(kitref, damage):
+    label = kit_labels()[0]
+    raw = copy.deepcopy(kitref[label]["raw"])
+    cell = kitref[label]["cell"]
+    key = sorted(raw.points)[0]
+    if damage == "measurement":
+        del raw.points[key][sorted(k for k in raw.points[key] if k.startswith("m_d_"))[0]]
+    elif damage == "point":
+        del raw.points[key]
+    else:
+        k = sorted(k for k in raw.points[key] if k.startswith("m_v_"))[0]
+        raw.points[key][k] = 0.5 * raw.corner.vdd
+    with pytest.raises(AssertionError):
+        char_figures(raw, cell)
+
+
+def test_a_kit_record_unlike_the_extracted_netlist_fails(run, tmp_path):
+    """Ports out of the extracted order, or a missing netlist: the characterisation refuses."""
+    name = kit_labels()[0].split(" + ")[0]
+    rec = kit_record(name)
+    wrong = Cell(rec.short, tuple(reversed(rec.ports)), inputs=rec.inputs, outputs=rec.outputs,
+                 functions=dict(rec.functions), full_name=rec.name)
+    tt = char_corner(bench.CORNER)
+    with pytest.raises(NetlistError, match="differ"):
+        charbench.characterise(wrong, tt, extracted(run, name), tmp_path / "w", points=grid_points())
+    with pytest.raises(FileNotFoundError):
+        charbench.characterise(rec, tt, tmp_path / "none.spice", tmp_path / "m", points=grid_points())
+
+
+# --- the kit's own Liberty: reported, not gated ------------------------------------------------
+def test_the_kit_liberty_section_is_in_the_table(run):
+    """The section is there, with every arc and kind of every nearest kit cell, each with the
+    extracted and the un-extracted bench figure and the kit's Liberty value."""
+    text = run["out"].read_text()
+    head = "## The kit cells against the kit's own Liberty (reported, not gated)"
+    assert text.count(head) == 1
+    sec = text.split(head, 1)[1]
+    assert "kit cells' rising delays (cell_rise) are " in sec
+    assert "From the kit's un-extracted netlist the rising delays are " in sec
+    for n in sorted({nearest.nearest(c.short) for c in LOGIC}):
+        for (p, o) in run["figs"][n].arcs:
+            for kind in figures.KINDS:
+                rows = [l for l in sec.splitlines() if l.startswith(f"| {n} | {p} -> {o} | {kind} |")]
+                assert len(rows) == 1, (n, p, o, kind)
+                assert len([c for c in rows[0].split("|")[1:-1]]) == 8
+        assert n + dut.UNEXTRACTED in run["figs"]
+
+
+def test_no_kit_liberty_rows_fails():
+    with pytest.raises(CompareError, match="no kit Liberty rows"):
+        table.liberty_section([])
+
+
+def test_a_missing_kit_spice_netlist_fails(tmp_path, monkeypatch):
+    real = kitfiles.gds().parents[3]          # $PDK_ROOT/sky130A
+    ref = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    ref.mkdir(parents=True)
+    for d in ("lib", "lef", "gds"):
+        (ref / d).symlink_to(real / "libs.ref" / "sky130_fd_sc_hd" / d)
+    (tmp_path / "sky130A" / "libs.tech").symlink_to(real / "libs.tech")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CompareError, match="missing kit SPICE netlist"):
+        kitfiles.spice()
+    with pytest.raises(CompareError, match="missing kit SPICE netlist"):
+        cmpmain.compare(tmp_path / "t.md", tmp_path / "w", GDS, MAG, log=lambda *_: None)
+    assert not (tmp_path / "t.md").exists()
+
+
+def test_bilinear_interpolation():
+    i1, i2 = [0.0, 1.0, 3.0], [0.0, 2.0]
+    rows = [["0", "2"], ["1", "3"], ["5", "9"]]
+    assert kitlib.bilinear(i1, i2, rows, 0.5, 1.0) == pytest.approx(1.5)
+    assert kitlib.bilinear(i1, i2, rows, 2.0, 2.0) == pytest.approx(6.0)
+    assert kitlib.bilinear(i1, i2, rows, 3.0, 0.0) == pytest.approx(5.0)
+    with pytest.raises(CompareError):
+        kitlib.bilinear(i1, i2, rows, 3.5, 1.0)
+
+
+def test_measurements_on_a_known_waveform():
+    from zucas.compare import measure
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    v = [0.0, 0.0, 1.0, 1.0, 0.0]
+    assert measure.crossing(t, v, 0.5, True, 0.0) == pytest.approx(1.5)
+    assert measure.crossing(t, v, 0.2, False, 0.0) == pytest.approx(3.8)
+    with pytest.raises(CompareError):
+        measure.crossing(t, v, 0.5, True, 2.0)
+    assert measure.integral(t, v, 1.0, 3.0) == pytest.approx(1.5)
+    assert measure.integral(t, v, 0.5, 1.5) == pytest.approx(0.125)
+    assert measure.value_at(t, v, 3.5) == pytest.approx(0.5)
+    with pytest.raises(CompareError):
+        measure.value_at(t, v, 4.5)
+
+
+# --- (c) worst values ----------------------------------------------------------------------------
+def test_worst_is_the_greatest_both_orders():
+    assert figures.worst([1.0, 2.0]) == 2.0
+    assert figures.worst([2.0, 1.0]) == 2.0
+    with pytest.raises(ValueError):
+        figures.worst([])
+
+
+def _fig(arcs_in_order):
+    f = figures.Figures("t", ("X", "X_N"))
+    for key, rise in arcs_in_order:
+        f.arcs[key] = {"sense": "positive_unate",
+                       **{pi: {"cell_rise": rise, "cell_fall": 10 - rise, "rise_transition": rise,
+                               "fall_transition": 10 - rise} for pi in range(len(bench.POINTS))}}
+    f.energy = {"A": 1.0}
+    f.leakage = {bench.GMIN_TABLE: [("A", 1.0)]}
+    return f
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_worst_output_both_orders(order):
+    arcs = [(("A", "X"), 1.0), (("A", "X_N"), 3.0)][::order]
+    s = figures.summary(_fig(arcs), VDD)
+    for pi in range(len(bench.POINTS)):
+        assert s.timing[(pi, "cell_rise")] == 3.0
+        assert s.timing[(pi, "cell_fall")] == 9.0
+        assert table.worst_delay(s, pi) == 9.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_delay_of_rise_and_fall_both_orders(order):
+    s = figures.summary(_fig([(("A", "X"), 6.0)]), VDD)
+    a, b = (s.timing[(0, "cell_rise")], s.timing[(0, "cell_fall")])[::order]
+    assert table.worst_delay(s, 0) == max(a, b) == 6.0
+
+
+# --- (d) missing and garbled inputs ------------------------------------------------------------
+def test_a_missing_kit_gds_fails(tmp_path, monkeypatch):
+    """A kit whose every other file is there (links to the real ones) but the GDS."""
+    real = kitfiles.gds().parents[3]          # $PDK_ROOT/sky130A
+    fake = tmp_path / "sky130A"
+    ref = fake / "libs.ref" / "sky130_fd_sc_hd"
+    (ref / "gds").mkdir(parents=True)
+    for d in ("lib", "lef"):
+        (ref / d).symlink_to(real / "libs.ref" / "sky130_fd_sc_hd" / d)
+    (fake / "libs.tech").symlink_to(real / "libs.tech")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CompareError, match="missing kit GDS"):
+        kitfiles.gds()
+    with pytest.raises(CompareError, match="missing kit GDS"):
+        cmpmain.compare(tmp_path / "t.md", tmp_path / "w", GDS, MAG, log=lambda *_: None)
+    assert not (tmp_path / "t.md").exists()
+
+
+def test_a_wrong_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(CompareError):
+        kitfiles.gds()
+
+
+def test_a_missing_gds_file_fails(tmp_path):
+    with pytest.raises(CompareError, match="missing GDS"):
+        extract.extract([tmp_path / "none.gds"], ["zucas12t__inv_1"], tmp_path / "run")
+
+
+def test_a_cell_missing_from_the_kit_gds_fails(tmp_path):
+    need("magic")
+    with pytest.raises(CompareError, match="no cell sky130_fd_sc_hd__nocell_1"):
+        extract.extract([kitfiles.gds()], ["sky130_fd_sc_hd__nocell_1"], tmp_path / "run")
+
+
+def test_a_cell_missing_from_the_kit_liberty_or_the_table_fails():
+    with pytest.raises(CompareError, match="no cell"):
+        kitlib.read_cell("sky130_fd_sc_hd__nocell_1")
+    with pytest.raises(CompareError, match="no nearest kit cell"):
+        nearest.nearest("nocell_1")
+    with pytest.raises(CompareError):
+        cmpmain.compare("unused.md", "unused", GDS, MAG, shorts=["nocell_1"], log=lambda *_: None)
+
+
+def test_our_gds_missing_or_stale_fails(tmp_path):
+    cell = BY_SHORT["inv_1"]
+    with pytest.raises(CompareError, match="missing"):
+        cmpmain.our_gds(tmp_path, MAG, cell)
+    mag = tmp_path / "mag"
+    mag.mkdir()
+    g = tmp_path / f"{cell.name}.gds"
+    g.write_bytes(b"x")
+    m = mag / f"{cell.name}.mag"
+    m.write_text("x")
+    import os
+    st = g.stat()
+    os.utime(m, (st.st_atime + 10, st.st_mtime + 10))
+    with pytest.raises(CompareError, match="older"):
+        cmpmain.our_gds(tmp_path, mag, cell)
+
+
+def test_every_logic_cell_has_a_nearest_kit_cell():
+    for c in LOGIC:
+        assert nearest.nearest(c.short).startswith("sky130_fd_sc_hd__")
+
+
+def test_the_extraction_block_is_the_views_scripts(tmp_path):
+    block = extract.pex_block()
+    for cmd in ("extract do resistance", "extresist all", "ext2spice extresist on", "ext2spice -o"):
+        assert cmd in block
+    bad = tmp_path / "views.tcl"
+    bad.write_text("\n".join(l for l in extract.views.SCRIPT.read_text().splitlines()
+                             if not l.startswith("# 3.")))
+    with pytest.raises(CompareError):
+        extract.pex_block(bad)
+
+
+def _session_copy(run, tmp_path, label):
+    src = run["work"] / "spice" / label
+    dst = tmp_path / "s"
+    shutil.copytree(src, dst)
+    return dst, (dst / "bench.log").read_text()
+
+
+def _dut(run):
+    cell = BY_SHORT["dcvs_and2_1"]
+    nets = run["work"] / "magic" / "ours" / cell.name / "pex" / f"{cell.name}.spice"
+    return dut.ours(cell, nets)
+
+
+def test_an_intact_session_reads_back(run, tmp_path):
+    d = _dut(run)
+    folder, log = _session_copy(run, tmp_path, d.label)
+    s = bench.collect(d, folder, log)
+    assert figures.figures(s).arcs == run["figs"][d.label].arcs
+
+
+@pytest.mark.parametrize("damage", ["number", "columns", "header", "file", "leak_value", "leak_line",
+                                    "tran_line"])
+def test_garbled_ngspice_output_fails(run, tmp_path, damage):
+    d = _dut(run)
+    folder, log = _session_copy(run, tmp_path, d.label)
+    w = folder / bench.wave_file(0, 1)
+    lines = w.read_text().splitlines()
+    if damage == "number":
+        f = lines[50].split()
+        f[2] = "1.2.3e-9"
+        lines[50] = " ".join(f)
+        w.write_text("\n".join(lines))
+    elif damage == "columns":
+        lines[50] = " ".join(lines[50].split()[:-1])
+        w.write_text("\n".join(lines))
+    elif damage == "header":
+        w.write_text("\n".join(lines[1:]))
+    elif damage == "file":
+        w.unlink()
+    elif damage == "leak_value":
+        log = log.replace("ip=", "ip=nan", 1)
+    elif damage == "leak_line":
+        log = "\n".join(l for i, l in enumerate(log.splitlines())
+                        if not (l.startswith("ZCMP_LEAK") and "s=1" in l))
+    elif damage == "tran_line":
+        log = log.replace("ZCMP_TRAN e=1 p=0", "")
+    with pytest.raises(CompareError):
+        bench.collect(d, folder, log)
+
+
+def test_an_unsettled_output_fails(run):
+    """An output that has not reached its rail by the window's end is refused."""
+    d = _dut(run)
+    folder = run["work"] / "spice" / d.label
+    s = bench.collect(d, folder, (folder / "bench.log").read_text())
+    w = s.waves[(0, 1)]
+    key = f"v({dut.net('X')})"
+    w[key] = w[key] * 0.9
+    with pytest.raises(CompareError, match="not settled|starts at"):
+        figures.figures(s)
+
+
+# --- any cell of the list -----------------------------------------------------------------------
+def test_a_dcvs_xor2_runs_on_the_bench_and_fills_a_row(tmp_path):
+    """The cells that come next (dcvs_xor2_1 first) take the same path: a DCVS XOR tree of the
+    synthesiser's cases (source netlist), its nearest kit cell and the kit pair's wiring."""
+    need("ngspice")
+    from zucas.cells import Cell
+    cell = Cell("dcvs_xor2_1", ("A", "A_N", "B", "B_N", "X", "X_N", "VPWR", "VGND", "VPB", "VNB"),
+                inputs=("A", "A_N", "B", "B_N"), outputs=("X", "X_N"),
+                functions={"X": "A ^ B", "X_N": "!(A ^ B)"}, pairs=(("A", "A_N"), ("B", "B_N")),
+                full_name="case_xor2_shared")
+    d = dut.ours(cell, ROOT / "tests" / "cases" / "synth" / "case_xor2_shared.spice")
+    evs = bench.events(d)
+    assert [e.held for e in evs] == [{"B": 0, "B_N": 1}, {"A": 0, "A_N": 1}]
+    assert len(bench.states(d)) == 4
+    f = figures.figures(bench.run(d, tmp_path / "xor2"))
+    assert {a["sense"] for a in f.arcs.values()} == {"positive_unate", "negative_unate"}
+    s = figures.summary(f, VDD)
+    assert all(v > 0 for v in s.timing.values()) and s.energy_pj > s.load_cv2_pj
+    kc = kitlib.read_cell(nearest.nearest(cell.short))
+    assert kc.name == "sky130_fd_sc_hd__xor2_1"
+    assert cmpmain.pin_map(cell, kc) == {"A": "A", "A_N": "A", "B": "B", "B_N": "B"}
+
+
+# --- the table -------------------------------------------------------------------------------
+def test_the_table_names_commit_command_and_every_cell(run):
+    text = run["out"].read_text()
+    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True, check=True).stdout.strip()
+    assert f"Made at commit {head}" in text
+    assert "`pytest tests/test_compare.py`" in text
+    for c in LOGIC:
+        assert f"## {c.short} against {nearest.nearest(c.short)}" in text
+        if c.pairs:
+            assert f"{nearest.nearest(c.short)} + sky130_fd_sc_hd__inv_1" in text
+
+
+def test_commit_says_uncommitted_changes_except_the_table(monkeypatch):
+    def fake(status):
+        def _git(args, root):
+            return "abc1234\n" if args[0] == "rev-parse" else status
+        return _git
+    monkeypatch.setattr(provenance, "_git", fake(""))
+    assert provenance.commit() == "abc1234"
+    monkeypatch.setattr(provenance, "_git", fake(" M docs/kit_comparison.md\n"))
+    assert provenance.commit(ignore=["docs/kit_comparison.md"]) == "abc1234"
+    monkeypatch.setattr(provenance, "_git", fake(" M docs/kit_comparison.md\n M zucas/tech.py\n"))
+    assert provenance.commit(ignore=["docs/kit_comparison.md"]) == "abc1234 + uncommitted changes"

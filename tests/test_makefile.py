@@ -1,0 +1,81 @@
+"""The Makefile (issue 6, part 5): `make help` lists every target, and the order of the steps
+holds under `make -j`: `views` after `mag` and `verilog` after `lib` whenever both are made in
+one run, while `make test` (and `make views` alone) reads the committed library/mag."""
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def database(*goals):
+    """Make's rule database for the goals (`make -pn`): target -> prerequisite line."""
+    r = subprocess.run(["make", "-pn", *goals], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr[-2000:]
+    rules = {}
+    for line in r.stdout.splitlines():
+        m = re.match(r"^([a-z]+):(?!=)(.*)$", line)
+        if m:
+            rules[m.group(1)] = m.group(2).split()
+    return rules
+
+
+def order_only(rules, target):
+    pre = rules[target]
+    return pre[pre.index("|") + 1:] if "|" in pre else []
+
+
+def phony_targets():
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    m = re.search(r"^\.PHONY:(.*)$", text, re.M)
+    return m.group(1).split()
+
+
+@pytest.mark.parametrize("goals", [("library",), ("mag", "views"), ("mag", "views", "lef")])
+def test_views_wait_for_mag(goals):
+    assert "mag" in order_only(database(*goals), "views")
+
+
+@pytest.mark.parametrize("goals", [("library",), ("lib", "verilog")])
+def test_verilog_waits_for_lib(goals):
+    assert "lib" in order_only(database(*goals), "verilog")
+
+
+@pytest.mark.parametrize("goals", [("test",), ("views",), ("block",)])
+def test_views_alone_reads_the_committed_mag(goals):
+    rules = database(*goals)
+    assert "mag" not in rules["views"], rules["views"]
+
+
+def test_liberty_views_lef_follow_views():
+    rules = database("library")
+    for t in ("lef", "lib"):
+        assert "views" in rules[t], (t, rules[t])
+
+
+def test_library_builds_three_corners():
+    text = (ROOT / "Makefile").read_text()
+    m = re.search(r"^CORNERS\s*:=\s*(.*)$", text, re.M)
+    assert m and m.group(1).split() == ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+
+
+def test_help_lists_every_target():
+    r = subprocess.run(["make", "-s", "help"], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    listed = {l.split()[1] for l in r.stdout.splitlines() if l.strip().startswith("make ")}
+    assert listed == set(phony_targets()), set(phony_targets()) ^ listed
+
+
+def test_database_reader_sees_a_missing_order(tmp_path):
+    """The reader on a Makefile without the order-only prerequisite: views has no mag."""
+    mk = tmp_path / "Makefile"
+    mk.write_text(".PHONY: mag views library\nmag:\n\ttrue\nviews:\n\ttrue\nlibrary: mag views\n")
+    r = subprocess.run(["make", "-pn", "-f", str(mk), "library"], capture_output=True, text=True)
+    rules = {}
+    for line in r.stdout.splitlines():
+        m = re.match(r"^([a-z]+):(?!=)(.*)$", line)
+        if m:
+            rules[m.group(1)] = m.group(2).split()
+    assert order_only(rules, "views") == []

@@ -1,0 +1,1 @@
+"""Zucas sizing (the specification, section 4)."""

@@ -13,12 +13,33 @@ make test      # runs every test and sign-off gate
 ```
 
 Both set up what they need on a fresh machine: a virtual environment in `build/venv` (made with
-`python3 -m venv --system-site-packages`) with the packages of `requirements.txt` (pytest,
-networkx, numpy) from PyPI. The EDA tools (Magic, netgen, KLayout, ngspice, OpenROAD, OpenSTA,
-Icarus Verilog) and the sky130A kit under `$PDK_ROOT` come with the machine; `.ci/run` checks
-that each is there and fails with the missing tool's name if one is not.
+`python3 -m venv --system-site-packages`, Python 3.11) with the packages of `requirements.txt`
+(pytest, networkx, numpy, matplotlib, and `klayout==0.30.8`, the Python module of the machine's
+KLayout release, pinned so that the venv holds its own copy) from PyPI. Magic, netgen, KLayout, ngspice,
+OpenROAD and OpenSTA, the sky130A kit under `$PDK_ROOT` and the flow under `$FLOW_HOME` come
+with the machine. Icarus Verilog, make, patch and git are Debian packages; where the machine has
+its own build of one ahead of Debian's on PATH, PATH takes the machine's (on the machine CI was
+set up on: Icarus Verilog 13, ahead of Debian's 12).
 
-CI runs `bash .ci/run`: it checks the tools, prints `UNMET.md`, then runs `make test`.
+CI runs `bash .ci/run` (as root, on a fresh clone). In order, it
+1. runs `apt-get update`, then `apt-get install -y --no-install-recommends --no-upgrade iverilog
+   make patch git` (a package already installed is left as it is; the run fails before
+   installing if apt would remove a package, and fails after if apt changed the file that PATH
+   finds for any tool);
+2. checks that `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `sta`, `iverilog`, `vvp`,
+   `python3`, `make`, `patch` and `git` are on PATH, that `python3` is 3.11 with its `venv`
+   module, and that the kit and flow files the project reads are there (Magic's magicrc and
+   tech file, netgen's setup, the KLayout deck, the combined ngspice model library, the three
+   openrcx rule files, the `sky130_fd_sc_hd` tech LEF and GDS, `$FLOW_HOME/util/def2stream.py`
+   and the flow's `sky130hd.lyt`), and fails naming each one missing;
+3. prints `UNMET.md`;
+4. runs `make setup` and fails unless `build/venv` imports its own `klayout` module;
+5. runs `make library` and fails if it fails or if any committed view under `library/` changes;
+6. runs `make test`, prints the reports, and fails unless it exits 0 and pytest reports passed
+   tests.
+
+`tests/test_ci.py` calls the checks of `.ci/run` (its functions; sourcing it runs nothing) with
+stub tools and a stub `apt-get` in temp dirs.
 
 ## What is built
 
@@ -26,7 +47,7 @@ CI runs `bash .ci/run`: it checks the tools, prints `UNMET.md`, then runs `make 
 |---|---|---|
 | `zucas12t__inv_1` | static inverter, Y = !A | mag, LEF, CDL, Verilog, Liberty (tt) |
 | `zucas12t__dcvs_and2_1` | DCVS AND2: X = A & B, X_N = !(A & B), inputs A/A_N, B/B_N | mag, LEF, CDL, Verilog, Liberty (tt) |
-| `zucas12t__tap_1` | well and substrate tap (ties the nwell to VPWR, the substrate to VGND) | mag, LEF, CDL, Liberty (tt) |
+| `zucas12t__tap_1` | well and substrate tap (ties the nwell to VPWR, the substrate to VGND) | mag, LEF, CDL, Verilog (a module with the two power pins and no logic), Liberty (tt) |
 
 Everything the specification asks for and that is not built or not met is on `UNMET.md`.
 
@@ -58,8 +79,22 @@ Everything the specification asks for and that is not built or not met is on `UN
 
 ## Template (the specification, section 3)
 
-The thesis's pitch equation P = S + 2(E + C/2), recomputed from the kit's rules
-(`zucas/tech.py`, checked against the kit's KLayout deck by `tests/test_tech.py`):
+The rule values the template uses are in `zucas/tech.py` (`RULES`). `tests/test_tech.py`
+compares every one with the kit, and each comparison fails on the value moved by one grid step
+(0.005 µm) either way:
+- with the kit's KLayout deck (the value its check's message states, and the number in the check
+  where that is on the same line): difftap.1, difftap.3, poly.1a, poly.2, licon.2, li.1, li.3,
+  li.5, ct.2, m1.1, m1.2, m1.5, via.2, m2.1, m2.2, m2.4, m2.5, nwell.1, nwell.2a, nsdm.1, nsdm.2,
+  psdm.1, psdm.2; and under the deck's other names for ct.1 (ct.1_a, ct.1_b), m1.4 (791_m1.4),
+  via.1a (via.1a_a, via.1a_b) and licon.1 (licon.3);
+- with Magic's tech file (`libs.tech/magic/sky130A.tech`) for those the deck does not hold:
+  difftap.8, difftap.9, poly.4, poly.7, poly.8, licon.1 (as well), licon.5a, licon.5c, licon.8,
+  licon.8a, licon.11, licon.14, licon.9 (Magic's "licon.9 + psdm.5a", 0.235 µm), LU.2 and LU.3
+  (15 µm, from the rules' messages), and `sdm.enc`, 0.125 µm, the distance by which Magic's GDS
+  output grows diffusion and taps to draw nsdm and psdm.
+
+The same test checks the template's numbers below against these rules. The thesis's pitch
+equation P = S + 2(E + C/2), recomputed from them:
 
 | pitch | S | E | C | P | thesis, table 1 |
 |---|---|---|---|---|---|
@@ -80,7 +115,7 @@ a 0.46 µm site. The library's numbers:
 | n diffusion | y from 0.235 (or 0.275) to at most 1.16 µm (W_N ≤ 0.925 µm unfolded) |
 | p diffusion | y from at least 1.755 to 4.565 (or 4.525) µm (W_P ≤ 2.81 µm unfolded) |
 | nwell edge | y = 1.54 µm, every cell (the tap cell's nwell reaches 0.19 µm past its sides) |
-| implants | nsdm below, psdm above y = 1.55 µm (logic cells) and y = 1.13 µm (tap cell), full width |
+| implants | full width; logic cells: nsdm below, psdm above y = 1.55 µm; the tap cell the other way round: psdm (over its p tap) below, nsdm (over its n tap) above y = 1.13 µm |
 | pins | li1 covering at least two crossings of the routing tracks (x = 0.23 + 0.46 k, y = 0.20 + 0.40 j), no in-cell met1 over those crossings; LEF pins on li1 |
 | poly contacts | horizontal pads, 0.33 × 0.27 µm of poly around one licon; neighbouring pads at any track |
 | tap spacing | every diffusion point within 15 µm of a tap (kit rule LU.2/LU.3): taps at most 30 µm apart |
