@@ -1,6 +1,9 @@
 """Unit tests of the synthesiser's stages (parse, merge, fold, Euler, place, route, write)."""
 import os
 
+import re
+from pathlib import Path
+
 import pytest
 
 from zucas import tech
@@ -241,10 +244,29 @@ def test_writer_is_byte_stable():
 
 @pytest.mark.parametrize("short", ["inv_1", "dcvs_and2_1"])
 def test_every_diffusion_node_has_two_contacts(short):
-    # layout practice of the specification, section 3.3
+    # layout practice of the specification, section 3.3: the placement the library cell is
+    # built from has two licons on every diffusion contact
     nl, rows = build.stages(short)
-    pl = next(build.placements(rows, bool(BY_SHORT[short].pairs)))
+    cell = BY_SHORT[short]
+    pl, _ = build.route_first(cell, rows)
     assert pl.contacts and all(len(c.cuts) >= 2 for c in pl.contacts)
+    assert build.one_licon_contacts(pl) == []
+
+
+def test_a_trail_whose_edge_leaves_one_licon_is_refused(tmp_path):
+    """dcvs_and2_1 with its X tree at 1.28 um (two 0.64 um fingers) beside the X_N tree's
+    0.925 um fingers in one trail: the trail's edge sits at the row limit, where a 0.64 um
+    finger's contacts take one licon. Each width alone would take two; the synthesiser
+    refuses the cell with a message instead of drawing one licon."""
+    src = (Path(build.CELLS_DIR) / "dcvs_and2_1.spice").read_text()
+    bad = re.sub(r"(XN[AB]N .*? w=)[0-9.]+", r"\g<1>1.28", src)
+    bad = re.sub(r"(XN[AB] .*? w=)[0-9.]+", r"\g<1>1.85", bad)
+    assert bad.count("w=1.28") == 2 and bad.count("w=1.85") == 2
+    (tmp_path / "dcvs_and2_1.spice").write_text(bad)
+    with pytest.raises(build.SynthesisError, match="one licon"):
+        build.mag_text("dcvs_and2_1", str(tmp_path))
+    one = s5_place.licon_stack(*s5_place.diff_span("n", 0.64))
+    assert len(one) == 2, "alone, a 0.64 um finger takes two licons"
 
 
 def test_a_narrow_device_gets_one_contact_and_is_seen():

@@ -56,14 +56,14 @@ library ("zucas12t__ff_n40C_1v95") {
     }
     cell ("zucas12t__inv_1") {
         area : 6.624;
-        cell_leakage_power : 0.268918;
+        cell_leakage_power : 0.2680915;
         leakage_power () {
             when : "!A";
-            value : 0.003820491;
+            value : 0.003820777;
         }
         leakage_power () {
             when : "A";
-            value : 0.268918;
+            value : 0.2680915;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -87,16 +87,16 @@ library ("zucas12t__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.005169974;
-            rise_capacitance : 0.00517241;
-            fall_capacitance : 0.005167538;
+            capacitance : 0.005175103;
+            rise_capacitance : 0.005177538;
+            fall_capacitance : 0.005172667;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("Y") {
             direction : output;
             function : "!A";
-            max_capacitance : 0.3154545;
+            max_capacitance : 0.3148415;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -107,45 +107,45 @@ library ("zucas12t__ff_n40C_1v95") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.146137, 0.244469, 0.441171, 0.834679, 1.62176, 3.19516", \
-                        "0.18292, 0.280501, 0.476673, 0.870052, 1.65674, 3.2307", \
-                        "0.246688, 0.354465, 0.549205, 0.941305, 1.72736, 3.30129", \
-                        "0.329865, 0.480574, 0.697626, 1.08659, 1.8706, 3.44317", \
-                        "0.436961, 0.644509, 0.948306, 1.38389, 2.16137, 3.72936", \
-                        "0.582415, 0.855862, 1.27372, 1.88365, 2.75637, 4.31101");
+                        "0.146471, 0.24509, 0.442388, 0.837039, 1.62627, 3.2046", \
+                        "0.183252, 0.28113, 0.477896, 0.872436, 1.66148, 3.23995", \
+                        "0.247161, 0.355096, 0.550425, 0.943707, 1.73239, 3.31071", \
+                        "0.33064, 0.481498, 0.698867, 1.089, 1.87536, 3.4526", \
+                        "0.438313, 0.646036, 0.950129, 1.38635, 2.16614, 3.73882", \
+                        "0.584937, 0.858542, 1.27675, 1.88731, 2.76128, 4.32051");
                 }
                 cell_fall ("zucas_delay_6x6") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.138332, 0.231991, 0.418637, 0.792227, 1.54001, 3.03603", \
-                        "0.171933, 0.265362, 0.452199, 0.825357, 1.57156, 3.06726", \
-                        "0.224538, 0.333203, 0.519435, 0.892698, 1.63875, 3.13078", \
-                        "0.283127, 0.436041, 0.655625, 1.02759, 1.77369, 3.26604", \
-                        "0.339085, 0.550125, 0.858955, 1.30048, 2.04391, 3.53568", \
-                        "0.378457, 0.658635, 1.08409, 1.70465, 2.59003, 4.07655");
+                        "0.137304, 0.229999, 0.414715, 0.784403, 1.52448, 3.00504", \
+                        "0.170955, 0.263401, 0.448324, 0.817569, 1.55612, 3.03637", \
+                        "0.223212, 0.331303, 0.515612, 0.884985, 1.62329, 3.10009", \
+                        "0.28129, 0.433468, 0.651899, 1.02004, 1.75838, 3.23526", \
+                        "0.336538, 0.546543, 0.853791, 1.29299, 2.02891, 3.50519", \
+                        "0.37471, 0.653646, 1.07694, 1.69445, 2.57517, 4.04666");
                 }
                 rise_transition ("zucas_delay_6x6") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.156544, 0.303578, 0.598228, 1.1874, 2.36597, 4.72464", \
-                        "0.169345, 0.304833, 0.598277, 1.18781, 2.36659, 4.7229", \
-                        "0.217819, 0.331612, 0.601173, 1.18771, 2.36664, 4.72371", \
-                        "0.313642, 0.42924, 0.656094, 1.19399, 2.36663, 4.72384", \
-                        "0.459549, 0.619324, 0.851878, 1.30506, 2.37959, 4.724", \
-                        "0.689636, 0.908359, 1.23061, 1.69727, 2.60345, 4.75003");
+                        "0.156983, 0.304438, 0.600045, 1.19102, 2.37364, 4.73852", \
+                        "0.169729, 0.305715, 0.599982, 1.19127, 2.37343, 4.73821", \
+                        "0.218076, 0.332309, 0.60292, 1.19124, 2.37328, 4.73716", \
+                        "0.313866, 0.429744, 0.657548, 1.19733, 2.37349, 4.73734", \
+                        "0.459567, 0.619747, 0.852848, 1.30785, 2.38606, 4.73753", \
+                        "0.688963, 0.908309, 1.23138, 1.69919, 2.60901, 4.76287");
                 }
                 fall_transition ("zucas_delay_6x6") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.130748, 0.253244, 0.499325, 0.991655, 1.97624, 3.9436", \
-                        "0.143461, 0.254865, 0.499374, 0.991637, 1.97544, 3.94525", \
-                        "0.191259, 0.282706, 0.503128, 0.991655, 1.97619, 3.94411", \
-                        "0.27536, 0.379495, 0.561164, 1.00022, 1.97621, 3.94478", \
-                        "0.401516, 0.545903, 0.75601, 1.11801, 1.99368, 3.94488", \
-                        "0.610397, 0.796023, 1.08695, 1.50899, 2.23221, 3.98115");
+                        "0.129428, 0.250728, 0.494294, 0.980961, 1.95527, 3.90378", \
+                        "0.142331, 0.252315, 0.494312, 0.980919, 1.95527, 3.90341", \
+                        "0.190252, 0.280563, 0.498289, 0.980967, 1.95555, 3.90284", \
+                        "0.274005, 0.377403, 0.557041, 0.990187, 1.95552, 3.90417", \
+                        "0.399719, 0.543196, 0.752117, 1.10995, 1.97384, 3.90415", \
+                        "0.608115, 0.792475, 1.08162, 1.50121, 2.21605, 3.94263");
                 }
             }
             internal_power () {
@@ -154,23 +154,23 @@ library ("zucas12t__ff_n40C_1v95") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.1139738, 0.2091403, 0.3995963, 0.779866, 1.54042, 3.06133", \
-                        "0.1145102, 0.2094444, 0.3993802, 0.7799876, 1.540426, 3.061364", \
-                        "0.1170482, 0.2110261, 0.4003905, 0.7802946, 1.540761, 3.061262", \
-                        "0.1246302, 0.2166254, 0.404092, 0.7823303, 1.541701, 3.062151", \
-                        "0.143631, 0.232229, 0.4157944, 0.7902447, 1.546185, 3.064587", \
-                        "0.1874791, 0.2706447, 0.4474415, 0.8141433, 1.562518, 3.074529");
+                        "0.1139719, 0.2091424, 0.3996003, 0.7798723, 1.540422, 3.061336", \
+                        "0.1145123, 0.2094465, 0.3993843, 0.7799918, 1.540414, 3.061371", \
+                        "0.1170659, 0.2110399, 0.4003985, 0.7803046, 1.540759, 3.06127", \
+                        "0.1246869, 0.2166723, 0.4041273, 0.7823539, 1.541709, 3.062159", \
+                        "0.1437599, 0.2323539, 0.4158999, 0.7903229, 1.546232, 3.064634", \
+                        "0.1877288, 0.27091, 0.4477011, 0.8143638, 1.562682, 3.074634");
                 }
                 fall_power ("zucas_power_6x6") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "-0.09837059, -0.1930175, -0.3828789, -0.7629783, -1.523343, -3.044294", \
-                        "-0.09881177, -0.1933657, -0.3830872, -0.763065, -1.523488, -3.044275", \
-                        "-0.09885182, -0.1936086, -0.3833277, -0.7632204, -1.523437, -3.044416", \
-                        "-0.09726399, -0.1929577, -0.3831567, -0.7632267, -1.523498, -3.044292", \
-                        "-0.08994167, -0.1891131, -0.3811227, -0.7622258, -1.52302, -3.044073", \
-                        "-0.05974362, -0.1735954, -0.3727656, -0.7574269, -1.520353, -3.042607");
+                        "-0.09835724, -0.1930061, -0.3828681, -0.7629697, -1.523334, -3.044294", \
+                        "-0.09879563, -0.1933519, -0.3830754, -0.7630544, -1.523481, -3.04426", \
+                        "-0.09883204, -0.1935912, -0.3833131, -0.7632082, -1.523426, -3.044409", \
+                        "-0.097235, -0.1929346, -0.3831373, -0.7632108, -1.523485, -3.044281", \
+                        "-0.08985081, -0.1890713, -0.381093, -0.7622023, -1.523001, -3.044058", \
+                        "-0.05944173, -0.1734234, -0.3726981, -0.7573842, -1.520321, -3.042583");
                 }
             }
         }

@@ -56,14 +56,14 @@ library ("zucas12t__ss_100C_1v60") {
     }
     cell ("zucas12t__inv_1") {
         area : 6.624;
-        cell_leakage_power : 3.650544;
+        cell_leakage_power : 3.64376;
         leakage_power () {
             when : "!A";
-            value : 0.009238472;
+            value : 0.00924254;
         }
         leakage_power () {
             when : "A";
-            value : 3.650544;
+            value : 3.64376;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -87,16 +87,16 @@ library ("zucas12t__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.005046306;
-            rise_capacitance : 0.005048306;
-            fall_capacitance : 0.005044306;
+            capacitance : 0.005050697;
+            rise_capacitance : 0.005052775;
+            fall_capacitance : 0.005048619;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("Y") {
             direction : output;
             function : "!A";
-            max_capacitance : 0.2275272;
+            max_capacitance : 0.2282694;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -107,45 +107,45 @@ library ("zucas12t__ss_100C_1v60") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.199396, 0.339693, 0.619879, 1.18107, 2.3031, 4.54682", \
-                        "0.240761, 0.38105, 0.661376, 1.22205, 2.34404, 4.58819", \
-                        "0.323906, 0.464211, 0.744385, 1.30468, 2.4262, 4.67025", \
-                        "0.451111, 0.630193, 0.911075, 1.47097, 2.59171, 4.83488", \
-                        "0.611467, 0.879756, 1.24254, 1.80479, 2.9241, 5.16587", \
-                        "0.793608, 1.19337, 1.73683, 2.46718, 3.5922, 5.83033");
+                        "0.199878, 0.340602, 0.621635, 1.18449, 2.30985, 4.56037", \
+                        "0.241241, 0.381958, 0.66311, 1.22548, 2.35081, 4.60139", \
+                        "0.324412, 0.465114, 0.746125, 1.30812, 2.43303, 4.68379", \
+                        "0.4519, 0.631172, 0.912827, 1.47438, 2.5985, 4.84842", \
+                        "0.612755, 0.881283, 1.24447, 1.80824, 2.93084, 5.17937", \
+                        "0.795871, 1.19589, 1.73985, 2.47101, 3.59904, 5.84382");
                 }
                 cell_fall ("zucas_delay_6x6") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.250978, 0.436061, 0.805051, 1.54204, 3.01891, 5.97281", \
-                        "0.293068, 0.478458, 0.84796, 1.58561, 3.05933, 6.01186", \
-                        "0.37849, 0.563705, 0.933444, 1.67174, 3.14664, 6.09288", \
-                        "0.536976, 0.73597, 1.10504, 1.8434, 3.31938, 6.26883", \
-                        "0.765115, 1.04944, 1.451, 2.18771, 3.66332, 6.61462", \
-                        "1.0858, 1.49812, 2.07402, 2.88107, 4.35306, 7.30322");
+                        "0.248603, 0.43154, 0.796248, 1.5247, 2.98445, 5.90405", \
+                        "0.290713, 0.473956, 0.839166, 1.56827, 3.02498, 5.94311", \
+                        "0.376173, 0.559235, 0.924665, 1.65443, 3.11227, 6.02439", \
+                        "0.534029, 0.731546, 1.09629, 1.82612, 3.28491, 6.20025", \
+                        "0.760789, 1.04362, 1.44235, 2.17047, 3.62901, 6.54599", \
+                        "1.07929, 1.48957, 2.06256, 2.86395, 4.31881, 7.23478");
                 }
                 rise_transition ("zucas_delay_6x6") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.222299, 0.430068, 0.845435, 1.67612, 3.33802, 6.66053", \
-                        "0.224987, 0.430026, 0.84545, 1.67625, 3.33788, 6.66125", \
-                        "0.257177, 0.4369, 0.845499, 1.67632, 3.33797, 6.66077", \
-                        "0.360811, 0.504644, 0.860718, 1.67622, 3.33752, 6.66053", \
-                        "0.546051, 0.712998, 0.99966, 1.70907, 3.33799, 6.66108", \
-                        "0.836178, 1.08018, 1.41725, 1.98953, 3.40487, 6.66098");
+                        "0.222965, 0.431374, 0.848025, 1.68126, 3.34785, 6.68079", \
+                        "0.225605, 0.431349, 0.84794, 1.6812, 3.34797, 6.68099", \
+                        "0.257683, 0.438122, 0.848037, 1.6813, 3.34785, 6.68106", \
+                        "0.361231, 0.505595, 0.863143, 1.68132, 3.34775, 6.68089", \
+                        "0.546512, 0.713791, 1.00149, 1.71367, 3.34791, 6.68121", \
+                        "0.836506, 1.08102, 1.41883, 1.99309, 3.41392, 6.68055");
                 }
                 fall_transition ("zucas_delay_6x6") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.262061, 0.508099, 1.00012, 1.98441, 3.95287, 7.88972", \
-                        "0.262039, 0.508102, 1.0002, 1.98436, 3.95252, 7.88966", \
-                        "0.276876, 0.508169, 1.00016, 1.98442, 3.95261, 7.88896", \
-                        "0.353708, 0.542814, 1.00073, 1.98433, 3.9526, 7.88935", \
-                        "0.520761, 0.70172, 1.07504, 1.9864, 3.95278, 7.88976", \
-                        "0.779422, 1.03301, 1.39791, 2.13965, 3.95681, 7.88886");
+                        "0.258984, 0.502083, 0.988482, 1.96105, 3.90611, 7.79654", \
+                        "0.258962, 0.502094, 0.988382, 1.96111, 3.90642, 7.79676", \
+                        "0.27427, 0.502189, 0.988463, 1.96088, 3.90637, 7.79713", \
+                        "0.351767, 0.537787, 0.98929, 1.96112, 3.90645, 7.79711", \
+                        "0.51826, 0.69792, 1.06521, 1.96325, 3.90619, 7.7966", \
+                        "0.776091, 1.02809, 1.39043, 2.12034, 3.91152, 7.79709");
                 }
             }
             internal_power () {
@@ -154,23 +154,23 @@ library ("zucas12t__ss_100C_1v60") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.0771001, 0.1411311, 0.2692872, 0.5252567, 1.037311, 2.061242", \
-                        "0.07699981, 0.141108, 0.2690712, 0.5253089, 1.037292, 2.061246", \
-                        "0.07702072, 0.1410984, 0.2691227, 0.5249614, 1.037271, 2.061242", \
-                        "0.07762334, 0.1414122, 0.2693081, 0.5251666, 1.037125, 2.061314", \
-                        "0.07982822, 0.1428984, 0.2702023, 0.5257323, 1.037234, 2.060981", \
-                        "0.08585907, 0.1475641, 0.27346, 0.5277993, 1.038584, 2.061415");
+                        "0.07710395, 0.1411366, 0.2692943, 0.5252639, 1.037322, 2.061242", \
+                        "0.07700178, 0.1411135, 0.2690767, 0.525316, 1.037301, 2.061248", \
+                        "0.07702283, 0.1411007, 0.2691266, 0.5249685, 1.037279, 2.061251", \
+                        "0.07763074, 0.1414177, 0.2693135, 0.5251737, 1.037134, 2.061323", \
+                        "0.07985098, 0.1429151, 0.2702142, 0.5257425, 1.037243, 2.061006", \
+                        "0.08591464, 0.1476128, 0.2734959, 0.5278256, 1.038609, 2.06144");
                 }
                 fall_power ("zucas_power_6x6") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "-0.06518651, -0.1289126, -0.2566902, -0.5124406, -1.024049, -2.04732", \
-                        "-0.06551994, -0.1291347, -0.2568157, -0.5125073, -1.024083, -2.04731", \
-                        "-0.06585141, -0.1294216, -0.257012, -0.5126176, -1.024156, -2.047376", \
-                        "-0.06582981, -0.1295899, -0.2572003, -0.5127529, -1.024221, -2.047407", \
-                        "-0.06470531, -0.1290473, -0.2570365, -0.5127432, -1.024236, -2.047415", \
-                        "-0.06077143, -0.1263807, -0.2554507, -0.5119132, -1.023822, -2.047202");
+                        "-0.06518118, -0.1289083, -0.2566864, -0.5124378, -1.024046, -2.047324", \
+                        "-0.06551258, -0.1291291, -0.2568114, -0.512504, -1.024081, -2.047306", \
+                        "-0.06584179, -0.1294138, -0.2570062, -0.5126134, -1.024153, -2.047375", \
+                        "-0.06581696, -0.1295789, -0.2571918, -0.5127468, -1.024217, -2.047405", \
+                        "-0.06468507, -0.1290307, -0.2570231, -0.5127332, -1.024229, -2.047411", \
+                        "-0.06072955, -0.1263492, -0.2554266, -0.5118948, -1.023809, -2.047194");
                 }
             }
         }

@@ -56,14 +56,14 @@ library ("zucas12t__tt_025C_1v80") {
     }
     cell ("zucas12t__inv_1") {
         area : 6.624;
-        cell_leakage_power : 0.8210817;
+        cell_leakage_power : 0.8191624;
         leakage_power () {
             when : "!A";
-            value : 0.003564656;
+            value : 0.003568723;
         }
         leakage_power () {
             when : "A";
-            value : 0.8210817;
+            value : 0.8191624;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -87,16 +87,16 @@ library ("zucas12t__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.005112008;
-            rise_capacitance : 0.005112561;
-            fall_capacitance : 0.005111456;
+            capacitance : 0.005116692;
+            rise_capacitance : 0.005117206;
+            fall_capacitance : 0.005116178;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("Y") {
             direction : output;
             function : "!A";
-            max_capacitance : 0.284069;
+            max_capacitance : 0.2833057;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -107,45 +107,45 @@ library ("zucas12t__tt_025C_1v80") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.165547, 0.277691, 0.501867, 0.950432, 1.84744, 3.64126", \
-                        "0.205197, 0.317139, 0.541159, 0.989536, 1.88651, 3.68056", \
-                        "0.280509, 0.396916, 0.620265, 1.06812, 1.96477, 3.75872", \
-                        "0.384079, 0.546194, 0.780332, 1.22663, 2.12214, 3.91546", \
-                        "0.514249, 0.749812, 1.07747, 1.54713, 2.43934, 4.23017", \
-                        "0.671949, 1.00526, 1.48108, 2.13997, 3.08072, 4.86476");
+                        "0.165919, 0.278399, 0.503221, 0.953044, 1.85266, 3.65177", \
+                        "0.20557, 0.317833, 0.542514, 0.992183, 1.89174, 3.69104", \
+                        "0.280969, 0.397613, 0.621633, 1.07077, 1.97001, 3.76907", \
+                        "0.384812, 0.547094, 0.781694, 1.22931, 2.12738, 3.92591", \
+                        "0.515496, 0.751244, 1.07925, 1.54983, 2.44466, 4.2406", \
+                        "0.674228, 1.00772, 1.48392, 2.1435, 3.08608, 4.87536");
                 }
                 cell_fall ("zucas_delay_6x6") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.178708, 0.304136, 0.554105, 1.05373, 2.05464, 4.05643", \
-                        "0.216432, 0.341911, 0.592222, 1.09191, 2.0912, 4.09203", \
-                        "0.290215, 0.418155, 0.668308, 1.1684, 2.16743, 4.1646", \
-                        "0.393461, 0.56486, 0.821621, 1.3211, 2.32076, 4.31875", \
-                        "0.522464, 0.767229, 1.11402, 1.62857, 2.62669, 4.62548", \
-                        "0.676232, 1.01972, 1.51455, 2.21219, 3.24247, 5.23792");
+                        "0.177183, 0.301208, 0.54839, 1.04243, 2.03225, 4.01186", \
+                        "0.214918, 0.338993, 0.586515, 1.0806, 2.06881, 4.04727", \
+                        "0.288505, 0.41526, 0.662635, 1.15714, 2.14502, 4.11994", \
+                        "0.39101, 0.561486, 0.815986, 1.30991, 2.29842, 4.27413", \
+                        "0.518895, 0.762398, 1.10732, 1.61746, 2.60446, 4.58098", \
+                        "0.670946, 1.01271, 1.505, 2.1989, 3.22041, 5.19356");
                 }
                 rise_transition ("zucas_delay_6x6") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.178931, 0.346911, 0.682798, 1.35454, 2.69808, 5.38584", \
-                        "0.18667, 0.346983, 0.682716, 1.35467, 2.69815, 5.38557", \
-                        "0.228495, 0.364322, 0.682957, 1.35472, 2.69783, 5.38435", \
-                        "0.330594, 0.44996, 0.719416, 1.35486, 2.69782, 5.38433", \
-                        "0.493636, 0.653214, 0.892759, 1.43026, 2.69893, 5.38494", \
-                        "0.74238, 0.975826, 1.2981, 1.77842, 2.85132, 5.38775");
+                        "0.179434, 0.347888, 0.684833, 1.35856, 2.70607, 5.40125", \
+                        "0.18712, 0.347986, 0.684768, 1.35853, 2.70611, 5.40094", \
+                        "0.228863, 0.365194, 0.684925, 1.35862, 2.70558, 5.40042", \
+                        "0.330936, 0.450593, 0.721156, 1.35886, 2.70562, 5.40043", \
+                        "0.4939, 0.653814, 0.894076, 1.4337, 2.70676, 5.40092", \
+                        "0.742309, 0.976276, 1.29935, 1.78107, 2.85812, 5.40316");
                 }
                 fall_transition ("zucas_delay_6x6") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.175801, 0.341315, 0.672315, 1.33438, 2.65898, 5.30711", \
-                        "0.180234, 0.341262, 0.672429, 1.33428, 2.65861, 5.30786", \
-                        "0.215162, 0.352558, 0.67228, 1.33444, 2.65899, 5.30786", \
-                        "0.307376, 0.425926, 0.697254, 1.33469, 2.65905, 5.30781", \
-                        "0.451483, 0.609866, 0.847512, 1.38734, 2.65878, 5.30761", \
-                        "0.67179, 0.895022, 1.21488, 1.6907, 2.7668, 5.30657");
+                        "0.173802, 0.337488, 0.664952, 1.31971, 2.62907, 5.24801", \
+                        "0.178475, 0.337549, 0.664945, 1.3197, 2.62913, 5.24718", \
+                        "0.213801, 0.349132, 0.664946, 1.31959, 2.62854, 5.24732", \
+                        "0.305802, 0.4231, 0.690532, 1.31956, 2.62886, 5.24785", \
+                        "0.449346, 0.606817, 0.84219, 1.37377, 2.62936, 5.24823", \
+                        "0.669078, 0.890846, 1.20864, 1.68056, 2.74006, 5.2485");
                 }
             }
             internal_power () {
@@ -154,23 +154,23 @@ library ("zucas12t__tt_025C_1v80") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "0.09729886, 0.1783846, 0.3406716, 0.6646539, 1.312562, 2.608531", \
-                        "0.09726464, 0.1783841, 0.3403337, 0.6646996, 1.312721, 2.608655", \
-                        "0.09782442, 0.1786596, 0.3405534, 0.6646097, 1.31268, 2.60864", \
-                        "0.1001999, 0.1801904, 0.3414733, 0.6649286, 1.312765, 2.608795", \
-                        "0.1069983, 0.1853034, 0.3449315, 0.6671129, 1.31366, 2.608975", \
-                        "0.1238014, 0.1992267, 0.3555242, 0.6744324, 1.318385, 2.611413");
+                        "0.09729875, 0.1783898, 0.3406765, 0.6646338, 1.312573, 2.60854", \
+                        "0.09726457, 0.1783858, 0.3403372, 0.664705, 1.31273, 2.608665", \
+                        "0.09782791, 0.1786631, 0.340557, 0.664615, 1.312689, 2.608654", \
+                        "0.1002214, 0.1802047, 0.341484, 0.6649357, 1.312774, 2.608804", \
+                        "0.1070559, 0.1853519, 0.3449656, 0.6671362, 1.313669, 2.608984", \
+                        "0.1239273, 0.1993472, 0.3556249, 0.6745061, 1.31843, 2.611458");
                 }
                 fall_power ("zucas_power_6x6") {
                     index_1 ("0.1, 0.2, 0.4, 0.8, 1.6, 3.2");
                     index_2 ("0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
                     values ( \
-                        "-0.08320754, -0.1638718, -0.3256501, -0.6495026, -1.29738, -2.593193", \
-                        "-0.08362975, -0.1641718, -0.3258239, -0.6495958, -1.297421, -2.593226", \
-                        "-0.08390869, -0.1644915, -0.3260752, -0.64974, -1.297515, -2.593246", \
-                        "-0.08338226, -0.1644184, -0.3261808, -0.6498603, -1.297572, -2.593265", \
-                        "-0.08051868, -0.1627757, -0.3253976, -0.6495392, -1.297429, -2.593212", \
-                        "-0.07089683, -0.1565367, -0.3215241, -0.6473339, -1.296246, -2.592568");
+                        "-0.0831982, -0.1638641, -0.3256438, -0.649495, -1.297377, -2.593188", \
+                        "-0.08361788, -0.1641621, -0.3258157, -0.6495888, -1.297414, -2.593214", \
+                        "-0.0838935, -0.1644787, -0.3260649, -0.6497316, -1.297508, -2.59324", \
+                        "-0.08336113, -0.1644005, -0.3261663, -0.6498489, -1.297563, -2.593258", \
+                        "-0.08047911, -0.1627464, -0.3253745, -0.6495212, -1.297416, -2.593202", \
+                        "-0.0707866, -0.1564697, -0.3214785, -0.6473002, -1.296221, -2.59255");
                 }
             }
         }

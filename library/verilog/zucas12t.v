@@ -26,7 +26,7 @@ module zucas12t__inv_1 (
     wire y_f = ~A;
     buf (Y, y_f);
     specify
-        (A -=> Y) = (0.165547, 0.178708);
+        (A -=> Y) = (0.165919, 0.177183);
     endspecify
 endmodule
 `endcelldefine

@@ -43,7 +43,7 @@ from zucas.synth import build
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS_DIR = ROOT / "cells"
-TREE_WIDTHS = (0.925, 1.28, 1.6, 1.85)   # one finger (the n row: 0.925 um), or two
+TREE_WIDTHS = (0.925, 1.3, 1.6, 1.85)    # one finger (the n row: 0.925 um), or two
 LOAD_WIDTHS = tuple(round(0.64 + 0.12 * i, 3) for i in range(14))     # 0.64 .. 2.20
 MAX_CHECKS = 40
 MIN_MARGIN = ratio.MIN_MARGIN

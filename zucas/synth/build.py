@@ -100,14 +100,31 @@ def placements(rows, dcvs=True, extra_sites=(0, 1)):
             yield s5_place.place(r, cn, cp, extra)
 
 
+def one_licon_contacts(pl):
+    """Contacts of a placement that hold fewer than two licons (the specification, section
+    3.3, asks for two on every diffusion node): [(row, net, licons)]."""
+    return [(c.row, c.net, len(c.cuts)) for c in pl.contacts if len(c.cuts) < 2]
+
+
 def route_first(cell, rows):
-    """The first placement (narrowest first) that routes, and its routing."""
-    errors = []
+    """The first placement (narrowest first) that has two licons on every contact and
+    routes, and its routing."""
+    errors, short = [], []
     for pl in placements(rows, bool(cell.pairs)):
+        few = one_licon_contacts(pl)
+        if few:
+            short.append(few)
+            continue
         try:
             return pl, s6_route.route(pl, cell.ports)
         except s6_route.RouteError as e:
             errors.append(str(e))
+    if short and not errors:
+        row, net, n = short[0][0]
+        raise SynthesisError(f"{cell.name}: every placement leaves a diffusion contact with one "
+                             f"licon (net {net}, {row} row: the widths sharing its trail put the "
+                             f"row's edge where this width takes {n}); the specification, "
+                             f"section 3.3, asks for two on every diffusion node")
     raise SynthesisError(f"{cell.name}: no placement routes ({len(errors)} tried); first: {errors[:2]}")
 
 
