@@ -222,7 +222,21 @@ def test_the_worst_over_arcs_is_the_liberty_greatest_not_least(run, lib):
                     differ += 1
                     least = min(arc[pi][kind] for arc in f.arcs.values())
                     assert not close(least, max(refs), TOL_TIME)
-    assert differ, "no cell has arcs that differ: min for max is not shown to fail"
+    print(f"{differ} figures whose arcs differ by more than {2 * TOL_TIME:.0%}")
+
+
+def test_summary_takes_the_greatest_over_unequal_arcs_both_orders():
+    """summary() on made-up figures whose two arcs differ, in both orders: each timing figure
+    is the greater (the least in its place would fail here)."""
+    import dataclasses
+    base = figures.Figures("x", ("X",), caps={"A": {"rise": 1e-3, "fall": 1e-3}},
+                           energy={"A": 0.1}, leakage={bench.GMIN_TABLE: [("A", 1.0)]})
+    small = {pi: {k: 1.0 for k in figures.KINDS} for pi in range(len(bench.POINTS))}
+    large = {pi: {k: 2.0 for k in figures.KINDS} for pi in range(len(bench.POINTS))}
+    for order in ((small, large), (large, small)):
+        f = dataclasses.replace(base, arcs={("A", "X"): order[0], ("B", "X"): order[1]})
+        s = figures.summary(f, 1.8)
+        assert all(v == 2.0 for v in s.timing.values()), s.timing
 
 
 # --- (b) kit cells against the characterisation bench -------------------------------------------

@@ -198,6 +198,7 @@ def test_width_limit_two_contacts(tmp_path):
     accepted("ok_w_0p63.spice")
     refused(tmp_path / "b", "fold_n_1p255.spice", r"W = 1\.255 um \(2 fingers, the narrowest 0\.625 um\)", ["XNA"])
     accepted("ok_fold_n_1p26.spice")
+    refused(tmp_path / "c", "fold_n_0p945.spice", r"W = 0\.945 um \(\d fingers, the narrowest 0\.\d+ um\) takes 0 licon", ["XNA"])
 
 
 def test_length_limit_0p15():

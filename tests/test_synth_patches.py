@@ -122,3 +122,17 @@ def test_dropped_fold_contact_fails_lvs(tmp_path):
     assert "ndiffc" in (magdir / f"{cell.name}.mag").read_text()
     v = lvs.lvs(extract(magdir, cell.name, tmp_path / "ext"), FOLD_CASE, cell.name, tmp_path / "lvs")
     assert not v.ok, "LVS passed a folded device whose shared contacts were dropped"
+
+
+def test_dropped_fold_contact_fails_lvs_on_the_library_cell(tmp_path):
+    """The same patch on the library's dcvs_and2_1, whose sized trees are folded: the cell the
+    patched synthesiser writes fails LVS against cells/dcvs_and2_1.spice."""
+    from zucas.synth import build
+    cell = BY_SHORT["dcvs_and2_1"]
+    pl, _ = build.route_first(cell, build.stages("dcvs_and2_1")[1])
+    assert any(c.fold_shared for c in pl.contacts), "dcvs_and2_1 has no folded device any more"
+    copy = patched_copy(tmp_path, "drop_fold_contact.patch")
+    out = build_and_extract(copy, "dcvs_and2_1")
+    v = lvs.lvs(out / "lvs" / f"{cell.name}.spice", ROOT / "cells" / "dcvs_and2_1.spice",
+                cell.name, tmp_path / "lvs")
+    assert not v.ok, "LVS passed dcvs_and2_1 with its fold contacts dropped"

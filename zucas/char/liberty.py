@@ -225,7 +225,7 @@ def library_text(corner_name, cells_figs):
          "/* Every output of a cell carries the grid load during each arc; a DCVS pair switches "
          "complementarily on one ramp; delays from each pin's own 50 % crossing. */",
          "/* A DCVS cell's tables assume the same load on X and X_N: with a lighter load on the "
-         "other output, an output switches faster than its table says (README, Liberty). */",
+         "other output a rising output is faster than its table (README, Liberty). */",
          f"/* max_capacitance = load at which the slowest transition reaches {num(DEFAULT_MAX_TRANSITION_NS)} ns; "
          "cell_leakage_power = worst state; internal power attached to each pair's true pin. */",
          f'library ("{lib_name(corner_name)}") {{',

@@ -121,6 +121,35 @@ def w_total(terms=None):
 
 # --- W_min: the synthesiser's bound ------------------------------------------------------
 
+DRAW_STEPS = 10            # grid steps tried each side of the crossing for a drawable inv_1
+
+
+def drawn_widths(wn, wt, steps=DRAW_STEPS):
+    """(W_N, reason): the grid W_N nearest `wn` (then the narrower of two equally near) for
+    which the synthesiser lays out inv_1 with W_P = wt - W_N, and why the widths nearer the
+    crossing were not laid out ("" when wn itself is). Raises SizingError when none within
+    `steps` grid steps is."""
+    from zucas.cells import BY_SHORT
+    from zucas.synth import build
+    import tempfile
+    cell = BY_SHORT["inv_1"]
+    src = (ROOT / "cells" / "inv_1.spice").read_text()
+    why = []
+    for k in [0] + [d for i in range(1, steps + 1) for d in (-i, i)]:
+        w_n = round(wn + k * GRID, 3)
+        w_p = round(wt - w_n, 3)
+        text = re.sub(r"(XN0 .*? w=)[0-9.]+", rf"\g<1>{w_n:g}", src)
+        text = re.sub(r"(XP0 .*? w=)[0-9.]+", rf"\g<1>{w_p:g}", text)
+        with tempfile.TemporaryDirectory() as d:
+            Path(d, "inv_1.spice").write_text(text)
+            try:
+                build.mag_text("inv_1", d)
+            except (build.SynthesisError, ValueError) as e:
+                why.append(f"{w_n:g}/{w_p:g} um: {str(e).splitlines()[0][:160]}")
+                continue
+        return w_n, "; ".join(why)
+    raise SizingError(f"no inv_1 within {steps} grid steps of W_N = {wn} um is laid out: {why}")
+
 def synth_refusal(kind, w):
     """None if the synthesiser's input contract (zucas/synth/contract.py) takes a lone `kind`
     ("n"/"p") device of width w um at L = 0.15 um, else its reason."""
@@ -648,6 +677,10 @@ def report_text(command, commit, version, terms, wt, wmins, kit_wmin, widths, no
         fold = "unfolded" if w <= row + 1e-9 else f"wider than the {row} um row: folds"
         L.append(f"     {kind} {w:.3f} um: {fold}; synthesiser: "
                  + ("takes it" if why is None else f"REFUSES it ({why})"))
+    wn_d, why_not = drawn_widths(lib.wn, wt)
+    L.append(f"   drawn: W_N = {wn_d:.3f} um, W_P = {round(wt - wn_d, 3):.3f} um (the grid width "
+             f"nearest the crossing that the synthesiser lays out as inv_1"
+             + ("" if not why_not else f"; {why_not}") + ")")
     L += ["",
           "6. Per corner at the chosen widths (as the thesis's Tabla 6)"]
     for th, r in res.items():

@@ -172,7 +172,10 @@ def _devices(nl, fail):
         else:
             fs = fingers(d)
             narrow = min(f.w for f in fs)
-            cuts = len(s5_place.licon_stack(*s5_place.diff_span(d.kind, narrow)))
+            try:
+                cuts = len(s5_place.licon_stack(*s5_place.diff_span(d.kind, narrow)))
+            except ValueError:              # too narrow for even one licon
+                cuts = 0
             if cuts < 2:
                 shape = f"{len(fs)} fingers, the narrowest {narrow} um" if len(fs) > 1 else "one finger"
                 fail(f"device {d.name}: W = {d.w} um ({shape}) takes {cuts} licon a contact; the "

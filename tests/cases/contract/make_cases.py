@@ -47,6 +47,9 @@ write("ok_w_0p63.spice", "W at the least n width with two licons per contact: XN
       replace={"XNB": n("XNB", "n1", "B", "VGND", w=0.63)}, good=True)
 write("fold_n_1p255.spice", "XNA w=1.255: folds into two fingers (0.63, 0.625 um); the narrower "
       "takes one licon a contact.", replace={"XNA": n("XNA", "X_N", "A", "n1", w=1.255)})
+write("fold_n_0p945.spice", "XNA w=0.945: folds into fingers too narrow for a licon each "
+      "(the input checks once failed here with a ValueError instead of refusing).",
+      replace={"XNA": n("XNA", "X_N", "A", "n1", w=0.945)})
 write("ok_fold_n_1p26.spice", "XNA w=1.26: folds into two fingers of 0.63 um, two licons a contact.",
       replace={"XNA": n("XNA", "X_N", "A", "n1", w=1.26)}, good=True)
 write("l_0p145.spice", "L below the kit's least gate length (0.15 um): XNA l=0.145.",

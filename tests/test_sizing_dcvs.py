@@ -1,0 +1,153 @@
+"""The DCVS sizing of the specification, section 4.2 (zucas/sizing/dcvs.py).
+
+(a) The committed widths of each DCVS cell (cells/<cell>.spice) are the ones the recorded
+    search chose (docs/sizing_dcvs.txt, RESULT line), and the figures that line reports agree
+    with the committed Liberty: the worst tt delay with the greatest cell_rise / cell_fall at
+    (0.1 ns, 0.05 pF) over the cell's arcs, each ss max_capacitance with the ss Liberty's.
+    (The ratio margin it reports is re-measured by tests/test_ratio.py.)
+(b) The choice on made-up candidates: the feasible one of least delay, in both orders; a
+    candidate just past either constraint (the latch does not flip at x1.5; a max_capacitance
+    just below 0.05 pF) is never chosen; ties go to the smaller area.
+(c) The tree groups and the sized netlist.
+"""
+import re
+from pathlib import Path
+
+import pytest
+
+from zucas.cells import CELLS, BY_SHORT
+from zucas.char import libparse
+from zucas.sizing import dcvs
+
+ROOT = Path(__file__).resolve().parents[1]
+REPORT = ROOT / "docs" / "sizing_dcvs.txt"
+LIB = ROOT / "library" / "lib"
+DCVS = [c for c in CELLS if c.pairs]
+RESULT = re.compile(
+    r"^RESULT: tree X_N ([0-9.]+) um, tree X ([0-9.]+) um, loads ([0-9.]+) um: worst tt delay "
+    r"([0-9.]+) ns \(([^)]*)\), ss max_capacitance (.*?), ratio margin ([0-9.]+)x, (\d+) sites$")
+
+
+def recorded(cell, path=REPORT):
+    text = Path(path).read_text()
+    part = re.search(rf"^{re.escape(cell.name)}: DCVS sizing.*?(?=^\S+: DCVS sizing|\Z)", text,
+                     re.M | re.S)
+    assert part, f"no sizing of {cell.name} in {path}"
+    m = [RESULT.match(l) for l in part.group(0).splitlines() if l.startswith("RESULT:")]
+    assert len(m) == 1 and m[0], f"no single readable RESULT line for {cell.name} in {path}"
+    m = m[0]
+    caps = dict((o, float(v)) for o, v in re.findall(r"(\w+) ([0-9.]+) pF", m.group(6)))
+    return {"tree": (float(m.group(1)), float(m.group(2))), "load": float(m.group(3)),
+            "delay": float(m.group(4)), "caps": caps, "margin": float(m.group(7))}
+
+
+def committed_widths(cell):
+    text = (ROOT / "cells" / f"{cell.short}.spice").read_text()
+    groups = dcvs.tree_groups(text, cell)
+    tree = {"X_N": set(), "X": set()}
+    loads = set()
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0][0] in "Xx" and "sky130_fd_pr__nfet_01v8" in f:
+            w = float(re.search(r"\bw=([0-9.]+)", line).group(1))
+            for o in groups[f[0]]:
+                tree[o].add(w)
+        elif f and f[0][0] in "Xx" and "sky130_fd_pr__pfet_01v8" in f:
+            loads.add(float(re.search(r"\bw=([0-9.]+)", line).group(1)))
+    return tree, loads
+
+
+@pytest.mark.parametrize("cell", DCVS, ids=lambda c: c.short)
+def test_committed_widths_are_the_recorded_choice(cell):
+    r = recorded(cell)
+    tree, loads = committed_widths(cell)
+    assert tree["X_N"] == {r["tree"][0]} and tree["X"] == {r["tree"][1]}, (tree, r)
+    assert loads == {r["load"]}, (loads, r)
+
+
+@pytest.mark.parametrize("cell", DCVS, ids=lambda c: c.short)
+def test_recorded_figures_agree_with_the_committed_liberty(cell):
+    r = recorded(cell)
+    tt = libparse.cells(libparse.parse(LIB / "zucas12t__tt_025C_1v80.lib"))[cell.name]
+    vals = []
+    for o in cell.outputs:
+        for p in cell.inputs:
+            t = libparse.timing(tt, o, p)
+            for kind in ("cell_rise", "cell_fall"):
+                i1, i2, rows = libparse.table(t, kind)
+                vals.append(float(rows[0][0]))
+    assert (i1[0], i2[0]) == (0.1, 0.05)
+    assert r["delay"] == pytest.approx(max(vals), rel=0.01), (r["delay"], max(vals), min(vals))
+    ss = libparse.cells(libparse.parse(LIB / "zucas12t__ss_100C_1v60.lib"))[cell.name]
+    for o in cell.outputs:
+        mc = float(ss.child("pin", o).attr("max_capacitance"))
+        assert r["caps"][o] == pytest.approx(min(mc, 0.2), rel=0.01), (o, r["caps"][o], mc)
+        assert r["caps"][o] >= dcvs.MIN_SS_MAXCAP_PF
+
+
+def _cand(delay, area=10.0, flips=True, caps=(0.06, 0.06), load=1.0):
+    c = dcvs.Candidate((1.0, 1.0), load, area_um2=area, worst_delay_ns=delay, checked=True,
+                       flips_at_min_margin=flips, ss_maxcap_pf={"X": caps[0], "X_N": caps[1]})
+    return c
+
+
+def test_choice_is_the_least_delay_both_orders():
+    a, b = _cand(0.6), _cand(0.7)
+    assert dcvs.choose([a, b]) is a and dcvs.choose([b, a]) is a
+
+
+@pytest.mark.parametrize("bad", [dict(flips=False), dict(caps=(0.0499, 0.06)), dict(caps=(0.06, 0.0499))])
+def test_a_candidate_just_past_a_constraint_is_never_chosen(bad):
+    fast, slow = _cand(0.5, **bad), _cand(0.7)
+    assert dcvs.choose([fast, slow]) is slow and dcvs.choose([slow, fast]) is slow
+    assert dcvs.choose([fast]) is None
+
+
+def test_at_the_limit_is_feasible_and_ties_go_to_the_smaller_area():
+    assert _cand(0.5, caps=(0.05, 0.05)).feasible
+    small, big = _cand(0.5, area=10.0), _cand(0.5, area=12.0)
+    assert dcvs.choose([big, small]) is small and dcvs.choose([small, big]) is small
+
+
+def test_an_unchecked_or_failed_candidate_is_not_feasible():
+    c = _cand(0.5)
+    c.checked = False
+    assert not c.feasible
+    c = _cand(0.5)
+    c.error = "SynthesisError: x"
+    assert not c.feasible
+
+
+def test_tree_groups_and_a_shared_device():
+    cell = BY_SHORT["dcvs_and2_1"]
+    g = dcvs.tree_groups((ROOT / "cells" / "dcvs_and2_1.spice").read_text(), cell)
+    assert g == {"XNA": {"X_N"}, "XNB": {"X_N"}, "XNAN": {"X"}, "XNBN": {"X"}}
+    shared = (".subckt s A A_N B B_N X X_N VPWR VGND VPB VNB\n"
+              "XN1 X A m VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+              "XN2 X_N A_N m VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+              "XN3 m B VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    g = dcvs.tree_groups(shared, cell)
+    assert g["XN3"] == {"X", "X_N"} and g["XN1"] == {"X"} and g["XN2"] == {"X_N"}
+    out = dcvs.sized_netlist(shared + "XP1 X X_N VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                             "XP2 X_N X VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n",
+                             cell, {"X": 0.925, "X_N": 1.3}, 1.6)
+    assert "XN3 m B VGND VNB sky130_fd_pr__nfet_01v8 w=1.3" in out      # shared: the larger
+    assert "XN1 X A m VNB sky130_fd_pr__nfet_01v8 w=0.925" in out
+    assert out.count("w=1.6") == 2
+
+
+def test_sized_netlist_refuses_a_cell_without_two_loads():
+    cell = BY_SHORT["dcvs_and2_1"]
+    text = ".subckt s X X_N\nXN1 X A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+    with pytest.raises(dcvs.SizingError):
+        dcvs.sized_netlist(text, cell, {"X": 1, "X_N": 1}, 1.0)
+
+
+def test_a_report_without_a_result_fails(tmp_path):
+    p = tmp_path / "r.txt"
+    p.write_text(f"{DCVS[0].name}: DCVS sizing (x)\nRESULT: no candidate meets both constraints\n")
+    with pytest.raises(AssertionError):
+        recorded(DCVS[0], p)
+    p.write_text("nothing\n")
+    with pytest.raises(AssertionError):
+        recorded(DCVS[0], p)

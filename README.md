@@ -45,9 +45,18 @@ stub tools and a stub `apt-get` in temp dirs.
 
 | cell | what | views |
 |---|---|---|
-| `zucas12t__inv_1` | static inverter, Y = !A | mag, LEF, CDL, Verilog, Liberty (tt) |
-| `zucas12t__dcvs_and2_1` | DCVS AND2: X = A & B, X_N = !(A & B), inputs A/A_N, B/B_N | mag, LEF, CDL, Verilog, Liberty (tt) |
-| `zucas12t__tap_1` | well and substrate tap (ties the nwell to VPWR, the substrate to VGND) | mag, LEF, CDL, Verilog (a module with the two power pins and no logic), Liberty (tt) |
+| `zucas12t__inv_1` | static inverter, Y = !A; W_N/W_P 0.89/2.80 µm (section 4.1) | mag, LEF, CDL, Verilog, Liberty (tt, ss, ff) |
+| `zucas12t__dcvs_and2_1` | DCVS AND2: X = A & B, X_N = !(A & B), inputs A/A_N, B/B_N; widths from section 4.2 (below) | mag, LEF, CDL, Verilog, Liberty (tt, ss, ff) |
+| `zucas12t__tap_1` | well and substrate tap (ties the nwell to VPWR, the substrate to VGND) | mag, LEF, CDL, Verilog (a module with the two power pins and no logic), Liberty (tt, ss, ff) |
+
+Liberty corners (the specification, section 7): `library/lib/zucas12t__tt_025C_1v80.lib`,
+`zucas12t__ss_100C_1v60.lib`, `zucas12t__ff_n40C_1v95.lib`, one ngspice session per cell and
+corner. A DCVS cell's tables put the same grid load on X and X_N. With a lighter load on the
+other output, a rising output is faster than its table and a falling output hardly changes:
+on `dcvs_and2_1` at tt, 0.1 ns input slew, 0.05 pF on the measured output and 5 fF instead of
+0.05 pF on the other, rising X and X_N were 32-35 % faster and falling ones 2-3 % slower
+(`tests/test_unequal_load.py` prints the figures; run at the commit named in the closing
+note of issue 6). The Liberty header says so.
 
 Everything the specification asks for and that is not built or not met is on `UNMET.md`.
 
@@ -72,7 +81,9 @@ Everything the specification asks for and that is not built or not met is on `UN
   file and the device or net, a non-zero exit status, and nothing written.
 - `zucas/signoff/`: Magic views (GDS, LVS and parasitic netlists, LEF), DRC (Magic and the kit's
   KLayout deck), LVS (netgen, plus a port-order check), CDL, the kit-copy XOR check.
-- `zucas/char/`: ngspice characterisation, Liberty and Verilog writers.
+- `zucas/char/`: ngspice characterisation, Liberty and Verilog writers, the ratio check.
+- `zucas/sizing/`: the sizing of the specification, section 4 (`inverter.py`, `dcvs.py`).
+- `zucas/compare/`: the kit comparison of the specification, section 9.3.
 - `zucas/block/`: the small routed block (OpenROAD, OpenSTA, block DRC and LVS).
 - `library/<view>/`: released views; `build/`: everything generated (ignored by git).
 - `tests/`: the tests and gates; `tests/cases/`: inputs the project wrote itself.
@@ -116,7 +127,7 @@ a 0.46 µm site. The library's numbers:
 | p diffusion | y from at least 1.755 to 4.565 (or 4.525) µm (W_P ≤ 2.81 µm unfolded) |
 | nwell edge | y = 1.54 µm, every cell (the tap cell's nwell reaches 0.19 µm past its sides) |
 | implants | full width; logic cells: nsdm below, psdm above y = 1.55 µm; the tap cell the other way round: psdm (over its p tap) below, nsdm (over its n tap) above y = 1.13 µm |
-| pins | li1 covering at least two crossings of the routing tracks (x = 0.23 + 0.46 k, y = 0.20 + 0.40 j), no in-cell met1 over those crossings; LEF pins on li1 |
+| pins | li1 covering at least two crossings of the routing tracks (x = 0.23 + 0.46 k, y = 0.20 + 0.40 j), no in-cell met1 over those crossings; a LEF pin holds every li1 and met1 shape of its net (Magic's `lef write` without `-hide`), every other shape is its own OBS rectangle |
 | poly contacts | horizontal pads, 0.33 × 0.27 µm of poly around one licon; neighbouring pads at any track |
 | tap spacing | every diffusion point within 15 µm of a tap (kit rule LU.2/LU.3): taps at most 30 µm apart |
 
@@ -152,20 +163,55 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | Magic `drc(full)` and the kit's KLayout deck (every rule group on): each cell between `tap_1` cells in 3 mirrored rows, and every ordered pair of row cells abutted (each unmirrored and mirrored), flattened | `tests/test_drc.py` |
 | netgen LVS against `cells/<cell>.spice`, plus the port order of the two `.subckt` lines | `tests/test_lvs.py` |
 | the extracted netlist (R and C) against the Verilog model at tt and ss, every vector; `tap_1` by a DC test of tap \| inv_1 \| tap | `tests/test_function.py`, `tests/test_tap_dc.py` |
-| DCVS ratio check at ss (−40 °C and 100 °C, 1.60 V, 3.2 ns slews), with its margin | `tests/test_ratio.py` |
+| DCVS ratio check at ss (−40 °C and 100 °C, 1.60 V, 3.2 ns slews): the margin, to 0.01, at least 1.5 and equal to the one the sizing recorded; loads just past it fail, at it pass; the 90 % / 10 % levels just past each side | `tests/test_ratio.py` |
 | committed LEF equals the regenerated one | `tests/test_lef.py` |
 | every LEF pin shape lies on its own net's shapes of its layer in the layout (net named by Magic's extraction, shapes joined by KLayout's netlist extraction from the GDS) and touches no other net's | `tests/test_pin_geometry.py` |
 | the synthesiser's input checks (the specification, section 5): each bad netlist refused with one line naming the problem, the file and the device or net, nothing written | `tests/test_synth_contract.py` |
-| committed Liberty within 1 % (or 0.5 ps) of a regeneration; one arc per cell and every entry type against independent benches; Verilog delays from the Liberty | `tests/test_liberty.py`, `tests/test_liberty_independent.py`, `tests/test_verilog.py` |
+| at each of the three corners: committed Liberty within 1 % (or 0.5 ps) of a regeneration, one arc per cell re-simulated by an independent bench within 5 % or 2 ps, one corner alone just past either limit fails while the other two pass; at ss every output's max_capacitance at least 0.05 pF; every entry type against an independent bench (tt); Verilog delays from the tt Liberty | `tests/test_liberty.py`, `tests/test_liberty_independent.py`, `tests/test_verilog.py` |
+| the sizing: W_T and its terms, the inverter's crossing re-simulated by an independent bench at W_N and a few grid steps either side; the DCVS search's choice equals the committed widths | `tests/test_sizing_inverter.py`, `tests/test_sizing_dcvs.py` |
+| what the DCVS tables assume about the two outputs' loads (figures printed, Liberty header) | `tests/test_unequal_load.py` |
 | no cell equals a `sky130_fd_sc_hd` cell (XOR of diff, poly, li1, met1) | `tests/test_kit_xor.py` |
-| the routed block: OpenSTA under the SDC of the specification, section 8.1; DRC and LVS of the merged GDS | `tests/test_block.py`, `tests/test_sdc.py` |
-| planted bugs (patches on a copy): a tree's A and A_N gates exchanged fails the function gate and LVS; a dropped fold contact fails LVS (on the fold test case); loads upsized 4× fail the ratio check | `tests/test_synth_patches.py`, `tests/test_ratio.py` |
+| the routed block: OpenSTA under the SDC of the specification, section 8.1, one run per corner (tt with the nom RC rules, ss with max, ff with min): setup and hold judged at every corner (setup at ss and hold at ff as the section asks), max transition, fanout and capacitance at every corner; planted on one corner's Liberty alone, just past and just inside each limit (each limit at each corner, setup at ss, hold at ff); DRC and LVS of the merged GDS | `tests/test_block.py`, `tests/test_sdc.py` |
+| planted bugs (patches on a copy): a tree's A and A_N gates exchanged fails the function gate and LVS; a dropped fold contact fails LVS (on the fold test case and on `dcvs_and2_1`); loads upsized just past the recorded ratio margin fail the ratio check | `tests/test_synth_patches.py`, `tests/test_ratio.py` |
 | Euler acceptance on 20 tree netlists | `tests/test_euler_acceptance.py` |
 | the synthesiser's reach: the DCVS trees of `tests/cases/synth/` (written by its `make_cases.py`; headers checked at switch level) synthesised by `python3 -m zucas.synth` and signed off by `zucas/synth/acceptance.py` (Magic views; Magic `drc(full)` and the KLayout deck between taps and abutted to itself; netgen LVS against the merged netlist; the merged netlist against the input at switch level; ngspice with parasitics at tt and ss); at least 18 must sign off, misses printed; must-fail: swapped gate labels, nwell pulled in at the left edge, no `.mag`, A/A_N exchanged in the reference, a crashing step | `tests/test_synth_acceptance.py` |
 | two extractions of one layout give byte-identical netlists (parasitic R and C in a canonical order, `canonical_pex`), so two runs of `make library` give identical files; CI runs `make library` and fails if a committed view changes | `tests/test_views.py`, `.ci/run` |
-| synthesiser stages: rules of the drawn cell, pads, pins over two crossings, stepped diffusion, narrowest placement first, determinism | `tests/test_synth_stages.py` |
+| synthesiser stages: rules of the drawn cell, pads, pins over two crossings, two licons on every diffusion contact (a placement with one is refused), stepped diffusion, narrowest placement first, determinism | `tests/test_synth_stages.py` |
+| the rule values the template uses against the kit's deck and Magic's tech file | `tests/test_tech.py` |
+| `.ci/run`'s checks (stub tools, a stub `apt-get`) | `tests/test_ci.py` |
+| the Makefile: `make help` lists every target; `views` after `mag` and `verilog` after `lib` under `make -j` | `tests/test_makefile.py` |
+| the kit comparison's figures: ours against the committed Liberty, the kit cells' against the characterisation bench on the same extracted netlists | `tests/test_compare.py` |
 
-Other targets: `make views` (GDS, LVS and parasitic netlists, LEF into `build/`), `make lvs`,
-`make pins` (the LEF pin geometry gate), `make bench` (synthesis time, peak memory, breaks,
-width and sign-off of every library cell and test tree, into `build/reports/synth_bench.txt`),
-`make ratio`, `make block` (the small routed block into `build/block/`).
+Other targets (`make help` lists them all): `make views` (GDS, LVS and parasitic netlists, LEF
+into `build/`), `make lvs`, `make pins` (the LEF pin geometry gate), `make bench` (synthesis
+time, peak memory, breaks, width and sign-off of every library cell and test tree, into
+`build/reports/synth_bench.txt`), `make ratio`, `make block` (the small routed block into
+`build/block/`), `make sizing` (below), `make compare` (below).
+
+## Sizing (the specification, section 4; `make sizing`)
+
+`make sizing` runs both steps (about 20 minutes; not part of `make test`, whose gates check the
+committed widths) and writes `build/reports/sizing_inverter.txt` (+ `.png`) and
+`build/reports/sizing_dcvs.txt` (+ `.json`); `docs/sizing_inverter.txt` and
+`docs/sizing_dcvs.txt` are the committed copies, each naming the command and commit.
+
+- Inverter (4.1, `zucas/sizing/inverter.py`): W_T from the thesis's equation (4) with the
+  project's rule values, W_T = H − 2(PP/2 + HG + PD) − PH = 4.8 − 2(0.105 + 0.13 + 0.185) − 0.27
+  = 3.69 µm (PP poly.2, HG poly.8, PD licon.9 − licon.8, PH licon.1 + 2 licon.8). W_N swept
+  on the 0.005 µm grid with W_P = W_T − W_N on the thesis's FO4 bench (schematic level), one
+  ngspice session per corner (tt, ss, ff, sf, fs); t_r and t_f averaged over the corners; the
+  crossing at 20-80 % (the library's slew thresholds) and at 10-90 % is reported beside the
+  thesis's 0.88/2.81 µm. `inv_1` is drawn one grid step from the 20-80 % crossing (UNMET.md).
+- DCVS cells (4.2, `zucas/sizing/dcvs.py`): the least worst-case tt delay of X and X_N at
+  (0.1 ns, 0.05 pF), over a grid of tree widths (each tree's nfets at one width, one or two
+  fingers) and load widths, every point synthesised, extracted and simulated; subject to the
+  latch still flipping at ss with the loads drawn 1.5 times as wide and to every output's ss
+  max_capacitance being at least 0.05 pF. The ratio margin of the choice is measured to 0.01
+  (`make ratio` prints it).
+
+## Kit comparison (the specification, section 9.3; `make compare`)
+
+`make compare` writes `docs/kit_comparison.md`: each cell against its nearest `sky130_fd_sc_hd`
+cell (a DCVS cell also against that cell driving a kit `inv_1`), both extracted from GDS with
+the parasitic commands of `scripts/magic/views.tcl` and simulated on one ngspice bench
+(`zucas/compare`) at tt_025C_1v80. Reported, not gated; the file names its commit and command.

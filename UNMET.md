@@ -13,6 +13,14 @@ no release is cut while it holds a row.
 - `tap_1` has the ports `VPWR VGND` only (its nwell and substrate are tied inside, as in the
   kit's tap cells); the specification's `VPB`/`VNB` power pins are not on it.
 
+## Sizing (the specification, section 4)
+- 4.1: the five-corner average 20-80 % t_r and t_f of the inverter cross at W_N = 0.895 um
+  (W_P = W_T - W_N = 2.795 um; `make sizing`, docs/sizing_inverter.txt), but `inv_1` is drawn
+  one grid step narrower, at 0.89/2.80 um: with 0.895 um of n diffusion the gate's poly pad
+  between the rows, on the router's 0.40 um tracks, comes within 0.185 um of the n diffusion
+  (licon.14 asks 0.19 um), and the synthesiser finds no placement. Pads off the tracks are
+  not built. At 0.89/2.80 um the report's averages differ by less than 1 ps (docs).
+
 ## Synthesiser (the specification, sections 3.3 and 5)
 - Widths from the kit's least (0.42 µm) up to 0.625 µm, and n widths from 0.93 to 1.255 µm
   (which fold into two fingers narrower than 0.63 µm), are refused by the input checks: the
@@ -42,8 +50,6 @@ no release is cut while it holds a row.
 - 9.3 delay after extraction against the kit's cells: tabulated (`make compare`,
   docs/kit_comparison.md) for the built cells only; the cells not built have no row.
 - 9.5 planted patch not built: the `A1`/`B1` pins of `dcvs_ao21_1` swapped (cell not built).
-  The dropped fold contact is planted on a test-case cell (`tests/cases/fold/`), since no
-  library cell has a folded device yet.
 
 ## Continuous integration (the specification, section 10)
 - 10.3 for `tap_1`: netgen does not compare a cell without devices (it reports "has no elements
