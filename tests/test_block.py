@@ -190,7 +190,6 @@ def test_missing_corner_liberty_fails_sta(run, tmp_path):
     s2 = flow.project_setup(tmp_path, lib_dir=lib_dir)
     assert [c for c, _ in s2.missing_corners] == [corners.HOLD_CORNER]
     spefs = {c: run["out"] / f"{TOP}_{c}.spef" for c in CORNERS}
-    assert flow.ALL_CORNERS_REQUIRED
     problems, summary = flow.time_block(s2, run["out"] / f"{TOP}_routed.v", spefs, tmp_path)
     assert f"{corners.HOLD_CORNER}: not timed (no Liberty for this corner)" in problems
     assert summary["hold_slack"]["slack"] is None

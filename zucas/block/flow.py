@@ -7,8 +7,7 @@ extraction against the powered Verilog and the cells' schematics.
 
 Every step is a gate: a problem, a missing input or a step that could not run fails the
 flow (exit 1). STA runs once per corner of zucas/block/corners.py (Liberty with the SPEF
-of its paired RC rules); a corner without a Liberty fails the STA step while
-ALL_CORNERS_REQUIRED is True (else it is listed as not run).
+of its paired RC rules); a corner without a Liberty fails the STA step.
 """
 import argparse
 import json
@@ -22,10 +21,6 @@ from zucas.cells import CELLS, BY_NAME, BY_SHORT
 from zucas.block import corners, drc, gds, lef, liberty, lvs, netlist, pnr, sdc, sta, tools
 
 REPO = tools.REPO
-# Every corner of corners.CORNER_RC must have its Liberty in the Liberty folder; a corner
-# without one fails the STA step. False lists such a corner as NOT RUN instead.
-ALL_CORNERS_REQUIRED = True
-
 
 @dataclass
 class Setup:
@@ -178,9 +173,6 @@ def run(out: Path, setup: Setup = None) -> Gate:
         setup = _step(gate, "inputs", lambda: ([], {}, project_setup(out)))
         if setup is None:
             return gate
-    if not ALL_CORNERS_REQUIRED:
-        for c, p in setup.missing_corners:
-            gate.not_run.append(f"{c}: no Liberty ({p}); its checks (section 8.1) are not run")
 
     def do_netlist():
         netlist.truth_check(setup.block)
@@ -267,8 +259,7 @@ def time_block(setup: Setup, verilog, spefs: dict, out: Path, libs=None):
     cs = [(c, p, spefs[c]) for c, p in libs]
     macros = sorted(setup.lef["macros"])
     reports = sta.run_corners(cs, verilog, setup.top, setup.sdc, macros, out)
-    required = ([c for c, _ in corners.CORNER_RC] if ALL_CORNERS_REQUIRED
-                else [c for c, _ in libs])
+    required = [c for c, _ in corners.CORNER_RC]     # every corner of section 8.1
     return sta.check_corners(reports, required=required, setup_corner=corners.SETUP_CORNER,
                              hold_corner=corners.HOLD_CORNER,
                              outputs=list(setup.block.outputs),

@@ -92,28 +92,32 @@ class Candidate:
 
 def tree_groups(text, cell):
     """{device name: set of outputs it pulls down}: an nfet belongs to the tree of output O
-    when O reaches it through nfet channels without passing VGND (a shared device is in
-    both)."""
+    when it lies on a path of nfet channels from O to VGND that passes through no other
+    output (a device shared by both trees is in both)."""
     devs = []
     for line in text.splitlines():
         f = line.split()
         if f and f[0][0] in "Xx" and "sky130_fd_pr__nfet_01v8" in f:
             devs.append((f[0], f[1], f[3]))          # name, drain, source
     groups = {d[0]: set() for d in devs}
+    stops = set(cell.outputs) | {"VGND"}
+
+    def walk(node, used, seen, o):
+        """Depth-first over simple paths from `node`; `used` devices, `seen` nets so far."""
+        for name, a, b in devs:
+            if name in used or node not in (a, b):
+                continue
+            other = b if node == a else a
+            if other == "VGND":
+                for n in used + [name]:
+                    groups[n].add(o)
+            elif other not in stops and other not in seen:
+                walk(other, used + [name], seen | {other}, o)
     for o in cell.outputs:
-        seen, todo = {o}, [o]
-        while todo:
-            n = todo.pop()
-            for name, a, b in devs:
-                if n in (a, b):
-                    groups[name].add(o)
-                    other = b if n == a else a
-                    if other not in seen and other != "VGND":
-                        seen.add(other)
-                        todo.append(other)
+        walk(o, [], {o}, o)
     lost = [d for d, g in groups.items() if not g]
     if lost:
-        raise SizingError(f"{cell.name}: nfets {lost} reach neither output")
+        raise SizingError(f"{cell.name}: nfets {lost} lie on no path from an output to VGND")
     return groups
 
 
