@@ -40,6 +40,7 @@ from zucas.char.extrema import largest, max_capacitance
 from zucas.char.netlist import cell_area_um2
 from zucas.signoff import views
 from zucas.synth import build
+from zucas.sizing.inverter import git_commit
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS_DIR = ROOT / "cells"
@@ -269,9 +270,10 @@ def line(c: Candidate):
     return out
 
 
-def report(short, best, cands, seconds):
+def report(short, best, cands, seconds, command="", commit=""):
     cell = BY_SHORT[short]
     L = [f"{cell.name}: DCVS sizing (the specification, section 4.2), zucas.sizing.dcvs",
+         f"command: {command}", f"commit: {commit}",
          f"objective: least worst-case tt delay of X and X_N, every arc and edge, at input slew "
          f"{SLEWS_NS[DELAY_POINT[0]]} ns, {LOADS_PF[DELAY_POINT[1]]} pF on each output",
          f"constraints: the latch flips with the loads drawn {MIN_MARGIN}x as wide (ss, 1.60 V, "
@@ -310,7 +312,9 @@ def main(argv=None):
             return 1
         t0 = time.monotonic()
         best, cands = search(short, Path(a.work) / short, a.jobs)
-        texts.append(report(short, best, cands, time.monotonic() - t0))
+        texts.append(report(short, best, cands, time.monotonic() - t0,
+                            "python -m zucas.sizing.dcvs " + " ".join(argv if argv is not None else sys.argv[1:]),
+                            git_commit()))
         results[short] = asdict(best) if best else None
         bad += best is None
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
