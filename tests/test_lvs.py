@@ -573,62 +573,6 @@ def test_inner_node_cut_fails(patch, base, tmp_path):
     assert not v.netgen_ok, "netgen itself must fail this:\n" + v.summary()
 
 
-def gate_rect(text, x, y):
-    """The full gate of the device whose .ext point is (x, y): nmos/pmos rects stacked."""
-    rects = mag_rects(text, "nmos") + mag_rects(text, "pmos")
-    hit = [r for r in rects if r[0] <= x < r[2] and r[1] <= y < r[3]]
-    assert len(hit) == 1, f"no single gate tile at ({x}, {y})"
-    x1, y1, x2, y2 = hit[0]
-    grown = True
-    while grown:
-        grown = False
-        for r in rects:
-            if r[0] == x1 and r[2] == x2 and (r[3] == y1 or r[1] == y2):
-                y1, y2, grown = min(y1, r[1]), max(y2, r[3]), True
-                rects.remove(r)
-                break
-    return x1, y1, x2, y2
-
-
-@pytest.mark.parametrize("patch", patches("mag", "cut-between-gates"),
-                         ids=ids(patches("mag", "cut-between-gates")))
-def test_inner_node_cut_fails(patch, base, tmp_path):
-    kv = read_patch(patch)
-    b = base(kv["cell"])
-    name = BY_SHORT[kv["cell"]].name
-    ga, gb, model = kv["cut-between-gates"].split()
-    ext = (b.extdir / f"{name}.ext").read_text()
-    ports = ext_ports(ext)
-    devs = [d for d in ext_devices(ext) if d[0] == model]
-    da = [d for d in devs if d[3][1] == ga]
-    db = [d for d in devs if d[3][1] == gb]
-    assert len(da) == 1 and len(db) == 1, f"need one {model} gated by each of {ga}, {gb}"
-    da, db = da[0], db[0]
-    shared = set(da[3][2:]) & set(db[3][2:])
-    assert len(shared) == 1 and not shared & ports, f"no single inner node between them: {shared}"
-    magdir = tmp_path / "mag"
-    shutil.copytree(b.magdir, magdir)
-    mag = magdir / f"{name}.mag"
-    text = mag.read_text()
-    ra, rb = gate_rect(text, da[1], da[2]), gate_rect(text, db[1], db[2])
-    left, right = sorted((ra, rb))
-    assert left[2] < right[0], "the two gates are not side by side along the diffusion"
-    x1, x2 = left[2] + 10, right[0] - 10           # keep 0.05 um from each gate
-    assert x2 - x1 >= 10, "no room between the gates"
-    y1, y2 = min(ra[1], rb[1]), max(ra[3], rb[3])
-    diff = "ndiff,ndiffc" if "nfet" in model else "pdiff,pdiffc"
-    save_edit(magdir, name, [f"box {x1} {y1} {x2} {y2}", f"erase {diff}"], tmp_path, "cut")
-    net = extract(magdir, name, tmp_path / "ext")
-    ext2 = (tmp_path / "ext" / f"{name}.ext").read_text()
-    devs2 = [d for d in ext_devices(ext2) if d[0] == model]
-    assert len(devs2) == len(devs), "the cut changed the device count"
-    da2 = [d for d in devs2 if d[3][1] == ga]
-    db2 = [d for d in devs2 if d[3][1] == gb]
-    assert len(da2) == 1 and len(db2) == 1
-    assert not set(da2[0][3][2:]) & set(db2[0][3][2:]), "the copy still joins the two devices"
-    v = L.lvs(net, SRC / f"{kv['cell']}.spice", name, tmp_path / "lvs")
-    assert not v.ok, v.summary()
-    assert not v.netgen_ok, "netgen itself must fail this:\n" + v.summary()
 
 
 # --- several cells: one fails, the rest pass --------------------------------------------------
