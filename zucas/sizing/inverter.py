@@ -634,7 +634,7 @@ def report_text(command, commit, version, terms, wt, wmins, kit_wmin, widths, no
           f"   every inverter: {NFET} W_N / {PFET} W_P, L = {L_UM} um; drain and source areas "
           f"W x {SD_LEN_UM} um and perimeters 2 (W + {SD_LEN_UM}) um (the synthesiser's end "
           "diffusion: column pitch 0.23 + 0.125 past the contact centre - half the gate)",
-          f"   models: .lib {kit.model_lib()} <section>, sections {' '.join(CORNERS)}; "
+          f"   models: .lib $PDK_ROOT/{kit.KIT}/libs.tech/combined/sky130.lib.spice <section>, sections {' '.join(CORNERS)}; "
           f"VDD {VDD:g} V, {TEMP_C:g} C; ngspice defaults (reltol 1e-3), "
           f"tran step {TSTEP_PS:g} ps (largest step), stop {tstop_ns():g} ns",
           "   each session: `ngspice -b deck.sp` in <work>/<corner>/, beside a .spiceinit holding "

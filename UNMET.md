@@ -18,8 +18,8 @@ no release is cut while it holds a row.
   (W_P = W_T - W_N = 2.795 um; `make sizing`, docs/sizing_inverter.txt), but `inv_1` is drawn
   one grid step narrower, at 0.89/2.80 um: with 0.895 um of n diffusion the gate's poly pad
   between the rows, on the router's 0.40 um tracks, comes within 0.185 um of the n diffusion
-  (licon.14 asks 0.19 um), and the synthesiser finds no placement. Pads off the tracks are
-  not built. At 0.89/2.80 um the report's averages differ by less than 1 ps (docs).
+  (licon.14 asks 0.19 um), and the synthesiser finds no placement (the report names its
+  message). Pads off the tracks are not built.
 
 ## Synthesiser (the specification, sections 3.3 and 5)
 - Widths from the kit's least (0.42 µm) up to 0.625 µm, and n widths from 0.93 to 1.255 µm
