@@ -418,3 +418,14 @@ def test_session_log_errors_refused(tmp_path):
                  "vector v(out) not found"):
         with pytest.raises(inv.SizingError):
             inv._check_log(line, "tt", tmp_path)
+
+
+def test_inv_1_is_drawn_at_the_reported_widths():
+    """cells/inv_1.spice holds the widths the report names as drawn (the grid width nearest
+    the 20-80 % crossing that the synthesiser lays out)."""
+    m = re.search(r"^\s*drawn: W_N = ([0-9.]+) um, W_P = ([0-9.]+) um", REPORT.read_text(), re.M)
+    assert m, "no drawn line in the report"
+    src = (ROOT / "cells" / "inv_1.spice").read_text()
+    wn = float(re.search(r"^XN0 .*?\bw=([0-9.]+)", src, re.M).group(1))
+    wp = float(re.search(r"^XP0 .*?\bw=([0-9.]+)", src, re.M).group(1))
+    assert (wn, wp) == (float(m.group(1)), float(m.group(2)))
