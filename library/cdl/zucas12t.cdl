@@ -11,10 +11,10 @@ MP0 Y A VPWR VPB pfet_01v8 m=1 w=2.8 l=0.15 mult=1
 *.PININFO A:I A_N:I B:I B_N:I X:O X_N:O VPWR:I VGND:I VPB:I VNB:I
 MNA X_N A n1 VNB nfet_01v8 m=1 w=1.85 l=0.15 mult=1
 MNB n1 B VGND VNB nfet_01v8 m=1 w=1.85 l=0.15 mult=1
-MNAN X A_N VGND VNB nfet_01v8 m=1 w=1.28 l=0.15 mult=1
-MNBN X B_N VGND VNB nfet_01v8 m=1 w=1.28 l=0.15 mult=1
-MPX X X_N VPWR VPB pfet_01v8 m=1 w=1.6 l=0.15 mult=1
-MPXN X_N X VPWR VPB pfet_01v8 m=1 w=1.6 l=0.15 mult=1
+MNAN X A_N VGND VNB nfet_01v8 m=1 w=1.6 l=0.15 mult=1
+MNBN X B_N VGND VNB nfet_01v8 m=1 w=1.6 l=0.15 mult=1
+MPX X X_N VPWR VPB pfet_01v8 m=1 w=1.36 l=0.15 mult=1
+MPXN X_N X VPWR VPB pfet_01v8 m=1 w=1.36 l=0.15 mult=1
 .ENDS zucas12t__dcvs_and2_1
 
 .SUBCKT zucas12t__tap_1 VPWR VGND

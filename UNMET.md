@@ -29,11 +29,14 @@ no release is cut while it holds a row.
 - Only L = 0.15 µm is drawn; a netlist with another gate length is refused.
 - A tree that no placement of the bounded search routes (6 trail sets a row, 16 placements at
   the least width and 16 one site wider, 40 negotiation rounds) fails to build with a message.
-  It has not happened on the trees of `tests/cases/synth/`, but it did on 52 of the 224 width
+  It has not happened on the trees of `tests/cases/synth/`, but it did on 42 of the 224 width
   points of the `dcvs_and2_1` sizing search (`make sizing`, docs/sizing_dcvs.txt): loads of
-  1.72 um and wider with most tree widths, and loads from 1.6 um with both trees at 1.85 um.
+  1.72 um and wider with most tree widths, loads from 1.96 or 2.08 um with the others, and
+  loads from 1.6 um with both trees at 1.85 um. A further 56 points are refused because one
+  trail holds 0.925 um fingers beside 0.65 um ones (trees 0.925 or 1.85 um with 1.3 um): the
+  trail's edge then sits at the row limit, where the 0.65 um fingers' contacts take one licon.
   Those points are left out of the search (each is listed with its message); the widths
-  chosen lie inside the points that route.
+  chosen lie among the points that are drawn.
 
 ## Views (the specification, section 7)
 - Datasheets (`library/datasheet/`): not built.
