@@ -2,7 +2,7 @@
 
 The specification, section 9.3 (issue 6, part 4): reported, not gated.
 
-Made at commit 03e4228 + uncommitted changes by `python -m zucas.compare --out docs/kit_comparison.md --work build/helperE/compare`.
+Made at commit 269b782 by `python -m zucas.compare --out docs/kit_comparison.md --work build/compare`.
 
 ## How
 
@@ -23,54 +23,54 @@ Ratios are ours / kit. Worst delay: the greater of the rising and falling delays
 
 | our cell | against | worst delay, ours / kit (ns) at 0.1 ns, 0.05 pF | ratio | worst delay ratio at 1.6 ns, 0.4 pF | energy ratio | leakage ratio | area ratio |
 |---|---|---|---|---|---|---|---|
-| inv_1 | sky130_fd_sc_hd__inv_1 | 0.1787 / 0.4607 | 0.39 | 0.42 | 1.04 | 280.23 | 1.76 |
-| dcvs_and2_1 | sky130_fd_sc_hd__and2_1 | 1.189 / 0.518 | 2.29 | 2.61 | 3.13 | 47.02 | 2.12 |
-| dcvs_and2_1 | sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__inv_1 | 1.189 / 0.9659 | 1.23 | 1.34 | 1.58 | 39.15 | 1.32 |
+| inv_1 | sky130_fd_sc_hd__inv_1 | 0.1772 / 0.4607 | 0.38 | 0.41 | 1.04 | 279.57 | 1.76 |
+| dcvs_and2_1 | sky130_fd_sc_hd__and2_1 | 0.6331 / 0.518 | 1.22 | 1.38 | 3.39 | 135.24 | 3.88 |
+| dcvs_and2_1 | sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__inv_1 | 0.6331 / 0.9659 | 0.66 | 0.71 | 1.72 | 112.60 | 2.43 |
 
 ## inv_1 against sky130_fd_sc_hd__inv_1
 
 | figure | unit | zucas12t__inv_1 | sky130_fd_sc_hd__inv_1 | ours/kit |
 |---|---|---|---|---|
-| delay, output rising (0.1 ns, 0.05 pF) | ns | 0.1655 | 0.4607 | 0.36 |
-| delay, output falling (0.1 ns, 0.05 pF) | ns | 0.1787 | 0.221 | 0.81 |
-| transition, output rising (0.1 ns, 0.05 pF) | ns | 0.1789 | 0.5806 | 0.31 |
-| transition, output falling (0.1 ns, 0.05 pF) | ns | 0.1758 | 0.2371 | 0.74 |
-| delay, output rising (1.6 ns, 0.4 pF) | ns | 1.547 | 3.9 | 0.40 |
-| delay, output falling (1.6 ns, 0.4 pF) | ns | 1.629 | 1.997 | 0.82 |
-| transition, output rising (1.6 ns, 0.4 pF) | ns | 1.43 | 4.508 | 0.32 |
-| transition, output falling (1.6 ns, 0.4 pF) | ns | 1.388 | 1.856 | 0.75 |
-| energy per output cycle, loads' C V^2 in it (0.1 ns, 0.05 pF) | pJ | 0.1761 | 0.1698 | 1.04 |
+| delay, output rising (0.1 ns, 0.05 pF) | ns | 0.1659 | 0.4607 | 0.36 |
+| delay, output falling (0.1 ns, 0.05 pF) | ns | 0.1772 | 0.221 | 0.80 |
+| transition, output rising (0.1 ns, 0.05 pF) | ns | 0.1794 | 0.5806 | 0.31 |
+| transition, output falling (0.1 ns, 0.05 pF) | ns | 0.1738 | 0.2371 | 0.73 |
+| delay, output rising (1.6 ns, 0.4 pF) | ns | 1.55 | 3.9 | 0.40 |
+| delay, output falling (1.6 ns, 0.4 pF) | ns | 1.617 | 1.997 | 0.81 |
+| transition, output rising (1.6 ns, 0.4 pF) | ns | 1.434 | 4.508 | 0.32 |
+| transition, output falling (1.6 ns, 0.4 pF) | ns | 1.374 | 1.856 | 0.74 |
+| energy per output cycle, loads' C V^2 in it (0.1 ns, 0.05 pF) | pJ | 0.1762 | 0.1698 | 1.04 |
 | of which the loads' C V^2 (outputs x C V^2) | pJ | 0.162 | 0.162 | 1.00 |
-| energy per output cycle less the loads' C V^2 | pJ | 0.01414 | 0.00779 | 1.82 |
-| leakage, mean over 2 / 2 states (gmin 1e-15 S) | pW | 409.1 | 1.46 | 280.23 |
-| input capacitance A | fF | 5.115 | 2.609 | 1.96 |
+| energy per output cycle less the loads' C V^2 | pJ | 0.01415 | 0.00779 | 1.82 |
+| leakage, mean over 2 / 2 states (gmin 1e-15 S) | pW | 408.1 | 1.46 | 279.57 |
+| input capacitance A | fF | 5.12 | 2.609 | 1.96 |
 | area | um^2 | 6.624 | 3.754 | 1.76 |
 
-Devices in the extracted netlists (count, total W): zucas12t__inv_1: 1 nfet_01v8 (0.88 um), 1 pfet_01v8 (2.81 um); sky130_fd_sc_hd__inv_1: 1 nfet_01v8 (0.65 um), 1 pfet_01v8_hvt (1 um).
+Devices in the extracted netlists (count, total W): zucas12t__inv_1: 1 nfet_01v8 (0.89 um), 1 pfet_01v8 (2.8 um); sky130_fd_sc_hd__inv_1: 1 nfet_01v8 (0.65 um), 1 pfet_01v8_hvt (1 um).
 
 ## dcvs_and2_1 against sky130_fd_sc_hd__and2_1
 
 | figure | unit | zucas12t__dcvs_and2_1 | sky130_fd_sc_hd__and2_1 | ours/kit | sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__inv_1 | ours/(kit pair) |
 |---|---|---|---|---|---|---|
-| delay, output rising (0.1 ns, 0.05 pF) | ns | 1.189 | 0.518 | 2.29 | 0.9485 | 1.25 |
-| delay, output falling (0.1 ns, 0.05 pF) | ns | 0.3343 | 0.3654 | 0.91 | 0.9659 | 0.35 |
-| transition, output rising (0.1 ns, 0.05 pF) | ns | 0.8168 | 0.5986 | 1.36 | 0.627 | 1.30 |
-| transition, output falling (0.1 ns, 0.05 pF) | ns | 0.5249 | 0.2533 | 2.07 | 0.3559 | 1.47 |
-| delay, output rising (1.6 ns, 0.4 pF) | ns | 8.979 | 3.441 | 2.61 | 6.472 | 1.39 |
-| delay, output falling (1.6 ns, 0.4 pF) | ns | 2.784 | 2.115 | 1.32 | 6.691 | 0.42 |
-| transition, output rising (1.6 ns, 0.4 pF) | ns | 6.125 | 4.623 | 1.32 | 4.651 | 1.32 |
-| transition, output falling (1.6 ns, 0.4 pF) | ns | 3.82 | 1.917 | 1.99 | 2.727 | 1.40 |
-| energy per output cycle, loads' C V^2 in it (0.1 ns, 0.05 pF) | pJ | 0.5706 | 0.1823 | 3.13 | 0.3601 | 1.58 |
+| delay, output rising (0.1 ns, 0.05 pF) | ns | 0.6331 | 0.518 | 1.22 | 0.9485 | 0.67 |
+| delay, output falling (0.1 ns, 0.05 pF) | ns | 0.1877 | 0.3654 | 0.51 | 0.9659 | 0.19 |
+| transition, output rising (0.1 ns, 0.05 pF) | ns | 0.4226 | 0.5986 | 0.71 | 0.627 | 0.67 |
+| transition, output falling (0.1 ns, 0.05 pF) | ns | 0.2677 | 0.2533 | 1.06 | 0.3559 | 0.75 |
+| delay, output rising (1.6 ns, 0.4 pF) | ns | 4.733 | 3.441 | 1.38 | 6.472 | 0.73 |
+| delay, output falling (1.6 ns, 0.4 pF) | ns | 1.688 | 2.115 | 0.80 | 6.691 | 0.25 |
+| transition, output rising (1.6 ns, 0.4 pF) | ns | 3.033 | 4.623 | 0.66 | 4.651 | 0.65 |
+| transition, output falling (1.6 ns, 0.4 pF) | ns | 1.939 | 1.917 | 1.01 | 2.727 | 0.71 |
+| energy per output cycle, loads' C V^2 in it (0.1 ns, 0.05 pF) | pJ | 0.6179 | 0.1823 | 3.39 | 0.3601 | 1.72 |
 | of which the loads' C V^2 (outputs x C V^2) | pJ | 0.324 | 0.162 | 2.00 | 0.324 | 1.00 |
-| energy per output cycle less the loads' C V^2 | pJ | 0.2466 | 0.02026 | 12.17 | 0.03608 | 6.83 |
-| leakage, mean over 4 / 4 states (gmin 1e-15 S) | pW | 194.9 | 4.144 | 47.02 | 4.977 | 39.15 |
-| input capacitance A | fF | 2.721 | 1.779 | 1.53 | 1.779 | 1.53 |
-| input capacitance A_N (kit: A) | fF | 2.178 | 1.779 | 1.22 | 1.779 | 1.22 |
-| input capacitance B | fF | 1.739 | 1.659 | 1.05 | 1.659 | 1.05 |
-| input capacitance B_N (kit: B) | fF | 1.911 | 1.659 | 1.15 | 1.659 | 1.15 |
-| area | um^2 | 13.25 | 6.256 | 2.12 | 10.01 | 1.32 |
+| energy per output cycle less the loads' C V^2 | pJ | 0.2939 | 0.02026 | 14.50 | 0.03608 | 8.15 |
+| leakage, mean over 4 / 4 states (gmin 1e-15 S) | pW | 560.4 | 4.144 | 135.24 | 4.977 | 112.60 |
+| input capacitance A | fF | 4.018 | 1.779 | 2.26 | 1.779 | 2.26 |
+| input capacitance A_N (kit: A) | fF | 3.238 | 1.779 | 1.82 | 1.779 | 1.82 |
+| input capacitance B | fF | 4.134 | 1.659 | 2.49 | 1.659 | 2.49 |
+| input capacitance B_N (kit: B) | fF | 3.433 | 1.659 | 2.07 | 1.659 | 2.07 |
+| area | um^2 | 24.29 | 6.256 | 3.88 | 10.01 | 2.43 |
 
-Devices in the extracted netlists (count, total W): zucas12t__dcvs_and2_1: 4 nfet_01v8 (3.52 um), 2 pfet_01v8 (1.28 um); sky130_fd_sc_hd__and2_1: 3 nfet_01v8 (1.49 um), 3 pfet_01v8_hvt (1.84 um); sky130_fd_sc_hd__inv_1: 1 nfet_01v8 (0.65 um), 1 pfet_01v8_hvt (1 um).
+Devices in the extracted netlists (count, total W): zucas12t__dcvs_and2_1: 8 nfet_01v8 (6.9 um), 2 pfet_01v8 (2.72 um); sky130_fd_sc_hd__and2_1: 3 nfet_01v8 (1.49 um), 3 pfet_01v8_hvt (1.84 um); sky130_fd_sc_hd__inv_1: 1 nfet_01v8 (0.65 um), 1 pfet_01v8_hvt (1 um).
 
 ## The kit cells against the kit's own Liberty (reported, not gated)
 
