@@ -239,7 +239,7 @@ def report_line(cell, m, per):
                       for t, k in fails.items())
     return (f"{cell.name}: ratio margin {m:.2f}x (largest load-width factor that still flips at "
             f"ss, 1.60 V, -40 C and 100 C, 3.2 ns input slews, to {FINE_STEP}; at least "
-            f"{MIN_MARGIN} required: {'met' if meets_min_margin(m) else 'NOT MET'}); first factor "
+            f"{MIN_MARGIN} required: {'met' if meets_min_margin(m) else 'NOT MET'}); first factor tried "
             f"that fails: {first}")
 
 

@@ -54,7 +54,7 @@ Liberty corners (the specification, section 7): `library/lib/zucas12t__tt_025C_1
 corner. A DCVS cell's tables put the same grid load on X and X_N. With a lighter load on the
 other output, a rising output is faster than its table and a falling output hardly changes:
 on `dcvs_and2_1` at tt, 0.1 ns input slew, 0.05 pF on the measured output and 5 fF instead of
-0.05 pF on the other, rising X and X_N were 32-35 % faster and falling ones 2-3 % slower
+0.05 pF on the other, rising X and X_N were 24-32 % faster and falling ones 1-2 % slower
 (`tests/test_unequal_load.py` prints the figures; run at the commit named in the closing
 note of issue 6). The Liberty header says so.
 
