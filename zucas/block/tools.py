@@ -5,6 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 from zucas import kit
+from zucas.guard import Guard
 
 REPO = Path(__file__).resolve().parents[2]
 
@@ -31,14 +32,17 @@ def need(tool: str) -> str:
     return path
 
 
-def run(cmd, log: Path, *, cwd=None, env=None, timeout=600, ok_codes=(0,)):
-    """Run cmd, write its stdout+stderr to log, return the text. Raises on a bad exit."""
+def run(cmd, log: Path, *, cwd=None, env=None, timeout=600, guard: Guard = None, ok_codes=(0,)):
+    """Run cmd, write its stdout+stderr to log, return the text. Raises on a bad exit.
+    guard (zucas.guard.Guard): the hang guard; when it is hit, ToolError says "could not
+    run" and names it. (`timeout` is the older fixed limit, being replaced by guards.)"""
     need(cmd[0])
     full_env = dict(os.environ)
     if env:
         full_env.update(env)
+    limit = guard.limit_s if guard else timeout
     try:
-        p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=full_env, timeout=timeout,
+        p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=full_env, timeout=limit,
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                            errors="replace", stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired as e:
@@ -46,6 +50,8 @@ def run(cmd, log: Path, *, cwd=None, env=None, timeout=600, ok_codes=(0,)):
         if isinstance(out, bytes):
             out = out.decode(errors="replace")
         Path(log).write_text(out)
+        if guard:
+            raise ToolError(f"{guard.message()} (log {log})") from None
         raise ToolError(f"{cmd[0]} timed out after {timeout} s (log {log})") from None
     Path(log).write_text(p.stdout)
     if p.returncode not in ok_codes:

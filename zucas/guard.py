@@ -1,0 +1,50 @@
+"""Hang guards: the only wall-clock limit a run has (issue 12, section 2).
+
+Work is bounded by counts (ngspice analyses and steps, router rounds, vectors, cells); no
+time-out decides a healthy run. A guard only stops a run that hangs. Its limit comes from the
+run's count of work: LOAD_ROOM times the time that count takes on an idle machine, taken as
+`base_s + units * unit_s`, where base_s (start-up) and unit_s (one unit of work) are upper
+bounds that each caller states with the measurement they came from. When a guard is hit the
+run did not finish: the caller's check fails with "could not run", naming the guard, and is
+never read as a pass.
+"""
+import subprocess
+from dataclasses import dataclass
+
+LOAD_ROOM = 8          # room for a machine loaded eight-fold
+
+
+class CouldNotRun(RuntimeError):
+    """A run stopped by its hang guard (or a tool that could not start)."""
+
+
+@dataclass(frozen=True)
+class Guard:
+    what: str          # the run, e.g. "ngspice session dcvs_maj3_1 tt_025C_1v80 1/6"
+    units: float       # count of work, e.g. transient analyses
+    unit: str          # what one unit is, e.g. "transients"
+    unit_s: float      # idle-machine upper bound for one unit (s)
+    base_s: float      # idle-machine upper bound for start-up (s)
+
+    @property
+    def limit_s(self) -> float:
+        return LOAD_ROOM * (self.base_s + self.units * self.unit_s)
+
+    def text(self) -> str:
+        return (f"hang guard of {self.limit_s:.0f} s = {LOAD_ROOM} x ({self.base_s:g} s + "
+                f"{self.units:g} {self.unit} x {self.unit_s:g} s)")
+
+    def message(self) -> str:
+        return f"could not run: {self.what}: stopped by its {self.text()}"
+
+
+def run(cmd, guard: Guard, error=CouldNotRun, **kwargs) -> subprocess.CompletedProcess:
+    """subprocess.run(cmd, **kwargs) under the guard. A run that outlasts guard.limit_s is
+    killed and raises `error` with guard.message(); a program that is not on PATH raises
+    `error` too ("could not run")."""
+    try:
+        return subprocess.run(cmd, timeout=guard.limit_s, **kwargs)
+    except subprocess.TimeoutExpired:
+        raise error(guard.message()) from None
+    except FileNotFoundError:
+        raise error(f"could not run: {guard.what}: {cmd[0]} is not on PATH") from None
