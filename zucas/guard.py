@@ -8,6 +8,8 @@ bounds that each caller states with the measurement they came from. When a guard
 run did not finish: the caller's check fails with "could not run", naming the guard, and is
 never read as a pass.
 """
+import os
+import signal
 import subprocess
 from dataclasses import dataclass
 
@@ -38,13 +40,35 @@ class Guard:
         return f"could not run: {self.what}: stopped by its {self.text()}"
 
 
-def run(cmd, guard: Guard, error=CouldNotRun, **kwargs) -> subprocess.CompletedProcess:
-    """subprocess.run(cmd, **kwargs) under the guard. A run that outlasts guard.limit_s is
-    killed and raises `error` with guard.message(); a program that is not on PATH raises
-    `error` too ("could not run")."""
+def run(cmd, guard: Guard, error=CouldNotRun, input=None, capture_output=False,
+        **kwargs) -> subprocess.CompletedProcess:
+    """subprocess.run(cmd, **kwargs) under the guard, in a process group of its own. A run
+    that outlasts guard.limit_s is killed with every process it started (so that none keeps
+    its output pipes open) and raises `error` with guard.message(); a program that is not on
+    PATH raises `error` too ("could not run")."""
+    if capture_output:
+        kwargs["stdout"] = kwargs["stderr"] = subprocess.PIPE
+    if input is not None:
+        kwargs["stdin"] = subprocess.PIPE
+    kwargs["start_new_session"] = True
     try:
-        return subprocess.run(cmd, timeout=guard.limit_s, **kwargs)
-    except subprocess.TimeoutExpired:
-        raise error(guard.message()) from None
+        p = subprocess.Popen(cmd, **kwargs)
     except FileNotFoundError:
         raise error(f"could not run: {guard.what}: {cmd[0]} is not on PATH") from None
+    try:
+        out, err = p.communicate(input, timeout=guard.limit_s)
+    except subprocess.TimeoutExpired:
+        try:
+            os.killpg(p.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        p.communicate()
+        raise error(guard.message()) from None
+    except BaseException:
+        try:
+            os.killpg(p.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        p.wait()
+        raise
+    return subprocess.CompletedProcess(cmd, p.returncode, out, err)

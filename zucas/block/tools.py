@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 from zucas import kit
-from zucas.guard import Guard
+from zucas.guard import Guard, run as guard_run
 
 REPO = Path(__file__).resolve().parents[2]
 
@@ -40,19 +40,25 @@ def run(cmd, log: Path, *, cwd=None, env=None, timeout=600, guard: Guard = None,
     full_env = dict(os.environ)
     if env:
         full_env.update(env)
-    limit = guard.limit_s if guard else timeout
-    try:
-        p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=full_env, timeout=limit,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                           errors="replace", stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as e:
-        out = e.stdout or ""
-        if isinstance(out, bytes):
-            out = out.decode(errors="replace")
-        Path(log).write_text(out)
-        if guard:
-            raise ToolError(f"{guard.message()} (log {log})") from None
-        raise ToolError(f"{cmd[0]} timed out after {timeout} s (log {log})") from None
+    if guard:
+        try:
+            p = guard_run([str(c) for c in cmd], guard, error=ToolError, cwd=cwd, env=full_env,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                          errors="replace", stdin=subprocess.DEVNULL)
+        except ToolError as e:
+            Path(log).write_text(str(e) + "\n")
+            raise ToolError(f"{e} (log {log})") from None
+    else:
+        try:
+            p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=full_env, timeout=timeout,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                               errors="replace", stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired as e:
+            out = e.stdout or ""
+            if isinstance(out, bytes):
+                out = out.decode(errors="replace")
+            Path(log).write_text(out)
+            raise ToolError(f"{cmd[0]} timed out after {timeout} s (log {log})") from None
     Path(log).write_text(p.stdout)
     if p.returncode not in ok_codes:
         tail = "\n".join(p.stdout.splitlines()[-15:])
