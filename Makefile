@@ -17,10 +17,10 @@ MAG_FIRST := $(if $(filter mag library,$(MAKECMDGOALS)),mag)
 LIB_FIRST := $(if $(filter lib library,$(MAKECMDGOALS)),lib)
 
 .PHONY: help setup library mag views lef cdl lib verilog lvs pins ratio sizing compare bench \
-        test block clean
+        bench-char char-accuracy test block clean
 
 help: ## list the targets
-	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z]+):.*## (.*)/  make \1\t\2/' | expand -t 18
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z-]+):.*## (.*)/\1\t\2/' | awk -F'\t' '{printf "  make %-14s %s\n", $$1, $$2}'
 
 setup: $(VENV)/.ok ## the virtual environment build/venv with requirements.txt
 $(VENV)/.ok: requirements.txt
@@ -40,13 +40,23 @@ lef: views ## 3. released LEF (one per cell, plus the SITE) -> library/lef
 cdl: setup ## 3. CDL of every cell -> library/cdl
 	$(PY) -m zucas.signoff.cdl --out library/cdl/zucas12t.cdl
 
-# The three corners run side by side (two cell sessions at a time each); any failure fails.
+# Every corner's sessions (a share of one cell's events each, zucas.char.sessions) in one pool
+# of JOBS worker processes, one ngspice thread each. The regeneration is also kept in
+# build/char/regen with a stamp of its sources and $$ZUCAS_RUN_ID (tests of the same run read
+# it); the session table goes to build/reports/char_bench.txt.
+JOBS ?= $(shell nproc)
 lib: views ## 4. Liberty at tt, ss and ff from ngspice on the extracted netlists -> library/lib
-	mkdir -p build/char; pids=""; for c in $(CORNERS); do \
-	  $(PY) -m zucas.char.liberty --pex build/pex --out library/lib --corner $$c --jobs 2 \
-	    --work build/char/run-$$c > build/char/lib-$$c.txt 2>&1 & pids="$$pids $$!"; \
-	done; rc=0; for p in $$pids; do wait $$p || rc=1; done; \
-	for c in $(CORNERS); do cat build/char/lib-$$c.txt; done; exit $$rc
+	mkdir -p build/char
+	$(PY) -m zucas.char.liberty --pex build/pex --out library/lib --jobs $(JOBS) \
+	  --work build/char/run --record build/char/regen --report build/reports/char_bench.txt
+
+bench-char: views ## characterisation benchmark (the three corners, every cell) -> build/reports/char_bench.txt
+	$(PY) -m zucas.char.liberty --pex build/pex --out build/char-bench/lib --jobs $(JOBS) \
+	  --work build/char-bench/run --report build/reports/char_bench.txt
+
+char-accuracy: views ## accuracy study of the transient settings -> build/reports/char_accuracy.txt
+	$(PY) -m zucas.char.accuracy --pex build/pex --work build/char-accuracy --jobs $(JOBS) \
+	  --report build/reports/char_accuracy.txt
 
 verilog: setup | $(LIB_FIRST) ## 5. Verilog with specify delays from the tt Liberty -> library/verilog
 	$(PY) -m zucas.char.verilog --lib library/lib/zucas12t__tt_025C_1v80.lib --out library/verilog/zucas12t.v
@@ -91,11 +101,14 @@ TEST_G4 := tests/test_ratio.py tests/test_function.py
 TEST_G5 := $(filter-out $(TEST_G1) $(TEST_G2) $(TEST_G3) $(TEST_G4),$(sort $(wildcard tests/test_*.py)))
 
 test: setup views ## every test and sign-off gate
-	mkdir -p build/test; pids=""; k=0; \
+	mkdir -p build/test; rm -f build/test/group-*.seconds; pids=""; k=0; \
 	for g in "$(TEST_G1)" "$(TEST_G2)" "$(TEST_G3)" "$(TEST_G4)" "$(TEST_G5)"; do k=$$((k + 1)); \
-	  $(PY) -m pytest -q -p no:cacheprovider $$g > build/test/group-$$k.txt 2>&1 & pids="$$pids $$!"; \
+	  ( t0=$$(date +%s); $(PY) -m pytest -q -p no:cacheprovider $$g > build/test/group-$$k.txt 2>&1; \
+	    r=$$?; echo $$(( $$(date +%s) - t0 )) > build/test/group-$$k.seconds; exit $$r ) & \
+	  pids="$$pids $$!"; \
 	done; rc=0; for p in $$pids; do wait $$p || rc=1; done; \
-	for k in 1 2 3 4 5; do echo "==== pytest group $$k"; cat build/test/group-$$k.txt; done; exit $$rc
+	for k in 1 2 3 4 5; do echo "==== pytest group $$k ($$(cat build/test/group-$$k.seconds) s)"; \
+	  cat build/test/group-$$k.txt; done; exit $$rc
 
 clean: ## remove build/
 	rm -rf build

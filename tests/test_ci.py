@@ -223,3 +223,37 @@ def test_install_needs_root(tmp_path):
     stub(tmp_path / "stubs", "id", "echo 1000")
     r = run("install_debian_packages", path)
     assert r.returncode == 1 and "apt-get needs root" in r.stdout and not log.exists()
+
+
+def test_stage_times_are_printed_with_each_test_group(tmp_path):
+    """stage_done records a stage's wall time; print_stage_times prints each stage and each
+    pytest group's time from build/test/group-<k>.seconds (written by `make test`)."""
+    (tmp_path / "build" / "test").mkdir(parents=True)
+    (tmp_path / "build" / "test" / "group-1.seconds").write_text("12\n")
+    (tmp_path / "build" / "test" / "group-2.seconds").write_text("345\n")
+    body = ('t=$(( $(date +%s) - 7 )); stage_done install "$t"; stage_done library "$(date +%s)"; '
+            'print_stage_times')
+    r = run(body, [utils_dir(tmp_path), "/usr/bin", "/bin"], cwd=tmp_path)
+    assert r.returncode == 0, r.stderr
+    rows = {l.split()[0]: int(l.split()[1]) for l in r.stdout.splitlines()[1:]}
+    assert r.stdout.splitlines()[0] == "==== wall time by stage (s)"
+    assert 7 <= rows["install"] <= 9 and rows["library"] <= 1, rows
+    assert rows["test-group-1"] == 12 and rows["test-group-2"] == 345, rows
+
+
+def test_a_failure_after_a_stage_prints_the_times_so_far(tmp_path):
+    r = run('stage_done install "$(date +%s)"; fail "broken"', [utils_dir(tmp_path), "/usr/bin", "/bin"],
+            cwd=tmp_path)
+    assert r.returncode == 1
+    lines = r.stdout.splitlines()
+    assert lines[0] == "==== wall time by stage (s)" and lines[1].split()[0] == "install"
+    assert lines[-1] == "CI FAIL: broken"
+
+
+def test_the_run_id_is_exported_before_make_library():
+    """The tests read the Liberty regeneration of `make library` only in the same run: main
+    exports one ZUCAS_RUN_ID before it runs make library and make test."""
+    text = CI.read_text()
+    main = text[text.index("main() {"):]
+    assert 'ZUCAS_RUN_ID="ci-$start-$$"' in main
+    assert main.index("export ZUCAS_RUN_ID") < main.index("make library") < main.index("make test")

@@ -419,9 +419,9 @@ def char_figures(raw, cell):
     for e, ev in enumerate(charbench.events(cell)):
         for pi, (si, li) in enumerate(grid):
             where = f"event {e}, point {(si, li)}"
-            if (e, si, li) not in raw.points:
+            if (e, 0, si, li) not in raw.points:
                 raise AssertionError(f"{cell.name}: no results at {where}")
-            m = raw.points[(e, si, li)]
+            m = raw.points[(e, 0, si, li)]
             for k in (1, 2):
                 for o, o1 in ev.outputs:
                     up = o1 if k == 1 else not o1
@@ -453,8 +453,11 @@ def kitref(run, tmp_path_factory):
     jobs = {label: kit_job(run, label, tmp / cmpmain.folder(label)) for label in kit_labels()}
     tt = char_corner(bench.CORNER)
     with ThreadPoolExecutor(max_workers=cmpmain.MAX_JOBS) as ex:
+        # history 0 only (the true pin rises first, from the DC point), as the comparison's
+        # bench runs every event
         futs = {label: ex.submit(charbench.characterise, cell, tt, netlist,
-                                 tmp / cmpmain.folder(label), points=grid_points())
+                                 tmp / cmpmain.folder(label), points=grid_points(),
+                                 histories=(0,))
                 for label, (cell, netlist, _) in jobs.items()}
         raws = {label: f.result() for label, f in futs.items()}
     return {label: {"cell": jobs[label][0], "uses": jobs[label][2], "raw": raws[label],

@@ -8,15 +8,17 @@
     file; a missing file; and, for each corner, one figure of that corner alone just past 1 %
     while the other two corners pass.
 (b) One arc per logic cell and corner re-simulated by the independent bench below (its own
-    deck text, PWL inputs, waveform written by ngspice and crossings found here) lies within
-    5 % or 2 ps of the table, whichever is larger. Must fail: the other edge (rise for fall),
+    deck text, PWL inputs, waveform written by ngspice and crossings found here; the greater of
+    the edge from the DC operating point and the edge after the opposite one) lies within
+    5 % or 2 ps of the table, whichever is larger. Where dcvs_maj3_1's two histories differ by
+    more than 2 % (X fall at ss, 0.1 ns, 0.05 pF), the table lies within 1 % of the slower. Must fail: the other edge (rise for fall),
     the table x2 and /2, and, for each corner, that corner's table alone just past 5 %.
 (c) Every greatest / least value the characterisation writes or judges, on unequal inputs in
     both orders.
 ngspice, OpenSTA or a netlist missing: the tests fail (they never skip).
 """
 import os
-from concurrent.futures import ThreadPoolExecutor
+import sys
 import re
 import subprocess
 from pathlib import Path
@@ -36,7 +38,6 @@ ALL = tuple(CORNERS)                 # tt, ss, ff
 LIBDIR = ROOT / "library" / "lib"
 CASES = ROOT / "tests" / "cases" / "char"
 REPORT = ROOT / "build" / "char" / "liberty_regen_times.txt"
-JOBS = int(os.environ.get("ZUCAS_CHAR_JOBS", "2"))      # per corner; the three corners at once
 
 
 
@@ -50,26 +51,27 @@ def pex_dir():
     return PEX
 
 
+RECORD = ROOT / "build" / "char" / "regen"       # `make lib` keeps its regeneration here
+
+
 @pytest.fixture(scope="module")
 def regenerated_all(pex_dir, tmp_path_factory):
-    """{corner: regenerated Liberty}, one characterisation run a corner."""
+    """{corner: regenerated Liberty}: the regeneration `make lib` made in this run
+    ($ZUCAS_RUN_ID, set by .ci/run) from the same sources (liberty.recorded), else one made
+    here (every corner's sessions in one pool)."""
     need("ngspice")
-    out = tmp_path_factory.mktemp("regen")
-
-    def one(c):          # one corner (its own sessions, JOBS at a time); corners side by side
-        log = [f"{c}:"]
-        path, _ = liberty.generate(pex_dir, MAG, out, c, out / f"work-{c}", jobs=JOBS,
-                                   log=log.append)
-        return path, log
-    with ThreadPoolExecutor(max_workers=len(ALL)) as ex:
-        done = list(ex.map(one, ALL))
-    lines, paths = [], {}
-    for c, (path, log) in zip(ALL, done):
-        paths[c] = path
-        lines += log
+    kept = liberty.recorded(RECORD, pex_dir, MAG, list(ALL))
     REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text("Liberty regeneration (tests/test_liberty.py), ngspice session per cell "
-                      "and corner:\n" + "\n".join(lines) + "\n")
+    if kept:
+        REPORT.write_text("Liberty regeneration (tests/test_liberty.py): the one `make lib` made in "
+                          f"this run (ZUCAS_RUN_ID {os.environ.get('ZUCAS_RUN_ID')}) from the same "
+                          f"sources, read from {RECORD}\n")
+        return kept
+    out = tmp_path_factory.mktemp("regen")
+    lines = []
+    paths, _, _ = liberty.generate(pex_dir, MAG, out, list(ALL), out / "work", log=lines.append)
+    REPORT.write_text("Liberty regeneration (tests/test_liberty.py), made here:\n"
+                      + "\n".join(lines) + "\n")
     print("\n".join(lines))
     return paths
 
@@ -418,13 +420,21 @@ def _crossing(t, v, level, rising, after):
     raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after}")
 
 
+HISTORY_NAMES = ("dc", "after")
+
+
 def independent_delay(short, pin, edge, partner, out, out_edge, held, slew_ns, load_pf, work: Path,
-                      corner=CORNER):
-    """50 % - 50 % delay (ns) from `pin` (edge) to `out` (out_edge), by this file's own bench;
-    with a list of held-input sets, the greatest over them."""
+                      corner=CORNER, history=None):
+    """50 % - 50 % delay (ns) from `pin` (edge) to `out` (out_edge), by this file's own bench:
+    history "dc" starts the edge from the DC operating point, "after" runs the opposite edge
+    first and this one once the outputs have settled. With a list of held-input sets, or with
+    history None (both histories), the greatest over them."""
     if isinstance(held, list):
         return max(independent_delay(short, pin, edge, partner, out, out_edge, h, slew_ns, load_pf,
-                                     work / f"held{k}", corner) for k, h in enumerate(held))
+                                     work / f"held{k}", corner, history) for k, h in enumerate(held))
+    if history is None:
+        return max(independent_delay(short, pin, edge, partner, out, out_edge, held, slew_ns,
+                                     load_pf, work / hist, corner, hist) for hist in HISTORY_NAMES)
     need("ngspice")
     cell = BY_SHORT[short]
     section, temp, vdd = {"tt_025C_1v80": ("tt", 25, 1.8), "ss_100C_1v60": ("ss", 100, 1.6),
@@ -432,7 +442,10 @@ def independent_delay(short, pin, edge, partner, out, out_edge, held, slew_ns, l
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set num_threads=1\n")
     (work / "dut.spice").write_text(_own_netlist((PEX / f"{cell.name}.spice").read_text()))
-    t1, ramp = 1.0, slew_ns / 0.6
+    ramp = slew_ns / 0.6
+    settle = 4 + 40 * load_pf            # the outputs settle within this after a ramp
+    t0 = 0.5                             # history "after": the opposite edge starts here
+    t1 = 1.0 if history == "dc" else t0 + ramp + settle
     lines = ["* independent arc bench (tests/test_liberty.py)",
              f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" {section}',
              '.include "dut.spice"', f".temp {temp}", f"Vsupply vdd 0 {vdd}"]
@@ -442,7 +455,11 @@ def independent_delay(short, pin, edge, partner, out, out_edge, held, slew_ns, l
     for p in cell.inputs:
         if p in moves:
             a, b = (0.0, vdd) if moves[p] == "rise" else (vdd, 0.0)
-            lines.append(f"Vin_{p} in_{p} 0 PWL(0 {a} {t1}n {a} {t1 + ramp:.6f}n {b})")
+            if history == "dc":
+                lines.append(f"Vin_{p} in_{p} 0 PWL(0 {a} {t1}n {a} {t1 + ramp:.6f}n {b})")
+            else:
+                lines.append(f"Vin_{p} in_{p} 0 PWL(0 {b} {t0}n {b} {t0 + ramp:.6f}n {a} "
+                             f"{t1:.6f}n {a} {t1 + ramp:.6f}n {b})")
         else:
             lines.append(f"Vin_{p} in_{p} 0 {held[p] * vdd}")
     for o in cell.outputs:
@@ -451,7 +468,7 @@ def independent_delay(short, pin, edge, partner, out, out_edge, held, slew_ns, l
     nodes.update({o: f"out_{o}" for o in cell.outputs})
     nodes.update({"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"})
     lines.append("Xdut " + " ".join(nodes[p] for p in cell.ports) + f" {cell.name}")
-    tstop = t1 + ramp + 4 + 40 * load_pf
+    tstop = t1 + ramp + settle
     lines += [f".tran 1p {tstop:.4f}n", ".control", "run", "set wr_singlescale",
               f"wrdata wave.txt v(in_{pin}) v(out_{out})", ".endc", ".end", ""]
     (work / "arc.sp").write_text("\n".join(lines))
@@ -643,3 +660,274 @@ def test_two_timing_groups_of_one_pin_are_told_apart_by_sense():
     a = libparse.parse_text(_TWO % ("positive_unate", "negative_unate"))
     b = libparse.parse_text((_TWO % ("positive_unate", "negative_unate")).replace('"0.2"', '"0.25"'))
     assert len(libparse.compare(a, b)) == 1
+
+
+# --- the regeneration of this run, read instead of made again ------------------------------------
+def _fake_sources(tmp_path, pex_dir):
+    """Copies of the netlists and layouts a regeneration reads, and a kept 'regeneration'."""
+    pex, mag = tmp_path / "pex", tmp_path / "mag"
+    pex.mkdir()
+    mag.mkdir()
+    for c in CELLS:
+        (pex / f"{c.name}.spice").write_text((pex_dir / f"{c.name}.spice").read_text())
+        (mag / f"{c.name}.mag").write_text((MAG / f"{c.name}.mag").read_text())
+    made = {}
+    for k in ALL:
+        made[k] = tmp_path / "made" / f"zucas12t__{k}.lib"
+        made[k].parent.mkdir(exist_ok=True)
+        made[k].write_text(f"library (zucas12t__{k}) {{ }}\n")
+    return pex, mag, made
+
+
+def test_a_kept_regeneration_is_read_only_in_its_own_run_from_the_same_sources(
+        pex_dir, tmp_path, monkeypatch):
+    pex, mag, made = _fake_sources(tmp_path, pex_dir)
+    rec = tmp_path / "regen"
+    monkeypatch.setenv("ZUCAS_RUN_ID", "run-1")
+    liberty.write_record(made, rec, pex, mag)
+    got = liberty.recorded(rec, pex, mag, list(ALL))
+    assert got == {k: rec / f"zucas12t__{k}.lib" for k in ALL}
+    assert got[CORNER].read_text() == made[CORNER].read_text()
+    # another run, or no run id: made again
+    monkeypatch.setenv("ZUCAS_RUN_ID", "run-2")
+    assert liberty.recorded(rec, pex, mag, list(ALL)) is None
+    monkeypatch.delenv("ZUCAS_RUN_ID")
+    assert liberty.recorded(rec, pex, mag, list(ALL)) is None
+    monkeypatch.setenv("ZUCAS_RUN_ID", "run-1")
+    # other corners or cells than kept
+    assert liberty.recorded(rec, pex, mag, [CORNER]) is None
+    assert liberty.recorded(rec, pex, mag, list(ALL), cells=CELLS[:2]) is None
+
+
+@pytest.mark.parametrize("damage", ["netlist", "layout", "stamp garbled", "stamp missing",
+                                    "file missing"])
+def test_a_kept_regeneration_is_not_read_when_anything_differs(pex_dir, tmp_path, monkeypatch,
+                                                               damage):
+    pex, mag, made = _fake_sources(tmp_path, pex_dir)
+    rec = tmp_path / "regen"
+    monkeypatch.setenv("ZUCAS_RUN_ID", "run-1")
+    liberty.write_record(made, rec, pex, mag)
+    assert liberty.recorded(rec, pex, mag, list(ALL)) is not None
+    maj = BY_SHORT["dcvs_maj3_1"].name
+    if damage == "netlist":
+        p = pex / f"{maj}.spice"
+        p.write_text(p.read_text().replace("w=", "w=1", 1))
+    elif damage == "layout":
+        p = mag / f"{maj}.mag"
+        p.write_text(p.read_text() + "\n")
+    elif damage == "stamp garbled":
+        (rec / "stamp.json").write_text("{ not json")
+    elif damage == "stamp missing":
+        (rec / "stamp.json").unlink()
+    else:
+        (rec / f"zucas12t__{CORNER}.lib").unlink()
+    assert liberty.recorded(rec, pex, mag, list(ALL)) is None
+
+
+def test_the_digest_covers_the_characterisation_code():
+    from zucas.char import sessions, accuracy  # noqa: F401  (importable)
+    for f in ("zucas/char/bench.py", "zucas/char/liberty.py", "zucas/char/sessions.py",
+              "zucas/char/corners.py", "zucas/char/extrema.py", "zucas/cells.py"):
+        assert f in liberty.CODE_FILES, f
+        assert (ROOT / f).is_file(), f
+
+
+# --- histories: every entry is the worst over the two ---------------------------------------------
+def _inv_raw(dc_fall, after_fall, dc_rise=0.2, after_rise=0.2):
+    """A made-up merged result of inv_1 (every point, both histories) whose Y falls in
+    `dc_fall` ns from the DC point (history 0, edge 1) and in `after_fall` ns after the
+    preceding rise (history 1, edge 2); transitions and energies follow the delays."""
+    from zucas.char import bench
+    cell = BY_SHORT["inv_1"]
+    k = liberty.get_corner(CORNER)
+    V = k.vdd
+    raw = bench.RawResult(cell, k, event_ids=(0,), n_points=36)
+    raw.leak = [{"ip": -1e-12, "ipb": 0.0, "v_y": V}, {"ip": -2e-12, "ipb": 0.0, "v_y": 0.0}]
+    for h in bench.HISTORIES:
+        for si in range(len(SLEWS_NS)):
+            for li in range(len(LOADS_PF)):
+                m = {}
+                for e in (1, 2):
+                    up = bench.edge_rises(False, h, e)        # Y falls in edge 1 of history 0
+                    from_dc = e == 1
+                    d = (dc_rise if from_dc else after_rise) if up else (dc_fall if from_dc else after_fall)
+                    m[f"m_d_a_y_{e}"] = d * 1e-9
+                    m[f"m_t_y_{e}"] = 2 * d * 1e-9
+                    m[f"m_q_a_{e}"] = (-1 if bench.edge_rises(True, h, e) else 1) * 2e-15 * V
+                    m[f"m_v_y_{e}"] = V if up else 0.0
+                    m[f"m_e_vpwr_{e}"] = -d * 1e-12 / V - LOADS_PF[li] * 1e-12 * V
+                    m[f"m_e_vpb_{e}"] = 0.0
+                raw.points[(0, h, si, li)] = m
+    return raw
+
+
+@pytest.mark.parametrize("dc,after", [(0.30, 0.40), (0.40, 0.30)])
+def test_every_entry_is_the_worst_history_both_orders(dc, after):
+    """Unequal histories, in both orders: cell_fall, fall_transition and fall_power written
+    are the greater history's; the lesser in their place fails this test."""
+    fig = liberty.figures(_inv_raw(dc, after))
+    arc = fig["arcs"][("A", "Y", "negative_unate")]
+    worst = max(dc, after)
+    assert all(v == pytest.approx(worst) for row in arc["cell_fall"] for v in row)
+    assert all(v == pytest.approx(2 * worst) for row in arc["fall_transition"] for v in row)
+    assert all(v == pytest.approx(0.2) for row in arc["cell_rise"] for v in row)
+    pw = fig["power"][("A", "Y")]["fall_power"]
+    assert all(v == pytest.approx(worst + 0.5 * LOADS_PF[li] * 1.8 ** 2, rel=1e-9)
+               for row in pw for li, v in enumerate(row))
+    assert not any(v == pytest.approx(min(dc, after)) for row in arc["cell_fall"] for v in row)
+
+
+def test_a_history_missing_is_refused():
+    from zucas.char import bench
+    raw = _inv_raw(0.3, 0.4)
+    del raw.points[(0, 1, 2, 3)]
+    with pytest.raises(bench.BenchError, match="history 1"):
+        liberty.figures(raw)
+
+
+def test_history_1_starts_from_the_dc_point_with_the_true_pin_high():
+    """The deck: in history 0 the switching pin's source starts low (the DC point has it low)
+    and rises in edge 1; in history 1 it starts high and falls; held pins are the same."""
+    from zucas.char import bench
+    cell = BY_SHORT["dcvs_and2_1"]
+    text = bench.deck(cell, liberty.get_corner(CORNER), "x.spice", points=[(0, 0)],
+                      event_ids=(0,), leakage=False)
+    blocks = text.split("destroy all")[:2]
+    assert len(blocks) == 2 and "h=0" in blocks[0] and "h=1" in blocks[1]
+    pulses = [dict(re.findall(r"alter @v(\w+)\[pulse\] = \[ (\S+) ", b)) for b in blocks]
+    assert pulses[0]["a"] == "0" and pulses[1]["a"] == "1.8"
+    assert pulses[0]["a_n"] == "1.8" and pulses[1]["a_n"] == "0"
+    assert pulses[0]["b"] == pulses[1]["b"] == "1.8" and pulses[0]["b_n"] == pulses[1]["b_n"] == "0"
+    assert bench.edge_rises(True, 0, 1) and not bench.edge_rises(True, 0, 2)
+    assert not bench.edge_rises(True, 1, 1) and bench.edge_rises(True, 1, 2)
+
+
+# --- sessions: a share of a cell's events each, merged back ------------------------------------------
+def test_the_plan_shares_each_cells_events_and_keeps_corners_apart():
+    from zucas.char import bench, sessions
+    plan = sessions.plan(CELLS, list(ALL))
+    for c in CELLS:
+        for k in ALL:
+            mine = [s for s in plan if s.cell == c.short and s.corner == k]
+            n = len(bench.events(c)) if c.inputs else 0
+            assert sorted(e for s in mine for e in s.event_ids) == list(range(n))
+            assert sum(s.leakage for s in mine) == 1
+            assert all(len(s.event_ids) <= sessions.EVENTS_PER_SESSION for s in mine)
+    assert len({s.name for s in plan}) == len(plan)
+    assert all(s.corner in ALL for s in plan)
+
+
+@pytest.mark.parametrize("damage", ["event twice", "event missing", "leakage twice",
+                                    "no leakage", "other corner"])
+def test_merging_sessions_refuses_a_wrong_share(damage):
+    from zucas.char import bench
+    cell = BY_SHORT["dcvs_and2_1"]
+    k = liberty.get_corner(CORNER)
+
+    def part(ids, leak, corner=k):
+        r = bench.RawResult(cell, corner, event_ids=ids, n_points=1)
+        r.leak = [{"ip": 0.0}] * (4 if leak else 0)
+        r.points = {(e, h, 0, 0): {} for e in ids for h in bench.HISTORIES}
+        return r
+    good = [part((0,), True), part((1,), False)]
+    assert bench.merge(good).event_ids == (0, 1)
+    bad = {"event twice": [part((0,), True), part((0,), False)],
+           "event missing": [part((0,), True)],
+           "leakage twice": [part((0,), True), part((1,), True)],
+           "no leakage": [part((0,), False), part((1,), False)],
+           "other corner": [part((0,), True), part((1,), False, liberty.get_corner("ss_100C_1v60"))]}
+    with pytest.raises(bench.BenchError):
+        bench.merge(bad[damage])
+
+
+def test_a_session_that_never_ends_is_stopped_by_its_guard_and_fails(pex_dir, tmp_path):
+    """tests/cases/patches/deck_never_ends.patch on a copy of zucas/char/bench.py: its decks
+    loop for ever. One transient's session of inv_1 must stop at its hang guard (8 x the
+    idle bound of its count of work) and fail with "could not run", naming the guard."""
+    import shutil
+    need("ngspice")
+    need("patch")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "zucas", copy / "zucas", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "cases" / "patches" / "deck_never_ends.patch"
+    assert patch.read_text().startswith("DELIBERATE TEST BUG")
+    r = subprocess.run(["patch", "-p1", "--batch", "-F0", "-i", str(patch)], cwd=copy,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    code = ("import sys; from pathlib import Path; from zucas.cells import BY_SHORT\n"
+            "from zucas.char import bench, corners\n"
+            "c = BY_SHORT['inv_1']\n"
+            "try:\n"
+            "    bench.characterise(c, corners.corner('tt_025C_1v80'), Path(sys.argv[1]),\n"
+            "                       Path(sys.argv[2]), points=[(0, 0)], histories=(0,), leakage=False)\n"
+            "except bench.BenchError as e:\n"
+            "    print('FAILED:', e); sys.exit(3)\n"
+            "print('PASSED'); sys.exit(0)\n")
+    r = subprocess.run([sys.executable, "-c", code, str(pex_dir / "zucas12t__inv_1.spice"),
+                        str(tmp_path / "run")], cwd=copy, capture_output=True, text=True,
+                       env=dict(os.environ, PYTHONPATH=str(copy)))
+    out = r.stdout + r.stderr
+    assert r.returncode == 3, out
+    assert "could not run" in out and "hang guard" in out and "1 transients" in out, out
+
+
+# --- the worst history, against the independent bench -----------------------------------------------
+# dcvs_maj3_1 at ss, (0.1 ns, 0.05 pF): where its two histories differ (issue 12 saw X fall 3.7 %
+# slower from the DC point than after the preceding transition), the Liberty holds the slower.
+HIST_CELL, HIST_CORNER, HIST_POINT = "dcvs_maj3_1", "ss_100C_1v60", (0, 0)
+HIST_TOL = 0.01          # the table within 1 % of the slower history
+HIST_APART = 0.02        # cases whose histories differ by more than 2 % (so 1 % tells them apart)
+
+
+def history_problem(table, dc, after):
+    """None when `table` lies within HIST_TOL of the slower of the two histories' delays."""
+    worst = extrema.largest([dc, after])
+    if abs(table - worst) <= HIST_TOL * worst:
+        return None
+    return f"table {table:.5f} ns, slower history {worst:.5f} ns (dc {dc:.5f}, after {after:.5f})"
+
+
+@pytest.fixture(scope="module")
+def history_cases(pex_dir, tmp_path_factory):
+    """{pin: (dc, after)}: each pair's X fall of HIST_CELL at HIST_CORNER and HIST_POINT by the
+    independent bench, the greatest over the held sets of each history."""
+    from zucas.char import bench
+    cell = BY_SHORT[HIST_CELL]
+    si, li = HIST_POINT
+    out = {}
+    for t, c in cell.pairs:
+        held = []
+        for ev in bench.events(cell):
+            if ev.pins[0][0] == t:
+                held.append(dict(ev.static))
+        work = tmp_path_factory.mktemp(f"hist_{t}")
+        out[t] = tuple(independent_delay(HIST_CELL, t, "fall", c, "X", "fall", held, SLEWS_NS[si],
+                                         LOADS_PF[li], work / h, HIST_CORNER, h)
+                       for h in HISTORY_NAMES)
+    return out
+
+
+def test_the_liberty_holds_the_slower_history(committed_all, history_cases):
+    si, li = HIST_POINT
+    apart = {}
+    for pin, (dc, after) in history_cases.items():
+        table = table_value(committed_all[HIST_CORNER], HIST_CELL, pin, "fall", "X", "fall", si, li)
+        print(f"{HIST_CELL} {pin} -> X fall at {HIST_CORNER}: table {table:.5f} ns, from the DC "
+              f"point {dc:.5f} ns, after the preceding transition {after:.5f} ns")
+        if abs(dc - after) > HIST_APART * max(dc, after):
+            apart[pin] = (table, dc, after)
+    assert apart, "no pair's histories differ by more than 2 %: this check cannot tell them apart"
+    for pin, (table, dc, after) in apart.items():
+        assert history_problem(table, dc, after) is None, (pin, history_problem(table, dc, after))
+
+
+def test_the_history_check_fails_on_the_faster_history_both_orders(history_cases):
+    (pin, (dc, after)), = [(p, v) for p, v in history_cases.items()
+                           if abs(v[0] - v[1]) > HIST_APART * max(v)][:1]
+    slow, fast = max(dc, after), min(dc, after)
+    for a, b in ((dc, after), (after, dc)):
+        assert history_problem(slow, a, b) is None
+        assert history_problem(fast, a, b) is not None
+        assert history_problem(slow * 1.0101, a, b) is not None
+        assert history_problem(slow * 0.9899, a, b) is not None
+        assert history_problem(slow * 1.0099, a, b) is None

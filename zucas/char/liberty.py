@@ -1,10 +1,13 @@
 """Liberty from the project's own ngspice runs.
 
-    python -m zucas.char.liberty --pex build/pex --out library/lib --corner tt_025C_1v80
+    python -m zucas.char.liberty --pex build/pex --out library/lib [--corner tt_025C_1v80 ...]
 
-One ngspice session per cell and corner (zucas.char.bench), cells in parallel (--jobs, at
-most 3), each session on one thread. Netlists: <pex>/zucas12t__<short>.spice; areas from
-<mag>/zucas12t__<short>.mag (FIXED_BBOX width x 4.8 um).
+Sessions of one corner each, holding one cell's share of events (zucas.char.sessions), all
+corners' sessions in one pool of --jobs worker processes, each ngspice on one thread.
+Netlists: <pex>/zucas12t__<short>.spice; areas from <mag>/zucas12t__<short>.mag (FIXED_BBOX
+width x 4.8 um). --record keeps a copy of the files with a stamp of their sources (the tests
+of the same run read it instead of characterising again); --report writes the benchmark
+report (`make bench-char`).
 
 Choices written into the file (the figures are also stated in its header comment):
 - max_capacitance of each output = the load at which its slowest transition, over every
@@ -17,24 +20,28 @@ Choices written into the file (the figures are also stated in its header comment
   during the edge's window, less 1/2 C V^2 for each switching output, shared equally among
   the outputs that switch; attached to the true pin of each pair only (the complement toggles
   in the same event, so a second group would count the event twice).
+- every timing and power entry (and pin capacitance) is the worst (greatest) over the events
+  that give it and over the two histories each edge is run from (zucas.char.bench: from the
+  DC operating point, and after the preceding transition).
 - pin capacitance from the charge each input's source delivers over its own edge window at
   input slew 0.1 ns and load 0.05 pF: rise_capacitance (rising edge), fall_capacitance
   (falling edge), capacitance = their mean (as the kit's files).
 """
 import argparse
+import hashlib
+import json
+import os
+import shutil
 import sys
-import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from zucas.cells import CELLS, LIBRARY, BY_SHORT, Cell
-from zucas.char import bench, boolexpr
+from zucas.char import bench, boolexpr, sessions
 from zucas.char.corners import (CORNERS, DEFAULT_MAX_TRANSITION_NS, DELAY_TH, LOADS_PF,
                                 SLEW_DERATE, SLEW_HI, SLEW_LO, SLEWS_NS, corner as get_corner)
 from zucas.char.extrema import largest, max_capacitance, worst_leakage
-from zucas.char.netlist import cell_area_um2, netlist_path
+from zucas.char.netlist import NetlistError, cell_area_um2, netlist_path
 
-MAX_JOBS = 3
 DELAY_TEMPLATE = "zucas_delay_6x6"
 POWER_TEMPLATE = "zucas_power_6x6"
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -80,7 +87,9 @@ def _worst(table, si, li, value):
 
 
 def figures(raw: bench.RawResult):
-    """Per-cell Liberty figures from one session's raw measurements (units: ns, pF, pJ, nW)."""
+    """Per-cell Liberty figures from a cell's merged raw measurements (units: ns, pF, pJ, nW).
+    Every entry is the worst (greatest) over the events of its arc and sense and over the
+    histories each edge was run from (bench.HISTORIES)."""
     cell, V = raw.cell, raw.corner.vdd
     leak, worst = leakage(raw)
     fig = {"leakage": leak, "cell_leakage": worst, "arcs": {}, "power": {}, "cap": {}}
@@ -89,55 +98,69 @@ def figures(raw: bench.RawResult):
     ns, nl = len(SLEWS_NS), len(LOADS_PF)
     for e_i, ev in enumerate(bench.events(cell)):
         n_sw = len(ev.outputs)
-        for si in range(ns):
-            for li in range(nl):
-                m = raw.points[(e_i, si, li)]
-                c_f = LOADS_PF[li] * 1e-12
-                for k in (1, 2):
-                    # settled: each output at its rail at the end of the window
-                    for o, o_rises in ev.outputs:
-                        up = o_rises if k == 1 else not o_rises
-                        v_end = m[f"m_v_{o}_{k}".lower()]
-                        if abs(v_end - (V if up else 0.0)) > bench.SETTLE_TOL * V:
-                            raise bench.BenchError(
-                                f"{cell.name} {raw.corner.name}: {o} not settled ({v_end:.4f} V) at "
-                                f"slew {SLEWS_NS[si]} ns, load {LOADS_PF[li]} pF, edge {k}; "
-                                "lengthen the window (bench.SETTLE_NS_PER_PF)")
-                    e_j = -(m[f"m_e_vpwr_{k}"] + m[f"m_e_vpb_{k}"]) * V
-                    e_int_pj = (e_j - n_sw * 0.5 * c_f * V * V) / n_sw * 1e12
-                    for p, p_rises in ev.pins:
-                        pr = p_rises if k == 1 else not p_rises
-                        for o, o_rises in ev.outputs:
-                            up = o_rises if k == 1 else not o_rises
-                            sense = "positive_unate" if p_rises == o_rises else "negative_unate"
-                            arc = fig["arcs"].setdefault((p, o, sense), {
-                                "sense": sense,
-                                **{t: [[None] * nl for _ in range(ns)] for t in TIME_TABLES}})
-                            _worst(arc["cell_rise" if up else "cell_fall"], si, li,
-                                   m[f"m_d_{p}_{o}_{k}".lower()] * 1e9)
-                            _worst(arc["rise_transition" if up else "fall_transition"], si, li,
-                                   m[f"m_t_{o}_{k}".lower()] * 1e9)
-                        if (si, li) == bench.CAP_POINT:
-                            q = -m[f"m_q_{p}_{k}".lower()]      # charge delivered by the source
-                            cap = (q if pr else -q) / V * 1e12
-                            if cap <= 0:
-                                raise bench.BenchError(f"{cell.name}: non-positive input charge on {p}")
-                            caps = fig["cap"].setdefault(p, {})
-                            edge = "rise" if pr else "fall"
-                            caps[edge] = largest([caps[edge], cap]) if edge in caps else cap
-                    for o, o_rises in ev.outputs:
-                        up = o_rises if k == 1 else not o_rises
-                        pw = fig["power"].setdefault((ev.power_pin, o), {
-                            t: [[None] * nl for _ in range(ns)] for t in POWER_TABLES})
-                        _worst(pw["rise_power" if up else "fall_power"], si, li, e_int_pj)
+        for h in raw.histories:
+            for si in range(ns):
+                for li in range(nl):
+                    if (e_i, h, si, li) not in raw.points:
+                        raise bench.BenchError(f"{cell.name} {raw.corner.name}: no result for "
+                                               f"event {e_i}, history {h}, point {(si, li)}")
+                    _point(fig, raw, e_i, ev, h, si, li, n_sw, ns, nl)
     for key, arc in fig["arcs"].items():
         for t in TIME_TABLES:
             if any(v is None for row in arc[t] for v in row):
                 raise bench.BenchError(f"{cell.name}: table {t} of arc {key} incomplete")
+    for key, pw in fig["power"].items():
+        for t in POWER_TABLES:
+            if any(v is None for row in pw[t] for v in row):
+                raise bench.BenchError(f"{cell.name}: table {t} of power {key} incomplete")
     for p in cell.inputs:
         if set(fig["cap"].get(p, {})) != {"rise", "fall"}:
             raise bench.BenchError(f"{cell.name}: no pin capacitance for {p}")
     return fig
+
+
+def _point(fig, raw, e_i, ev, h, si, li, n_sw, ns, nl):
+    """Enter one (event, history, point)'s two edges into the figures, keeping the worst."""
+    cell, V = raw.cell, raw.corner.vdd
+    m = raw.points[(e_i, h, si, li)]
+    c_f = LOADS_PF[li] * 1e-12
+    for k in (1, 2):
+        # settled: each output at its rail at the end of the window
+        for o, o_rises in ev.outputs:
+            up = bench.edge_rises(o_rises, h, k)
+            v_end = m[f"m_v_{o}_{k}".lower()]
+            if abs(v_end - (V if up else 0.0)) > bench.SETTLE_TOL * V:
+                raise bench.BenchError(
+                    f"{cell.name} {raw.corner.name}: {o} not settled ({v_end:.4f} V) at "
+                    f"slew {SLEWS_NS[si]} ns, load {LOADS_PF[li]} pF, history {h}, edge {k}; "
+                    "lengthen the window (bench.Transient.settle_ns_per_pf)")
+        e_j = -(m[f"m_e_vpwr_{k}"] + m[f"m_e_vpb_{k}"]) * V
+        e_int_pj = (e_j - n_sw * 0.5 * c_f * V * V) / n_sw * 1e12
+        for p, p_rises in ev.pins:
+            pr = bench.edge_rises(p_rises, h, k)
+            for o, o_rises in ev.outputs:
+                up = bench.edge_rises(o_rises, h, k)
+                sense = "positive_unate" if p_rises == o_rises else "negative_unate"
+                arc = fig["arcs"].setdefault((p, o, sense), {
+                    "sense": sense,
+                    **{t: [[None] * nl for _ in range(ns)] for t in TIME_TABLES}})
+                _worst(arc["cell_rise" if up else "cell_fall"], si, li,
+                       m[f"m_d_{p}_{o}_{k}".lower()] * 1e9)
+                _worst(arc["rise_transition" if up else "fall_transition"], si, li,
+                       m[f"m_t_{o}_{k}".lower()] * 1e9)
+            if (si, li) == bench.CAP_POINT:
+                q = -m[f"m_q_{p}_{k}".lower()]      # charge delivered by the source
+                cap = (q if pr else -q) / V * 1e12
+                if cap <= 0:
+                    raise bench.BenchError(f"{cell.name}: non-positive input charge on {p}")
+                caps = fig["cap"].setdefault(p, {})
+                edge = "rise" if pr else "fall"
+                caps[edge] = largest([caps[edge], cap]) if edge in caps else cap
+        for o, o_rises in ev.outputs:
+            up = bench.edge_rises(o_rises, h, k)
+            pw = fig["power"].setdefault((ev.power_pin, o), {
+                t: [[None] * nl for _ in range(ns)] for t in POWER_TABLES})
+            _worst(pw["rise_power" if up else "fall_power"], si, li, e_int_pj)
 
 
 # --- writing --------------------------------------------------------------------------------
@@ -247,6 +270,8 @@ def library_text(corner_name, cells_figs):
          "complementarily on one ramp; delays from each pin's own 50 % crossing. */",
          "/* A DCVS cell's tables assume the same load on X and X_N: with a lighter load on the "
          "other output a rising output is faster than its table (README, Liberty). */",
+         "/* Every timing and power entry is the worst over the sensitising side inputs and over "
+         "two histories: each edge from the DC operating point and after the preceding transition. */",
          f"/* max_capacitance = load at which the slowest transition reaches {num(DEFAULT_MAX_TRANSITION_NS)} ns; "
          "cell_leakage_power = worst state; internal power attached to each pair's true pin. */",
          f'library ("{lib_name(corner_name)}") {{',
@@ -286,39 +311,95 @@ def library_text(corner_name, cells_figs):
 
 
 # --- driver ---------------------------------------------------------------------------------
-def _one(args):
-    cell_short, corner_name, pex, work = args
-    cell = BY_SHORT[cell_short]
-    raw = bench.characterise(cell, get_corner(corner_name), netlist_path(pex, cell),
-                             Path(work) / f"{cell.short}__{corner_name}")
-    return cell_short, figures(raw), raw.seconds
+# What a regeneration depends on: the netlists and layouts it reads and the code that turns
+# them into the file (sources_digest).
+CODE_FILES = ("zucas/char/bench.py", "zucas/char/liberty.py", "zucas/char/sessions.py",
+              "zucas/char/corners.py", "zucas/char/extrema.py", "zucas/char/boolexpr.py",
+              "zucas/char/netlist.py", "zucas/cells.py", "zucas/spice.py", "zucas/tech.py")
+ROOT = Path(__file__).resolve().parents[2]
 
 
-def generate(pex, mag, out_dir, corner_name, work, cells=CELLS, jobs=MAX_JOBS, log=print):
-    """Characterise cells at one corner and write <out_dir>/zucas12t__<corner>.lib.
-    Returns (path, {cell short: seconds of its ngspice session})."""
-    if not 1 <= jobs <= MAX_JOBS:
-        raise ValueError(f"jobs must be 1..{MAX_JOBS}")
-    get_corner(corner_name)
+def sources_digest(pex, mag, cells=CELLS):
+    """sha256 over every input of a regeneration: each cell's netlist in `pex` and layout in
+    `mag` (its area), and the characterisation code (CODE_FILES)."""
+    h = hashlib.sha256()
+    files = []
+    for c in cells:
+        files += [netlist_path(pex, c), Path(mag) / f"{c.name}.mag"]
+    files += [ROOT / f for f in CODE_FILES]
+    for f in files:
+        data = Path(f).read_bytes()           # a missing file raises: no digest, no reuse
+        h.update(Path(f).name.encode() + b"\0" + str(len(data)).encode() + b"\0" + data)
+    return h.hexdigest()
+
+
+def generate(pex, mag, out_dir, corner_names, work, cells=CELLS, jobs=None, log=print):
+    """Characterise the cells at the corners (sessions of zucas.char.sessions, `jobs` at a
+    time) and write <out_dir>/zucas12t__<corner>.lib for each corner. Returns
+    ({corner: path}, session records, wall seconds)."""
+    if isinstance(corner_names, str):
+        corner_names = [corner_names]
+    for k in corner_names:
+        get_corner(k)
+    jobs = jobs or sessions.default_jobs()
     areas = {c.short: cell_area_um2(Path(mag) / f"{c.name}.mag") for c in cells}
     for c in cells:
         netlist_path(pex, c)            # fail early on a missing netlist
     Path(work).mkdir(parents=True, exist_ok=True)
-    t = time.monotonic()
-    # the longest sessions first (most events), so that `jobs` workers end close together
-    order = sorted(cells, key=lambda c: -len(bench.events(c)) if c.inputs else 0)
-    with ProcessPoolExecutor(max_workers=jobs) as ex:
-        res = list(ex.map(_one, [(c.short, corner_name, str(pex), str(work)) for c in order]))
-    secs = {s: sec for s, _, sec in res}
-    figs = {s: f for s, f, _ in res}
-    text = library_text(corner_name, [(c, figs[c.short], areas[c.short]) for c in cells])
-    out = Path(out_dir) / f"{lib_name(corner_name)}.lib"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    for s, sec in secs.items():
-        log(f"  {s}: ngspice session {sec:.1f} s")
-    log(f"wrote {out} ({time.monotonic() - t:.1f} s wall, {jobs} jobs)")
-    return out, secs
+    plan = sessions.plan(cells, corner_names)
+    results, wall = sessions.run(plan, pex, work, jobs)
+    raws = sessions.merged(results)
+    paths = {}
+    for k in corner_names:
+        figs = [(c, figures(raws[(c.short, k)]), areas[c.short]) for c in cells]
+        out = Path(out_dir) / f"{lib_name(k)}.lib"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(library_text(k, figs))
+        paths[k] = out
+        log(f"wrote {out}")
+    recs = [sessions.record(s, r) for s, r in results.items()]
+    log(f"{len(plan)} sessions, {sum(r['transients'] for r in recs)} transients: "
+        f"{wall:.1f} s wall on {jobs} worker processes")
+    return paths, recs, wall
+
+
+def write_record(paths, record_dir, pex, mag, cells=CELLS):
+    """Keep a copy of a regeneration and what it was made from (record_dir/stamp.json: the
+    sources digest and $ZUCAS_RUN_ID), so that tests of the same run read it instead of
+    characterising again."""
+    d = Path(record_dir)
+    d.mkdir(parents=True, exist_ok=True)
+    for f in d.glob("*.lib"):
+        f.unlink()
+    (d / "stamp.json").unlink(missing_ok=True)
+    for k, p in paths.items():
+        shutil.copyfile(p, d / Path(p).name)
+    stamp = {"run_id": os.environ.get("ZUCAS_RUN_ID", ""), "digest": sources_digest(pex, mag, cells),
+             "corners": sorted(paths), "cells": [c.short for c in cells]}
+    (d / "stamp.json").write_text(json.dumps(stamp, indent=1, sort_keys=True) + "\n")
+
+
+def recorded(record_dir, pex, mag, corner_names, cells=CELLS):
+    """{corner: path} of a regeneration kept by write_record in this run ($ZUCAS_RUN_ID set and
+    equal) from the same sources (equal digest) for the same corners and cells; None when any
+    of that does not hold."""
+    run_id = os.environ.get("ZUCAS_RUN_ID", "")
+    d = Path(record_dir)
+    try:
+        stamp = json.loads((d / "stamp.json").read_text())
+    except (OSError, ValueError):
+        return None
+    if not run_id or stamp.get("run_id") != run_id:
+        return None
+    if stamp.get("corners") != sorted(corner_names) or stamp.get("cells") != [c.short for c in cells]:
+        return None
+    try:
+        if stamp.get("digest") != sources_digest(pex, mag, cells):
+            return None
+    except (OSError, NetlistError):
+        return None
+    paths = {k: d / f"{lib_name(k)}.lib" for k in corner_names}
+    return paths if all(p.is_file() for p in paths.values()) else None
 
 
 def main(argv=None):
@@ -326,14 +407,28 @@ def main(argv=None):
     ap.add_argument("--pex", required=True, help="folder of zucas12t__<cell>.spice netlists")
     ap.add_argument("--mag", default="library/mag", help="folder of zucas12t__<cell>.mag (area)")
     ap.add_argument("--out", required=True)
-    ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    ap.add_argument("--corner", action="append", choices=sorted(CORNERS),
+                    help="a corner (repeat; default: the three)")
     ap.add_argument("--work", default="build/char/run", help="run folder for the decks and logs")
-    ap.add_argument("--jobs", type=int, default=MAX_JOBS)
+    ap.add_argument("--jobs", type=int, default=None, help="worker processes (default: $ZUCAS_JOBS or the cores)")
+    ap.add_argument("--record", help="keep a copy and stamp of the regeneration here")
+    ap.add_argument("--report", help="write the benchmark report (zucas.char.sessions) here")
     ap.add_argument("cells", nargs="*", help="cell short names (default: all)")
     a = ap.parse_args(argv)
     cells = [BY_SHORT[s] for s in a.cells] if a.cells else list(CELLS)
+    corner_names = a.corner or list(CORNERS)
     try:
-        generate(a.pex, a.mag, a.out, a.corner, a.work, cells, a.jobs)
+        paths, recs, wall = generate(a.pex, a.mag, a.out, corner_names, a.work, cells, a.jobs)
+        if a.record:
+            write_record(paths, a.record, a.pex, a.mag, cells)
+        if a.report:
+            jobs = a.jobs or sessions.default_jobs()
+            cmd = "python -m zucas.char.liberty " + " ".join(argv if argv is not None else sys.argv[1:])
+            text = sessions.report_text(recs, wall, jobs, cmd, sessions.git_commit(ROOT), a.pex,
+                                        corner_names, len(cells))
+            Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+            Path(a.report).write_text(text)
+            print(text, end="")
     except Exception as e:      # any failure is a non-zero exit with its reason
         print(f"zucas.char.liberty: {type(e).__name__}: {e}", file=sys.stderr)
         return 1

@@ -154,21 +154,24 @@ def sized_netlist(text, cell, widths, load_w):
 
 
 def arc_delays(raw):
-    """{'A->X rise': ns, ...} from a session at one point, every arc and edge."""
+    """{'A->X rise': ns, ...} from a session at one point, every arc and edge, the worst over
+    the events of a pin and over the histories (as zucas.char.liberty writes them)."""
     cell = raw.cell
-    if len(raw.points) != len(bench.events(cell)):
+    n_ev = len(bench.events(cell))
+    if len(raw.points) != n_ev * len(raw.histories):
         raise SizingError(f"{cell.name}: {len(raw.points)} points came back")
     out = {}
     for e_i, ev in enumerate(bench.events(cell)):
-        m = raw.points[(e_i,) + DELAY_POINT]
-        for k in (1, 2):
-            for p, p_rises in ev.pins:
-                for o, o_rises in ev.outputs:
-                    up = o_rises if k == 1 else not o_rises
-                    key = f"{p}->{o} {'rise' if up else 'fall'}"
-                    d = m[f"m_d_{p}_{o}_{k}".lower()] * 1e9
-                    # several events of one pin (other side values): the worst
-                    out[key] = largest([out[key], d]) if key in out else d
+        for h in raw.histories:
+            m = raw.points[(e_i, h) + DELAY_POINT]
+            for k in (1, 2):
+                for p, p_rises in ev.pins:
+                    for o, o_rises in ev.outputs:
+                        up = bench.edge_rises(o_rises, h, k)
+                        key = f"{p}->{o} {'rise' if up else 'fall'}"
+                        d = m[f"m_d_{p}_{o}_{k}".lower()] * 1e9
+                        # several events of one pin (other side values), two histories: the worst
+                        out[key] = largest([out[key], d]) if key in out else d
     return out
 
 
@@ -176,19 +179,20 @@ def ss_max_capacitance(raw):
     """Output -> transition-limited max_capacitance (pF) on the grid loads SS_LOADS."""
     cell = raw.cell
     loads = [LOADS_PF[i] for i in SS_LOADS]
-    rows = {}          # (output, edge) -> slew index -> [transition per load]
+    rows = {}          # (output, event, history, edge) -> slew index -> [transition per load]
     for e_i, ev in enumerate(bench.events(cell)):
-        for si in range(len(SLEWS_NS)):
-            for j, li in enumerate(SS_LOADS):
-                m = raw.points[(e_i, si, li)]
-                for k in (1, 2):
-                    for o, o_rises in ev.outputs:
-                        up = o_rises if k == 1 else not o_rises
-                        row = rows.setdefault((o, e_i, up), {}).setdefault(si, [None] * len(loads))
-                        row[j] = m[f"m_t_{o}_{k}".lower()] * 1e9
+        for h in raw.histories:
+            for si in range(len(SLEWS_NS)):
+                for j, li in enumerate(SS_LOADS):
+                    m = raw.points[(e_i, h, si, li)]
+                    for k in (1, 2):
+                        for o, o_rises in ev.outputs:
+                            up = bench.edge_rises(o_rises, h, k)
+                            row = rows.setdefault((o, e_i, h, up), {}).setdefault(si, [None] * len(loads))
+                            row[j] = m[f"m_t_{o}_{k}".lower()] * 1e9
     out = {}
     for o in cell.outputs:
-        tables = [[r[si] for si in sorted(r)] for (oo, _, _), r in rows.items() if oo == o]
+        tables = [[r[si] for si in sorted(r)] for (oo, _, _, _), r in rows.items() if oo == o]
         out[o] = max_capacitance(loads, tables, DEFAULT_MAX_TRANSITION_NS)
     return out
 

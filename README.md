@@ -53,8 +53,8 @@ stub tools and a stub `apt-get` in temp dirs.
 | `zucas12t__tap_1` | well and substrate tap (ties the nwell to VPWR, the substrate to VGND) | mag, LEF, CDL, Verilog (a module with the two power pins and no logic), Liberty (tt, ss, ff) |
 
 Liberty corners (the specification, section 7): `library/lib/zucas12t__tt_025C_1v80.lib`,
-`zucas12t__ss_100C_1v60.lib`, `zucas12t__ff_n40C_1v95.lib`, one ngspice session per cell and
-corner. A DCVS cell's tables put the same grid load on X and X_N. With a lighter load on the
+`zucas12t__ss_100C_1v60.lib`, `zucas12t__ff_n40C_1v95.lib`, each from ngspice sessions of that
+corner alone (below, "Characterisation"). A DCVS cell's tables put the same grid load on X and X_N. With a lighter load on the
 other output, a rising output is faster than its table and a falling output hardly changes:
 on `dcvs_and2_1` at tt, 0.1 ns input slew, 0.05 pF on the measured output and 5 fF instead of
 0.05 pF on the other, rising X and X_N were 24-32 % faster and falling ones 1-2 % slower
@@ -67,6 +67,14 @@ table holds the worst (greatest) value of each entry; where they give both sense
 B = 0 and B = 1) the pin has two timing groups, `positive_unate` and `negative_unate`, as the
 kit's XOR cells have. The Verilog `specify` path of such an arc has no polarity, `(A => X)`,
 with the greater of the two groups' delays.
+
+Each edge is also run from both internal-node histories an event can start from: from the DC
+operating point (the transient starts there) and after the preceding transition (the opposite
+edge 4 ns + 250 ns/pF earlier). Every timing and power entry, and each pin capacitance, is the
+worst (greatest) over the two, as it is over the held inputs. The two differ where a tree node
+floats: on `dcvs_maj3_1` at ss, X falls more slowly from the DC point than after the preceding
+transition (`tests/test_liberty.py` prints the figures from its own bench and checks that the
+table holds the slower).
 
 Everything the specification asks for and that is not built or not met is on `UNMET.md`.
 
