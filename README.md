@@ -188,7 +188,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | committed LEF equals the regenerated one | `tests/test_lef.py` |
 | every LEF pin shape lies on its own net's shapes of its layer in the layout (net named by Magic's extraction, shapes joined by KLayout's netlist extraction from the GDS) and touches no other net's | `tests/test_pin_geometry.py` |
 | the synthesiser's input checks (the specification, section 5): each bad netlist refused with one line naming the problem, the file and the device or net, nothing written | `tests/test_synth_contract.py` |
-| at each of the three corners: committed Liberty within 1 % (or 0.5 ps) of a regeneration, one arc per cell re-simulated by an independent bench within 5 % or 2 ps, one corner alone just past either limit fails while the other two pass; at ss every output's max_capacitance at least 0.05 pF; every entry type against an independent bench (tt); Verilog delays from the tt Liberty | `tests/test_liberty.py`, `tests/test_liberty_independent.py`, `tests/test_verilog.py` |
+| at each of the three corners: committed Liberty within 1 % (or 0.5 ps) of a regeneration (the one `make lib` kept in the same CI run from the same sources, else one made by the test), one arc per cell re-simulated by an independent bench (the slower of the edge from the DC point and after the opposite edge) within 5 % or 2 ps, one corner alone just past either limit fails while the other two pass; where `dcvs_maj3_1`'s histories differ by more than 2 % at ss the table within 1 % of the slower (the faster in its place fails); every entry the worst history on made-up unequal histories in both orders; a kept regeneration not read from another run or other sources; sessions merged only whole; a deck that never ends (patch `deck_never_ends.patch` on a copy) stopped by its hang guard and failed; at ss every output's max_capacitance at least 0.05 pF; every entry type against an independent bench (tt); Verilog delays from the tt Liberty | `tests/test_liberty.py`, `tests/test_liberty_independent.py`, `tests/test_verilog.py` |
 | the sizing: W_T and its terms, the inverter's crossing re-simulated by an independent bench at W_N and a few grid steps either side; the DCVS search's choice equals the committed widths | `tests/test_sizing_inverter.py`, `tests/test_sizing_dcvs.py` |
 | what the DCVS tables assume about the two outputs' loads (figures printed, Liberty header) | `tests/test_unequal_load.py` |
 | no cell equals a `sky130_fd_sc_hd` cell (XOR of diff, poly, li1, met1) | `tests/test_kit_xor.py` |
@@ -211,6 +211,42 @@ time, peak memory, breaks, width and sign-off of every library cell and test tre
 `build/reports/synth_bench.txt`), `make ratio`, `make block` (the routed adder into
 `build/block/`; `summary.txt` lists each step, `extsim/report.txt` every vector and output),
 `make sizing` (below), `make compare` (below).
+
+## Characterisation (the specification, section 7; `make lib`, `make bench-char`, `make char-accuracy`)
+
+- Sessions (`zucas/char/sessions.py`): a session holds one cell at one corner and one of its
+  events (an input pair toggled under one set of held inputs; `zucas/char/bench.py`, `events`);
+  the cell's first session also takes its leakage operating points, and a cell without inputs
+  has one session of operating points. The sessions of all three corners share one pool of
+  `JOBS` worker processes (`make lib JOBS=n`; default: the machine's cores, `nproc`), one
+  ngspice thread each, the largest first by a count of work (transients times the netlist's
+  element lines). No session mixes corners; the results of a cell's sessions are merged
+  (`bench.merge`: every event once, the leakage once) before the Liberty is written.
+- Each grid point runs two transients (the two histories above), each of two edges:
+  36 points x 2 a session.
+- Transient settings (`bench.TRANSIENT`): chosen by the accuracy study `make char-accuracy`
+  (`zucas/char/accuracy.py`; the committed report `docs/char_accuracy.txt` names its command,
+  commit and figures): the first event of every logic cell at the three corners, both
+  histories, six grid points, against a reference with a ten times finer largest step and a
+  ten times tighter RELTOL (itself checked against a tighter one on `dcvs_maj3_1` at tt).
+- `make bench-char` runs the whole library's three corners into `build/char-bench/` and writes
+  `build/reports/char_bench.txt`: per session its cell, corner, transients, operating points and
+  wall time; the totals per corner; a projection, from the counts, for the thirteen cells of
+  the specification, section 6 (the planned cells' sessions at a built reference cell's measured
+  seconds per transient, scaled by an assumed device count); its last line reads
+  `library: N cells, three corners, T s wall on C cores`. `make lib` writes the same report of
+  its own run.
+- `make lib` keeps a copy of what it wrote in `build/char/regen/` with a stamp: a digest of
+  every input (each cell's extracted netlist and layout, and the characterisation code) and
+  `$ZUCAS_RUN_ID`, which `.ci/run` sets once a run. `tests/test_liberty.py` compares the
+  committed files with that copy when the stamp holds this run's id and the digest of the
+  sources as they are now, and characterises again itself otherwise (run alone, or after a
+  source changed).
+- Hang guards (`zucas/guard.py`): no wall-clock limit decides a healthy run. A run's only limit
+  is a guard set from its count of work: 8 x (start-up + count x one unit), with the start-up
+  and the unit idle-machine upper bounds measured and stated where each guard is defined (a
+  characterisation session: 10 s + 2 s a transient). A run that hits its guard is killed with
+  every process it started and its check fails with "could not run", naming the guard.
 
 ## Sizing (the specification, section 4; `make sizing`)
 
