@@ -12,11 +12,11 @@ import importlib.util
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from zucas import guard
 from zucas.block import corners, drc, flow, liberty, lvs, netlist, sta, taps, tools
 
 REPO = tools.REPO
@@ -26,6 +26,18 @@ OUTPUTS = list(netlist.adder4().outputs)
 CORNERS = [c for c, _ in corners.CORNER_RC]
 # the committed Liberty of the three corners
 LIB_DIR = REPO / "library" / "lib"
+# Hang guards of this file's own tool runs (zucas/guard.py). The planting script in KLayout, per
+# shape of the block's GDS flattened: CPU time (user + system) measured at aab7be4 with
+# /usr/bin/time -f "%U %S %e" on the adder's merged GDS (9692 shapes): 2.26 s. The flow with no
+# kit stops at its inputs: 0.2 s (python3 -m zucas.block.flow, PDK_ROOT a missing folder).
+PLANT_BASE_S = 3.0
+PLANT_SHAPE_S = 1e-4
+NOKIT_FLOW_S = 5.0
+
+
+def plant_guard(gds):
+    return guard.Guard(f"KLayout planting script on {Path(gds).name}", drc.flat_shapes(gds),
+                       "shapes", PLANT_SHAPE_S, PLANT_BASE_S)
 
 
 def _case(name):
@@ -239,9 +251,10 @@ def test_missing_sdc_fails(run, tmp_path):
     # the Tcl script refuses it on its own too (exit 1), without the Python check
     bad = re.sub(r"^set sdc .*$", f"set sdc {tmp_path / 'none.sdc'}", cfg, flags=re.M)
     (tmp_path / "cfg.tcl").write_text(bad)
-    with pytest.raises(tools.ToolError):
+    with pytest.raises(tools.ToolError, match="exited"):
         tools.run(["sta", "-no_init", "-no_splash", "-exit", sta.SCRIPT], tmp_path / "sta.log",
-                  env={"ZUCAS_STA_CONFIG": str(tmp_path / "cfg.tcl")})
+                  env={"ZUCAS_STA_CONFIG": str(tmp_path / "cfg.tcl")},
+                  guard=sta.guard("OpenSTA on a config without its SDC", corner[1:]))
 
 
 def test_sta_script_refuses_two_corners(run, tmp_path):
@@ -249,9 +262,11 @@ def test_sta_script_refuses_two_corners(run, tmp_path):
     m = re.search(r"^set corners \{(\{.*\})\}$", cfg, re.M)
     two = cfg.replace(m.group(0), f"set corners {{{m.group(1)} {m.group(1)}}}")
     (tmp_path / "cfg.tcl").write_text(two)
+    files = re.search(r"^set corners \{\{\S+ (\S+) (\S*)\}\}$", cfg, re.M).groups()
     with pytest.raises(tools.ToolError, match="one corner per run"):
         tools.run(["sta", "-no_init", "-no_splash", "-exit", sta.SCRIPT], tmp_path / "sta.log",
-                  env={"ZUCAS_STA_CONFIG": str(tmp_path / "cfg.tcl")})
+                  env={"ZUCAS_STA_CONFIG": str(tmp_path / "cfg.tcl")},
+                  guard=sta.guard("OpenSTA on a config with two corners", files))
 
 
 # --- STA report damage (parser must-fail cases, every corner) -----------------------------------
@@ -682,7 +697,8 @@ def planted(run, tmp_path_factory):
     d = tmp_path_factory.mktemp("planted")
     bad = d / f"{TOP}.gds"
     text = tools.run(["klayout", "-zz", "-rd", f"in_gds={gds}", "-rd", f"out_gds={bad}",
-                      "-r", CASES / "plant_met1_spacing.py"], d / "plant.log")
+                      "-r", CASES / "plant_met1_spacing.py"], d / "plant.log",
+                     guard=plant_guard(gds))
     assert "ZUCAS_PLANTED" in text
     return bad
 
@@ -693,7 +709,8 @@ def test_spacing_at_the_rule_is_not_a_spacing_error(run, tmp_path):
     gds = run["out"] / f"{TOP}.gds"
     ok = tmp_path / f"{TOP}.gds"
     tools.run(["klayout", "-zz", "-rd", f"in_gds={gds}", "-rd", f"out_gds={ok}", "-rd",
-               "gap=0.14", "-r", CASES / "plant_met1_spacing.py"], tmp_path / "plant.log")
+               "gap=0.14", "-r", CASES / "plant_met1_spacing.py"], tmp_path / "plant.log",
+              guard=plant_guard(gds))
     problems, s = drc.parse_magic(drc.run_magic(ok, TOP, tmp_path / "magic.log"))
     assert problems == [] and s["total"] == 0, s
     rep = tmp_path / "kl.lyrdb"
@@ -829,9 +846,10 @@ def test_wrong_site_size_fails(tmp_path):
 def test_missing_input_fails_the_flow(tmp_path):
     with pytest.raises(tools.ToolError):
         flow.project_setup(tmp_path, gds_dir=tmp_path / "nogds")
-    p = subprocess.run(["python3", "-m", "zucas.block.flow", "--out", str(tmp_path / "o")],
-                       cwd=REPO, capture_output=True, text=True,
-                       env={**os.environ, "PDK_ROOT": str(tmp_path / "nokit")})
+    p = guard.run(["python3", "-m", "zucas.block.flow", "--out", str(tmp_path / "o")],
+                  guard.Guard("the block flow with no kit", 1, "runs", NOKIT_FLOW_S, 0),
+                  cwd=REPO, capture_output=True, text=True,
+                  env={**os.environ, "PDK_ROOT": str(tmp_path / "nokit")})
     assert p.returncode != 0
 
 

@@ -8,12 +8,12 @@ lines say it is a deliberate test bug), and a missing source netlist.
 """
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from zucas import guard
 from zucas.cells import CELLS
 from zucas.signoff import cdl as C
 
@@ -22,6 +22,14 @@ SRC = ROOT / "cells"
 CDL = ROOT / "library" / "cdl" / "zucas12t.cdl"
 CASES = ROOT / "tests" / "cases" / "lvs"
 HEADER = "# DELIBERATE TEST BUG"
+# Hang guard of `python -m zucas.signoff.cdl`, per cell: CPU time (user + system) measured at
+# aab7be4 with /usr/bin/time -f "%U %S %e": 0.06 s for the 7 cells.
+CDL_BASE_S = 2.0
+CDL_CELL_S = 0.2
+
+
+def cdl_guard():
+    return guard.Guard("python -m zucas.signoff.cdl", len(CELLS), "cells", CDL_CELL_S, CDL_BASE_S)
 
 
 def read_patch(path):
@@ -66,8 +74,8 @@ def test_committed_cdl_is_the_regenerated_one():
 
 def test_cli_writes_the_same_file(tmp_path):
     out = tmp_path / "z.cdl"
-    r = subprocess.run([sys.executable, "-m", "zucas.signoff.cdl", "--out", str(out)],
-                       cwd=ROOT, capture_output=True, text=True)
+    r = guard.run([sys.executable, "-m", "zucas.signoff.cdl", "--out", str(out)], cdl_guard(),
+                  cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     assert out.read_text() == C.write_cdl(SRC)
 
@@ -155,6 +163,7 @@ def test_missing_source_is_refused(tmp_path):
     (cells / "tap_1.spice").unlink()
     with pytest.raises(OSError):
         C.write_cdl(cells)
-    r = subprocess.run([sys.executable, "-m", "zucas.signoff.cdl", "--out", str(tmp_path / "x.cdl"),
-                        "--cells-dir", str(cells)], cwd=ROOT, capture_output=True, text=True)
+    r = guard.run([sys.executable, "-m", "zucas.signoff.cdl", "--out", str(tmp_path / "x.cdl"),
+                   "--cells-dir", str(cells)], cdl_guard(), cwd=ROOT, capture_output=True,
+                  text=True)
     assert r.returncode != 0 and not (tmp_path / "x.cdl").exists()

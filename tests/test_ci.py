@@ -3,10 +3,11 @@ and FLOW_HOME pointing at temp dirs of stub programs and empty files. apt-get an
 here: these tests never run the real apt-get."""
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from zucas import guard
 
 ROOT = Path(__file__).resolve().parent.parent
 CI = ROOT / ".ci" / "run"
@@ -15,12 +16,19 @@ BASH = shutil.which("bash")
 UTILS = ("awk", "tr", "cat", "head", "readlink", "chmod", "rm", "touch")
 
 
+# Hang guard of one bash run of these tests (stub programs only): CPU time (user + system)
+# measured at aab7be4 with /usr/bin/time -f "%U %S %e" bash -c "source .ci/run; echo $TOOLS",
+# 0.00 s; with scripts/guard_times.py on this file's tests, 0.03 s at most.
+CI_S = 5.0
+
+
 def run(body, path, env=None, cwd=ROOT):
-    """`source .ci/run; <body>` in bash with PATH = path (a list of dirs)."""
+    """`source .ci/run; <body>` in bash with PATH = path (a list of dirs), under a hang guard."""
     e = {"PATH": os.pathsep.join(str(p) for p in path), "HOME": str(cwd)}
     e.update(env or {})
-    return subprocess.run([BASH, "-c", f"source {CI}; {body}"], env=e, cwd=cwd,
-                          capture_output=True, text=True, timeout=60)
+    return guard.run([BASH, "-c", f"source {CI}; {body}"],
+                     guard.Guard(f"bash: source .ci/run; {body[:60]}", 1, "runs", CI_S, 0),
+                     env=e, cwd=cwd, capture_output=True, text=True)
 
 
 def ci_var(name):

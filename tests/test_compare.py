@@ -27,7 +27,6 @@ Magic, ngspice or the kit missing: the tests fail (they never skip).
 """
 import copy
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -41,7 +40,8 @@ from zucas.char.netlist import NetlistError, check_ports
 from zucas.compare import CompareError
 from zucas.compare import __main__ as cmpmain
 from zucas.compare import bench, dut, extract, figures, kitfiles, kitlib, nearest, provenance, table
-from tooling import need
+from zucas import guard
+from tooling import git_guard, need, views_guard
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
@@ -66,7 +66,7 @@ def run(tmp_path_factory):
     stale = [c for c in LOGIC if not (GDS / f"{c.name}.gds").is_file()
              or (GDS / f"{c.name}.gds").stat().st_mtime < (MAG / f"{c.name}.mag").stat().st_mtime]
     if stale:
-        subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True)
+        guard.run(["make", "-s", "views"], views_guard(), cwd=ROOT, check=True)
     tmp = tmp_path_factory.mktemp("compare")
     out = tmp / "kit_comparison.md"
     rows, figs = cmpmain.compare(out, tmp / "work", GDS, MAG, command="pytest tests/test_compare.py",
@@ -1057,8 +1057,9 @@ def test_a_dcvs_xor2_runs_on_the_bench_and_fills_a_row(tmp_path):
 # --- the table -------------------------------------------------------------------------------
 def test_the_table_names_commit_command_and_every_cell(run):
     text = run["out"].read_text()
-    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                          capture_output=True, text=True, check=True).stdout.strip()
+    args = ["rev-parse", "--short", "HEAD"]
+    head = guard.run(["git", "-C", str(ROOT)] + args, git_guard(args), capture_output=True,
+                     text=True, check=True).stdout.strip()
     assert f"Made at commit {head}" in text
     assert "`pytest tests/test_compare.py`" in text
     for c in LOGIC:

@@ -15,7 +15,6 @@ parasitics; a missing Verilog model; each side of each level threshold; one outp
 vector wrong while the rest pass. ngspice or iverilog missing: the tests fail.
 """
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -26,7 +25,8 @@ from zucas.char import funcgate
 from zucas.char.bench import BenchError
 from zucas.char.corners import CORNERS
 from zucas.char.netlist import NetlistError
-from tooling import need
+from zucas import guard
+from tooling import need, views_guard
 
 ROOT = Path(__file__).resolve().parents[1]
 PEX = ROOT / "build" / "pex"
@@ -41,7 +41,7 @@ JOBS = 2
 @pytest.fixture(scope="module")
 def pex_dir():
     if not all((PEX / f"{c.name}.spice").is_file() for c in CELLS):
-        subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True)
+        guard.run(["make", "-s", "views"], views_guard(), cwd=ROOT, check=True)
     return PEX
 
 

@@ -16,13 +16,14 @@ tt Liberty:
 """
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from zucas import guard
 from zucas.cells import CELLS, BY_SHORT
 from zucas.char import boolexpr, libparse
+from tooling import views_guard
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "library" / "lib" / "zucas12t__tt_025C_1v80.lib"
@@ -32,6 +33,14 @@ T_SLEW = (0.4, 0.1)      # (input slew ns, load pF) for transitions and senses
 P_CAP = (0.1, 0.05)      # for capacitance and internal power
 T1, WIN = 2.0, 30.0      # first edge at T1 ns; each edge gets WIN ns
 LOGIC = [c for c in CELLS if c.outputs]
+# Hang guard of a cell's session, per transistor of the copies of the cell in it (measurement
+# copies and leakage states, x the extracted netlist's X lines): CPU time (user + system)
+# measured at aab7be4 with scripts/guard_times.py on this file's tests: inv_1 5.4 s (4 copies x
+# 2), dcvs_and2_1 29.5 s (8 x 10), dcvs_xor2_1 74 s (12 x 14), dcvs_maj3_1 319 s (20 x 26: 0.61 s
+# a transistor); the smallest ngspice sessions measured, mostly start-up with the kit's
+# models: 3.6-5.9 s (zucas.compare, zucas.sizing, tests/test_tap_dc.py).
+NGSPICE_BASE_S = 10.0
+TRANSISTOR_S = 1.0
 
 
 def held_values(cell, pair):
@@ -134,7 +143,12 @@ def run_cell(cell, work: Path):
     lines += [f"tran 2p {tstop}n", "set wr_singlescale", "set wr_vecnames",
               "wrdata wave.txt " + " ".join(probes), ".endc", ".end", ""]
     (work / "bench.sp").write_text("\n".join(lines))
-    r = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=work, capture_output=True, text=True)
+    devices = sum(1 for l in net.splitlines() if l[:1] in "Xx")
+    r = guard.run(["ngspice", "-b", "bench.sp"],
+                  guard.Guard(f"ngspice independent bench of {cell.name}",
+                              (len(copies) + len(leak)) * devices, "transistors", TRANSISTOR_S,
+                              NGSPICE_BASE_S),
+                  cwd=work, capture_output=True, text=True)
     out = r.stdout
     leak_nw = {}
     for n, v in leak:
@@ -178,7 +192,7 @@ def lib():
 @pytest.fixture(scope="module")
 def sims(tmp_path_factory):
     if not all((PEX / f"{c.name}.spice").is_file() for c in LOGIC):
-        subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True)
+        guard.run(["make", "-s", "views"], views_guard(), cwd=ROOT, check=True)
     return {c.short: run_cell(c, tmp_path_factory.mktemp(c.short)) for c in LOGIC}
 
 

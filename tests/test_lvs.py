@@ -26,9 +26,11 @@ from pathlib import Path
 
 import pytest
 
+from zucas import guard
 from zucas.cells import BY_SHORT, CELLS
 from zucas.signoff import lvs as L
-from tooling import need, magicrc
+from zucas.signoff import views
+from tooling import need, magicrc, views_guard
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "lvs"
@@ -37,8 +39,11 @@ SRC = ROOT / "cells"
 LVS_DIR = ROOT / "build" / "lvs"
 WORK = ROOT / "build" / "signoff-lvs"
 EXTRACT = ROOT / "scripts" / "magic" / "extract_lvs.tcl"
-MAGIC_TIMEOUT = 300
-VIEWS_TIMEOUT = 1800
+# Hang guards (zucas/guard.py): Magic's extraction has the views' guard (per rect of the cell,
+# zucas.signoff.views.magic_guard); a Magic script of this file's, that guard's start-up and
+# rects plus TCL_S a command: CPU time (user + system) measured at aab7be4 with
+# scripts/guard_times.py on this file's tests: 0.26-0.37 s for every Magic run.
+TCL_S = 0.05
 HEADER = "# DELIBERATE TEST BUG"
 # a contact type and the layers it joins: removing the contact leaves these in place
 RESIDUES = {"polycont": ("poly", "locali"), "ndiffc": ("ndiff", "locali"),
@@ -52,22 +57,23 @@ RESIDUES = {"polycont": ("poly", "locali"), "ndiffc": ("ndiff", "locali"),
 
 
 
-def run_magic(script, cwd, env=None):
+def run_magic(script, cwd, hang, env=None):
     e = dict(os.environ)
     e.update(env or {})
-    r = subprocess.run([need("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()),
-                        str(script)], cwd=cwd, env=e, capture_output=True, text=True,
-                       timeout=MAGIC_TIMEOUT, stdin=subprocess.DEVNULL)
-    return r
+    return guard.run([need("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()),
+                      str(script)], hang, cwd=cwd, env=e, capture_output=True, text=True,
+                     stdin=subprocess.DEVNULL)
 
 
 def extract(magdir, cell, outdir, flatten=False):
     """Magic `ext2spice lvs` of magdir/cell.mag into outdir; returns the netlist path."""
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    r = run_magic(EXTRACT, outdir, {"ZUCAS_MAG_DIR": str(magdir), "ZUCAS_CELL": cell,
-                                   "ZUCAS_OUT_DIR": str(outdir),
-                                   "ZUCAS_FLATTEN": "1" if flatten else "0"})
+    hang = views.magic_guard(f"Magic extraction of {cell}",
+                             views.mag_rects(Path(magdir) / f"{cell}.mag"))
+    r = run_magic(EXTRACT, outdir, hang, {"ZUCAS_MAG_DIR": str(magdir), "ZUCAS_CELL": cell,
+                                         "ZUCAS_OUT_DIR": str(outdir),
+                                         "ZUCAS_FLATTEN": "1" if flatten else "0"})
     top = f"{cell}_flat" if flatten else cell
     out = outdir / f"{top}.spice"
     assert r.returncode == 0 and out.is_file(), \
@@ -79,7 +85,11 @@ def magic_tcl(magdir, lines, work, name):
     """Run Tcl lines in Magic with magdir as working directory; returns stdout."""
     script = Path(work) / f"{name}.tcl"
     script.write_text("\n".join(["snap internal"] + lines + ["quit -noprompt"]) + "\n")
-    r = run_magic(script, magdir)
+    loaded = [l.split()[1] for l in lines if l.startswith("load ")]
+    rects = sum(views.mag_rects(Path(magdir) / f"{c}.mag") for c in loaded)
+    hang = guard.Guard(f"Magic script {name}", len(lines) + 2, "commands", TCL_S,
+                       views.MAGIC_BASE_S + rects * views.MAGIC_RECT_S)
+    r = run_magic(script, magdir, hang)
     assert r.returncode == 0, f"Magic script {script} failed:\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}"
     return r.stdout
 
@@ -232,8 +242,8 @@ def gate_netlists():
         if not lay.is_file() or (mag.is_file() and lay.stat().st_mtime < mag.stat().st_mtime):
             stale.append(c.short)
     if stale:
-        r = subprocess.run(["make", "views"], cwd=ROOT, capture_output=True, text=True,
-                           timeout=VIEWS_TIMEOUT, stdin=subprocess.DEVNULL)
+        r = guard.run(["make", "views"], views_guard(), cwd=ROOT, capture_output=True, text=True,
+                      stdin=subprocess.DEVNULL)
         assert r.returncode == 0, (f"`make views` failed (needed for {stale}):\n"
                                    f"{r.stdout[-3000:]}\n{r.stderr[-3000:]}")
     return LVS_DIR

@@ -2,17 +2,30 @@
 holds under `make -j`: `views` after `mag` and `verilog` after `lib` whenever both are made in
 one run, while `make test` (and `make views` alone) reads the committed library/mag."""
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from zucas import guard
+
 ROOT = Path(__file__).resolve().parents[1]
+# Hang guard of one make run that only reads the Makefile (-pn, help): CPU time (user + system)
+# measured at aab7be4 with /usr/bin/time -f "%U %S %e": make -s help 0.32 s, make -pn library
+# 0.26 s (the Makefile's two $(shell python3 ...) lines take most of it).
+MAKE_S = 3.0
+
+
+def make(*args, **kw):
+    """`make ARGS` in ROOT (or kw's cwd) under its hang guard; returns the CompletedProcess."""
+    kw.setdefault("cwd", ROOT)
+    return guard.run(["make", *args], guard.Guard("make " + " ".join(args), 1, "make runs",
+                                                  MAKE_S, 0),
+                     capture_output=True, text=True, **kw)
 
 
 def database(*goals):
     """Make's rule database for the goals (`make -pn`): target -> prerequisite line."""
-    r = subprocess.run(["make", "-pn", *goals], cwd=ROOT, capture_output=True, text=True)
+    r = make("-pn", *goals)
     assert r.returncode == 0, r.stderr[-2000:]
     rules = {}
     for line in r.stdout.splitlines():
@@ -62,7 +75,7 @@ def test_library_builds_three_corners():
 
 
 def test_help_lists_every_target():
-    r = subprocess.run(["make", "-s", "help"], cwd=ROOT, capture_output=True, text=True)
+    r = make("-s", "help")
     assert r.returncode == 0, r.stderr
     listed = {l.split()[1] for l in r.stdout.splitlines() if l.strip().startswith("make ")}
     assert listed == set(phony_targets()), set(phony_targets()) ^ listed
@@ -72,7 +85,7 @@ def test_database_reader_sees_a_missing_order(tmp_path):
     """The reader on a Makefile without the order-only prerequisite: views has no mag."""
     mk = tmp_path / "Makefile"
     mk.write_text(".PHONY: mag views library\nmag:\n\ttrue\nviews:\n\ttrue\nlibrary: mag views\n")
-    r = subprocess.run(["make", "-pn", "-f", str(mk), "library"], capture_output=True, text=True)
+    r = make("-pn", "-f", str(mk), "library", cwd=None)
     rules = {}
     for line in r.stdout.splitlines():
         m = re.match(r"^([a-z]+):(?!=)(.*)$", line)
@@ -83,7 +96,7 @@ def test_database_reader_sees_a_missing_order(tmp_path):
 
 def make_groups():
     """The five pytest groups of `make test` (variables TEST_G1..TEST_G5 as make expands them)."""
-    r = subprocess.run(["make", "-pn", "help"], cwd=ROOT, capture_output=True, text=True)
+    r = make("-pn", "help")
     assert r.returncode == 0, r.stderr[-2000:]
     groups = {}
     for line in r.stdout.splitlines():

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zucas import kit, tech
+from zucas import guard, kit, tech
 from zucas.sizing import inverter as inv
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,6 +29,12 @@ VDD = 1.8
 DELTA_UM = 0.02          # the check's widths: W_N - DELTA, W_N, W_N + DELTA
 TOL = 0.10               # averages at W_N within 10 % of the report's
 SD_UM = 0.28             # end diffusion length of the synthesiser's layout (drain/source area)
+# Hang guard of the bench's session, per FO4 bench in it: CPU time (user + system) measured at
+# aab7be4 with scripts/guard_times.py on this file's tests: 6.5-7.7 s a corner for 3 benches
+# (1.3 s a bench above 3.7 s, the smallest ngspice sessions measured, mostly start-up with the
+# kit's models, taking 3.6-5.9 s).
+NGSPICE_BASE_S = 10.0
+BENCH_S = 3.0
 
 
 # --- W_T ---------------------------------------------------------------------------------
@@ -148,8 +154,9 @@ def run_bench(section, pairs, work):
     wd.mkdir(parents=True)
     (wd / ".spiceinit").write_text("set num_threads=1\n")
     (wd / "b.sp").write_text(bench_deck(section, pairs))
-    r = subprocess.run([exe, "-b", "b.sp"], cwd=wd, capture_output=True, text=True, timeout=600,
-                       stdin=subprocess.DEVNULL)
+    r = guard.run([exe, "-b", "b.sp"], guard.Guard(f"ngspice FO4 benches at {section}", len(pairs),
+                                                   "benches", BENCH_S, NGSPICE_BASE_S),
+                  cwd=wd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = r.stdout + r.stderr
     lines = [l for l in log.splitlines() if l.startswith("IND ")]
     assert len(lines) == 1, f"{section}: {len(lines)} result lines; log tail:\n{log[-2000:]}"

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from zucas.char import boolexpr
+from zucas.guard import Guard
 from zucas.synth import acceptance, bench, contract, s1_parse, s2_merge, s3_fold, s4_euler
 from zucas.tech import TEMPLATE as T
 
@@ -132,6 +133,11 @@ def test_at_least_18_trees_sign_off(accepted, capsys):
             print("  miss: " + r.verdict()[:1500])
     for r in good:                  # a pass ran every step
         assert tuple(s.name for s in r.steps) == acceptance.STEPS, r.summary()
+    # a tree whose synthesis or sign-off step was stopped by its hang guard could not be
+    # checked: that is a failure of this test, not a miss counted against the 18
+    stopped = [f"{r.name}: {s.name}: {s.reason}" for r in results for s in r.steps
+               if "could not run" in s.reason]
+    assert not stopped, "could not run: " + " | ".join(stopped)
     assert len(good) >= ACCEPT_MIN, (f"{len(good)} of {len(results)} signed off, need "
                                      f"{ACCEPT_MIN}; misses: " + " | ".join(r.verdict() for r in misses))
 
@@ -253,9 +259,29 @@ def test_refused_netlist_is_a_miss_not_a_crash(tmp_path):
     assert [s.name for s in res.steps] == ["synth"] and "nokit_nfet" in res.steps[0].reason
 
 
-def test_synthesis_past_the_guard_is_a_miss(tmp_path):
-    syn = acceptance.synthesise(CASES_DIR / "case_and2.spice", tmp_path / "out", timeout=0)
-    assert not syn.ok and "did not end" in syn.reason
+def test_synthesis_past_its_guard_could_not_run(tmp_path):
+    tiny = Guard("synthesis of case_and2.spice", 6, "devices", 1e-4, 0)
+    syn = acceptance.synthesise(CASES_DIR / "case_and2.spice", tmp_path / "out", hang=tiny)
+    assert not syn.ok and syn.stopped and syn.seconds == 0.0
+    assert syn.reason.startswith("could not run: synthesis of case_and2.spice: stopped by its "
+                                 "hang guard") and tiny.text() in syn.reason
+
+
+def test_synthesis_guard_hit_fails_check_tree(tmp_path, monkeypatch):
+    monkeypatch.setattr(acceptance, "SYNTH_BASE_S", 0.0)
+    monkeypatch.setattr(acceptance, "SYNTH_DEVICE_S", 1e-5)
+    res, syn = acceptance.check_tree(CASES_DIR / "case_and2.spice", tmp_path / "run")
+    assert syn.stopped and not res.ok
+    assert [s.name for s in res.steps] == ["synth"]
+    assert res.steps[0].reason.startswith("could not run: synthesis of case_and2.spice")
+
+
+def test_synthesis_guard_is_sized_by_devices():
+    g = acceptance.synth_guard(CASES_DIR / "case_mux4.spice")
+    assert g.unit == "devices" and g.units == 16
+    assert g.limit_s == 8 * (acceptance.SYNTH_BASE_S + 16 * acceptance.SYNTH_DEVICE_S)
+    lib = acceptance.synth_guard(None, "dcvs_maj3_1")
+    assert lib.units == 10 and "dcvs_maj3_1.spice" in lib.what
 
 
 def test_switch_check_sees_other_loads_and_widths():
@@ -306,3 +332,28 @@ def test_bench_report_counts_and_misses():
     assert "largest peak memory 600.000 MB (case_b) <= 500 MB: NOT MET" in text
     assert "(start-up not measured" in text
     assert "start-up: a fresh" in bench.report_text(ents, "abc123", (0.4, 36.0))
+
+
+def test_bench_report_a_synthesis_stopped_by_its_guard_could_not_run():
+    def entry(label, secs, stopped=False):
+        e = bench.Entry(label, "tree", Path(f"{label}.spice"))
+        e.synth = (acceptance.SynthRun(False, f"could not run: synthesis of {label}.spice: "
+                                       "stopped by its hang guard of 56 s", 0.0, 12.0,
+                                       stopped=True) if stopped
+                   else acceptance.SynthRun(True, "", secs, 40, 0, 6, label))
+        e.result = acceptance.TreeResult(label, e.netlist,
+                                         [acceptance.Step("synth", e.synth.ok, e.synth.reason)])
+        return e
+    ents = [entry("case_a", 0.5), entry("case_b", 0, stopped=True), entry("case_c", 0.9)]
+    assert [e.label for e in bench.stopped(ents)] == ["case_b"]
+    assert bench.figures(ents)[1] == (0.9, "case_c")          # no figure from the stopped run
+    text = bench.report_text(ents, "abc123", (0.4, 36.0))
+    why = "could not run (1 stopped by their hang guard: case_b): NOT MET"
+    for what in ("median synthesis time", "largest synthesis time", "largest peak memory"):
+        assert f"{what}: {why}" in text
+    assert ": met" not in text
+    assert "case_b: synth: could not run: synthesis of case_b.spice" in text
+    row = next(l for l in text.splitlines() if l.startswith("case_b "))
+    assert row.split()[2:4] == ["-", "-"], row           # no time, no memory
+    text = bench.report_text(ents[:1], "abc123", startup_stopped="could not run: import")
+    assert "(start-up not measured: could not run: import)" in text

@@ -8,15 +8,16 @@ Numeric limits are tested one grid step past them on each side.
 """
 import os
 import re
-import subprocess
 import sys
 
 import pytest
 
+from zucas import guard
 from zucas.cells import BY_SHORT
 from zucas.char import boolexpr
 from zucas.synth import build, contract, s1_parse, s2_merge, s3_fold
 from zucas.synth import __main__ as cli
+from zucas.synth.acceptance import synth_guard
 from zucas.tech import TEMPLATE as T
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -31,9 +32,10 @@ def case(name):
 
 
 def run_cli(*args):
+    """The synthesiser's command on args[0] (a netlist), under the synthesis hang guard."""
     env = dict(os.environ, PYTHONPATH=ROOT)
-    return subprocess.run([sys.executable, "-m", "zucas.synth", *args], capture_output=True,
-                          text=True, env=env, cwd=ROOT, timeout=600)
+    return guard.run([sys.executable, "-m", "zucas.synth", *args], synth_guard(args[0]),
+                     capture_output=True, text=True, env=env, cwd=ROOT)
 
 
 def tree_state(folder):
@@ -245,9 +247,9 @@ def test_kit_limits_unreadable_is_not_a_pass(tmp_path, monkeypatch):
     try:
         with pytest.raises(RuntimeError, match=r"poly\.1a"):
             contract.read_dcvs(AND2)
-        r = subprocess.run([sys.executable, "-m", "zucas.synth", AND2, "--out", str(tmp_path / "o")],
-                           capture_output=True, text=True, cwd=ROOT,
-                           env=dict(os.environ, PYTHONPATH=ROOT, PDK_ROOT=str(tmp_path)))
+        r = guard.run([sys.executable, "-m", "zucas.synth", AND2, "--out", str(tmp_path / "o")],
+                      synth_guard(AND2), capture_output=True, text=True, cwd=ROOT,
+                      env=dict(os.environ, PYTHONPATH=ROOT, PDK_ROOT=str(tmp_path)))
         assert r.returncode != 0 and "Traceback" not in r.stderr and r.stderr.count("\n") == 1
         assert "could not run" in r.stderr and not (tmp_path / "o").exists()
     finally:

@@ -9,13 +9,22 @@ from pathlib import Path
 
 import pytest
 
+from zucas import guard
 from zucas.cells import BY_SHORT, CELLS, Cell
 from zucas.char import funcgate
 from zucas.char.corners import CORNERS
-from zucas.signoff import lvs, magic_drc
+from zucas.signoff import lvs, magic_drc, views
+from zucas.synth.acceptance import synth_guard
+from tooling import views_guard
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCHES = ROOT / "tests" / "cases" / "patches"
+# Hang guard of `patch`: CPU time (user + system) measured at aab7be4 with scripts/guard_times.py
+# on this file's tests: 0.00 s. The copy's synthesis has the synthesiser's guard
+# (zucas.synth.acceptance.synth_guard; 0.38-1.36 s measured), its views the `make views` guard
+# for one cell (tests/tooling.py; 0.36-0.56 s), Magic's extraction the views' guard
+# (zucas.signoff.views.magic_guard; 0.29-0.30 s).
+PATCH_S = 5.0
 
 
 def patched_copy(tmp_path, patch_name):
@@ -25,18 +34,21 @@ def patched_copy(tmp_path, patch_name):
         shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
     patch = PATCHES / patch_name
     assert patch.read_text().startswith("DELIBERATE TEST BUG")
-    r = subprocess.run(["patch", "-p1", "--batch", "-F0", "-i", str(patch)], cwd=copy,
-                       capture_output=True, text=True)
+    r = guard.run(["patch", "-p1", "--batch", "-F0", "-i", str(patch)],
+                  guard.Guard(f"patch {patch.name}", 1, "patches", PATCH_S, 0), cwd=copy,
+                  capture_output=True, text=True)
     assert r.returncode == 0, f"the patch did not apply: {r.stdout}{r.stderr}"
     return copy
 
 
 def build_and_extract(copy, short):
     env = dict(os.environ, PYTHONPATH=str(copy))
-    for cmd in ([sys.executable, "-m", "zucas.synth.build", "--out", str(copy / "mag"), short],
-                [sys.executable, "-m", "zucas.signoff.views", "--mag", str(copy / "mag"),
-                 "--out", str(copy / "build"), short]):
-        r = subprocess.run(cmd, cwd=copy, env=env, capture_output=True, text=True)
+    for cmd, hang in (
+            ([sys.executable, "-m", "zucas.synth.build", "--out", str(copy / "mag"), short],
+             synth_guard(None, short)),
+            ([sys.executable, "-m", "zucas.signoff.views", "--mag", str(copy / "mag"),
+              "--out", str(copy / "build"), short], views_guard([short]))):
+        r = guard.run(cmd, hang, cwd=copy, env=env, capture_output=True, text=True)
         assert r.returncode == 0, f"{cmd}: {r.stdout[-1500:]}{r.stderr[-1500:]}"
     return copy / "build"
 
@@ -100,8 +112,9 @@ def synth_fold_case(code_root, magdir):
     out = magdir / "zucas12t__case_fold_inv.mag"
     prog = ("import sys\nfrom zucas.cells import Cell\nfrom zucas.synth import build\n"
             f"open(sys.argv[2], 'w').write(build.mag_text_for({FOLD_CELL}, sys.argv[1]))\n")
-    r = subprocess.run([sys.executable, "-c", prog, str(FOLD_CASE), str(out)], cwd=code_root,
-                       env=dict(os.environ, PYTHONPATH=str(code_root)), capture_output=True, text=True)
+    r = guard.run([sys.executable, "-c", prog, str(FOLD_CASE), str(out)], synth_guard(FOLD_CASE),
+                  cwd=code_root, env=dict(os.environ, PYTHONPATH=str(code_root)),
+                  capture_output=True, text=True)
     assert r.returncode == 0, r.stderr[-2000:]
     shutil.copy(ROOT / "library" / "mag" / "zucas12t__tap_1.mag", magdir)
     return out
@@ -110,9 +123,11 @@ def synth_fold_case(code_root, magdir):
 def extract(magdir, cell, outdir):
     rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     env = dict(os.environ, ZUCAS_MAG_DIR=str(magdir), ZUCAS_CELL=cell, ZUCAS_OUT_DIR=str(outdir))
-    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(EXTRACT)],
-                       cwd=outdir.parent, env=env, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+    r = guard.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(EXTRACT)],
+                  views.magic_guard(f"Magic extraction of {cell}",
+                                    views.mag_rects(magdir / f"{cell}.mag")),
+                  cwd=outdir.parent, env=env, capture_output=True, text=True,
+                  stdin=subprocess.DEVNULL)
     assert r.returncode == 0, r.stdout[-1500:] + r.stderr[-1500:]
     return outdir / f"{cell}.spice"
 

@@ -173,14 +173,15 @@ def test_routing_is_deterministic():
 
 
 def test_synthesis_does_not_depend_on_the_string_hash_seed(tmp_path):
-    import subprocess
     import sys
+    from zucas import guard
+    from zucas.synth.acceptance import synth_guard
     case = os.path.join(CASES, "synth", "case_maj3.spice")
     out = []
     for seed in ("1", "2"):
         env = dict(os.environ, PYTHONHASHSEED=seed, PYTHONPATH=ROOT)
-        r = subprocess.run([sys.executable, "-m", "zucas.synth", case, "--out", str(tmp_path / seed)],
-                           env=env, capture_output=True, text=True)
+        r = guard.run([sys.executable, "-m", "zucas.synth", case, "--out", str(tmp_path / seed)],
+                      synth_guard(case), env=env, capture_output=True, text=True)
         assert r.returncode == 0, r.stderr
         out.append((tmp_path / seed / "case_maj3.mag").read_text())
     assert out[0] == out[1]

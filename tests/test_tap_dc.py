@@ -25,13 +25,20 @@ from pathlib import Path
 
 import pytest
 
+from zucas import guard
 from zucas.cells import BY_SHORT
+from zucas.signoff.views import magic_guard, mag_rects
 from tooling import need
 
 ROOT = Path(__file__).resolve().parents[1]
 MAG = ROOT / "library" / "mag"
 EXTRACT = ROOT / "scripts" / "magic" / "extract_lvs.tcl"
-TIMEOUT = 300
+# Hang guard of the ngspice DC sweep: CPU time (user + system) measured at aab7be4 with
+# scripts/guard_times.py on this file's tests: 5.9 s, mostly ngspice's start-up with the kit's
+# models (the smallest session measured elsewhere took 3.6 s). Magic's extraction has the
+# views' guard (zucas.signoff.views.magic_guard, per rect of the row): 0.34-0.39 s measured.
+NGSPICE_BASE_S = 10.0
+DC_S = 1.0
 VDD = 1.8
 TAP, INV = BY_SHORT["tap_1"].name, BY_SHORT["inv_1"].name
 TOP_PINS = ("A", "Y", "VPWR", "VGND")       # labels repeated at the top, in this port order
@@ -101,9 +108,9 @@ def extract_flat(magdir, top, out):
     env = dict(os.environ, ZUCAS_MAG_DIR=str(magdir), ZUCAS_CELL=top, ZUCAS_OUT_DIR=str(out),
                ZUCAS_FLATTEN="1")
     rc = kit() / "libs.tech" / "magic" / "sky130A.magicrc"
-    r = subprocess.run([need("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(EXTRACT)],
-                       cwd=out, env=env, capture_output=True, text=True, timeout=TIMEOUT,
-                       stdin=subprocess.DEVNULL)
+    r = guard.run([need("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(EXTRACT)],
+                  magic_guard(f"Magic extraction of {top}", mag_rects(magdir / f"{top}.mag")),
+                  cwd=out, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (out / "magic.log").write_text(r.stdout + r.stderr)
     net = out / f"{top}_flat.spice"
     if r.returncode != 0 or not net.is_file():
@@ -173,8 +180,9 @@ def run_dc(net, ports, top, work):
         "quit",
         ".endc",
         ".end", ""]))
-    r = subprocess.run([need("ngspice"), "-b", str(deck)], cwd=work, capture_output=True,
-                       text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
+    r = guard.run([need("ngspice"), "-b", str(deck)],
+                  guard.Guard(f"ngspice DC sweep of {top}", 1, "DC sweeps", DC_S, NGSPICE_BASE_S),
+                  cwd=work, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (work / "ngspice.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0 or not out.is_file():
         return None, [f"ngspice failed (rc {r.returncode}), log {work / 'ngspice.log'}"]

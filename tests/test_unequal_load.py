@@ -9,11 +9,11 @@ figures (README cites them), checks those two statements, and checks that the Li
 header states the assumption.
 """
 import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from zucas import guard
 from zucas.cells import CELLS
 from zucas.char import bench
 from tooling import need
@@ -23,6 +23,14 @@ PEX = ROOT / "build" / "pex"
 LIBS = sorted((ROOT / "library" / "lib").glob("zucas12t__*.lib"))
 DCVS = [c for c in CELLS if c.pairs]
 VDD, SLEW, LOAD, LIGHT = 1.8, 0.1, 0.05, 0.005
+# Hang guard of a session, per transistor of the copies of the cell in it (copies x the
+# extracted netlist's X lines): CPU time (user + system) measured at aab7be4 with
+# scripts/guard_times.py on this file's tests: dcvs_and2_1 18.5 s (4 copies x 10), dcvs_xor2_1
+# 54 s (8 x 14), dcvs_maj3_1 228 s (12 x 26: 0.73 s a transistor); the smallest ngspice
+# sessions measured, mostly start-up with the kit's models: 3.6-5.9 s (zucas.compare,
+# zucas.sizing, tests/test_tap_dc.py).
+NGSPICE_BASE_S = 10.0
+TRANSISTOR_S = 1.0
 
 
 def delays(cell, other_load_pf, work: Path):
@@ -66,7 +74,12 @@ def delays(cell, other_load_pf, work: Path):
     L += [".tran 1p 40n", ".control", "run"] + meas
     L += ['echo "UL ' + " ".join(f"{m}=$&{m}" for m, _ in keys) + '"', ".endc", ".end", ""]
     (work / "unequal.sp").write_text("\n".join(L))
-    r = subprocess.run(["ngspice", "-b", "unequal.sp"], cwd=work, capture_output=True, text=True)
+    copies = sum(len(ev.outputs) for ev in bench.events(cell))
+    devices = sum(1 for l in (work / "dut.spice").read_text().splitlines() if l[:1] in "Xx")
+    r = guard.run(["ngspice", "-b", "unequal.sp"],
+                  guard.Guard(f"ngspice unequal-load session of {cell.name}", copies * devices,
+                              "transistors", TRANSISTOR_S, NGSPICE_BASE_S),
+                  cwd=work, capture_output=True, text=True)
     line = [x for x in r.stdout.splitlines() if x.startswith("UL ")]
     assert line, r.stdout[-1500:] + r.stderr[-800:]
     vals = dict(tok.split("=", 1) for tok in line[-1].split()[1:])

@@ -11,11 +11,11 @@ Must fail: a delay changed, a path removed, a garbled specify line, a missing fi
 that does not give X on a non-complementary pair. iverilog missing: the tests fail.
 """
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from zucas import guard
 from zucas.cells import CELLS
 from zucas.char import boolexpr, funcgate, libparse, verilog
 from zucas.char.corners import LOADS_PF, SLEWS_NS
@@ -25,6 +25,15 @@ ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "library" / "lib" / "zucas12t__tt_025C_1v80.lib"
 VLOG = ROOT / "library" / "verilog" / "zucas12t.v"
 LOGIC = [c for c in CELLS if c.outputs]
+# Hang guard of iverilog on the whole library file, per module: CPU time (user + system)
+# measured at aab7be4 with scripts/guard_times.py on this file's tests: 0.01 s or less for
+# every iverilog and vvp run, the whole file's 7 modules included.
+MODULE_S = 0.5
+
+
+def vl_guard(what, vectors):
+    """The function gate's iverilog/vvp guard (zucas.char.funcgate) for a bench of `vectors`."""
+    return guard.Guard(what, vectors, "vectors", funcgate.VECTOR_S, funcgate.VERILOG_BASE_S)
 
 
 
@@ -130,7 +139,9 @@ def test_every_module_compiles(files, power_pins, tmp_path):
     need("iverilog")
     args = ["iverilog", "-g2005", "-gspecify", "-o", str(tmp_path / "all.vvp")]
     args += (["-DUSE_POWER_PINS"] if power_pins else []) + [str(VLOG)]
-    r = subprocess.run(args, capture_output=True, text=True, timeout=120)
+    g = guard.Guard("iverilog of zucas12t.v", len(CELLS), "modules", MODULE_S,
+                    funcgate.VERILOG_BASE_S)
+    r = guard.run(args, g, capture_output=True, text=True)
     assert r.returncode == 0 and not r.stderr.strip(), r.stderr
     names = re.findall(r"^module (\w+)", VLOG.read_text(), re.M)
     assert names == [c.name for c in CELLS]
@@ -184,10 +195,12 @@ def test_specify_delays_act_in_simulation(files, cell, tmp_path):
         mon, "    initial begin", f"        {init}", f"        #10 {flip}", f"        #10 {back}",
         "        #10 $finish;", "    end", "endmodule", ""])
     (tmp_path / "tb.v").write_text(tb)
-    r = subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", "tb.vvp", "tb.v", str(VLOG)],
-                       cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    r = guard.run(["iverilog", "-g2005", "-gspecify", "-o", "tb.vvp", "tb.v", str(VLOG)],
+                  vl_guard(f"iverilog of {cell.name}'s specify bench", 3), cwd=tmp_path,
+                  capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    r = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    r = guard.run(["vvp", "-n", "tb.vvp"], vl_guard(f"vvp of {cell.name}'s specify bench", 3),
+                  cwd=tmp_path, capture_output=True, text=True)
     events = [l.split() for l in r.stdout.splitlines() if l.startswith("ZT ")]
     assert len(events) == 2 * len(cell.outputs), r.stdout
     for _, o, val, t in events:

@@ -5,11 +5,27 @@ categories is a problem, never a zero."""
 import re
 from pathlib import Path
 
+from zucas import layoutcount
 from zucas.block import tools
+from zucas.guard import Guard
 from zucas.signoff import klayout_drc
 from zucas.signoff.views import SignoffError
 
 MAGIC_SCRIPT = tools.REPO / "scripts" / "magic" / "block_drc.tcl"
+# Hang guard of the Magic run (zucas/guard.py), per shape of the GDS flattened
+# (zucas.layoutcount.flat_shapes). CPU time (user + system) measured at aab7be4 with
+# scripts/guard_times.py on zucas.block.flow.run (its extracted simulation stubbed out): 1.24 s
+# for the adder's merged GDS of 9692 shapes (Magic's start-up alone is about 0.3 s).
+MAGIC_BASE_S = 2.0
+MAGIC_SHAPE_S = 2e-4
+
+
+def flat_shapes(gds: Path) -> int:
+    """layoutcount.flat_shapes, an unreadable GDS raising ToolError ("could not run")."""
+    try:
+        return layoutcount.flat_shapes(gds)
+    except layoutcount.LayoutCountError as e:
+        raise tools.ToolError(f"could not run: {e}") from None
 
 
 def magic_rc() -> Path:
@@ -19,9 +35,11 @@ def magic_rc() -> Path:
 def run_magic(gds: Path, top: str, log: Path) -> str:
     if not Path(gds).is_file():
         raise tools.ToolError(f"GDS missing: {gds}")
+    hang = Guard(f"Magic DRC of {Path(gds).name}", flat_shapes(gds), "shapes", MAGIC_SHAPE_S,
+                 MAGIC_BASE_S)
     return tools.run(["magic", "-dnull", "-noconsole", "-rcfile", magic_rc(), MAGIC_SCRIPT],
                      log, cwd=Path(log).parent,
-                     env={"ZUCAS_GDS": str(Path(gds).resolve()), "ZUCAS_TOP": top}, timeout=900)
+                     env={"ZUCAS_GDS": str(Path(gds).resolve()), "ZUCAS_TOP": top}, guard=hang)
 
 
 def parse_magic(text: str):

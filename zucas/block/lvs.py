@@ -9,9 +9,18 @@ import re
 from pathlib import Path
 
 from zucas.block import tools
-from zucas.signoff.lvs import judge_report
+from zucas.block.drc import flat_shapes
+from zucas.guard import Guard
+from zucas.signoff.lvs import NETGEN_BASE_S, NETGEN_LINE_S, judge_report
 
 EXTRACT_SCRIPT = tools.REPO / "scripts" / "magic" / "block_extract.tcl"
+# Hang guard of the Magic extraction (zucas/guard.py), per shape of the GDS flattened
+# (zucas.layoutcount.flat_shapes). CPU time (user + system) measured at aab7be4 with
+# scripts/guard_times.py on zucas.block.flow.run (its extracted simulation stubbed out): 0.54 s
+# for the adder's merged GDS of 9692 shapes. netgen's guard is the cell LVS gate's
+# (zucas.signoff.lvs), per line of the netlists read: 0.05 s for the adder's 1227 lines.
+EXTRACT_BASE_S = 2.0
+EXTRACT_SHAPE_S = 1e-4
 
 
 def extract(gds: Path, top: str, workdir: Path) -> Path:
@@ -20,10 +29,14 @@ def extract(gds: Path, top: str, workdir: Path) -> Path:
     spice = workdir / f"{top}_extracted.spice"
     spice.unlink(missing_ok=True)
     rc = tools.pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not Path(gds).is_file():
+        raise tools.ToolError(f"GDS missing: {gds}")
+    hang = Guard(f"Magic extraction of {Path(gds).name}", flat_shapes(gds), "shapes",
+                 EXTRACT_SHAPE_S, EXTRACT_BASE_S)
     text = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, EXTRACT_SCRIPT],
                      workdir / "extract.log", cwd=workdir,
                      env={"ZUCAS_GDS": str(Path(gds).resolve()), "ZUCAS_TOP": top,
-                          "ZUCAS_SPICE": str(spice.resolve())}, timeout=900)
+                          "ZUCAS_SPICE": str(spice.resolve())}, guard=hang)
     if "ZUCAS_EXT_DONE" not in text or not spice.is_file():
         raise tools.ToolError(f"Magic extraction failed (log {workdir / 'extract.log'})")
     return spice
@@ -45,8 +58,11 @@ def run_netgen(layout_spice: Path, top: str, verilog: Path, schematics, workdir:
     lines.append(f"lvs \"$c1 {top}\" \"$c2 {top}\" {{{setup}}} {{{report.resolve()}}}")
     script = workdir / "netgen_lvs.tcl"
     script.write_text("\n".join(lines) + "\n")
+    lines = sum(len(Path(f).read_text().splitlines())
+                for f in [layout_spice, verilog, *schematics])
     tools.run(["netgen", "-batch", "source", script], workdir / "netgen.log", cwd=workdir,
-              timeout=900)
+              guard=Guard(f"netgen LVS of {top}", lines, "netlist lines", NETGEN_LINE_S,
+                          NETGEN_BASE_S))
     if not report.is_file():
         raise tools.ToolError(f"netgen wrote no report (log {workdir / 'netgen.log'})")
     return report

@@ -4,8 +4,15 @@ import re
 from pathlib import Path
 
 from zucas.block import taps, tools
+from zucas.guard import Guard
 
 SCRIPT = tools.REPO / "scripts" / "openroad" / "pnr.tcl"
+# Hang guard of the OpenROAD run (zucas/guard.py), per cell of the netlist placed (taps and
+# fillers not counted). CPU time (user + system, two threads) measured at aab7be4 with
+# scripts/guard_times.py: our adder (24 cells) 11.4 s in zucas.block.flow.run and 10.2 s in
+# `python -m zucas.compare`, the kit's adder (15 cells) 3.5 s there.
+BASE_S = 5.0
+CELL_S = 1.0
 GRID = 0.005
 
 
@@ -77,9 +84,10 @@ def run(setup, out: Path, rcx, threads: int = 2) -> dict:
     for f in [f"{setup.top}.def", f"{setup.top}_routed.v", f"{setup.top}_pwr.v",
               "route_drc.rpt"] + [f"{setup.top}_{c}.spef" for c, _ in rcx]:
         (out / f).unlink(missing_ok=True)
+    hang = Guard(f"OpenROAD place and route of {setup.top}", len(used), "cells", CELL_S, BASE_S)
     text = tools.run(["openroad", "-no_init", "-no_splash", "-exit", SCRIPT], out / "pnr.log",
                      cwd=out, env={"ZUCAS_PNR_CONFIG": str(out / "pnr_config.tcl")},
-                     timeout=900)
+                     guard=hang)
     problems = []
     if "ZUCAS_PNR_DONE" not in text:
         problems.append("OpenROAD script did not reach its end")

@@ -10,9 +10,22 @@ import re
 from pathlib import Path
 
 from zucas.block import tools
+from zucas.guard import Guard
 
 SCRIPT = tools.REPO / "scripts" / "openroad" / "sta.tcl"
 TOL = 1.5e-4      # paths printed with 4 digits (limits with 6): slack = limit - value to this
+# Hang guard of one OpenSTA run (zucas/guard.py), per MB of the files it reads (Liberty,
+# Verilog, SPEF, SDC). CPU time (user + system) measured at aab7be4 with scripts/guard_times.py
+# on `python -m zucas.compare`: sta.tcl and power.tcl 0.06-0.10 s a corner on our adder (0.2 MB
+# read), 0.39-0.46 s on the kit's adder (its 12.8 MB Liberty).
+BASE_S = 2.0
+MB_S = 0.2
+
+
+def guard(what: str, files) -> Guard:
+    """The hang guard of an OpenSTA run that reads `files` (absent ones count 0)."""
+    mb = sum(Path(f).stat().st_size for f in files if f and Path(f).is_file()) / 1e6
+    return Guard(what, round(mb, 3), "MB read", MB_S, BASE_S)
 
 
 def run(corner, verilog, top, sdc, lef_macros, out: Path) -> str:
@@ -33,8 +46,9 @@ def run(corner, verilog, top, sdc, lef_macros, out: Path) -> str:
     config.write_text(tools.tcl_set_lines(cfg))
     report = out / f"sta_report_{name}.txt"
     report.unlink(missing_ok=True)
+    hang = guard(f"OpenSTA at {name}", [lib, spef, verilog, sdc])
     return tools.run(["sta", "-no_init", "-no_splash", "-exit", SCRIPT], report,
-                     cwd=out, env={"ZUCAS_STA_CONFIG": str(config)}, timeout=600)
+                     cwd=out, env={"ZUCAS_STA_CONFIG": str(config)}, guard=hang)
 
 
 def run_corners(corner_files, verilog, top, sdc, lef_macros, out: Path) -> dict:

@@ -28,7 +28,7 @@ def flow_home() -> Path:
 def need(tool: str) -> str:
     path = shutil.which(tool)
     if not path:
-        raise ToolError(f"{tool} not found on PATH")
+        raise ToolError(f"could not run: {tool} is not on PATH")
     return path
 
 

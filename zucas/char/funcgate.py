@@ -19,9 +19,9 @@ at 0 V, the current drawn from VPWR is 0 within FILL_MAX_CURRENT_A (1 nA).
 """
 import itertools
 import re
-import subprocess
 from pathlib import Path
 
+from zucas import guard
 from zucas.cells import Cell
 from zucas.char.bench import BenchError, run_ngspice
 from zucas.char.corners import Corner, RAMP_FULL_PER_SLEW, LOADS_PF
@@ -35,6 +35,11 @@ HIGH_MIN = 0.90
 LOAD_PF = LOADS_PF[0]
 TAP_MAX_CURRENT_A = 1e-9
 FILL_MAX_CURRENT_A = 1e-9
+# Hang guards of iverilog and vvp (zucas/guard.py), per input vector simulated. CPU time (user +
+# system) measured at aab7be4 with scripts/guard_times.py on pytest tests/test_verilog.py and
+# tests/test_synth_patches.py: 0.01 s or less for every iverilog and vvp run (up to 16 vectors).
+VERILOG_BASE_S = 2.0
+VECTOR_S = 0.1
 
 
 def vectors(cell: Cell, complementary_only=True):
@@ -80,13 +85,15 @@ def verilog_outputs(verilog, cell: Cell, vecs, workdir: Path, power_pins=False):
     (workdir / "tb.v").write_text("\n".join(tb))
     args = ["iverilog", "-g2005", "-o", "tb.vvp"] + (["-DUSE_POWER_PINS"] if power_pins else []) + \
         ["tb.v", str(Path(verilog).resolve())]
-    try:
-        r = subprocess.run(args, cwd=workdir, capture_output=True, text=True, timeout=120)
-    except FileNotFoundError:
-        raise BenchError("iverilog is not on PATH") from None
+    n = len(vecs)
+    r = guard.run(args, guard.Guard(f"iverilog of {cell.name}'s bench", n, "vectors", VECTOR_S,
+                                    VERILOG_BASE_S),
+                  error=BenchError, cwd=workdir, capture_output=True, text=True)
     if r.returncode != 0:
         raise BenchError(f"iverilog failed: {r.stderr.strip()}")
-    r = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=workdir, capture_output=True, text=True, timeout=120)
+    r = guard.run(["vvp", "-n", "tb.vvp"], guard.Guard(f"vvp of {cell.name}'s bench", n, "vectors",
+                                                       VECTOR_S, VERILOG_BASE_S),
+                  error=BenchError, cwd=workdir, capture_output=True, text=True)
     if r.returncode != 0:
         raise BenchError(f"vvp failed: {r.stderr.strip()}")
     got = {}

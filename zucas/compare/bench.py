@@ -13,7 +13,8 @@ Conditions (the same for our cells and the kit's):
   only), at gmin GMIN_TABLE (the table's figure) and at ngspice's default GMIN_DEFAULT (the
   committed Liberty's bench has no gmin option; used by the tests to compare like with like).
 Waveforms come back through `wrdata` files and are measured in Python (figures.py); leakage
-through `echo` lines. Anything missing, failed or unreadable raises CompareError.
+through `echo` lines. Anything missing, failed or unreadable, or a session stopped by its hang
+guard ("could not run"), raises CompareError.
 """
 import itertools
 import os
@@ -29,7 +30,7 @@ from zucas.char import boolexpr
 from zucas.char.corners import RAMP_FULL_PER_SLEW, corner as get_corner
 from zucas.compare import CompareError
 from zucas.compare.dut import Dut, net
-from zucas import kit
+from zucas import guard, kit
 
 CORNER = "tt_025C_1v80"
 POINTS = ((0.1, 0.05), (1.6, 0.4))     # (input slew ns, load pF)
@@ -44,7 +45,13 @@ SETTLE_NS_PER_PF = 150.0
 SAMPLES_PER_RAMP = 20                  # largest time step = min(ramp / 20, window / 1000)
 SAMPLES_PER_WINDOW = 1000
 RELTOL = 1e-4
-TIMEOUT_S = 600
+# Hang guard of a session (zucas/guard.py), per analysis (transients and operating points, each
+# counted at a transient's bound). CPU time (user + system) measured at aab7be4 with
+# scripts/guard_times.py on `python -m zucas.compare`: 3.6 s for zucas12t__inv_1 (2 transients,
+# 4 operating points), 11.7 s for zucas12t__dcvs_maj3_1 (12 and 16), 7.3 s for the kit's maj3_1;
+# the smallest ngspice sessions measured, mostly start-up with the kit's models: 3.6-5.9 s.
+NGSPICE_BASE_S = 10.0
+ANALYSIS_S = 1.0
 
 
 @dataclass(frozen=True)
@@ -263,8 +270,14 @@ def parse_wave(path: Path, vectors) -> dict:
     return {h: a[:, i] for i, h in enumerate(want)}
 
 
-def run(dut: Dut, workdir, corner_name=CORNER, timeout=TIMEOUT_S) -> Session:
-    """One ngspice session for `dut` in `workdir` (emptied of old waveforms first)."""
+def analyses(dut: Dut) -> int:
+    """Transients and operating points of a session (as deck() writes them)."""
+    return len(events(dut)) * len(POINTS) + len((GMIN_DEFAULT, GMIN_TABLE)) * len(states(dut))
+
+
+def run(dut: Dut, workdir, corner_name=CORNER) -> Session:
+    """One ngspice session for `dut` in `workdir` (emptied of old waveforms first), under its
+    hang guard (NGSPICE_BASE_S, ANALYSIS_S a transient or operating point)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for old in workdir.glob("w_e*_p*.txt"):
@@ -272,14 +285,11 @@ def run(dut: Dut, workdir, corner_name=CORNER, timeout=TIMEOUT_S) -> Session:
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
     (workdir / "bench.sp").write_text(deck(dut, kit.model_lib(CompareError), corner_name))
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    hang = guard.Guard(f"ngspice session {dut.label} in {workdir}", analyses(dut), "analyses",
+                       ANALYSIS_S, NGSPICE_BASE_S)
     t = time.monotonic()
-    try:
-        r = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=workdir, capture_output=True,
-                           text=True, timeout=timeout, env=env, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise CompareError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CompareError(f"ngspice timed out after {timeout} s in {workdir}") from None
+    r = guard.run(["ngspice", "-b", "bench.sp"], hang, error=CompareError, cwd=workdir,
+                  capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
     log = r.stdout + r.stderr
     (workdir / "bench.log").write_text(log)
     return collect(dut, workdir, log, corner_name, time.monotonic() - t)

@@ -23,6 +23,7 @@ from pathlib import Path
 
 from zucas.block import corners, flow, netlist, pnr, sdc, sta, taps, tools
 from zucas.compare import CompareError, kitblock
+from zucas.guard import Guard
 
 REPO = tools.REPO
 POWER_SCRIPT = REPO / "scripts" / "openroad" / "power.tcl"
@@ -34,6 +35,10 @@ PERIOD_CHECK = corners.SETUP_CORNER      # "meets 5.0 ns": setup slack >= 0 at t
 POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
 POWER_KINDS = ("internal", "switching", "leakage", "total")
 REL = 1e-4                # power columns are printed with 7 significant digits
+# Hang guard of `openroad -version` and `sta -version` (zucas/guard.py): CPU time (user +
+# system) measured at aab7be4 with scripts/guard_times.py on `python -m zucas.compare`, 0.03 s
+# and 0.00 s.
+VERSION_S = 2.0
 
 
 @dataclass
@@ -270,8 +275,9 @@ def run_power(corner, liberty, spef, verilog, top, sdc_file, out: Path) -> str:
     config.write_text(tools.tcl_set_lines(cfg))
     report = out / f"power_report_{corner}.txt"
     report.unlink(missing_ok=True)
+    hang = sta.guard(f"OpenSTA power at {corner}", [liberty, spef, verilog, sdc_file])
     return tools.run(["sta", "-no_init", "-no_splash", "-exit", POWER_SCRIPT], report, cwd=out,
-                     env={"ZUCAS_POWER_CONFIG": str(config)}, timeout=600)
+                     env={"ZUCAS_POWER_CONFIG": str(config)}, guard=hang)
 
 
 def time_adder(setup: flow.Setup, routed: dict, out: Path, corners_wanted=None) -> dict:
@@ -380,7 +386,8 @@ def tool_versions(work: Path) -> dict:
     out = {}
     for tool in ("openroad", "sta"):
         try:
-            v = tools.run([tool, "-version"], work / f"{tool}_version.txt", timeout=60).strip()
+            v = tools.run([tool, "-version"], work / f"{tool}_version.txt",
+                          guard=Guard(f"{tool} -version", 1, "runs", VERSION_S, 0)).strip()
         except tools.ToolError as e:
             raise CompareError(str(e)) from e
         if not v or "\n" in v:

@@ -11,10 +11,18 @@ import shutil
 from pathlib import Path
 
 from zucas.compare import CompareError
+from zucas.guard import Guard
 from zucas.signoff import views
 
 BLOCK_START = "# 2."
 BLOCK_END = "# 3."
+# Hang guard of the Magic run (zucas/guard.py): start-up GDS_BASE_S plus GDS_MB_S per MB of
+# GDS read, then CELL_S per cell extracted. CPU time (user + system) measured at aab7be4 with
+# scripts/guard_times.py on `python -m zucas.compare`: the kit's 4.2 MB GDS, 4 cells extracted,
+# 1.91 s; our 4 cells from their own GDS (0.1 MB), 0.42 s.
+GDS_BASE_S = 2.0
+GDS_MB_S = 1.0
+CELL_S = 0.5
 
 
 def pex_block(script: Path = None) -> str:
@@ -75,8 +83,11 @@ def extract(gds_files, cells, run) -> dict:
     run.mkdir(parents=True)
     script = run / "extract.tcl"
     script.write_text(tcl(gds_files, cells, run, pex_block()))
+    mb = sum(g.stat().st_size for g in gds_files) / 1e6
+    hang = Guard(f"Magic extraction of {len(cells)} cells from {mb:.1f} MB of GDS", len(cells),
+                 "cells", CELL_S, GDS_BASE_S + GDS_MB_S * mb)
     try:
-        r = views.run_magic(script, {}, run)
+        r = views.run_magic(script, {}, run, hang)
     except views.SignoffError as e:
         raise CompareError(str(e)) from e
     log = r.stdout + r.stderr

@@ -1,17 +1,23 @@
 """Which commit (and whether the tree had changes) a table was made at."""
-import subprocess
+import shutil
 from pathlib import Path
 
+from zucas import guard
 from zucas.compare import CompareError
 
 ROOT = Path(__file__).resolve().parents[2]
+# Hang guard of one git command (zucas/guard.py): CPU time (user + system) measured at aab7be4
+# with scripts/guard_times.py on `python -m zucas.compare`, 0.00 s for `git rev-parse` and
+# `git status --porcelain` each.
+GIT_S = 5.0
 
 
 def _git(args, root):
-    try:
-        r = subprocess.run(["git", "-C", str(root)] + args, capture_output=True, text=True, timeout=60)
-    except FileNotFoundError:
-        raise CompareError("git is not on PATH: the table must name its commit") from None
+    if shutil.which("git") is None:
+        raise CompareError("git is not on PATH: the table must name its commit")
+    hang = guard.Guard(f"git {' '.join(args)}", 1, "git commands", GIT_S, 0)
+    r = guard.run(["git", "-C", str(root)] + args, hang, error=CompareError, capture_output=True,
+                  text=True)
     if r.returncode != 0:
         raise CompareError(f"git {' '.join(args)} failed: {r.stderr.strip()}")
     return r.stdout

@@ -9,6 +9,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from zucas import guard, layoutcount
 from zucas.signoff.views import SignoffError, pdk_dir
 
 # The deck's switches (read from the deck's own `if $<name> == ...` lines): the five rule
@@ -19,7 +20,14 @@ from zucas.signoff.views import SignoffError, pdk_dir
 SWITCHES = {"feol": "1", "beol": "1", "offgrid": "1", "floating_met": "1", "seal": "1",
             "sram_exclude": "0"}
 THREADS = 1
-TIMEOUT = 600
+# Hang guard of one run (zucas/guard.py), per shape of the GDS flattened
+# (zucas.layoutcount.flat_shapes). CPU time (user + system) measured at aab7be4 with
+# scripts/guard_times.py: the DRC gate's arrays (python -m zucas.signoff.magic_drc) 3.2-3.5 s
+# up to 2982 shapes, 5.25 s for drc_pairs_2 (56565 shapes); the block's merged GDS (9692
+# shapes; zucas.block.flow.run with its extracted simulation stubbed out) 3.95 s, 7.7e-5 s a
+# shape above the arrays' start-up.
+BASE_S = 5.0
+SHAPE_S = 2e-4
 # Lines the deck logs when a rule group runs; each must appear in a run's log.
 SECTIONS = ("FEOL section", "BEOL section", "OFFGRID-ANGLES section")
 
@@ -88,15 +96,17 @@ def run(gds, top_cell: str, report, cwd=None) -> KlayoutReport:
     report = Path(report).resolve()
     if report.exists():
         report.unlink()
+    try:
+        shapes = layoutcount.flat_shapes(gds)
+    except layoutcount.LayoutCountError as e:
+        raise SignoffError(f"could not run: KLayout DRC: {e}") from None
+    hang = guard.Guard(f"KLayout DRC of {gds.name}", shapes, "shapes", SHAPE_S, BASE_S)
     cmd = [exe, "-b", "-r", str(deck()), "-rd", f"input={gds}", "-rd", f"top_cell={top_cell}",
            "-rd", f"report={report}", "-rd", f"thr={THREADS}"]
     for k, v in SWITCHES.items():
         cmd += ["-rd", f"{k}={v}"]
-    try:
-        r = subprocess.run(cmd, cwd=cwd or report.parent, capture_output=True, text=True,
-                           timeout=TIMEOUT, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as e:
-        raise SignoffError(f"klayout timed out after {TIMEOUT} s on {gds}") from e
+    r = guard.run(cmd, hang, error=SignoffError, cwd=cwd or report.parent, capture_output=True,
+                  text=True, stdin=subprocess.DEVNULL)
     log = r.stdout + r.stderr
     (report.parent / (report.stem + ".klayout.log")).write_text(log)
     if r.returncode != 0:

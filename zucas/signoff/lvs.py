@@ -13,8 +13,9 @@ on copies of the two netlists, and judges:
 2. the port order: the `.subckt <cell>` port lists of the two netlists must be equal, name by
    name and in order (netgen matches top-level pins by name, so a swap passes netgen).
 
-A missing netlist, a missing `netgen`, kit setup or report, a time-out, a truncated or garbled
-report, a state not listed above: each is a FAIL, never a pass.
+A missing netlist, a missing `netgen`, kit setup or report, a run stopped by its hang guard
+("could not run"), a truncated or garbled report, a state not listed above: each is a FAIL,
+never a pass.
 
 The netlists are copied verbatim. Kit devices must be `X` lines in both (Magic writes them so;
 the kit's netgen setup treats them as subcircuits with pins 1..4): an `M` line in one of them
@@ -36,9 +37,14 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zucas import spice
+from zucas import guard, spice
 
-NETGEN_TIMEOUT_S = 300          # a hang is a FAIL, never a pass
+# Hang guard of one netgen run (zucas/guard.py), per line of the two netlists. CPU time
+# (user + system) measured at aab7be4 with scripts/guard_times.py: `make lvs`, 0.01-0.03 s a
+# cell (up to 59 lines); the block's LVS (zucas.block.lvs: 76-line layout netlist, the cells'
+# schematics and the block's Verilog) 0.05 s.
+NETGEN_BASE_S = 1.0
+NETGEN_LINE_S = 1e-3
 MATCH = "Circuits match uniquely."
 FAIL_AFTER = ("Property errors were found.", "failed", "do not match")
 FAIL_ANYWHERE = ("with port errors", "with property errors", "had property errors", "Netlists do not match")
@@ -238,12 +244,15 @@ def lvs(layout_spice, schematic_spice, cell: str, workdir) -> Verdict:
     else:
         cmd = [netgen, "-batch", "lvs", f"layout.spice {cell}", f"schem.spice {cell}",
                str(setup), "out.txt"]
+        lines = len(lay.splitlines()) + len(sch.splitlines())
+        hang = guard.Guard(f"netgen LVS of {cell}", lines, "netlist lines", NETGEN_LINE_S,
+                           NETGEN_BASE_S)
         try:
-            p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True,
-                               timeout=NETGEN_TIMEOUT_S)
+            p = guard.run(cmd, hang, cwd=workdir, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
             (workdir / "netgen.stdout").write_text(p.stdout + p.stderr)
-        except subprocess.TimeoutExpired:
-            v.reasons.append(f"netgen timed out after {NETGEN_TIMEOUT_S} s")
+        except guard.CouldNotRun as e:
+            v.reasons.append(str(e))
         if report.is_file():
             v.report = report
             rv = judge_report(report.read_text(), allow_empty_not_checked=empty_cell)

@@ -28,7 +28,7 @@ from pathlib import Path
 from zucas import tech
 from zucas.cells import BY_SHORT, CELLS
 from zucas.signoff import klayout_drc
-from zucas.signoff.views import MAX_PROCS, ROOT, SignoffError, run_magic
+from zucas.signoff.views import MAX_PROCS, ROOT, SignoffError, magic_guard, mag_rects, run_magic
 
 SCRIPT = ROOT / "scripts" / "magic" / "drc_array.tcl"
 ROW_H = tech.du(tech.TEMPLATE.height)          # 960 units of 5 nm
@@ -209,7 +209,8 @@ def run_magic_drc(mag: Path, gds: Path) -> MagicReport:
     if gds.exists():
         gds.unlink()
     r = run_magic(SCRIPT, {"ZUCAS_ARRAY": mag.stem, "ZUCAS_ARRAY_DIR": str(mag.parent),
-                           "ZUCAS_GDS": str(gds)}, mag.parent)
+                           "ZUCAS_GDS": str(gds)}, mag.parent,
+                  magic_guard(f"Magic drc(full) of {mag.stem}", mag_rects(mag)))
     log = r.stdout + r.stderr
     (mag.parent / f"{mag.stem}.magic.log").write_text(log)
     errs = [l for l in log.splitlines() if l.startswith("ZUCAS ERROR")]

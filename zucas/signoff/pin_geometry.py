@@ -40,7 +40,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zucas.cells import BY_SHORT
-from zucas.signoff.views import MAX_PROCS, ROOT, SignoffError, run_magic
+from zucas.signoff.views import MAX_PROCS, ROOT, SignoffError, magic_guard, mag_rects, run_magic
 from zucas.signoff import kit_xor
 
 # GDS layers the net model uses: name -> (layer, datatype) (sky130A drawing layers).
@@ -385,7 +385,8 @@ def run_magic_extract(name: str, mag: Path, run: Path):
     run.mkdir(parents=True, exist_ok=True)
     script = run / "pin_extract.tcl"
     script.write_text(MAGIC_TCL)
-    r = run_magic(script, {"ZUCAS_CELL": name, "ZUCAS_MAG": str(mag), "ZUCAS_RUN": str(run)}, run)
+    r = run_magic(script, {"ZUCAS_CELL": name, "ZUCAS_MAG": str(mag), "ZUCAS_RUN": str(run)}, run,
+                  magic_guard(f"Magic pin extraction of {name}", mag_rects(mag)))
     log = r.stdout + r.stderr
     (run / "magic.log").write_text(log)
     errs = [l for l in log.splitlines() if l.startswith("ZUCAS ERROR")]

@@ -26,13 +26,20 @@ import sys
 from pathlib import Path
 
 from zucas.cells import BY_SHORT
-from zucas import kit
+from zucas import guard, kit, layoutcount
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "scripts" / "magic" / "views.tcl"
 CELLS_DIR = ROOT / "cells"
 MAX_PROCS = 2            # at most two Magic processes at a time (docs/HELPERS.md)
-TIMEOUT = 600            # seconds for one Magic run; a time-out is a failure
+# Hang guard of one Magic run on a layout (zucas/guard.py), per rectangle of the layout with
+# its used cells flattened (zucas.layoutcount.mag_rects). CPU time (user + system) measured at
+# aab7be4 with scripts/guard_times.py: the views of each library cell 0.28-0.34 s (16 to 847
+# rects), the pin extraction of each 0.29-0.35 s (`make pins`); Magic drc(full) of the DRC
+# gate's arrays (python -m zucas.signoff.magic_drc) 0.78-1.05 s up to 6282 rects, 5.15 s for
+# drc_pairs_1 (92052 rects) and 8.57 s for drc_pairs_2 (137484 rects): 5.7e-5 s a rect.
+MAGIC_BASE_S = 2.0
+MAGIC_RECT_S = 1e-4
 
 
 class SignoffError(Exception):
@@ -50,8 +57,22 @@ def magicrc() -> Path:
     return rc
 
 
-def run_magic(script: Path, env: dict, cwd: Path, timeout: int = TIMEOUT):
-    """Run Magic in batch on a Tcl script; returns the CompletedProcess (stdout+stderr text)."""
+def magic_guard(what: str, rects: int) -> guard.Guard:
+    """The hang guard of a Magic run on a layout of `rects` rectangles (MAGIC_BASE_S)."""
+    return guard.Guard(what, rects, "rects", MAGIC_RECT_S, MAGIC_BASE_S)
+
+
+def mag_rects(mag) -> int:
+    """layoutcount.mag_rects, an unreadable layout raising SignoffError."""
+    try:
+        return layoutcount.mag_rects(mag)
+    except layoutcount.LayoutCountError as e:
+        raise SignoffError(f"could not run: {e}") from None
+
+
+def run_magic(script: Path, env: dict, cwd: Path, hang: guard.Guard):
+    """Run Magic in batch on a Tcl script under the hang guard `hang`; returns the
+    CompletedProcess (stdout+stderr text). A guard hit raises SignoffError ("could not run")."""
     exe = shutil.which("magic")
     if not exe:
         raise SignoffError("magic is not on PATH")
@@ -60,11 +81,8 @@ def run_magic(script: Path, env: dict, cwd: Path, timeout: int = TIMEOUT):
     full_env = dict(os.environ)
     full_env.update(env)
     cmd = [exe, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
-    try:
-        return subprocess.run(cmd, cwd=cwd, env=full_env, capture_output=True, text=True,
-                              timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as e:
-        raise SignoffError(f"magic timed out after {timeout} s on {script}") from e
+    return guard.run(cmd, hang, error=SignoffError, cwd=cwd, env=full_env, capture_output=True,
+                     text=True, stdin=subprocess.DEVNULL)
 
 
 def subckt_ports(text: str, name: str) -> list:
@@ -157,7 +175,8 @@ def extract_views(name: str, mag, run, ports=None, ports_from: str = "the expect
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
-    r = run_magic(SCRIPT, {"ZUCAS_CELL": name, "ZUCAS_MAG": str(mag), "ZUCAS_RUN": str(run)}, run)
+    r = run_magic(SCRIPT, {"ZUCAS_CELL": name, "ZUCAS_MAG": str(mag), "ZUCAS_RUN": str(run)}, run,
+                  magic_guard(f"Magic views of {name}", mag_rects(mag)))
     log = r.stdout + r.stderr
     (run / "magic.log").write_text(log)
     errs = [l for l in log.splitlines() if l.startswith("ZUCAS ERROR")]

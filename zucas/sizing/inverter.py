@@ -26,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zucas import kit, tech
+from zucas import guard, kit, tech
 from zucas.char.corners import SLEW_HI, SLEW_LO
 from zucas.synth import contract, s1_parse, s5_place
 
@@ -54,7 +54,14 @@ HALF_NS = 1.5              # window per edge
 TSTEP_PS = 2.0             # ngspice's largest time step (tran tstep; no tmax given)
 SETTLE_TOL = 0.01          # a node must start and end each window within 1 % of VDD of its rail
 MAX_PARALLEL = 2           # ngspice sessions at a time (at most two cores)
-NGSPICE_TIMEOUT_S = 3600
+# Hang guard of a corner's session (zucas/guard.py), per transient (one a width pair). CPU time
+# (user + system) measured at aab7be4 with scripts/guard_times.py on run_corner("tt", ...) with
+# the first 1 and 8 widths of the sweep: 4.1 s and 7.0 s (0.41 s a transient above 3.7 s);
+# the smallest ngspice sessions measured, mostly start-up with the kit's models: 3.6-5.9 s.
+NGSPICE_BASE_S = 10.0
+TRANSIENT_S = 0.8
+# Hang guard of `ngspice -v` and of each git command: measured as above, 0.0 s each.
+QUICK_S = 5.0
 W_MIN_SEARCH_STEPS = 200   # grid steps searched above the kit's least width for W_min
 
 # Source/drain length of a device's end diffusion in the synthesiser's layout: contact column
@@ -421,13 +428,20 @@ def _check_widths(log, widths, section):
         raise SizingError(f"{section}: {len(seen)} of {len(widths)} widths came back")
 
 
+def _git(args):
+    """stdout of `git ARGS` in ROOT; a git stopped by its hang guard raises SizingError."""
+    return guard.run(["git"] + args, guard.Guard("git " + " ".join(args), 1, "git commands",
+                                                 QUICK_S, 0),
+                     error=SizingError, cwd=ROOT, capture_output=True, text=True).stdout
+
+
 def git_commit():
+    if shutil.which("git") is None:
+        return "unknown (git is not on PATH)"
     try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, timeout=60).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
-                               text=True, timeout=60).stdout
-    except (OSError, subprocess.TimeoutExpired) as e:
+        head = _git(["rev-parse", "HEAD"]).strip()
+        dirty = _git(["status", "--porcelain"])
+    except OSError as e:
         return f"unknown ({e})"
     if not head:
         return "unknown (git rev-parse gave nothing)"
@@ -439,8 +453,8 @@ def ngspice_version():
     exe = shutil.which("ngspice")
     if not exe:
         raise SizingError("ngspice is not on PATH")
-    r = subprocess.run([exe, "-v"], capture_output=True, text=True, timeout=60,
-                       stdin=subprocess.DEVNULL)
+    r = guard.run([exe, "-v"], guard.Guard("ngspice -v", 1, "runs", QUICK_S, 0),
+                  error=SizingError, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     m = re.search(r"ngspice-\S+", r.stdout + r.stderr)
     if not m:
         raise SizingError("ngspice -v printed no version")
@@ -461,12 +475,11 @@ def run_corner(section, widths, work, model_lib):
     (wd / ".spiceinit").write_text("set num_threads=1\n")
     (wd / "deck.sp").write_text(deck(section, widths, model_lib))
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    hang = guard.Guard(f"ngspice inverter sweep at {section}", len(widths), "transients",
+                       TRANSIENT_S, NGSPICE_BASE_S)
     t = time.monotonic()
-    try:
-        r = subprocess.run([exe, "-b", "deck.sp"], cwd=wd, capture_output=True, text=True,
-                           timeout=NGSPICE_TIMEOUT_S, env=env, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"{section}: ngspice timed out after {NGSPICE_TIMEOUT_S} s") from None
+    r = guard.run([exe, "-b", "deck.sp"], hang, error=SizingError, cwd=wd, capture_output=True,
+                  text=True, env=env, stdin=subprocess.DEVNULL)
     seconds = time.monotonic() - t
     log = r.stdout + r.stderr
     (wd / "deck.sp.log").write_text(log)

@@ -24,8 +24,10 @@ reason when it fails:
   tt, ss  ngspice on the netlist with parasitics against a functional Verilog model of the
           cell on every input vector (zucas.char.funcgate) at tt_025C_1v80 and ss_100C_1v60
 
-A step that cannot run (a missing file or tool, a crash, a time-out) is a failure, never a
-pass. Steps after a failure still run where their inputs exist, so every reason is listed.
+A step that cannot run (a missing file or tool, a crash, a run stopped by its hang guard) is a
+failure, never a pass. Steps after a failure still run where their inputs exist, so every
+reason is listed. A synthesis stopped by its hang guard "could not run" (SynthRun.stopped): its
+time is not a measurement, and the benchmark (zucas.synth.bench) reports it as such.
 """
 import argparse
 import concurrent.futures
@@ -40,8 +42,10 @@ import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from zucas import spice
 from zucas.char import boolexpr, funcgate
 from zucas.char.corners import CORNERS
+from zucas.guard import Guard
 from zucas.signoff import lvs as lvs_gate
 from zucas.signoff import magic_drc, views
 from zucas.char.bench import BenchError
@@ -54,10 +58,16 @@ TAP = "zucas12t__tap_1"
 MAX_WORKERS = 2                  # at most two trees at a time (docs/HELPERS.md)
 CORNER_STEPS = (("tt", "tt_025C_1v80"), ("ss", "ss_100C_1v60"))
 STEPS = ("synth", "input", "views", "drc", "lvs", "switch", "tt", "ss")   # in run order
-# A guard, not a limit of the specification (10 s, section 5): a synthesis that runs past it
-# (12 times that limit) is a miss. The child's address space is capped so that a runaway
-# cannot take the machine.
-SYNTH_TIMEOUT_S = 120
+# Hang guard of a synthesis in a fresh process (zucas/guard.py), per device of the input
+# netlist; not a limit of the specification (10 s, section 5). CPU time (user + system)
+# measured at aab7be4 with /usr/bin/time -f "%U %S %e" on `python -m zucas.synth NETLIST --out
+# DIR` for each netlist of cells/ and tests/cases/synth/: 0.20 s with no device (fill_1),
+# 1.06 s for dcvs_maj3_1 (10 devices: 0.09 s a device), 0.97 s for case_mux4 (16). The bound a
+# device is set far above that so that a synthesis slower than the specification's 10 s is
+# still measured (a benchmark figure), not stopped: 10 devices, 8 x (1 + 10 x 1) = 88 s.
+# The child's address space is capped so that a runaway cannot take the machine.
+SYNTH_BASE_S = 1.0
+SYNTH_DEVICE_S = 1.0
 SYNTH_MAX_AS_BYTES = 4 << 30
 RAILS = ("VPWR", "VGND", "VPB", "VNB")
 # Failures that name their cause (a missing tool or file, a refused netlist); anything else
@@ -322,6 +332,7 @@ class SynthRun:
     breaks: int = None
     width_sites: int = None
     name: str = None
+    stopped: bool = False        # stopped by its hang guard: could not run, no time measured
 
 
 def _limit_child():
@@ -337,16 +348,32 @@ def synth_command(netlist, outdir, library_short=None) -> list:
     return [sys.executable, "-m", "zucas.synth", str(netlist), "--out", str(outdir)]
 
 
-def run_measured(cmd, log: Path, timeout=SYNTH_TIMEOUT_S, cwd=ROOT):
-    """Run cmd in a fresh process (output to `log`). Returns (exit code or None when killed
-    at the time-out, wall seconds by perf_counter around the process, peak resident MB of that
-    process from os.wait4, its output)."""
+def netlist_devices(netlist) -> int:
+    """Element lines of a netlist file (0 if it cannot be read: the synthesiser says why)."""
+    try:
+        return sum(1 for l in spice.logical_lines(Path(netlist).read_text())
+                   if not l.startswith("."))
+    except (OSError, UnicodeDecodeError, ValueError):
+        return 0
+
+
+def synth_guard(netlist, library_short=None) -> Guard:
+    """The hang guard of one synthesis (SYNTH_BASE_S, SYNTH_DEVICE_S a device)."""
+    src = ROOT / "cells" / f"{library_short}.spice" if library_short else Path(netlist)
+    return Guard(f"synthesis of {src.name}", netlist_devices(src), "devices", SYNTH_DEVICE_S,
+                 SYNTH_BASE_S)
+
+
+def run_measured(cmd, log: Path, hang: Guard, cwd=ROOT):
+    """Run cmd in a fresh process (output to `log`) under the hang guard `hang`. Returns (exit
+    code, or None when the guard stopped it, wall seconds by perf_counter around the process,
+    peak resident MB of that process from os.wait4, its output)."""
     env = dict(os.environ, PYTHONPATH=str(cwd), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     with open(log, "w") as out:
         t0 = time.perf_counter()
         p = subprocess.Popen(cmd, cwd=cwd, env=env, stdout=out, stderr=subprocess.STDOUT,
                              stdin=subprocess.DEVNULL, preexec_fn=_limit_child)
-        deadline = t0 + timeout
+        deadline = t0 + hang.limit_s
         code = None
         while True:
             pid, status, ru = os.wait4(p.pid, os.WNOHANG)
@@ -363,16 +390,18 @@ def run_measured(cmd, log: Path, timeout=SYNTH_TIMEOUT_S, cwd=ROOT):
     return code, secs, ru.ru_maxrss / 1024, Path(log).read_text()
 
 
-def synthesise(netlist, outdir, library_short=None, timeout=SYNTH_TIMEOUT_S, cwd=ROOT) -> SynthRun:
-    """Synthesise in a fresh process; its wall time and peak resident memory are measured
-    (run_measured)."""
+def synthesise(netlist, outdir, library_short=None, hang: Guard = None, cwd=ROOT) -> SynthRun:
+    """Synthesise in a fresh process under its hang guard (default synth_guard); its wall time
+    and peak resident memory are measured (run_measured). A run the guard stops is a failure
+    that could not run (SynthRun.stopped, reason "could not run: ..."), with no time."""
     outdir = Path(outdir)
     outdir.parent.mkdir(parents=True, exist_ok=True)
     log = outdir.parent / f".{outdir.name}.synth.log"
+    hang = hang or synth_guard(netlist, library_short)
     code, secs, mb, text = run_measured(synth_command(netlist, outdir, library_short), log,
-                                        timeout, cwd)
+                                        hang, cwd)
     if code is None:
-        return SynthRun(False, f"synthesis did not end within {timeout} s (killed)", secs, mb)
+        return SynthRun(False, hang.message(), 0.0, mb, stopped=True)
     run = SynthRun(code == 0, "", secs, mb)
     if code != 0:
         last = [l for l in text.strip().splitlines() if l.strip()]
