@@ -740,8 +740,9 @@ def test_drc_missing_gds_fails(tmp_path):
 
 
 def test_magic_wrong_top_cell_fails(run, tmp_path):
-    with pytest.raises(tools.ToolError):
+    with pytest.raises(tools.ToolError) as e:
         drc.run_magic(run["out"] / f"{TOP}.gds", "nokit", tmp_path / "m.log")
+    assert "could not run" not in str(e.value)       # a run its hang guard stopped is no pass
 
 
 def test_magic_output_damage_fails(run):

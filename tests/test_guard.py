@@ -20,7 +20,7 @@ from zucas import guard
 from zucas.guard import Guard
 
 ROOT = Path(__file__).resolve().parents[1]
-FAST_S = 10.0            # a stopped run must come back well before the stub's 30 s
+FAST_S = 5.0             # a stopped run must come back well before the stub's 30 s
 TINY = Guard("a stub that sleeps", 1, "units", 0.005, 0.005)     # limit 0.08 s
 
 
@@ -62,6 +62,12 @@ def test_a_missing_program_could_not_run():
         guard.run(["zucas-no-such-program"], TINY, error=MyError)
     with pytest.raises(guard.CouldNotRun, match="could not run"):
         guard.run(["zucas-no-such-program"], TINY)
+
+
+def test_block_tools_run_missing_program_could_not_run(tmp_path):
+    from zucas.block import tools
+    with pytest.raises(tools.ToolError, match="^could not run: zucas-no-such-program is not on PATH"):
+        tools.run(["zucas-no-such-program"], tmp_path / "x.log", guard=TINY)
 
 
 # --- stubs that sleep ------------------------------------------------------------------------

@@ -99,8 +99,9 @@ def test_truncated_mag_fails(tmp_path):
     d = _copy_lib(tmp_path)
     p = d / f"{BY_SHORT['inv_1'].name}.mag"
     p.write_text("\n".join(p.read_text().splitlines()[:4]) + "\n")
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError) as e:
         views.build_cell("inv_1", d, tmp_path / "out")
+    assert "could not run" not in str(e.value)       # a run its hang guard stopped is no pass
 
 
 SWAP_PATCH = """# DELIBERATE TEST BUG: the port indices of the first two ports are exchanged.
