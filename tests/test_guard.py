@@ -353,3 +353,22 @@ def test_compare_extract_guard_hit(stubs, tmp_path, monkeypatch):
     msg = stopped(lambda: extract.extract([g], ["TOP"], tmp_path / "x"), CompareError,
                   "Magic extraction of 1 cells")
     assert re.search(r"from 0\.0 MB of GDS", msg), msg
+
+
+# --- the measuring script --------------------------------------------------------------------
+def test_guard_times_writes_each_program_run(tmp_path):
+    """scripts/guard_times.py (the measurements behind the figures) records each program."""
+    prog = tmp_path / "p.py"
+    prog.write_text("import subprocess\nsubprocess.run(['sleep', '0.2'])\n"
+                    "subprocess.run(['true'], capture_output=True)\n")
+    out = tmp_path / "t.tsv"
+    r = guard.run([sys.executable, str(ROOT / "scripts" / "guard_times.py"), str(out), str(prog)],
+                  Guard("scripts/guard_times.py", 2, "runs", 1.0, 2.0), capture_output=True,
+                  text=True)
+    assert r.returncode == 0, r.stderr
+    rows = [l.split("\t") for l in out.read_text().splitlines()]
+    assert rows[0] == ["user_s", "sys_s", "wall_s", "cwd", "command"]
+    assert [row[4] for row in rows[1:]] == ["sleep 0.2", "true"]
+    for row in rows[1:]:
+        assert all(float(x) >= 0 for x in row[:3])
+    assert float(rows[1][2]) >= 0.19          # the wall time of `sleep 0.2`
