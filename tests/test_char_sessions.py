@@ -70,7 +70,7 @@ def test_the_larger_count_of_work_runs_first_both_orders():
 
 def test_the_report_lists_every_session_and_ends_with_the_library_line(pex):
     recs = _records()
-    text = sessions.report_text(recs, 123.4, 8, "make bench-char", "abc", pex, ALL, len(CELLS))
+    text = sessions.report_text(recs, 123.4, 8, "make bench-char", "abc", ALL, len(CELLS))
     lines = text.splitlines()
     assert re.fullmatch(r"library: 7 cells, three corners, 123 s wall on 8 cores", lines[-1]), lines[-1]
     for r in recs:
@@ -86,8 +86,8 @@ def test_the_report_lists_every_session_and_ends_with_the_library_line(pex):
 
 def test_the_projection_scales_the_reference_cells_measured_time(pex):
     """Twice the measured seconds per transient give twice each planned cell's estimate."""
-    one = sessions.projection(_records(0.5), pex, ALL)
-    two = sessions.projection(_records(1.0), pex, ALL)
+    one = sessions.projection(_records(0.5), ALL)
+    two = sessions.projection(_records(1.0), ALL)
     assert len(one) == len(two)
     for q, p in zip(one, two):
         assert p[:4] == q[:4]
@@ -99,6 +99,6 @@ def test_the_projection_scales_the_reference_cells_measured_time(pex):
 
 def test_the_projection_is_not_made_without_its_reference_cells(pex):
     recs = [r for r in _records() if r["cell"] != "dcvs_maj3_1"]
-    text = sessions.report_text(recs, 10, 8, "x", "y", pex, ALL, 6)
+    text = sessions.report_text(recs, 10, 8, "x", "y", ALL, 6)
     assert "Projection for the thirteen cells: not made" in text
     assert text.splitlines()[-1] == "library: 6 cells, three corners, 10 s wall on 8 cores"

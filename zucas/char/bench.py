@@ -53,7 +53,7 @@ class Transient:
     """ngspice transient settings of every characterisation point."""
     reltol: float = 1e-4
     trtol: float = 7.0                # ngspice's truncation-error factor (7 is its default)
-    steps_per_window: int = 2000      # tran tstep = window / steps (ngspice's largest step)
+    steps_per_window: int = 1250      # tran tstep = window / steps (ngspice's largest step)
     settle_base_ns: float = 4.0       # window per edge: ramp + settle_base_ns
     settle_ns_per_pf: float = 250.0   #   + settle_ns_per_pf * load
 
@@ -61,10 +61,10 @@ class Transient:
         return slew * RAMP_FULL_PER_SLEW + self.settle_base_ns + self.settle_ns_per_pf * load
 
     def guard_factor(self):
-        """How many times the default settings' work a transient may take, for its hang
+        """How many times the work of GUARD_SETTINGS a transient may take, for its hang
         guard: the larger of the step-count ratio and the error-tolerance ratio to the 1/3
         (ngspice's trapezoidal steps scale so), at least 1."""
-        d = Transient()
+        d = GUARD_SETTINGS
         tol = (d.reltol * d.trtol) / (self.reltol * self.trtol)
         return max(1.0, self.steps_per_window / d.steps_per_window, tol ** (1 / 3))
 
@@ -73,12 +73,17 @@ class Transient:
                 f"window = ramp + {self.settle_base_ns:g} ns + {self.settle_ns_per_pf:g} ns/pF x load")
 
 
+# The accuracy study (docs/char_accuracy.txt) found 1250 steps a window the cheapest of its
+# candidates whose delays and transitions lie within 0.5 % of its reference (0.41 % at worst),
+# at 68 % of the time points of 2000 steps.
 TRANSIENT = Transient()
 
-# Hang guard of a session (zucas.guard): idle-machine upper bounds. Measured with the settings
-# above on dcvs_maj3_1 at tt (the largest netlist of the library): model load and the eight
-# leakage operating points 4.5 s; one transient of two windows 0.9 s at (0.1 ns, 0.05 pF) and
-# 1.3 s at (3.2 ns, 1.6 pF) (ngspice 45, one thread).
+# Hang guard of a session (zucas.guard): idle-machine upper bounds, measured with GUARD_SETTINGS
+# on dcvs_maj3_1 at tt (the largest netlist of the library): model load and the eight leakage
+# operating points 4.5 s; one transient of two windows 0.9 s at (0.1 ns, 0.05 pF) and 1.3 s at
+# (3.2 ns, 1.6 pF) (ngspice 45, one thread). Settings with more work scale the unit
+# (Transient.guard_factor).
+GUARD_SETTINGS = Transient(reltol=1e-4, trtol=7.0, steps_per_window=2000)
 GUARD_BASE_S = 10.0
 GUARD_TRANSIENT_S = 2.0
 

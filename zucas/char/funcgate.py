@@ -23,7 +23,7 @@ from pathlib import Path
 
 from zucas import guard
 from zucas.cells import Cell
-from zucas.char.bench import BenchError, run_ngspice
+from zucas.char.bench import BenchError, GUARD_BASE_S, GUARD_TRANSIENT_S, run_ngspice
 from zucas.char.corners import Corner, RAMP_FULL_PER_SLEW, LOADS_PF
 from zucas.char.netlist import (NetlistError, check_ports, count_parasitic_caps, for_ngspice,
                                 logical_lines, model_lib)
@@ -145,7 +145,11 @@ def spice_outputs(cell: Cell, corner: Corner, netlist, vecs, workdir: Path):
             keys.append(n)
     L.append('echo "ZF ' + " ".join(f"{n}=$&{n}" for n in keys) + '"')
     L += [".endc", ".end", ""]
-    out = run_ngspice("\n".join(L), workdir)
+    # hang guard: a vector is HOLD_NS at a 0.01 ns largest step (2000 steps), about a
+    # characterisation transient's work (bench.GUARD_TRANSIENT_S bounds that)
+    hang = guard.Guard(f"ngspice function deck {cell.name} {corner.name}", len(vecs), "vectors",
+                       GUARD_TRANSIENT_S, GUARD_BASE_S)
+    out = run_ngspice("\n".join(L), workdir, hang)
     line = [ln for ln in out.splitlines() if ln.startswith("ZF ")]
     if len(line) != 1:
         raise BenchError(f"{cell.name} {corner.name}: no result line; see {workdir / 'deck.sp.log'}")
@@ -193,7 +197,9 @@ def vpwr_current(cell: Cell, corner: Corner, text, workdir: Path, what="tap"):
          f".temp {corner.temp_c:g}", f"VPWR vpwr 0 {corner.vdd:g}",
          "X1 " + " ".join(nets[p] for p in cell.ports) + f" {cell.name}",
          ".control", "op", 'echo "ZT i=$&vpwr#branch"', ".endc", ".end", ""]
-    out = run_ngspice("\n".join(L), workdir)
+    hang = guard.Guard(f"ngspice {what} DC test {cell.name} {corner.name}", 1, "operating points",
+                       GUARD_TRANSIENT_S, GUARD_BASE_S)
+    out = run_ngspice("\n".join(L), workdir, hang)
     m = re.search(r"^ZT i=(\S+)\s*$", out, re.M)
     if not m:
         raise BenchError(f"{cell.name} {corner.name}: {what} DC test gave no current; "

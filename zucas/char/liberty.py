@@ -424,7 +424,7 @@ def main(argv=None):
         if a.report:
             jobs = a.jobs or sessions.default_jobs()
             cmd = "python -m zucas.char.liberty " + " ".join(argv if argv is not None else sys.argv[1:])
-            text = sessions.report_text(recs, wall, jobs, cmd, sessions.git_commit(ROOT), a.pex,
+            text = sessions.report_text(recs, wall, jobs, cmd, sessions.git_commit(ROOT),
                                         corner_names, len(cells))
             Path(a.report).parent.mkdir(parents=True, exist_ok=True)
             Path(a.report).write_text(text)

@@ -119,32 +119,35 @@ def default_jobs():
 
 # --- the benchmark report ------------------------------------------------------------------
 # Cells of the specification, section 6 (central and next rows) not built yet, for the
-# projection only: their functions as the specification states them, and the built cell
-# whose measured seconds per transient stand in for theirs, scaled by the device counts
-# (an estimate: the devices each will have are not known before it is sized and drawn).
+# projection only: their functions as the specification states them, the built cell whose
+# measured seconds per transient stand in for theirs, and the devices of its source netlist
+# as planned (loads and tree nfets of a shared DCVS tree: xor3 2 + 4 + 4 and two loads; mux2
+# and ao21 6 and two loads; buf_2 two inverters). The estimate scales the reference's time by
+# the ratio of source devices (cells/<reference>.spice): a crude figure, since folding and
+# parasitics are not known before a cell is sized and drawn.
 PLANNED = (
     (Cell("buf_2", ("A", "X", "VPWR", "VGND", "VPB", "VNB"), inputs=("A",), outputs=("X",),
           functions={"X": "A"}), "inv_1", 4),
     (Cell("inv_4", ("A", "Y", "VPWR", "VGND", "VPB", "VNB"), inputs=("A",), outputs=("Y",),
-          functions={"Y": "!A"}), "inv_1", 8),
+          functions={"Y": "!A"}), "inv_1", 2),
     (Cell("dcvs_xor3_1", ("A", "A_N", "B", "B_N", "C", "C_N", "X", "X_N", "VPWR", "VGND", "VPB", "VNB"),
           inputs=("A", "A_N", "B", "B_N", "C", "C_N"), outputs=("X", "X_N"),
           functions={"X": "A ^ B ^ C", "X_N": "!(A ^ B ^ C)"},
-          pairs=(("A", "A_N"), ("B", "B_N"), ("C", "C_N"))), "dcvs_maj3_1", 16),
+          pairs=(("A", "A_N"), ("B", "B_N"), ("C", "C_N"))), "dcvs_maj3_1", 12),
     (Cell("dcvs_mux2_1", ("A0", "A0_N", "A1", "A1_N", "S", "S_N", "X", "X_N", "VPWR", "VGND", "VPB", "VNB"),
           inputs=("A0", "A0_N", "A1", "A1_N", "S", "S_N"), outputs=("X", "X_N"),
           functions={"X": "(A0 & !S) | (A1 & S)", "X_N": "!((A0 & !S) | (A1 & S))"},
-          pairs=(("A0", "A0_N"), ("A1", "A1_N"), ("S", "S_N"))), "dcvs_maj3_1", 10),
+          pairs=(("A0", "A0_N"), ("A1", "A1_N"), ("S", "S_N"))), "dcvs_maj3_1", 8),
     (Cell("dcvs_ao21_1", ("A1", "A1_N", "A2", "A2_N", "B1", "B1_N", "X", "X_N", "VPWR", "VGND", "VPB", "VNB"),
           inputs=("A1", "A1_N", "A2", "A2_N", "B1", "B1_N"), outputs=("X", "X_N"),
           functions={"X": "(A1 & A2) | B1", "X_N": "!((A1 & A2) | B1)"},
-          pairs=(("A1", "A1_N"), ("A2", "A2_N"), ("B1", "B1_N"))), "dcvs_maj3_1", 10),
+          pairs=(("A1", "A1_N"), ("A2", "A2_N"), ("B1", "B1_N"))), "dcvs_maj3_1", 8),
     (Cell("conb_1", ("HI", "LO", "VPWR", "VGND", "VPB", "VNB"), kind="tie"), "tap_1", 2),
 )
 
 
 def devices(path: Path) -> int:
-    """Device lines (sky130_fd_pr__ instances) of a netlist."""
+    """Device lines (sky130_fd_pr__ instances) of a netlist (a source netlist: one a device)."""
     return sum(1 for line in Path(path).read_text().splitlines()
                if line[:1].upper() in ("X", "M") and "sky130_fd_pr__" in line)
 
@@ -165,11 +168,11 @@ def record(s: Session, raw: bench.RawResult):
             "ops": raw.operating_points, "seconds": raw.seconds}
 
 
-def projection(records, pex, corner_names):
+def projection(records, corner_names, cells_dir=ROOT_HINT / "cells"):
     """Projected sessions of the PLANNED cells: [(cell, corner, transients, ops, seconds)],
     seconds = transients x the reference cell's measured seconds per transient (its sessions'
-    wall time over its transients, start-up included) x devices / the reference's devices;
-    a cell without inputs takes the reference's session time."""
+    wall time over its transients, start-up included) x planned devices / the devices of the
+    reference's source netlist; a cell without inputs takes the reference's session time."""
     per = {}
     for r in records:
         a = per.setdefault(r["cell"], [0.0, 0, 0])
@@ -181,7 +184,7 @@ def projection(records, pex, corner_names):
         if ref not in per:
             raise ValueError(f"projection: reference cell {ref} was not run")
         secs, tran, n_sess = per[ref]
-        ref_dev = max(devices(netlist_path(pex, BY_SHORT[ref])), 1)
+        ref_dev = max(devices(Path(cells_dir) / f"{ref}.spice"), 1)
         n_ops = len(list(bench.input_states(cell)))
         for s in plan([cell], corner_names):
             n_t = s.transients()
@@ -205,7 +208,7 @@ def git_commit(root: Path) -> str:
         return "unknown"
 
 
-def report_text(records, wall_s, jobs, command, commit, pex, corner_names, n_cells):
+def report_text(records, wall_s, jobs, command, commit, corner_names, n_cells):
     """The benchmark report; its last line reads
     `library: N cells, three corners, T s wall on C cores`."""
     L = ["Characterisation benchmark (zucas.char.sessions)",
@@ -230,16 +233,16 @@ def report_text(records, wall_s, jobs, command, commit, pex, corner_names, n_cel
         L += ["", f"Projection for the thirteen cells: not made (this run did not hold every "
                   f"reference cell: {', '.join(sorted(refs))})"]
         return _last_line(L, n_cells, corner_names, wall_s, jobs)
-    proj = projection(records, pex, corner_names)
+    proj = projection(records, corner_names)
     secs = [r["seconds"] for r in records] + [p[4] for p in proj]
     L += ["", "Projection for the thirteen cells of the specification, section 6 (the built cells as "
               "measured; each planned cell's sessions from its counts, at its reference cell's "
-              "measured seconds per transient scaled by devices):"]
+              "measured seconds per transient scaled by source devices, a crude estimate):"]
     for cell, ref, n_dev in PLANNED:
         ps = [p for p in proj if p[0] == cell.short]
         L.append(f"  {cell.short:12} sessions {len(ps)}, transients {sum(p[2] for p in ps)}, "
                  f"ops {sum(p[3] for p in ps)}, est. {sum(p[4] for p in ps):.0f} s "
-                 f"(reference {ref}, {n_dev} devices assumed)")
+                 f"(reference {ref}; {n_dev} source devices planned)")
     for cores in sorted({jobs, 8}):
         L.append(f"  thirteen cells, three corners: {lpt_wall(secs, cores):.0f} s wall on {cores} "
                  f"cores (largest session first; {sum(secs):.0f} s of sessions)")
