@@ -59,7 +59,7 @@ lvs: views ## LVS of every cell (netgen with the kit's setup, plus the port-orde
 pins: views ## every LEF pin shape on its own net's layout shapes, touching no other net's
 	$(PY) -m zucas.signoff.pin_geometry --mag library/mag --gds build/gds --lef build/lef $(CELLS)
 
-ratio: views ## ratio margin of every DCVS cell at ss -> build/reports/ratio_margin.txt
+ratio: views ## ratio margin of every DCVS cell at ss, least over its loads and temperatures -> build/reports/ratio_margin.txt
 	$(PY) -m zucas.char.ratio --pex build/pex --report build/reports/ratio_margin.txt $(DCVS_CELLS)
 
 # The sizing of the specification, section 4 (minutes; not part of `make test`, whose gates

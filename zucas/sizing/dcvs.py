@@ -6,7 +6,9 @@ Objective: the least worst-case tt delay (tt_025C_1v80) of X and X_N, over every
 of the characterisation bench (zucas.char.bench), at input slew 0.1 ns and 0.05 pF on each
 output. Constraints, both required:
   1. ratio margin >= 1.5 (zucas.char.ratio: the latch still flips at ss, 1.60 V, -40 C and
-     100 C, 3.2 ns input slews, with the loads drawn 1.5 times as wide);
+     100 C, 3.2 ns input slews, with the loads drawn 1.5 times as wide, in every case of
+     ratio.CASES: no load and 0.05 pF on both outputs, each at both temperatures, within
+     ratio.FLIP_NS of the start of the input ramp);
   2. at ss_100C_1v60, every output's transition-limited max_capacitance >= MIN_SS_MAXCAP_PF,
      0.055 pF: the output load of the specification, sections 4.2 and 8.1 (0.05 pF), and 10 %
      for the wire from the cell to the block's pin (the specification's constraint alone gave a
@@ -79,7 +81,7 @@ class Candidate:
     worst_delay_ns: float = 0.0
     worst_arc: str = ""
     checked: bool = False                              # constraints simulated
-    flips_at_min_margin: bool = False                  # loads x1 and x1.5 flip at ss
+    flips_at_min_margin: bool = False                  # x1 and x1.5 flip, every ratio case
     ss_maxcap_pf: dict = field(default_factory=dict)   # output -> pF
     margin: float = 0.0                                # measured for the chosen one only
     error: str = ""
@@ -225,7 +227,8 @@ def _layout_job(args):
 
 def check(short, c: Candidate, work: Path):
     """Both constraints on one candidate: the latch flips with the loads x1 and x1.5 at ss
-    (both temperatures), and the ss max_capacitance of every output."""
+    in every case of the ratio check (each output load at both temperatures), and the ss
+    max_capacitance of every output."""
     cell = BY_SHORT[short]
     run = Path(work) / c.name
     try:
@@ -314,7 +317,9 @@ def report(short, best, cands, seconds, command="", commit="", stage_used=None):
          f"objective: least worst-case tt delay of X and X_N, every arc and edge, at input slew "
          f"{SLEWS_NS[DELAY_POINT[0]]} ns, {LOADS_PF[DELAY_POINT[1]]} pF on each output",
          f"constraints: the latch flips with the loads drawn {MIN_MARGIN}x as wide (ss, 1.60 V, "
-         f"-40 C and 100 C, 3.2 ns slews); ss max_capacitance >= {MIN_SS_MAXCAP_PF} pF on every "
+         f"-40 C and 100 C, 3.2 ns slews, output loads of "
+         f"{' and '.join(format(x, 'g') for x in ratio.LOADS_PF)} pF, within "
+         f"{ratio.FLIP_NS:g} ns of the input ramp's start); ss max_capacitance >= {MIN_SS_MAXCAP_PF} pF on every "
          f"output (loads {', '.join(str(LOADS_PF[i]) for i in SS_LOADS)} pF, every input slew)",
          f"search: each tree at {list(TREE_WIDTHS)} um, loads at {list(LOAD_WIDTHS)} um; if "
          f"no point checked meets both constraints, trees also at {STAGES[1][len(TREE_WIDTHS):]}"
