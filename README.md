@@ -176,7 +176,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | Magic `drc(full)` and the kit's KLayout deck (every rule group on): each row cell (logic cells and fills) between `tap_1` cells in 3 mirrored rows, and every ordered pair of row cells abutted (each unmirrored and mirrored), flattened | `tests/test_drc.py` |
 | netgen LVS against `cells/<cell>.spice`, plus the port order of the two `.subckt` lines | `tests/test_lvs.py` |
 | the extracted netlist (R and C) against the Verilog model at tt and ss, every vector; `tap_1` by a DC test of tap \| inv_1 \| tap; the fills by their stated test (no device, ports as the registry, VPWR current 0 within 1 nA at tt and ss; must-fail: a device added, a port missing or swapped, ±1.02 nA) | `tests/test_function.py`, `tests/test_tap_dc.py`, `tests/test_fill.py` |
-| DCVS ratio check at ss (−40 °C and 100 °C, 1.60 V, 3.2 ns slews), over a walk that takes every single-pair flip from every complementary vector once: the margin, to 0.01, at least 1.5 and equal to the one the sizing recorded; loads just past it fail, at it pass; the 90 % / 10 % levels just past each side | `tests/test_ratio.py` |
+| DCVS ratio check at ss (−40 °C and 100 °C, 1.60 V, 3.2 ns slews), with no load and with 0.05 pF on both outputs, over a walk that takes every single-pair flip from every complementary vector once, each step read 10 ns after the start of its input ramp: the margin, to 0.01, the least over the loads and temperatures, at least 1.5; every case's figure equal to the committed `docs/ratio_margin.txt` (a missing, garbled or differing report fails); each figure within 0.03 of a bench of the test's own (own deck, walk and reading); each case alone the lowest, and alone the highest, on made-up verdicts; loads just past the least margin fail in the least case, at it pass; the 90 % / 10 % levels just past each side; a hang guard hit, a missing netlist, a garbled deck and a missing measurement fail | `tests/test_ratio.py` |
 | committed LEF equals the regenerated one | `tests/test_lef.py` |
 | every LEF pin shape lies on its own net's shapes of its layer in the layout (net named by Magic's extraction, shapes joined by KLayout's netlist extraction from the GDS) and touches no other net's | `tests/test_pin_geometry.py` |
 | the synthesiser's input checks (the specification, section 5): each bad netlist refused with one line naming the problem, the file and the device or net, nothing written | `tests/test_synth_contract.py` |
@@ -186,7 +186,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | no cell equals a `sky130_fd_sc_hd` cell (XOR of diff, poly, li1, met1) | `tests/test_kit_xor.py` |
 | the routed block `zucas_adder4` (the 4-bit ripple-carry adder of issue 7; every built row cell): the generated netlist against the adder's arithmetic on every vector; taps placed by `tapcell` reach every cell point within 15 µm and stand inside rows (one site past the reach fails; fillers do not count); OpenSTA under the SDC of the specification, section 8.1, one run per corner (tt with the nom RC rules, ss with max, ff with min): setup and hold judged at every corner, max transition, fanout and capacitance at every corner; a violated setup at ss is a figure not yet met (printed; it must be on `UNMET.md` with the measured slack, or the test fails); planted on one corner's Liberty alone, just past and just inside each limit (each limit at each corner, setup at ss, hold at ff); DRC and LVS of the merged GDS; after routing, a carry cell's A and A_N (and a cell's X and X_N) exchanged in a copy of the powered Verilog fails LVS | `tests/test_block.py`, `tests/test_sdc.py` |
 | the block works after extraction: ngspice at tt and ss on the merged GDS's Magic extraction (R and C), 18 fixed vectors (the longest carry chain both ways among them) against the Verilog model (Icarus Verilog on the generated netlist and `library/verilog`), each output within 10 % of VPWR of its rail and settled 4.0 ns after each input change (the 5.0 ns period less the 0.5 ns input and output delays); any functional failure fails at both corners, a timing miss fails at tt and at ss is a figure not yet met (printed; on `UNMET.md`); the same A/A_N exchange made before placement fails it | `tests/test_block_extsim.py` |
-| planted bugs (patches on a copy), on every DCVS cell: a tree's A and A_N gates exchanged fails the function gate (tt and ss) and LVS; loads upsized just past the recorded ratio margin fail the ratio check. A dropped fold contact fails LVS (on the fold test case and on `dcvs_and2_1`) | `tests/test_synth_patches.py`, `tests/test_ratio.py` |
+| planted bugs (patches on a copy), on every DCVS cell: a tree's A and A_N gates exchanged fails the function gate (tt and ss) and LVS; loads upsized just past the recorded ratio margin (`docs/ratio_margin.txt`, the least case) fail the ratio check. A dropped fold contact fails LVS (on the fold test case and on `dcvs_and2_1`) | `tests/test_synth_patches.py`, `tests/test_ratio.py` |
 | the shared trees' device counts stated in `cells/dcvs_xor2_1.spice` and `cells/dcvs_maj3_1.spice` (apart, as written, after the merge stage) against the netlists; each count off by one fails | `tests/test_cell_netlists.py` |
 | Euler acceptance on 20 tree netlists | `tests/test_euler_acceptance.py` |
 | the synthesiser's reach: the DCVS trees of `tests/cases/synth/` (written by its `make_cases.py`; headers checked at switch level) synthesised by `python3 -m zucas.synth` and signed off by `zucas/synth/acceptance.py` (Magic views; Magic `drc(full)` and the KLayout deck between taps and abutted to itself; netgen LVS against the merged netlist; the merged netlist against the input at switch level; ngspice with parasitics at tt and ss); at least 18 must sign off, misses printed; must-fail: swapped gate labels, nwell pulled in at the left edge, no `.mag`, A/A_N exchanged in the reference, a crashing step | `tests/test_synth_acceptance.py` |
@@ -200,7 +200,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 Other targets (`make help` lists them all): `make views` (GDS, LVS and parasitic netlists, LEF
 into `build/`), `make lvs`, `make pins` (the LEF pin geometry gate), `make bench` (synthesis
 time, peak memory, breaks, width and sign-off of every library cell and test tree, into
-`build/reports/synth_bench.txt`), `make ratio`, `make block` (the routed adder into
+`build/reports/synth_bench.txt`), `make ratio` (below), `make block` (the routed adder into
 `build/block/`; `summary.txt` lists each step, `extsim/report.txt` every vector and output),
 `make sizing` (below), `make compare` (below).
 
@@ -222,26 +222,58 @@ committed widths) and writes `build/reports/sizing_inverter.txt` (+ `.png`) and
   (0.1 ns, 0.05 pF), over a grid of tree widths (each tree's nfets at one width, one or two
   fingers; a device on both trees at the larger) and load widths, every point synthesised,
   extracted and simulated; subject to the latch still flipping at ss with the loads drawn 1.5
-  times as wide and to every output's ss max_capacitance being at least 0.055 pF (the 0.05 pF
-  output load of section 8.1 and 10 % for the wire to the block's pin: at 0.05 pF alone a
-  `dcvs_maj3_1` at 0.0507 pF failed the routed adder's limit at ss by 1.1 fF of wire). Only if
-  none of the points checked meets both does a second stage add three-finger trees (a drive-1
-  cell takes the fewest fingers that meet the limits). The searches of `dcvs_and2_1` and
+  times as wide (the ratio check below, in each of its four cases) and to every output's ss
+  max_capacitance being at least 0.055 pF (the 0.05 pF output load of section 8.1 and 10 %
+  for the wire to the block's pin: at 0.05 pF alone a `dcvs_maj3_1` at 0.0507 pF failed the
+  routed adder's limit at ss by 1.1 fF of wire). Only if none of the points checked meets both
+  does a second stage add three-finger trees (a drive-1 cell takes the fewest fingers that meet
+  the limits). The searches of `dcvs_and2_1` and
   `dcvs_xor2_1` ran with the 0.05 pF limit; their choices meet 0.055 pF, and every point ahead
   of them failed a limit already (`tests/test_sizing_dcvs.py` reads each report under the
-  limits as they are now). The ratio margin of the
-  choice is measured to 0.01 (`make ratio` prints it). Results (docs/sizing_dcvs.txt; each
-  cell's part names its command and commit):
+  limits as they are now). The searches ran with an earlier ratio check (0.05 pF on both
+  outputs only, each step read 59 ns after its ramp started) and recorded its margins in
+  docs/sizing_dcvs.txt; they have not been re-run under the present check. The margins in the
+  table below are the present check's (`docs/ratio_margin.txt`, `make ratio`: the least over
+  the loads and temperatures); the other columns are from docs/sizing_dcvs.txt (each cell's
+  part names its command and commit):
 
   | cell | tree X_N | tree X | loads | worst tt delay | ss max_capacitance X / X_N | margin | sites |
   |---|---|---|---|---|---|---|---|
-  | `dcvs_and2_1` | 1.85 µm | 1.6 µm | 1.36 µm | 0.633 ns | 0.148 / 0.081 pF | 3.77x | 11 |
-  | `dcvs_xor2_1` | 1.85 µm | 1.85 µm | 1.24 µm | 0.735 ns | 0.093 / 0.092 pF | 4.12x | 14 |
-  | `dcvs_maj3_1` | 2.775 µm | 2.775 µm | 1.12 µm | 0.894 ns | 0.063 / 0.059 pF | 3.90x | 26 |
+  | `dcvs_and2_1` | 1.85 µm | 1.6 µm | 1.36 µm | 0.633 ns | 0.148 / 0.081 pF | 2.79x | 11 |
+  | `dcvs_xor2_1` | 1.85 µm | 1.85 µm | 1.24 µm | 0.735 ns | 0.093 / 0.092 pF | 2.96x | 14 |
+  | `dcvs_maj3_1` | 2.775 µm | 2.775 µm | 1.12 µm | 0.894 ns | 0.063 / 0.059 pF | 2.91x | 26 |
 
   No two-finger point of `dcvs_maj3_1` met the ss max_capacitance limit among the 40 checked:
   its three-high tree paths (C, h, B, A) are weak against the load, and wider loads take it
   lower. Its second stage (three-finger trees) gave the choice.
+
+## Ratio margin (the specification, section 4.2; `make ratio`)
+
+`make ratio` (`zucas/char/ratio.py`) writes `build/reports/ratio_margin.txt`;
+`docs/ratio_margin.txt` is the committed copy and names its command and commit. Each DCVS
+cell's extracted netlist (R and C) runs at ss, VPWR 1.60 V, through a walk that takes every
+single-pair flip from every complementary vector once, the inputs ramping with 3.2 ns 20-80 %
+slews (5.33 ns end to end), each vector held 20 ns, in four cases: no load and 0.05 pF on both
+outputs, each at −40 °C and 100 °C. A step flips when, 10 ns after the start of its input
+ramp, X and X_N are at the cell's function (at or above 90 % of VPWR for a 1, at or below 10 %
+for a 0). 10 ns is the ramp and then less than one period of the block's 5.0 ns clock
+(section 8): a later flip is of no use to the block. The time matters: near its margin the
+latch creeps over slowly, so a longer time gives a larger figure. The margin of a case is the
+largest factor on both loads' widths, to 0.01, with every step flipping in time; the cell's
+margin is the least of its four cases, and must be at least 1.5 (`tests/test_ratio.py`
+recomputes every case and compares it with the committed report).
+
+Margins (`docs/ratio_margin.txt`, made at commit 8f89de4 by `make ratio`: 48 ngspice
+sessions, 686 s of ngspice CPU time):
+
+| cell | none, −40 °C | none, 100 °C | 0.05 pF, −40 °C | 0.05 pF, 100 °C | margin (least) |
+|---|---|---|---|---|---|
+| `dcvs_and2_1` | 2.79x | 3.25x | 3.37x | 2.79x | 2.79x (none at −40 °C, and 0.05 pF at 100 °C) |
+| `dcvs_xor2_1` | 3.32x | 3.34x | 3.67x | 2.96x | 2.96x (0.05 pF at 100 °C) |
+| `dcvs_maj3_1` | 2.94x | 3.31x | 3.46x | 2.91x | 2.91x (0.05 pF at 100 °C) |
+
+The earlier check (0.05 pF only, read 59 ns into each step) gave 3.77x, 4.12x and 3.90x
+(docs/sizing_dcvs.txt).
 
 ## Kit comparison (the specification, section 9.3; `make compare`)
 
