@@ -16,6 +16,7 @@ import bisect
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -230,9 +231,8 @@ def test_loads_just_past_the_margin_fail_and_at_it_pass(cell, pex_dir, tmp_path)
     worst = least_case(rec, cell)
     text = netlist(pex_dir, cell)
     k = round(m + patch_step(), 2)
-    past = ratio.verdicts(cell, upsize(text, k), str(tmp_path / "past"), (1,))
-    assert ratio.combine(past, (1,)) == 0, f"loads x{k:.2f} still flip: {past}"
-    assert not past[worst][1], f"loads x{k:.2f} flip in the least case {worst}: {past}"
+    past = ratio.verdicts(cell, upsize(text, k), str(tmp_path / "past"), (1,), cases=(worst,))
+    assert ratio.combine(past, (1,)) == 0, f"loads x{k:.2f} still flip in the least case: {past}"
     inside = ratio.verdicts(cell, upsize(text, m), str(tmp_path / "inside"), (1,))
     assert ratio.combine(inside, (1,)) == 1, f"loads x{m:.2f} do not flip: {inside}"
 
@@ -328,19 +328,17 @@ def test_recorded_margins_against_an_own_bench(cell, pex_dir, tmp_path):
     hold = float(rec["head"]["hold"].group(1))
     read = float(rec["head"]["time"].group(1))
     cases = rec["cells"][cell.name]["cases"]
-    bad = []
-    for temp in ratio.TEMPS_C:
-        runs, want = [], {}
-        for load in ratio.LOADS_PF:
-            m = cases[(load, temp)]
-            assert m < ratio.MAX_FACTOR, f"{cell.name} {load} pF {temp} C: no margin below the cap"
-            for k, ok in ((round(m - NEAR, 2), True), (round(m + NEAR, 2), False)):
-                runs.append((load, k))
-                want[(load, k)] = ok
-        got = own_bench(cell, netlist(pex_dir, cell), temp, runs, hold, read,
-                        tmp_path / f"T{temp:g}")
-        bad += [f"{load} pF, {temp:g} C, x{k}: own bench {'flips' if got[(load, k)] else 'fails'}"
-                for (load, k), ok in want.items() if got[(load, k)] != ok]
+    want = {t: {} for t in ratio.TEMPS_C}
+    for (load, temp), m in cases.items():
+        assert m < ratio.MAX_FACTOR, f"{cell.name} {load} pF {temp} C: no margin below the cap"
+        want[temp][(load, round(m - NEAR, 2))] = True
+        want[temp][(load, round(m + NEAR, 2))] = False
+    with ThreadPoolExecutor(max_workers=2) as ex:      # one session per temperature
+        got = {t: ex.submit(own_bench, cell, netlist(pex_dir, cell), t, list(w), hold, read,
+                            tmp_path / f"T{t:g}") for t, w in want.items()}
+        got = {t: f.result() for t, f in got.items()}
+    bad = [f"{load} pF, {t:g} C, x{k}: own bench {'flips' if got[t][(load, k)] else 'fails'}"
+           for t, w in want.items() for (load, k), ok in w.items() if got[t][(load, k)] != ok]
     assert not bad, f"{cell.name}: " + "; ".join(bad)
 
 

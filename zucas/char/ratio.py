@@ -56,12 +56,13 @@ JOBS = 2                      # ngspice sessions side by side (one thread each)
 
 # Hang guard of a session: zucas.guard.LOAD_ROOM x (GUARD_BASE_S + cell-steps x GUARD_UNIT_S),
 # a cell-step being one factor's copy of the cell through one vector (factors x (vectors + 1)).
-# Measured with /usr/bin/time, user + system CPU, on a machine loaded 14-15 on 8 cores: one
-# factor, dcvs_and2_1 (9 cell-steps) 4.5 s and dcvs_maj3_1 (25) 6.8 s; eight factors,
-# dcvs_maj3_1 (200 cell-steps) 39.6-45.8 s over the four cases (0.21 s a cell-step after about
-# 4 s of start-up), dcvs_xor2_1 (72) 11.3-12.5 s (0.11 s a cell-step). Bounds, about twice:
-GUARD_BASE_S = 10.0
-GUARD_UNIT_S = 0.4
+# Measured with /usr/bin/time, user + system CPU, in two rounds while other runs held from one
+# to all eight cores (the machine was not idle; sharing raises CPU time too): one factor,
+# dcvs_and2_1 (9 cell-steps) 4.4-4.5 s, dcvs_maj3_1 (25) 6.8-11.8 s; eight factors,
+# dcvs_maj3_1 (200 cell-steps, the four cases) 39.6-70.8 s, at most 0.33 s a cell-step after
+# 4 s of start-up; dcvs_xor2_1 (72) 11.3-18.0 s. Bounds, above twice the most seen:
+GUARD_BASE_S = 15.0
+GUARD_UNIT_S = 0.8
 
 
 class RatioError(RuntimeError):
