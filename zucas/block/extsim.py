@@ -37,6 +37,7 @@ that disagrees with the block's intended function or gives x: the gate fails.
 """
 import bisect
 import concurrent.futures
+from dataclasses import dataclass
 import os
 import re
 import subprocess
@@ -46,6 +47,8 @@ from pathlib import Path
 from zucas import kit, spice
 from zucas.block import netlist, tools
 from zucas.char import corners as char_corners
+from zucas.guard import Guard
+from zucas import guard as hang_guard
 from zucas.signoff.views import SignoffError, canonical_pex
 
 EXTRACT_SCRIPT = tools.REPO / "scripts" / "magic" / "block_extract_pex.tcl"
@@ -68,9 +71,30 @@ PHASES = ("function", "timing")
 # largest ngspice time step of each phase. Timing: crossing times within 1 ps of a run with
 # 2 ps steps (both corners, on the block before the cells' sizing); function: values only.
 TMAX_NS = {"function": 0.2, "timing": 0.01}
-NGSPICE_TIMEOUT_S = 1800
-EXTRACT_TIMEOUT_S = 900
-MAX_PROCS = 2                            # ngspice sessions at a time (one thread each)
+
+# A corner's vectors are shared out over ngspice sessions of that corner (the specification,
+# section 7: a session never mixes corners): at most VECTORS_PER_SESSION consecutive vectors a
+# session, the shares as equal as counts allow. A share starting at vector k > 0 starts from
+# the DC operating point of vector k - 1, so each vector is entered by the same input change
+# as in one session over the whole list. The shares depend on counts only: the verdicts do
+# not depend on how many sessions run at a time.
+VECTORS_PER_SESSION = 5
+PROCS = 4                                # ngspice sessions at a time (one thread each)
+PROCS_ENV = "ZUCAS_EXTSIM_PROCS"         # overrides PROCS (a shared machine); never the shares
+
+# Hang guards (zucas/guard.py): limit = 8 x (base_s + units x unit_s); idle-machine upper
+# bounds from CPU time (/usr/bin/time, user + sys), the machine being shared.
+# ngspice: units = work_units(): thousands of element-steps (transient length / TMAX of each
+# phase, summed, times the flattened netlist's R, C and devices).
+NGSPICE_BASE_S = 10.0
+NGSPICE_UNIT_S = 1e-3
+EDGE_STEPS = 200
+# Magic extraction with R and C: units = KiB of the merged GDS.
+MAGIC_BASE_S = 5.0
+MAGIC_UNIT_S = 0.5
+# Icarus Verilog: units = vectors.
+IVERILOG_BASE_S = 2.0
+IVERILOG_UNIT_S = 0.01
 
 # (a, b, cin), in this order. Consecutive vectors 1-3 and 4-6 switch every carry (0000 + 1111
 # with cin = 1, and 1111 + 0000 with cin = 1) and back; vector 7 generates every carry and
@@ -114,10 +138,13 @@ def extract(gds: Path, top: str, workdir: Path) -> Path:
     raw.unlink(missing_ok=True)
     final.unlink(missing_ok=True)
     rc = tools.pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    text = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, EXTRACT_SCRIPT],
-                     workdir / "extract.log", cwd=workdir,
-                     env={"ZUCAS_GDS": str(Path(gds).resolve()), "ZUCAS_TOP": top,
-                          "ZUCAS_SPICE": str(raw.resolve())}, timeout=EXTRACT_TIMEOUT_S)
+    try:
+        text = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, EXTRACT_SCRIPT],
+                         workdir / "extract.log", cwd=workdir,
+                         env={"ZUCAS_GDS": str(Path(gds).resolve()), "ZUCAS_TOP": top,
+                              "ZUCAS_SPICE": str(raw.resolve())}, guard=extract_guard(gds, top))
+    except tools.ToolError as e:
+        raise ExtsimError(str(e)) from None
     if "ZUCAS_EXT_ERROR" in text or "ZUCAS_EXT_DONE" not in text or not raw.is_file():
         raise ExtsimError(f"Magic extraction failed (log {workdir / 'extract.log'})")
     try:
@@ -127,17 +154,46 @@ def extract(gds: Path, top: str, workdir: Path) -> Path:
     return final
 
 
+def extract_guard(gds: Path, top: str) -> Guard:
+    """The hang guard of the Magic extraction, from the size of the GDS it reads."""
+    return Guard(f"Magic extraction (R and C) of {top}", round(Path(gds).stat().st_size / 1024, 1),
+                 "KiB of GDS", MAGIC_UNIT_S, MAGIC_BASE_S)
+
+
 def netlist_facts(text: str, top: str) -> dict:
-    """Ports of .subckt top and the number of C, R and X lines of the whole netlist."""
+    """Ports of .subckt top, the number of C, R and X lines of the whole netlist, and
+    'elements': the R, C and sky130 devices of top flattened (each subckt's own counted once
+    per instance), the size that sets an ngspice step's cost."""
     lines = spice.logical_lines(text, ExtsimError)
     ports = None
+    own, calls, cur = {}, {}, None
     for ln in lines:
         f = ln.split()
-        if f[0].lower() == ".subckt" and len(f) > 1 and f[1] == top:
-            ports = [p for p in f[2:] if "=" not in p]
+        head = f[0].lower()
+        if head == ".subckt" and len(f) > 1:
+            cur = f[1]
+            own[cur], calls[cur] = 0, []
+            if cur == top:
+                ports = [p for p in f[2:] if "=" not in p]
+        elif head == ".ends":
+            cur = None
+        elif cur is not None and head[:1] in "rc":
+            own[cur] += 1
+        elif cur is not None and head[:1] == "x":
+            model = next((w for w in reversed(f[1:]) if "=" not in w), "")
+            if "sky130_fd_pr__" in model:
+                own[cur] += 1
+            else:
+                calls[cur].append(model)
+
+    def flat(name, seen=()):
+        if name not in own or name in seen:
+            raise ExtsimError(f"netlist: subckt {name} is not defined (or calls itself)")
+        return own[name] + sum(flat(c, seen + (name,)) for c in calls[name])
     return {"ports": ports, "caps": sum(1 for ln in lines if ln[:1] in "Cc"),
             "resistors": sum(1 for ln in lines if ln[:1] in "Rr"),
-            "devices": sum(1 for ln in lines if ln[:1] in "Xx" and "sky130_fd_pr__" in ln)}
+            "devices": sum(1 for ln in lines if ln[:1] in "Xx" and "sky130_fd_pr__" in ln),
+            "elements": flat(top) if ports is not None else None}
 
 
 # --- the Verilog model -----------------------------------------------------------------------
@@ -178,11 +234,14 @@ def verilog_outputs(block, verilog: Path, models: Path, vecs, workdir: Path):
     (workdir / "tb.v").write_text("\n".join(tb))
     text = tools.run(["iverilog", "-g2005", "-o", "tb.vvp", "tb.v", str(Path(verilog).resolve()),
                       str(Path(models).resolve())], workdir / "iverilog.log", cwd=workdir,
-                     timeout=120)
+                     guard=Guard(f"iverilog of the {block.name} testbench", len(vecs), "vectors",
+                                 IVERILOG_UNIT_S, IVERILOG_BASE_S))
     if text.strip():       # a warning (an implicit net, a port left open) is not passed over
         raise ExtsimError(f"iverilog printed: {text.strip().splitlines()[0]} "
                           f"(log {workdir / 'iverilog.log'})")
-    text = tools.run(["vvp", "-n", "tb.vvp"], workdir / "vvp.log", cwd=workdir, timeout=120)
+    text = tools.run(["vvp", "-n", "tb.vvp"], workdir / "vvp.log", cwd=workdir,
+                     guard=Guard(f"vvp of the {block.name} testbench", len(vecs), "vectors",
+                                 IVERILOG_UNIT_S, IVERILOG_BASE_S))
     got = {}
     for line in text.splitlines():
         f = line.split()
@@ -235,18 +294,108 @@ def node(port: str) -> str:
     return "n_" + re.sub(r"\W", "_", port).lower()
 
 
-def schedule(n_vectors: int, phase: str):
-    """Slots of one phase's transient: [(vector index, change time ns, length ns)]. Clock
-    edge k at k x length; vector k changes INPUT_DELAY_NS after it (the 50 % point of its
-    ramp) and is held one length. The transient starts from the operating point of
-    initial_vector(phase): the function phase from vector 0 itself (no change at its slot),
-    the timing phase from the last vector, so that vector 0 is entered by a change too."""
-    length = FUNCTION_HOLD_NS if phase == "function" else PERIOD_NS
-    return [(k, round(k * length + INPUT_DELAY_NS, 6), length) for k in range(n_vectors)]
+@dataclass(frozen=True)
+class Session:
+    """One ngspice session: vectors first .. first + count - 1 of a list of n_vectors, at one
+    corner, both phases."""
+    corner: str
+    first: int
+    count: int
+    n_vectors: int
+
+    @property
+    def last(self) -> int:
+        return self.first + self.count - 1
+
+    @property
+    def name(self) -> str:
+        return f"{self.corner} vectors {self.first}-{self.last}"
+
+    @property
+    def folder(self) -> str:
+        return f"{self.corner}/v{self.first:02d}-{self.last:02d}"
+
+    @property
+    def tag(self) -> str:
+        return f"{self.corner} {self.first} {self.count}"
 
 
-def initial_vector(n_vectors: int, phase: str) -> int:
+def shares(n_vectors: int, per_session: int = VECTORS_PER_SESSION):
+    """[(first, count)]: n_vectors in consecutive shares of at most per_session, as equal as
+    the counts allow (the larger shares first)."""
+    if n_vectors < 1 or per_session < 1:
+        raise ExtsimError(f"cannot share {n_vectors} vectors at {per_session} a session")
+    m = -(-n_vectors // per_session)
+    q, r = divmod(n_vectors, m)
+    out, k = [], 0
+    for i in range(m):
+        c = q + (i < r)
+        out.append((k, c))
+        k += c
+    return out
+
+
+def plan(corner_names, n_vectors: int, per_session: int = VECTORS_PER_SESSION):
+    """The sessions of a run: each corner's vectors shared out (shares()), corners never
+    mixed; in order of submission (each share at every corner in turn)."""
+    return [Session(c, first, count, n_vectors)
+            for first, count in shares(n_vectors, per_session) for c in corner_names]
+
+
+def whole(corner: str, n_vectors: int) -> Session:
+    """One session over the whole list (the plan of per_session >= n_vectors)."""
+    return Session(corner, 0, n_vectors, n_vectors)
+
+
+def procs() -> int:
+    """Sessions at a time: PROCS, or the positive integer in $ZUCAS_EXTSIM_PROCS."""
+    v = os.environ.get(PROCS_ENV)
+    if v is None:
+        return PROCS
+    if not v.isdigit() or int(v) < 1:
+        raise ExtsimError(f"{PROCS_ENV}={v!r} is not a positive integer")
+    return int(v)
+
+
+def slot_length(phase: str) -> float:
+    return FUNCTION_HOLD_NS if phase == "function" else PERIOD_NS
+
+
+def schedule(n_vectors: int, phase: str, first: int = 0, count: int = None):
+    """Slots of one phase's transient over vectors first .. first + count - 1 (default: all):
+    [(vector index, change time ns, length ns)]. Clock edge j at j x length; the j-th vector
+    of the share changes INPUT_DELAY_NS after it (the 50 % point of its ramp) and is held one
+    length. The transient starts from the operating point of initial_vector()."""
+    length = slot_length(phase)
+    count = n_vectors - first if count is None else count
+    if first < 0 or count < 1 or first + count > n_vectors:
+        raise ExtsimError(f"no share of {count} vectors from {first} in {n_vectors}")
+    return [(first + j, round(j * length + INPUT_DELAY_NS, 6), length) for j in range(count)]
+
+
+def initial_vector(n_vectors: int, phase: str, first: int = 0) -> int:
+    """The vector whose DC operating point a transient starts from: for a share starting at
+    vector k > 0, vector k - 1 (k is entered from k - 1, as in one long run); for the first
+    share, the function phase from vector 0 itself (no change at its slot) and the timing
+    phase from the last vector, so that vector 0 is entered by a change too."""
+    if first > 0:
+        return first - 1
     return 0 if phase == "function" else n_vectors - 1
+
+
+def entered_from(sessions, phase: str) -> dict:
+    """{vector: the vector it is entered from} in one phase of a plan's sessions (one corner):
+    the one before it in its share, or the share's initial vector. A vector in two sessions
+    raises ExtsimError."""
+    out = {}
+    for s in sessions:
+        prev = initial_vector(s.n_vectors, phase, s.first)
+        for k, _, _ in schedule(s.n_vectors, phase, s.first, s.count):
+            if k in out:
+                raise ExtsimError(f"vector {k} in two sessions of {s.corner}")
+            out[k] = prev
+            prev = k
+    return out
 
 
 def pwl(values, slots, initial, vdd):
@@ -267,15 +416,43 @@ def wave_file(phase: str) -> str:
     return f"wave_{phase}.txt"
 
 
-def deck(corner, netlist_file: str, top: str, ports, block, vecs):
-    """The ngspice deck of one corner: the function phase's transient, then the sources
-    altered to the timing phase's and a second transient; each phase's output waveforms go to
-    wave_file(phase) (wrdata)."""
+def tran_ns(session: Session, phase: str) -> float:
+    """Length of a session's transient in one phase: to the end of its last slot."""
+    return round(session.count * slot_length(phase) + INPUT_DELAY_NS, 6)
+
+
+def work_units(session: Session, elements: int, tmax=None) -> float:
+    """The count of work of a session for its hang guard: thousands of element-steps. Steps:
+    over its phases, transient length / TMAX plus EDGE_STEPS a vector (ngspice's shorter steps
+    at the edges); elements: the flattened netlist's R, C and devices."""
+    tmax = tmax or TMAX_NS
+    steps = sum(tran_ns(session, ph) / tmax[ph] + EDGE_STEPS * session.count for ph in PHASES)
+    return round(steps * elements / 1000, 1)
+
+
+def session_guard(session: Session, elements: int, tmax=None) -> Guard:
+    return Guard(f"ngspice session {session.name}", work_units(session, elements, tmax),
+                 "thousand element-steps", NGSPICE_UNIT_S, NGSPICE_BASE_S)
+
+
+def deck(corner, netlist_file: str, top: str, ports, block, vecs, session: Session = None,
+         tmax=None):
+    """The ngspice deck of one session (default: every vector at `corner`): the function
+    phase's transient, then the sources altered to the timing phase's and a second transient;
+    each phase's output waveforms go to wave_file(phase) (wrdata); after each phase its
+    transient time points, at the end the analyses' CPU time (rusage)."""
     V = corner.vdd
     n = len(vecs)
-    src = {ph: {x: pwl([v[x] for v in vecs], schedule(n, ph), initial_vector(n, ph), V)
+    session = session or whole(corner.name, n)
+    tmax = tmax or TMAX_NS
+    if session.corner != corner.name or session.n_vectors != n:
+        raise ExtsimError(f"session {session.name} of {session.n_vectors} vectors is not one of "
+                          f"{corner.name} with {n}")
+    slots = {ph: schedule(n, ph, session.first, session.count) for ph in PHASES}
+    src = {ph: {x: pwl([v[x] for v in vecs], slots[ph], initial_vector(n, ph, session.first), V)
                 for x in block.inputs} for ph in PHASES}
-    L = [f"* zucas extracted simulation of {top} at {corner.name} (generated by zucas.block.extsim)",
+    L = [f"* zucas extracted simulation of {top} at {corner.name}, vectors {session.first} to "
+         f"{session.last} of {n} (generated by zucas.block.extsim)",
          f'.lib "{kit.model_lib(ExtsimError)}" {corner.section}', f'.include "{netlist_file}"',
          f".temp {corner.temp_c:g}", f"VPWR {node('VPWR')} 0 {V:g}"]
     for x in block.inputs:
@@ -287,27 +464,24 @@ def deck(corner, netlist_file: str, top: str, ports, block, vecs):
     for ph in PHASES:
         if ph != PHASES[0]:
             L += [f"alter @V{node(x)}[pwl] = [ {src[ph][x]} ]" for x in block.inputs]
-        slots = schedule(n, ph)
-        tstop = slots[-1][1] + slots[-1][2]
-        L += [f"tran {TMAX_NS[ph]:g}n {tstop:g}n 0 {TMAX_NS[ph]:g}n",
+        tstop = tran_ns(session, ph)
+        L += [f"tran {tmax[ph]:g}n {tstop:g}n 0 {tmax[ph]:g}n",
               f"wrdata {wave_file(ph)} " + " ".join(f"v({node(y)})" for y in block.outputs),
-              f'echo "ZUCAS_EXTSIM_PHASE {ph}"']
-    L += [f'echo "ZUCAS_EXTSIM_DONE {corner.name}"', ".endc", ".end", ""]
+              "rusage tranpoints", f'echo "ZUCAS_EXTSIM_PHASE {ph}"']
+    L += ["rusage time", f'echo "ZUCAS_EXTSIM_DONE {session.tag}"', ".endc", ".end", ""]
     return "\n".join(L)
 
 
-def run_ngspice(deck_text: str, workdir: Path, timeout=NGSPICE_TIMEOUT_S):
-    """ngspice in batch in workdir with a one-thread .spiceinit; (exit code, log text)."""
+def run_ngspice(deck_text: str, workdir: Path, guard: Guard):
+    """ngspice in batch in workdir with a one-thread .spiceinit, under its hang guard;
+    (exit code, log text). A guard hit raises ExtsimError ("could not run", naming it)."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
     (workdir / "deck.sp").write_text(deck_text)
     tools.need("ngspice")
-    try:
-        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True,
-                           text=True, errors="replace", timeout=timeout,
-                           env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise ExtsimError(f"ngspice timed out after {timeout} s in {workdir}") from None
+    r = hang_guard.run(["ngspice", "-b", "deck.sp"], guard, error=ExtsimError, cwd=workdir,
+                       capture_output=True, text=True, errors="replace",
+                       env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
     log = r.stdout + r.stderr
     (workdir / "deck.sp.log").write_text(log)
     return r.returncode, log
@@ -319,7 +493,9 @@ _LOG_BAD = re.compile(r"(?i)\berror\b|timestep too small|singular matrix|no conv
                       r"unknown (sub)?circuit|could not find|can't find")
 
 
-def log_problems(log: str, corner_name: str, rc: int) -> list:
+def log_problems(log: str, tag: str, rc: int) -> list:
+    """Problems of a session's ngspice log (tag: Session.tag, echoed at the end of its
+    control block)."""
     problems = []
     if rc != 0:
         problems.append(f"ngspice exited {rc}")
@@ -327,9 +503,31 @@ def log_problems(log: str, corner_name: str, rc: int) -> list:
     for ph in PHASES:
         if not re.search(rf"^ZUCAS_EXTSIM_PHASE {ph}\s*$", log, re.M):
             problems.append(f"ngspice did not finish the {ph} phase")
-    if not re.search(rf"^ZUCAS_EXTSIM_DONE {re.escape(corner_name)}\s*$", log, re.M):
+    if not re.search(rf"^ZUCAS_EXTSIM_DONE {re.escape(tag)}\s*$", log, re.M):
         problems.append("ngspice did not reach the end of its control block")
     return problems
+
+
+def log_figures(log: str):
+    """({'points': {phase: transient time points}, 'cpu_s': the analyses' CPU time}, problems)
+    from the rusage lines of a session's log (deck()); a figure missing is a problem."""
+    figs, problems, points = {"points": {}, "cpu_s": None}, [], None
+    for ln in log.splitlines():
+        m = re.match(r"^Transient timepoints = (\d+)\s*$", ln)
+        if m:
+            points = int(m.group(1))
+        m = re.match(r"^ZUCAS_EXTSIM_PHASE (\w+)\s*$", ln)
+        if m and points is not None:
+            figs["points"][m.group(1)], points = points, None
+        m = re.match(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", ln)
+        if m:
+            figs["cpu_s"] = round(float(m.group(1)), 2)
+    for ph in PHASES:
+        if ph not in figs["points"]:
+            problems.append(f"ngspice log gives no time points of the {ph} phase")
+    if figs["cpu_s"] is None:
+        problems.append("ngspice log gives no analysis time")
+    return figs, problems
 
 
 def read_waves(text: str, names):
@@ -404,7 +602,7 @@ def measure(ts, waves, phase, slots, outputs, vdd):
     return out
 
 
-def judge(meas, expect, outputs, n_vectors, vdd, vecs=None, phases=PHASES):
+def judge(meas, expect, outputs, n_vectors, vdd, vecs=None, unread=frozenset()):
     """Verdict of one corner from its measurements and the expected outputs.
 
     Returns {'function': [problems], 'timing': [misses], 'errors': [problems],
@@ -414,7 +612,9 @@ def judge(meas, expect, outputs, n_vectors, vdd, vecs=None, phases=PHASES):
     the sample, or with its last 50 % crossing after SAMPLE_NS, is a timing miss. The worst
     slack is the least SAMPLE_NS - settle over every crossing of the timing phase;
     'unsettled' is True when an output stayed on the wrong side of 50 % for its whole
-    period (its slack is then below SAMPLE_NS - PERIOD_NS)."""
+    period (its slack is then below SAMPLE_NS - PERIOD_NS). unread: (phase, vector) pairs
+    whose waveforms did not read (an error of their session already), not reported again as
+    missing measurements."""
     res = {"function": [], "timing": [], "errors": [], "worst_slack": None, "worst": None,
            "unsettled": False, "settle": {}, "rows": []}
     seen = {}
@@ -429,10 +629,12 @@ def judge(meas, expect, outputs, n_vectors, vdd, vecs=None, phases=PHASES):
         if key in seen:
             res["errors"].append(f"measurement repeated: {key}")
         seen[key] = (v, settle)
-    for phase in phases:
+    for phase in PHASES:
         for k in range(n_vectors):
             for y in outputs:
                 key = (phase, k, y)
+                if key not in seen and (phase, k) in unread:
+                    continue
                 if key not in seen:
                     res["errors"].append(f"missing measurement: {phase} vector {k} {y}")
                     continue
@@ -509,20 +711,23 @@ def slack_text(res: dict) -> str:
     return ", ".join(words) or "none measured (no output crossed 50 %)"
 
 
-def simulate_corner(corner_name: str, spice_file: Path, top: str, ports, block, vecs, expect,
-                    workdir: Path):
-    """One ngspice session at one corner, measured and judged. Returns {'corner', 'seconds',
-    'result'}: the judge() result, whose 'errors' also hold the session's own problems."""
-    corner = char_corners.corner(corner_name)
+def simulate_session(session: Session, spice_file: Path, top: str, ports, block, vecs,
+                     elements: int, workdir: Path, tmax=None):
+    """One ngspice session, measured (not judged: a corner is judged on all its sessions'
+    measurements, judge_corner()). Returns {'session', 'seconds' (wall), 'cpu_s', 'points',
+    'meas', 'unread', 'errors'}. A hang-guard hit raises ExtsimError ("could not run")."""
+    corner = char_corners.corner(session.corner)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for ph in PHASES:
         (workdir / wave_file(ph)).unlink(missing_ok=True)
     t0 = time.monotonic()
-    rc, log = run_ngspice(deck(corner, str(Path(spice_file).resolve()), top, ports, block,
-                               vecs), workdir)
+    rc, log = run_ngspice(deck(corner, str(Path(spice_file).resolve()), top, ports, block, vecs,
+                               session, tmax), workdir, session_guard(session, elements, tmax))
     seconds = round(time.monotonic() - t0, 2)
-    problems = log_problems(log, corner_name, rc)
+    problems = log_problems(log, session.tag, rc)
+    figs, p = log_figures(log)
+    problems += p
     texts = {}
     for ph in PHASES:
         f = workdir / wave_file(ph)
@@ -530,43 +735,88 @@ def simulate_corner(corner_name: str, spice_file: Path, top: str, ports, block, 
             texts[ph] = f.read_text()
         else:
             problems.append(f"ngspice wrote no waveform file {f.name}")
-    result = judge_waves(texts, block, vecs, expect, corner.vdd)
-    result["errors"] = problems + result["errors"]
-    return {"corner": corner_name, "seconds": seconds, "result": result}
+    meas, unread, errors = measure_session(texts, block, session, corner.vdd)
+    return {"session": session, "seconds": seconds, "cpu_s": figs["cpu_s"],
+            "points": figs["points"], "meas": meas, "unread": unread,
+            "errors": [f"{session.name}: {e}" for e in problems + errors]}
 
 
-def judge_waves(texts: dict, block, vecs, expect, vdd):
-    """judge() of the waveform files' texts ({phase: text}); a phase missing or a file that
-    does not read is an error, never a pass."""
+def measure_session(texts: dict, block, session: Session, vdd):
+    """measure() of a session's waveform files' texts ({phase: text}): (measurements,
+    unread (phase, vector) pairs, errors). A phase missing or a file that does not read, or
+    that does not span the session's slots, is an error, never a pass."""
     names = [f"v({node(y)})" for y in block.outputs]
-    meas, errors, read = [], [], []
+    meas, unread, errors = [], set(), []
     for ph in PHASES:
-        if ph not in texts:
-            errors.append(f"no waveforms of the {ph} phase")
-            continue
-        slots = schedule(len(vecs), ph)
+        slots = schedule(session.n_vectors, ph, session.first, session.count)
         try:
+            if ph not in texts:
+                raise ExtsimError("no waveforms")
             ts, w = read_waves(texts[ph], names)
             end = slots[-1][1] + slots[-1][2]
             if ts[0] > 0 or ts[-1] < end - 1e-6:
-                raise ExtsimError(f"{ph} waveform spans {ts[0]}..{ts[-1]} ns, not 0..{end} ns")
+                raise ExtsimError(f"waveform spans {ts[0]}..{ts[-1]} ns, not 0..{end} ns")
             waves = {y: w[n] for y, n in zip(block.outputs, names)}
             meas += measure(ts, waves, ph, slots, block.outputs, vdd)
-            read.append(ph)
         except ExtsimError as e:
             errors.append(f"{ph} phase: {e}")
-    res = judge(meas, expect, block.outputs, len(vecs), vdd, vecs, phases=read)
+            unread |= {(ph, k) for k, _, _ in slots}
+    return meas, unread, errors
+
+
+def judge_corner(results, block, vecs, expect, vdd):
+    """judge() of one corner on the merged measurements of its sessions (simulate_session()
+    results); their errors come first. The sessions must hold every vector once."""
+    errors, meas, unread, held = [], [], set(), []
+    for r in results:
+        errors += r["errors"]
+        meas += r["meas"]
+        unread |= r["unread"]
+        held += list(range(r["session"].first, r["session"].last + 1))
+    if sorted(held) != list(range(len(vecs))):
+        errors.append(f"the sessions hold vectors {sorted(held)}, not each of 0-{len(vecs) - 1} "
+                      f"once")
+    res = judge(meas, expect, block.outputs, len(vecs), vdd, vecs, unread=frozenset(unread))
     res["errors"] = errors + res["errors"]
     return res
 
 
+def judge_waves(texts: dict, block, vecs, expect, vdd):
+    """judge() of one session's waveform files' texts ({phase: text}) over the whole list of
+    vectors (the single-session plan)."""
+    meas, unread, errors = measure_session(texts, block, whole("", len(vecs)), vdd)
+    res = judge(meas, expect, block.outputs, len(vecs), vdd, vecs, unread=frozenset(unread))
+    res["errors"] = errors + res["errors"]
+    return res
+
+
+def run_sessions(sessions, spice_file: Path, top: str, ports, block, vecs, elements: int,
+                 workdir: Path, tmax=None, jobs: int = None):
+    """simulate_session() of each session, jobs (default procs()) at a time, each in
+    workdir/<session.folder>; results in the order of `sessions`. A session that could not
+    run (its hang guard) raises ExtsimError once the sessions already started have ended;
+    sessions not yet started are cancelled."""
+    jobs = jobs or procs()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = [ex.submit(simulate_session, s, spice_file, top, ports, block, vecs, elements,
+                          Path(workdir) / s.folder, tmax) for s in sessions]
+        try:
+            return [f.result() for f in futs]
+        except BaseException:
+            for f in futs:
+                f.cancel()
+            raise
+
+
 def run(gds: Path, block, verilog: Path, workdir: Path, models: Path = None,
-        corner_names=CORNERS, vecs=None):
+        corner_names=CORNERS, vecs=None, per_session: int = VECTORS_PER_SESSION):
     """The whole check: extraction of `gds`, the expectation from `verilog` (the block's
-    structural Verilog) with the cell models `models` (default DEFAULT_MODELS), one ngspice
-    session per corner (at most MAX_PROCS at a time). Returns (problems, summary). problems
+    structural Verilog) with the cell models `models` (default DEFAULT_MODELS), each corner's
+    vectors shared out over ngspice sessions of that corner (plan(); procs() at a time), each
+    corner judged on its sessions' merged measurements. Returns (problems, summary). problems
     fail the gate; summary holds each corner's result, the timing misses that are figures not
-    yet met (summary['unmet']), and run times. Raises ExtsimError when a step cannot run."""
+    yet met (summary['unmet']), each session's figures and run times. Raises ExtsimError when
+    a step cannot run (a hang guard hit among them)."""
     models = models or DEFAULT_MODELS
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -592,16 +842,28 @@ def run(gds: Path, block, verilog: Path, workdir: Path, models: Path = None,
     if problems:
         return problems, {"extract_seconds": t_extract, "caps": facts["caps"],
                           "headline": "not simulated: " + problems[0]}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_PROCS) as ex:
-        futs = [ex.submit(simulate_corner, c, spice_file, top, facts["ports"], block, vecs,
-                          expect, workdir / c) for c in corner_names]
-        results = [f.result() for f in futs]
+    sessions = plan(corner_names, len(vecs), per_session)
+    t0 = time.monotonic()
+    results = run_sessions(sessions, spice_file, top, facts["ports"], block, vecs,
+                           facts["elements"], workdir)
+    t_sim = round(time.monotonic() - t0, 2)
     summary = {"extract_seconds": t_extract, "caps": facts["caps"],
                "resistors": facts["resistors"], "devices": facts["devices"],
-               "netlist": str(spice_file), "vectors": len(vecs), "corners": {}, "unmet": []}
-    words = []
+               "elements": facts["elements"], "netlist": str(spice_file),
+               "vectors": len(vecs), "corners": {}, "unmet": [], "sessions": [],
+               "simulation_seconds": t_sim, "jobs": procs()}
     for r in results:
-        c, res = r["corner"], r["result"]
+        s = r["session"]
+        summary["sessions"].append({
+            "corner": s.corner, "first": s.first, "last": s.last, "folder": s.folder,
+            "tran_ns": {ph: tran_ns(s, ph) for ph in PHASES}, "tmax_ns": dict(TMAX_NS),
+            "points": r["points"], "seconds": r["seconds"], "cpu_s": r["cpu_s"],
+            "guard_s": round(session_guard(s, facts["elements"]).limit_s)})
+    words, judged = [], []
+    for c in corner_names:
+        rs = [r for r in results if r["session"].corner == c]
+        res = judge_corner(rs, block, vecs, expect, char_corners.corner(c).vdd)
+        judged.append((c, res))
         p, unmet = corner_problems(c, res, FAIL_ON_TIMING.get(c, True))
         problems += p
         summary["unmet"] += unmet
@@ -609,18 +871,21 @@ def run(gds: Path, block, verilog: Path, workdir: Path, models: Path = None,
         summary["corners"][c] = {
             "state": state, "worst_slack": res["worst_slack"],
             "worst": list(res["worst"]) if res["worst"] else None,
-            "unsettled": res["unsettled"], "seconds": r["seconds"],
+            "unsettled": res["unsettled"], "sessions": len(rs),
+            "seconds": max(r["seconds"] for r in rs),
             "function_failures": len(res["function"]), "timing_misses": len(res["timing"]),
             "errors": len(res["errors"]), "per_output": per_output(block, res),
-            "settle": {f"{k} {y}": s for (k, y), s in sorted(res["settle"].items())}}
+            "settle": {f"{k} {y}": t for (k, y), t in sorted(res["settle"].items())}}
         words.append(f"{c}: {state}, worst slack {slack_text(res)}, "
                      f"{len(res['timing'])} timing misses, "
-                     f"{len(res['function'])} function failures (ngspice {r['seconds']} s)")
+                     f"{len(res['function'])} function failures ({len(rs)} ngspice sessions, "
+                     f"the longest {max(r['seconds'] for r in rs)} s)")
     words.append(f"{len(vecs)} vectors, extraction with R and C to ground and coupling "
-                 f"({facts['resistors']} resistors, {facts['caps']} capacitors) {t_extract} s")
+                 f"({facts['resistors']} resistors, {facts['caps']} capacitors) {t_extract} s; "
+                 f"{len(sessions)} ngspice sessions, {summary['jobs']} at a time, {t_sim} s")
     summary["headline"] = "; ".join(words)
     report = workdir / "report.txt"
-    report.write_text(report_text(block, vecs, results, summary))
+    report.write_text(report_text(block, vecs, judged, summary))
     summary["report"] = str(report)
     return problems, summary
 
@@ -639,13 +904,31 @@ def per_output(block, res: dict) -> dict:
     return out
 
 
-def report_text(block, vecs, results, summary) -> str:
-    """The per-vector, per-output table of every corner (written as <workdir>/report.txt)."""
+def sessions_text(summary) -> list:
+    """Lines of the sessions' table: corner, vectors, transient length and TMAX of each phase,
+    ngspice time points, wall time, the analyses' CPU time and the hang guard."""
+    ss = summary.get("sessions") or []
+    L = [f"ngspice sessions ({summary.get('jobs')} at a time, one thread each):",
+         f"  {'corner':13} {'vectors':7} {'function ns':>11} {'timing ns':>9} {'tmax ns':>12} "
+         f"{'points':>13} {'wall s':>7} {'cpu s':>7} {'guard s':>7}"]
+    for s in ss:
+        tm = "/".join(f"{s['tmax_ns'][ph]:g}" for ph in PHASES)
+        pts = "/".join(str(s["points"].get(ph, "?")) for ph in PHASES)
+        cpu = "?" if s["cpu_s"] is None else f"{s['cpu_s']:.1f}"
+        L.append(f"  {s['corner']:13} {s['first']:>3}-{s['last']:<3} "
+                 f"{s['tran_ns']['function']:>11g} {s['tran_ns']['timing']:>9g} {tm:>12} "
+                 f"{pts:>13} {s['seconds']:>7.1f} {cpu:>7} {s['guard_s']:>7}")
+    return L
+
+
+def report_text(block, vecs, judged, summary) -> str:
+    """The sessions, then the per-vector, per-output table of every corner (judged:
+    [(corner, judge() result)]); written as <workdir>/report.txt."""
     L = [f"extracted simulation of {block.name}: sample {SAMPLE_NS:g} ns after each input "
          f"change, rail within {RAIL_TOL:.0%} of VDD, function read after "
          f"{FUNCTION_HOLD_NS - FUNCTION_READ_NS:g} ns", summary["headline"].replace("; ", "\n"), ""]
-    for r in results:
-        c, res = r["corner"], r["result"]
+    L += sessions_text(summary) + [""]
+    for c, res in judged:
         L.append(f"== {c}: {summary['corners'][c]['state']}")
         for y, w in per_output(block, res).items():
             L.append(f"  {y}: " + ("no 50 % crossing" if w is None else
