@@ -11,6 +11,9 @@ import dataclasses
 import importlib.util
 import random
 import re
+import shutil
+import subprocess
+import time
 import types
 from pathlib import Path
 
@@ -115,17 +118,45 @@ def test_extraction_has_ground_and_coupling_caps_and_resistors(run):
     assert sorted(facts["ports"]) == sorted(list(b.inputs) + list(b.outputs) + ["VPWR", "VGND"])
 
 
-def test_each_corner_session_is_its_own_one_thread_run(run):
+def _sessions(run, corner=None):
+    return [x for x in run["step"]["summary"]["sessions"] if corner in (None, x["corner"])]
+
+
+def test_each_session_is_its_own_one_thread_run_of_one_corner(run):
+    n = run["step"]["summary"]["vectors"]
     for c in extsim.CORNERS:
-        d = run["work"] / c
-        assert (d / ".spiceinit").read_text() == "set num_threads=1\n"
-        deck = (d / "deck.sp").read_text()
+        ss = _sessions(run, c)
+        assert len(ss) == len(extsim.shares(n)) > 1, "the vectors are shared out"
+        held = [k for x in ss for k in range(x["first"], x["last"] + 1)]
+        assert sorted(held) == list(range(n)), "every vector once at each corner"
         corner = char_corners.corner(c)
-        assert re.search(rf'^\.lib "\S+/sky130A/libs\.tech/combined/sky130\.lib\.spice" '
-                         rf'{corner.section}$', deck, re.M)
-        assert f".temp {corner.temp_c:g}\n" in deck
-        assert f"VPWR n_vpwr 0 {corner.vdd:g}\n" in deck
-        assert len(re.findall(r"^\.lib ", deck, re.M)) == 1
+        for x in ss:
+            d = run["work"] / x["folder"]
+            assert (d / ".spiceinit").read_text() == "set num_threads=1\n"
+            deck = (d / "deck.sp").read_text()
+            assert re.search(rf'^\.lib "\S+/sky130A/libs\.tech/combined/sky130\.lib\.spice" '
+                             rf'{corner.section}$', deck, re.M)
+            assert f".temp {corner.temp_c:g}\n" in deck
+            assert f"VPWR n_vpwr 0 {corner.vdd:g}\n" in deck
+            assert len(re.findall(r"^\.lib ", deck, re.M)) == 1, "a session never mixes corners"
+            assert f"ZUCAS_EXTSIM_DONE {c} {x['first']} {x['last'] - x['first'] + 1}" in deck
+
+
+def test_report_lists_each_session(run):
+    s = run["step"]["summary"]
+    text = Path(s["report"]).read_text()
+    assert len(s["sessions"]) == len(extsim.CORNERS) * len(extsim.shares(s["vectors"]))
+    for x in s["sessions"]:
+        # corner, vectors, each phase's transient length, TMAX, time points, wall and CPU time
+        row = re.compile(rf"^  {x['corner']} +{x['first']} *- *{x['last']} +"
+                         rf"{x['tran_ns']['function']:g} +{x['tran_ns']['timing']:g} +"
+                         rf"{x['tmax_ns']['function']:g}/{x['tmax_ns']['timing']:g} +"
+                         rf"{x['points']['function']}/{x['points']['timing']} +"
+                         rf"{x['seconds']:.1f} +{x['cpu_s']:.1f} +{x['guard_s']}$", re.M)
+        assert row.search(text), x
+        assert x["tran_ns"]["timing"] == (x["last"] - x["first"] + 1) * 5.0 + 0.5
+        assert x["cpu_s"] > 0 and x["seconds"] < x["guard_s"]
+    print("\n".join(extsim.sessions_text(s)))
 
 
 def _ramps(pwl_text):
@@ -157,12 +188,138 @@ def test_inputs_follow_section_8_1(run):
                 assert (t0 + t1) / 2 == pytest.approx(k * length + 0.5, abs=1e-6)
                 assert {v0, v1} == {0.0, vdd}
     assert extsim.SAMPLE_NS == 4.0 and extsim.LOAD_PF == 0.05
-    deck = (run["work"] / TT / "deck.sp").read_text()
+    deck = (run["work"] / _sessions(run, TT)[1]["folder"] / "deck.sp").read_text()
     for y in b.outputs:
         assert re.search(rf"^CL{re.escape(extsim.node(y))} {re.escape(extsim.node(y))} 0 0\.05p$",
                          deck, re.M), y
     assert len(re.findall(r"^tran ", deck, re.M)) == 2
     assert len(re.findall(r"^alter @V\S+\[pwl\] = \[", deck, re.M)) == len(b.inputs)
+
+
+# --- the shares: each vector entered as in one session ----------------------------------------
+def _changes(vecs, x, session, phase, vdd=1.8):
+    """(value at t = 0, [(vector, 50 % point after its clock edge, ramp length, from, to)]) of
+    input x's PWL in one session."""
+    n = len(vecs)
+    length = extsim.slot_length(phase)
+    slots = extsim.schedule(n, phase, session.first, session.count)
+    init = extsim.initial_vector(n, phase, session.first)
+    ramps, pts = _ramps(extsim.pwl([v[x] for v in vecs], slots, init, vdd))
+    out = []
+    for (t0, v0), (t1, v1) in ramps:
+        j = int(((t0 + t1) / 2) // length)
+        out.append((session.first + j, round((t0 + t1) / 2 - j * length, 6), round(t1 - t0, 6),
+                    v0, v1))
+    return pts[0][1], out
+
+
+def _plan_differences(vecs, sessions, phase):
+    """Where a corner's shares differ from the single-session plan: the vector each vector is
+    entered from, the input changes (time in its slot, ramp, levels), each slot's window."""
+    n = len(vecs)
+    one = extsim.whole(TT, n)
+    diffs = []
+    if extsim.entered_from(sessions, phase) != extsim.entered_from([one], phase):
+        diffs.append("entered from")
+    single_slots = {k: (t, ln) for k, t, ln in extsim.schedule(n, phase)}
+    for s in sessions:
+        for j, (k, t, ln) in enumerate(extsim.schedule(n, phase, s.first, s.count)):
+            if (t + s.first * ln, ln) != single_slots[k] or t != j * ln + extsim.INPUT_DELAY_NS:
+                diffs.append(f"slot {k}")
+    for x in vecs[0]:
+        _, want = _changes(vecs, x, one, phase)
+        got = []
+        for s in sessions:
+            v0, ch = _changes(vecs, x, s, phase)
+            prev = vecs[extsim.entered_from([s], phase)[s.first]][x]
+            if v0 != prev * 1.8:
+                diffs.append(f"{x} starts at {v0} in {s.name}")
+            got += ch
+        if got != want:
+            diffs.append(f"{x} changes")
+    return diffs
+
+
+def test_shares_enter_every_vector_as_the_single_session():
+    """Each share of a corner's vectors starts from the operating point of the vector before
+    it: every vector is entered from the same vector, by the same input ramps at the same time
+    in its slot, as in one session over the whole list; the windows are the same."""
+    vecs = extsim.vector_list(netlist.adder4())
+    for n in (1, 2, 5, 6, 17, len(vecs)):
+        for per in (1, 2, 4, 5, 6, n):
+            sessions = extsim.plan((TT,), n, per)
+            assert len(sessions) == -(-n // per)
+            sizes = [s.count for s in sessions]
+            assert max(sizes) <= per and max(sizes) - min(sizes) <= 1, (n, per, sizes)
+            assert [s.first for s in sessions] == [sum(sizes[:i]) for i in range(len(sizes))]
+            for ph in extsim.PHASES:
+                assert _plan_differences(vecs[:n], sessions, ph) == [], (n, per, ph)
+    # the project's plan: every corner's vectors shared out, a session never mixes corners
+    n = len(vecs)
+    plan = extsim.plan(extsim.CORNERS, n)
+    assert len(plan) == len(extsim.CORNERS) * len(extsim.shares(n)) > len(extsim.CORNERS)
+    for c in extsim.CORNERS:
+        mine = [s for s in plan if s.corner == c]
+        assert sum(s.count for s in mine) == n
+    with pytest.raises(extsim.ExtsimError):
+        extsim.shares(0)
+    with pytest.raises(extsim.ExtsimError):
+        extsim.entered_from(extsim.plan((TT,), n, 5) + [extsim.Session(TT, 3, 2, n)], "timing")
+
+
+def test_a_share_from_its_own_operating_point_is_caught(monkeypatch):
+    """Must-fail case of the comparison: shares that start from their first vector's own
+    operating point (no change into it) differ from the single session."""
+    vecs = extsim.vector_list(netlist.adder4())
+    real = extsim.initial_vector
+
+    def own(n, phase, first=0):
+        return first if first else real(n, phase, first)
+    monkeypatch.setattr(extsim, "initial_vector", own)
+    for ph in extsim.PHASES:
+        assert "entered from" in _plan_differences(vecs, extsim.plan((TT,), len(vecs), 5), ph)
+
+
+def test_work_units_and_guards_grow_with_the_count():
+    n = 18
+    s5, s4 = extsim.Session(TT, 0, 5, n), extsim.Session(TT, 5, 4, n)
+    steps5 = sum((5 * extsim.slot_length(ph) + extsim.INPUT_DELAY_NS) / extsim.TMAX_NS[ph]
+                 + extsim.EDGE_STEPS * 5 for ph in extsim.PHASES)
+    assert extsim.work_units(s5, 1000) == pytest.approx(steps5, abs=0.1)
+    assert extsim.work_units(s5, 2000) == pytest.approx(2 * steps5, abs=0.2)
+    assert extsim.work_units(s4, 1000) < extsim.work_units(s5, 1000)
+    finer = {ph: t / 2 for ph, t in extsim.TMAX_NS.items()}
+    assert extsim.work_units(s5, 1000, finer) > extsim.work_units(s5, 1000)
+    g = extsim.session_guard(s5, 10000)
+    assert g.limit_s == pytest.approx(8 * (extsim.NGSPICE_BASE_S
+                                           + g.units * extsim.NGSPICE_UNIT_S))
+    assert s5.name in g.what and "could not run" in g.message()
+
+
+def test_flattened_element_count():
+    text = """* a nested netlist
+.subckt leaf A B
+R1 A m 1
+C1 m B 1f
+X1 A m B B sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt mid A B
+Xa A B leaf
+Xb B A leaf
+C2 A B 1f
+.ends
+.subckt top A B C
+Xm A B mid
+Xl B C leaf
+R9 A C 1
+.ends
+"""
+    f = extsim.netlist_facts(text, "top")
+    assert f["ports"] == ["A", "B", "C"]
+    assert f["elements"] == (2 * 3 + 1) + 3 + 1
+    assert (f["caps"], f["resistors"], f["devices"]) == (2, 2, 1)
+    with pytest.raises(extsim.ExtsimError):
+        extsim.netlist_facts(text.replace("Xl B C leaf", "Xl B C nocell"), "top")
 
 
 def test_canonical_parasitic_order_is_stable(run):
@@ -326,18 +483,20 @@ def test_policy_function_or_errors_make_ss_timing_fail():
 
 
 # --- synthetic waveforms -------------------------------------------------------------------------
-def _waves(expect, outputs, vdd, settle=2.0, edge=0.0002, override=None):
-    """wrdata texts of both phases: each output steps (over `edge` ns) to its expected value
-    with its 50 % crossing `settle` ns after each change (override: {(phase, k, y): settle})."""
+def _waves(expect, outputs, vdd, settle=2.0, edge=0.0002, override=None, session=None):
+    """wrdata texts of both phases of a session (default: one over every vector): each output
+    steps (over `edge` ns) to its expected value with its 50 % crossing `settle` ns after each
+    change (override: {(phase, k, y): settle})."""
     override = override or {}
     n = len(expect)
+    session = session or extsim.whole(TT, n)
     texts = {}
     for ph in extsim.PHASES:
-        slots = extsim.schedule(n, ph)
+        slots = extsim.schedule(n, ph, session.first, session.count)
         end = slots[-1][1] + slots[-1][2]
         pts = {}
         for y in outputs:
-            prev = expect[extsim.initial_vector(n, ph)][y]
+            prev = expect[extsim.initial_vector(n, ph, session.first)][y]
             p = [(0.0, prev * vdd)]
             for k, t, _ in slots:
                 if expect[k][y] != prev:
@@ -401,6 +560,67 @@ def test_synthetic_waveforms_just_past_the_sample():
     assert res["errors"] == [] and res["timing"], res
 
 
+def _shared(expect, outputs, vdd, per=5, **kw):
+    """simulate_session()-like results of synthetic waveforms for the shares of a corner."""
+    out = []
+    for s in extsim.plan((TT,), len(expect), per):
+        meas, unread, errors = extsim.measure_session(
+            _waves(expect, outputs, vdd, session=s, **kw), netlist.adder4(), s, vdd)
+        out.append({"session": s, "meas": meas, "unread": unread, "errors": errors})
+    return out
+
+
+@pytest.mark.parametrize("per", [1, 4, 5, 18])
+def test_shares_merged_are_judged_as_one_session(per):
+    """The same waveforms cut into shares give the single session's verdict, worst slack and
+    rows; a late crossing in any share is a miss, 1 ps inside passes."""
+    b, vecs, expect = _block()
+    one = extsim.judge_waves(_waves(expect, b.outputs, VDD), b, vecs, expect, VDD)
+    res = extsim.judge_corner(_shared(expect, b.outputs, VDD, per), b, vecs, expect, VDD)
+    assert (res["errors"], res["function"], res["timing"]) == ([], [], [])
+    rows = {r[:4]: r[4:] for r in res["rows"]}
+    assert len(rows) == len(res["rows"]) == len(one["rows"])
+    for r in one["rows"]:
+        v, settle, state = rows[r[:4]]
+        assert v == pytest.approx(r[4], abs=1e-9) and state == r[6], r
+        assert settle == pytest.approx(r[5], abs=1e-6), r
+    assert res["worst_slack"] == pytest.approx(one["worst_slack"], abs=1e-6)
+    assert res["worst"] == one["worst"] and res["settle"].keys() == one["settle"].keys()
+    # a change entered at the start of a later share
+    k = next(s.first for s in extsim.plan((TT,), len(vecs), per) if s.first > 0
+             and expect[s.first]["cout"] != expect[s.first - 1]["cout"]) if per < 18 else \
+        _first_change(expect, "cout")
+    for settle, bad in ((extsim.SAMPLE_NS + 0.001, True), (extsim.SAMPLE_NS - 0.001, False)):
+        over = {("timing", k, "cout"): settle}
+        r = extsim.judge_corner(_shared(expect, b.outputs, VDD, per, override=over), b, vecs,
+                                expect, VDD)
+        assert bool(r["timing"]) == bad and r["errors"] == []
+        assert r["worst"] == (k, "cout")
+        assert r["worst_slack"] == pytest.approx(extsim.SAMPLE_NS - settle, abs=1e-6)
+
+
+def test_a_share_missing_twice_or_unread_fails():
+    b, vecs, expect = _block()
+    parts = _shared(expect, b.outputs, VDD)
+    for label, rs in (("missing", parts[:1] + parts[2:]), ("twice", parts + parts[1:2])):
+        res = extsim.judge_corner(rs, b, vecs, expect, VDD)
+        assert res["errors"], label
+        assert extsim.corner_problems(SS, res, False)[0], label
+    # one share's timing waveforms cut short: its error, its vectors not judged as missing
+    s = parts[2]["session"]
+    w = _waves(expect, b.outputs, VDD, session=s)
+    w["timing"] = "\n".join(w["timing"].splitlines()[:-3])
+    meas, unread, errors = extsim.measure_session(w, b, s, VDD)
+    assert errors and unread == {("timing", k) for k in range(s.first, s.last + 1)}
+    bad = parts[:2] + [dict(parts[2], meas=meas, unread=unread, errors=errors)] + parts[3:]
+    res = extsim.judge_corner(bad, b, vecs, expect, VDD)
+    assert res["errors"] == errors
+    assert extsim.corner_problems(TT, res, True)[0]
+    # the waveforms of another share in its place do not span its slots' windows
+    w = _waves(expect, b.outputs, VDD, session=parts[3]["session"])
+    assert extsim.measure_session(w, b, parts[0]["session"], VDD)[2]
+
+
 def test_synthetic_function_miss_is_not_a_timing_figure():
     """Wrong value in the function phase (and the timing phase): a functional failure, which
     fails the gate at ss too."""
@@ -447,36 +667,55 @@ def test_garbled_waveforms_fail():
 def test_real_waveforms_rejudged_and_damaged(run, corner):
     b, vecs = run["setup"].block, extsim.vector_list(run["setup"].block)
     expect = [b.reference(v) for v in vecs]
-    d = run["work"] / corner
-    texts = {ph: (d / extsim.wave_file(ph)).read_text() for ph in extsim.PHASES}
     vdd = char_corners.corner(corner).vdd
-    res = extsim.judge_waves(texts, b, vecs, expect, vdd)
+    n = len(vecs)
+    sessions = [s for s in extsim.plan(extsim.CORNERS, n) if s.corner == corner]
+    assert [x["folder"] for x in _sessions(run, corner)] == [s.folder for s in sessions]
+    texts = {s: {ph: (run["work"] / s.folder / extsim.wave_file(ph)).read_text()
+                 for ph in extsim.PHASES} for s in sessions}
+
+    def rejudge(texts):
+        rs = []
+        for s in sessions:
+            meas, unread, errors = extsim.measure_session(texts[s], b, s, vdd)
+            rs.append({"session": s, "meas": meas, "unread": unread, "errors": errors})
+        return extsim.judge_corner(rs, b, vecs, expect, vdd)
+    res = rejudge(texts)
     assert res["errors"] == []
     assert res["worst_slack"] == run["step"]["summary"]["corners"][corner]["worst_slack"]
-    for ph in extsim.PHASES:
-        lines = texts[ph].splitlines()
-        i = len(lines) // 3
-        last = extsim.schedule(len(vecs), ph)[-1]
-        read = last[1] + (extsim.SAMPLE_NS if ph == "timing"
-                          else last[2] - extsim.FUNCTION_READ_NS)
-        for bad in (lines[:i] + [lines[i] + " 1.0"] + lines[i + 1:],       # an extra column
-                    lines[:i] + ["Error: timestep too small"] + lines[i + 1:],
-                    lines[:-len(lines) // 10],                               # cut short
-                    # cut just after the last read: every value reads, the end is missing
-                    [ln for j, ln in enumerate(lines)
-                     if j == 0 or float(ln.split()[0]) * 1e9 <= read + 0.05]):
-            r = extsim.judge_waves(dict(texts, **{ph: "\n".join(bad)}), b, vecs, expect, vdd)
-            assert r["errors"], ph
-        r = extsim.judge_waves({k: v for k, v in texts.items() if k != ph}, b, vecs, expect, vdd)
-        assert r["errors"], ph
-    log = (d / "deck.sp.log").read_text()
-    assert extsim.log_problems(log, corner, 0) == []
-    for bad, rc in ((log.replace(f"ZUCAS_EXTSIM_DONE {corner}", ""), 0),
+    for s in (sessions[0], sessions[-1]):
+        for ph in extsim.PHASES:
+            lines = texts[s][ph].splitlines()
+            i = len(lines) // 3
+            last = extsim.schedule(n, ph, s.first, s.count)[-1]
+            read = last[1] + (extsim.SAMPLE_NS if ph == "timing"
+                              else last[2] - extsim.FUNCTION_READ_NS)
+            for bad in (lines[:i] + [lines[i] + " 1.0"] + lines[i + 1:],       # an extra column
+                        lines[:i] + ["Error: timestep too small"] + lines[i + 1:],
+                        lines[:-len(lines) // 10],                               # cut short
+                        # cut just after the last read: every value reads, the end is missing
+                        [ln for j, ln in enumerate(lines)
+                         if j == 0 or float(ln.split()[0]) * 1e9 <= read + 0.05]):
+                r = rejudge(dict(texts, **{s: dict(texts[s], **{ph: "\n".join(bad)})}))
+                assert r["errors"], (s.name, ph)
+            r = rejudge(dict(texts, **{s: {k: v for k, v in texts[s].items() if k != ph}}))
+            assert r["errors"], (s.name, ph)
+    for s, x in zip(sessions, _sessions(run, corner)):
+        log = (run["work"] / s.folder / "deck.sp.log").read_text()
+        assert extsim.log_problems(log, s.tag, 0) == []
+        figs, problems = extsim.log_figures(log)
+        assert problems == [] and figs["cpu_s"] == x["cpu_s"] and figs["points"] == x["points"]
+    for bad, rc in ((log.replace(f"ZUCAS_EXTSIM_DONE {s.tag}", ""), 0),
+                    (log.replace(f"ZUCAS_EXTSIM_DONE {s.tag}",
+                                 f"ZUCAS_EXTSIM_DONE {sessions[0].tag}"), 0),
                     (log.replace("ZUCAS_EXTSIM_PHASE timing", ""), 0),
                     (log + "\nError: no such vector v(n_cout)\n", 0),
                     (log + "\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\n", 0),
                     (log, 1), ("", 0)):
-        assert extsim.log_problems(bad, corner, rc)
+        assert extsim.log_problems(bad, s.tag, rc)
+    for bad in (re.sub(r"(?m)^Transient timepoints.*$", "", log, count=1),
+                re.sub(r"(?m)^Total analysis time.*$", "", log), ""):
+        assert extsim.log_figures(bad)[1]
 
 
 def test_missing_gds_fails(tmp_path):
@@ -535,6 +774,93 @@ def test_verilog_model_checked_against_the_intended_function(run, tmp_path):
     assert any("intended" in p for p in problems), problems
     with pytest.raises(extsim.ExtsimError):
         extsim.expectation(b, run["setup"].verilog, tmp_path / "none.v", vecs, tmp_path / "none")
+
+
+# --- hang guards ---------------------------------------------------------------------------------
+def _standin(tmp_path, block):
+    """A stand-in for the block's netlist: its ports, each output tied to VGND by 1 kOhm (a
+    small count of elements, so that a session's guard is short)."""
+    ports = list(block.inputs) + list(block.outputs) + ["VPWR", "VGND"]
+    f = tmp_path / "standin.spice"
+    f.write_text(f".subckt {block.name} " + " ".join(ports) + "\n"
+                 + "".join(f"R{i} {y} VGND 1k\n" for i, y in enumerate(block.outputs))
+                 + ".ends\n")
+    return f
+
+
+def _patched_extsim(tmp_path, patch_name):
+    """zucas/block/extsim.py copied to tmp_path and patched (tests/cases/block/<patch>),
+    imported as a module of its own."""
+    need("patch")
+    copy = tmp_path / "src" / "zucas" / "block" / "extsim.py"
+    copy.parent.mkdir(parents=True)
+    shutil.copy(REPO / "zucas" / "block" / "extsim.py", copy)
+    r = subprocess.run(["patch", "-p1", "-i", str(CASES / patch_name)], cwd=tmp_path / "src",
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "DELIBERATE TEST BUG" in copy.read_text()
+    spec = importlib.util.spec_from_file_location("extsim_patched", copy)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@pytest.mark.parametrize("planted", [False, True])
+def test_endless_deck_is_stopped_by_its_guard(tmp_path, planted):
+    """A planted deck that never ends (tests/cases/block/endless_deck.patch on a copy of
+    extsim.py) is stopped by its session's hang guard and fails naming it; the same session
+    unpatched ends inside its guard. One vector on a stand-in netlist: a small count."""
+    need("ngspice")
+    mod = _patched_extsim(tmp_path, "endless_deck.patch") if planted else extsim
+    block = netlist.adder4()
+    vecs = mod.vector_list(block)[:1]
+    spice = _standin(tmp_path, block)
+    facts = mod.netlist_facts(spice.read_text(), block.name)
+    session = mod.Session(TT, 0, 1, 1)
+    guard = mod.session_guard(session, facts["elements"])
+    assert guard.limit_s < 8 * (mod.NGSPICE_BASE_S + 1)
+    t0 = time.monotonic()
+    if not planted:
+        (r,) = mod.run_sessions([session], spice, block.name, facts["ports"], block, vecs,
+                                facts["elements"], tmp_path / "run", jobs=1)
+        assert time.monotonic() - t0 < guard.limit_s
+        assert r["meas"] and r["errors"] == [], r["errors"]
+        return
+    with pytest.raises(tools.ToolError) as e:
+        mod.run_sessions([session], spice, block.name, facts["ports"], block, vecs,
+                         facts["elements"], tmp_path / "run", jobs=1)
+    took = time.monotonic() - t0
+    assert str(e.value) == guard.message(), str(e.value)
+    assert str(e.value).startswith(f"could not run: ngspice session {session.name}: stopped by "
+                                   f"its hang guard of ")
+    assert guard.limit_s <= took < guard.limit_s + 60
+    # in the flow, the step then fails and says why
+    g = flow.Gate()
+
+    def step():
+        raise e.value
+    flow._step(g, "extsim", step)
+    assert not g.ok and "could not run: ngspice session" in g.steps["extsim"]["problems"][0]
+
+
+def test_magic_and_icarus_guards_fail_naming_the_guard(run, tmp_path, monkeypatch):
+    """A guard too short for the run (the idle costs made tiny on this test's copy of the
+    constants) stops Magic and Icarus Verilog; each check fails naming its guard."""
+    gds = run["out"] / f"{run['setup'].top}.gds"
+    assert gds.is_file()
+    g = extsim.extract_guard(gds, run["setup"].top)
+    assert g.units == pytest.approx(gds.stat().st_size / 1024, abs=0.1) and g.unit == "KiB of GDS"
+    monkeypatch.setattr(extsim, "MAGIC_BASE_S", 0.001)
+    monkeypatch.setattr(extsim, "MAGIC_UNIT_S", 0.0)
+    with pytest.raises(extsim.ExtsimError, match=r"^could not run: Magic extraction \(R and C\) "
+                       rf"of {run['setup'].top}: stopped by its hang guard"):
+        extsim.extract(gds, run["setup"].top, tmp_path / "magic")
+    monkeypatch.setattr(extsim, "IVERILOG_BASE_S", 0.0001)
+    monkeypatch.setattr(extsim, "IVERILOG_UNIT_S", 0.0)
+    b = run["setup"].block
+    with pytest.raises(tools.ToolError, match=r"^could not run: (iverilog|vvp) of the "):
+        extsim.expectation(b, run["setup"].verilog, extsim.DEFAULT_MODELS, extsim.vector_list(b),
+                           tmp_path / "verilog")
 
 
 # --- the planted bug of issue 7 ------------------------------------------------------------------

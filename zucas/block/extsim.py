@@ -9,16 +9,19 @@ capacitance, with Magic's hierarchical adjustment between cells and routing, and
 order (zucas.signoff.views.canonical_pex): Magic writes them in a different order from run to
 run. (Without resistance the worst tt slack read about 1 ns better on the unsized cells.)
 
-Bench (one ngspice session per corner, one thread; corner data from zucas/char/corners.py):
-ideal PWL sources on the primary inputs with 0.1 ns 20-80 % edges (a linear ramp whose 50 %
-point is the change time), 0.05 pF on every output, VPWR at the corner's supply. The session
-runs two transients over the same VECTORS, the sources altered between them:
+Bench (corner data from zucas/char/corners.py): ideal PWL sources on the primary inputs with
+0.1 ns 20-80 % edges (a linear ramp whose 50 % point is the change time), 0.05 pF on every
+output, VPWR at the corner's supply. Each corner's VECTORS are shared out over ngspice sessions
+of that corner (plan(): at most VECTORS_PER_SESSION consecutive vectors a session, PROCS
+sessions at a time, one thread each); a session runs two transients over its vectors, the
+sources altered between them, and the corner is judged on its sessions' merged measurements:
   1. function: each vector held FUNCTION_HOLD_NS; each output is read FUNCTION_READ_NS before
      the next change. A value not within RAIL_TOL x VDD of the Verilog model's value there is
      a functional failure: the block does not compute the function, even given four periods.
   2. timing: the constraints of the specification, section 8.1: period PERIOD_NS, each
-     vector changing INPUT_DELAY_NS after a clock edge and held one period (the transient
-     starts from the last vector, so vector 0 is entered by a change too); each output is
+     vector changing INPUT_DELAY_NS after a clock edge and held one period (a session over
+     vectors k.. starts from the operating point of vector k - 1, the first from the last
+     vector, so every vector is entered by a change, as in one run); each output is
      sampled at the next edge less OUTPUT_DELAY_NS, SAMPLE_NS = 4.0 ns after the change. It
      passes when it is within RAIL_TOL x VDD of its expected rail at the sample and its last
      50 % crossing in its period (the settling time, from the change) is no later than the
@@ -33,15 +36,17 @@ runs two transients over the same VECTORS, the sources altered between them:
 Policy (issue 7): any functional failure fails the gate at every corner; a timing miss fails
 it at tt and at ss is a figure not yet met (recorded with its slack, the gate still passes).
 An unparsed line, a missing measurement, an ngspice error, a non-convergence, a Verilog model
-that disagrees with the block's intended function or gives x: the gate fails.
+that disagrees with the block's intended function or gives x: the gate fails. Each ngspice,
+Magic and Icarus run has a hang guard sized from its count of work (zucas/guard.py); a guard
+hit raises ExtsimError "could not run", naming the guard, and the gate fails.
 """
 import bisect
 import concurrent.futures
-from dataclasses import dataclass
 import os
 import re
 import subprocess
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from zucas import kit, spice
@@ -82,17 +87,22 @@ VECTORS_PER_SESSION = 5
 PROCS = 4                                # ngspice sessions at a time (one thread each)
 PROCS_ENV = "ZUCAS_EXTSIM_PROCS"         # overrides PROCS (a shared machine); never the shares
 
-# Hang guards (zucas/guard.py): limit = 8 x (base_s + units x unit_s); idle-machine upper
-# bounds from CPU time (/usr/bin/time, user + sys), the machine being shared.
-# ngspice: units = work_units(): thousands of element-steps (transient length / TMAX of each
-# phase, summed, times the flattened netlist's R, C and devices).
+# Hang guards (zucas/guard.py): limit = 8 x (base_s + units x unit_s). base_s and unit_s are
+# idle-machine upper bounds taken from CPU time (/usr/bin/time, user + sys; the machine was
+# shared, so wall time was no measure), on the adder block at commit c457bd8:
+# - ngspice: units = work_units(), thousands of element-steps. Start-up with the kit's models,
+#   the netlist and two operating points: 6.9 s (tt) and 7.3 s (ss). A 5-vector session at
+#   TMAX 0.2/0.01 ns (10597 elements, 53.5 thousand units): 27.0 s (tt) and 37.6 s (ss), so
+#   0.37 and 0.57 ms a unit over start-up. Time points seen beyond transient / TMAX: about
+#   120 a vector in the timing phase, 10 in the function phase (EDGE_STEPS bounds them).
 NGSPICE_BASE_S = 10.0
 NGSPICE_UNIT_S = 1e-3
 EDGE_STEPS = 200
-# Magic extraction with R and C: units = KiB of the merged GDS.
-MAGIC_BASE_S = 5.0
-MAGIC_UNIT_S = 0.5
-# Icarus Verilog: units = vectors.
+# - Magic extraction with R and C: units = KiB of the merged GDS. Start-up and quit: 0.44 s;
+#   the adder's 101 KiB GDS: 7.85 s (0.073 s a KiB).
+MAGIC_BASE_S = 2.0
+MAGIC_UNIT_S = 0.15
+# - Icarus Verilog (iverilog, then vvp), units = vectors: 0.02 s and 0.01 s for 18 vectors.
 IVERILOG_BASE_S = 2.0
 IVERILOG_UNIT_S = 0.01
 
@@ -439,8 +449,8 @@ def deck(corner, netlist_file: str, top: str, ports, block, vecs, session: Sessi
          tmax=None):
     """The ngspice deck of one session (default: every vector at `corner`): the function
     phase's transient, then the sources altered to the timing phase's and a second transient;
-    each phase's output waveforms go to wave_file(phase) (wrdata); after each phase its
-    transient time points, at the end the analyses' CPU time (rusage)."""
+    each phase's output waveforms go to wave_file(phase) (wrdata), then its transient time
+    points and the analyses' CPU time so far (rusage)."""
     V = corner.vdd
     n = len(vecs)
     session = session or whole(corner.name, n)
@@ -467,8 +477,8 @@ def deck(corner, netlist_file: str, top: str, ports, block, vecs, session: Sessi
         tstop = tran_ns(session, ph)
         L += [f"tran {tmax[ph]:g}n {tstop:g}n 0 {tmax[ph]:g}n",
               f"wrdata {wave_file(ph)} " + " ".join(f"v({node(y)})" for y in block.outputs),
-              "rusage tranpoints", f'echo "ZUCAS_EXTSIM_PHASE {ph}"']
-    L += ["rusage time", f'echo "ZUCAS_EXTSIM_DONE {session.tag}"', ".endc", ".end", ""]
+              "rusage tranpoints", "rusage time", f'echo "ZUCAS_EXTSIM_PHASE {ph}"']
+    L += [f'echo "ZUCAS_EXTSIM_DONE {session.tag}"', ".endc", ".end", ""]
     return "\n".join(L)
 
 
@@ -509,24 +519,28 @@ def log_problems(log: str, tag: str, rc: int) -> list:
 
 
 def log_figures(log: str):
-    """({'points': {phase: transient time points}, 'cpu_s': the analyses' CPU time}, problems)
-    from the rusage lines of a session's log (deck()); a figure missing is a problem."""
-    figs, problems, points = {"points": {}, "cpu_s": None}, [], None
+    """({'points': {phase: transient time points}, 'cpu': {phase: the analyses' CPU time up to
+    its end}, 'cpu_s': the analyses' CPU time}, problems) from the rusage lines that precede
+    each phase's end marker in a session's log (deck()); a figure missing is a problem."""
+    figs, problems, seen = {"points": {}, "cpu": {}, "cpu_s": None}, [], {}
     for ln in log.splitlines():
         m = re.match(r"^Transient timepoints = (\d+)\s*$", ln)
         if m:
-            points = int(m.group(1))
-        m = re.match(r"^ZUCAS_EXTSIM_PHASE (\w+)\s*$", ln)
-        if m and points is not None:
-            figs["points"][m.group(1)], points = points, None
+            seen["points"] = int(m.group(1))
         m = re.match(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", ln)
         if m:
-            figs["cpu_s"] = round(float(m.group(1)), 2)
+            seen["cpu"] = round(float(m.group(1)), 2)
+        m = re.match(r"^ZUCAS_EXTSIM_PHASE (\w+)\s*$", ln)
+        if m:
+            for k, v in seen.items():
+                figs[k][m.group(1)] = v
+            seen = {}
     for ph in PHASES:
-        if ph not in figs["points"]:
-            problems.append(f"ngspice log gives no time points of the {ph} phase")
-    if figs["cpu_s"] is None:
-        problems.append("ngspice log gives no analysis time")
+        for k, what in (("points", "time points"), ("cpu", "analysis time")):
+            if ph not in figs[k]:
+                problems.append(f"ngspice log gives no {what} of the {ph} phase")
+    if not problems:
+        figs["cpu_s"] = figs["cpu"][PHASES[-1]]
     return figs, problems
 
 
@@ -715,7 +729,8 @@ def simulate_session(session: Session, spice_file: Path, top: str, ports, block,
                      elements: int, workdir: Path, tmax=None):
     """One ngspice session, measured (not judged: a corner is judged on all its sessions'
     measurements, judge_corner()). Returns {'session', 'seconds' (wall), 'cpu_s', 'points',
-    'meas', 'unread', 'errors'}. A hang-guard hit raises ExtsimError ("could not run")."""
+    'cpu', 'meas', 'unread', 'errors'}. A hang-guard hit raises ExtsimError ("could not
+    run")."""
     corner = char_corners.corner(session.corner)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -736,7 +751,7 @@ def simulate_session(session: Session, spice_file: Path, top: str, ports, block,
         else:
             problems.append(f"ngspice wrote no waveform file {f.name}")
     meas, unread, errors = measure_session(texts, block, session, corner.vdd)
-    return {"session": session, "seconds": seconds, "cpu_s": figs["cpu_s"],
+    return {"session": session, "seconds": seconds, "cpu_s": figs["cpu_s"], "cpu": figs["cpu"],
             "points": figs["points"], "meas": meas, "unread": unread,
             "errors": [f"{session.name}: {e}" for e in problems + errors]}
 

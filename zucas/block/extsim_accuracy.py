@@ -6,7 +6,7 @@ settings, compared with a reference run: the time-step study behind extsim.TMAX_
         --run ref:0.02/0.002 --run now:0.2/0.01 ... [--per-session N] [--corners ...]
 
 Each --run is label:function-TMAX/timing-TMAX[:vectors per session] (ns); the first is the
-reference. Every run simulates the block's vectors at each corner (extsim.run_sessions, the
+reference; --reuse takes a run from an earlier one in DIR with the same netlist and settings. Every run simulates the block's vectors at each corner (extsim.run_sessions, the
 sessions extsim.plan makes), and each of its measurements is compared with the reference's:
 a settling time (the last 50 % crossing of a slot, the figure the timing phase judges) agrees
 when both are absent or they differ by at most max(SETTLE_ABS_PS, SETTLE_REL x reference);
@@ -51,6 +51,9 @@ def simulate(spice: Path, block, vecs, corner_names, tmax, per_session, workdir:
                            for ph, k, y, _, v, settle, state in res["rows"]},
                   "errors": res["errors"], "worst_slack": res["worst_slack"],
                   "cpu_s": round(sum(r["cpu_s"] or 0 for r in rs), 1),
+                  "cpu": {ph: round(sum(r["cpu"].get(ph, 0) - r["cpu"].get(prev, 0)
+                                        for r in rs), 1)
+                          for prev, ph in zip((None,) + extsim.PHASES, extsim.PHASES)},
                   "wall_s": round(max(r["seconds"] for r in rs), 1),
                   "points": {ph: sum(r["points"].get(ph, 0) for r in rs) for ph in extsim.PHASES},
                   "sessions": len(rs)}
@@ -92,23 +95,34 @@ def compare(ref: dict, run: dict) -> dict:
 def table(runs, results, corner_names) -> list:
     ref_label = runs[0][0]
     L = [f"reference: {ref_label}; tolerance on a settling time: max({SETTLE_ABS_PS:g} ps, "
-         f"{SETTLE_REL:.1%} of the reference's)",
-         f"{'run':10} {'corner':13} {'tmax f/t ns':>12} {'shares':>6} {'points f/t':>13} "
-         f"{'cpu s':>7} {'phase':8} {'max dsettle ps':>14} {'outside':>7} {'verdicts':>8} "
-         f"{'max dV mV':>9}  worst at"]
+         f"{SETTLE_REL:.1%} of the reference's); cpu s: ngspice's analysis time of the phase, "
+         f"summed over the corner's sessions",
+         f"{'run':12} {'corner':13} {'tmax ns':>7} {'sessions':>8} {'phase':8} {'points':>6} "
+         f"{'cpu s':>6} {'max dsettle ps':>14} {'outside':>7} {'verdicts':>8} {'max dV mV':>9} "
+         f"{'worst slack':>11}  largest dsettle at"]
     for label, tmax, per in runs:
         for c in corner_names:
             r = results[label][c]
             cmp = compare(results[ref_label][c], r)
+            ws = "-" if r["worst_slack"] is None else f"{r['worst_slack']:.4f}"
             for ph in extsim.PHASES:
                 x = cmp[ph]
-                L.append(f"{label:10} {c:13} {tmax['function']:>5g}/{tmax['timing']:<6g} "
-                         f"{r['sessions']:>6} {r['points']['function']:>6}/{r['points']['timing']:<6} "
-                         f"{r['cpu_s']:>7.1f} {ph:8} {x['settle_ps']:>14.2f} {x['outside']:>7} "
-                         f"{x['verdicts']:>8} {x['v_mv']:>9.2f}  {x['where'] or '-'}")
+                L.append(f"{label:12} {c:13} {tmax[ph]:>7g} {r['sessions']:>8} {ph:8} "
+                         f"{r['points'][ph]:>6} {r['cpu'][ph]:>6.1f} {x['settle_ps']:>14.2f} "
+                         f"{x['outside']:>7} {x['verdicts']:>8} {x['v_mv']:>9.2f} {ws:>11}  "
+                         f"{x['where'] or '-'}")
             if r["errors"]:
                 L.append(f"  errors: {r['errors'][:3]}")
     return L
+
+
+def dump(res: dict) -> dict:
+    return {c: dict(r, rows=[[*k, *v] for k, v in r["rows"].items()]) for c, r in res.items()}
+
+
+def load(saved: dict) -> dict:
+    return {c: dict(r, rows={tuple(x[:3]): tuple(x[3:]) for x in r["rows"]})
+            for c, r in saved.items()}
 
 
 def main(argv=None):
@@ -119,6 +133,9 @@ def main(argv=None):
     ap.add_argument("--per-session", type=int, default=extsim.VECTORS_PER_SESSION)
     ap.add_argument("--corners", nargs="+", default=list(extsim.CORNERS))
     ap.add_argument("--report", type=Path)
+    ap.add_argument("--reuse", action="store_true",
+                    help="take a run's results from DIR/<label>/run.json when its netlist, "
+                         "settings and corners are the same")
     a = ap.parse_args(argv)
     block = netlist.adder4()
     vecs = extsim.vector_list(block)
@@ -126,13 +143,17 @@ def main(argv=None):
     results = {}
     for label, tmax, per in runs:
         t0 = time.monotonic()
+        saved = a.out / label / "run.json"
+        key = {"netlist": str(a.netlist.resolve()), "tmax": tmax, "per_session": per,
+               "corners": a.corners}
+        if a.reuse and saved.is_file() and json.loads(saved.read_text())["key"] == key:
+            results[label] = load(json.loads(saved.read_text())["results"])
+            print(f"{label}: reused {saved}", flush=True)
+            continue
         results[label] = simulate(a.netlist.resolve(), block, vecs, a.corners, tmax, per,
                                   a.out / label)
+        saved.write_text(json.dumps({"key": key, "results": dump(results[label])}))
         print(f"{label}: {time.monotonic() - t0:.0f} s", flush=True)
-    (a.out / "results.json").write_text(json.dumps(
-        {lab: {c: {"rows": [[*k, *v] for k, v in r["rows"].items()], "cpu_s": r["cpu_s"],
-                   "points": r["points"], "errors": r["errors"]} for c, r in res.items()}
-         for lab, res in results.items()}, indent=0))
     text = "\n".join(table(runs, results, a.corners)) + "\n"
     print(text)
     if a.report:
