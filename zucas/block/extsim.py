@@ -73,9 +73,10 @@ RAIL_TOL = 0.10                          # within 10 % of VDD of the expected ra
 FUNCTION_HOLD_NS = 20.0                  # phase 1: four periods per vector
 FUNCTION_READ_NS = 0.25                  # phase 1 read this long before the next change
 PHASES = ("function", "timing")
-# largest ngspice time step of each phase. Timing: crossing times within 1 ps of a run with
-# 2 ps steps (both corners, on the block before the cells' sizing); function: values only.
-TMAX_NS = {"function": 0.2, "timing": 0.01}
+# Largest ngspice time step of each phase, chosen by the study of docs/extsim_accuracy.txt
+# (zucas/block/extsim_accuracy.py) against steps of 0.02 / 0.002 ns: every settling time of the
+# timing phase within 1 ps, every read value within 0.5 mV, the same verdicts, at tt and ss.
+TMAX_NS = {"function": 1.0, "timing": 0.0125}
 
 # A corner's vectors are shared out over ngspice sessions of that corner (the specification,
 # section 7: a session never mixes corners): at most VECTORS_PER_SESSION consecutive vectors a
@@ -88,16 +89,17 @@ PROCS = 4                                # ngspice sessions at a time (one threa
 PROCS_ENV = "ZUCAS_EXTSIM_PROCS"         # overrides PROCS (a shared machine); never the shares
 
 # Hang guards (zucas/guard.py): limit = 8 x (base_s + units x unit_s). base_s and unit_s are
-# idle-machine upper bounds taken from CPU time (/usr/bin/time, user + sys; the machine was
-# shared, so wall time was no measure), on the adder block at commit c457bd8:
+# idle-machine upper bounds taken from CPU time (/usr/bin/time, or ngspice's own analysis time;
+# the machine was shared, so wall time was no measure), on the adder block (10597 elements):
 # - ngspice: units = work_units(), thousands of element-steps. Start-up with the kit's models,
-#   the netlist and two operating points: 6.9 s (tt) and 7.3 s (ss). A 5-vector session at
-#   TMAX 0.2/0.01 ns (10597 elements, 53.5 thousand units): 27.0 s (tt) and 37.6 s (ss), so
-#   0.37 and 0.57 ms a unit over start-up. Time points seen beyond transient / TMAX: about
-#   120 a vector in the timing phase, 10 in the function phase (EDGE_STEPS bounds them).
+#   the netlist and two operating points: 6.9 s (tt) and 7.3 s (ss). Per unit over start-up:
+#   0.53 and 0.81 ms in a 5-vector session at TMAX 0.2/0.01 ns (commit c457bd8); the study of
+#   docs/extsim_accuracy.txt (commit 88e8334, TMAX 0.02/0.002 to 2/0.1 ns): up to 2.3 ms
+#   while other runs loaded the machine. Time points beyond transient / TMAX: up to 29 a
+#   vector and phase (EDGE_STEPS bounds them).
 NGSPICE_BASE_S = 10.0
-NGSPICE_UNIT_S = 1e-3
-EDGE_STEPS = 200
+NGSPICE_UNIT_S = 2.5e-3
+EDGE_STEPS = 50
 # - Magic extraction with R and C: units = KiB of the merged GDS. Start-up and quit: 0.44 s;
 #   the adder's 101 KiB GDS: 7.85 s (0.073 s a KiB).
 MAGIC_BASE_S = 2.0
@@ -519,28 +521,32 @@ def log_problems(log: str, tag: str, rc: int) -> list:
 
 
 def log_figures(log: str):
-    """({'points': {phase: transient time points}, 'cpu': {phase: the analyses' CPU time up to
-    its end}, 'cpu_s': the analyses' CPU time}, problems) from the rusage lines that precede
-    each phase's end marker in a session's log (deck()); a figure missing is a problem."""
+    """({'points': {phase: its transient time points}, 'cpu': {phase: its analysis CPU time},
+    'cpu_s': the analyses' CPU time}, problems) from the rusage lines before each phase's end
+    marker in a session's log (deck()). ngspice counts both over the session's analyses: a
+    phase's own figure is the difference from the phase before. A figure missing is a
+    problem."""
     figs, problems, seen = {"points": {}, "cpu": {}, "cpu_s": None}, [], {}
+    total = {"points": 0, "cpu": 0.0}
     for ln in log.splitlines():
         m = re.match(r"^Transient timepoints = (\d+)\s*$", ln)
         if m:
             seen["points"] = int(m.group(1))
         m = re.match(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", ln)
         if m:
-            seen["cpu"] = round(float(m.group(1)), 2)
+            seen["cpu"] = float(m.group(1))
         m = re.match(r"^ZUCAS_EXTSIM_PHASE (\w+)\s*$", ln)
         if m:
             for k, v in seen.items():
-                figs[k][m.group(1)] = v
+                figs[k][m.group(1)] = round(v - total[k], 2)
+                total[k] = v
             seen = {}
     for ph in PHASES:
         for k, what in (("points", "time points"), ("cpu", "analysis time")):
             if ph not in figs[k]:
                 problems.append(f"ngspice log gives no {what} of the {ph} phase")
     if not problems:
-        figs["cpu_s"] = figs["cpu"][PHASES[-1]]
+        figs["cpu_s"] = round(total["cpu"], 2)
     return figs, problems
 
 

@@ -51,9 +51,8 @@ def simulate(spice: Path, block, vecs, corner_names, tmax, per_session, workdir:
                            for ph, k, y, _, v, settle, state in res["rows"]},
                   "errors": res["errors"], "worst_slack": res["worst_slack"],
                   "cpu_s": round(sum(r["cpu_s"] or 0 for r in rs), 1),
-                  "cpu": {ph: round(sum(r["cpu"].get(ph, 0) - r["cpu"].get(prev, 0)
-                                        for r in rs), 1)
-                          for prev, ph in zip((None,) + extsim.PHASES, extsim.PHASES)},
+                  "cpu": {ph: round(sum(r["cpu"].get(ph, 0) for r in rs), 1)
+                          for ph in extsim.PHASES},
                   "wall_s": round(max(r["seconds"] for r in rs), 1),
                   "points": {ph: sum(r["points"].get(ph, 0) for r in rs) for ph in extsim.PHASES},
                   "sessions": len(rs)}
