@@ -696,9 +696,9 @@ def test_real_waveforms_rejudged_and_damaged(run, corner):
                         # cut just after the last read: every value reads, the end is missing
                         [ln for j, ln in enumerate(lines)
                          if j == 0 or float(ln.split()[0]) * 1e9 <= read + 0.05]):
-                r = rejudge(dict(texts, **{s: dict(texts[s], **{ph: "\n".join(bad)})}))
+                r = rejudge({**texts, s: dict(texts[s], **{ph: "\n".join(bad)})})
                 assert r["errors"], (s.name, ph)
-            r = rejudge(dict(texts, **{s: {k: v for k, v in texts[s].items() if k != ph}}))
+            r = rejudge({**texts, s: {k: v for k, v in texts[s].items() if k != ph}})
             assert r["errors"], (s.name, ph)
     for s, x in zip(sessions, _sessions(run, corner)):
         log = (run["work"] / s.folder / "deck.sp.log").read_text()

@@ -929,7 +929,8 @@ def sessions_text(summary) -> list:
     """Lines of the sessions' table: corner, vectors, transient length and TMAX of each phase,
     ngspice time points, wall time, the analyses' CPU time and the hang guard."""
     ss = summary.get("sessions") or []
-    L = [f"ngspice sessions ({summary.get('jobs')} at a time, one thread each):",
+    L = [f"ngspice sessions ({summary.get('jobs')} at a time, one thread each; cpu s: ngspice's "
+         f"analysis time, start-up not counted; guard s: the session's hang guard):",
          f"  {'corner':13} {'vectors':7} {'function ns':>11} {'timing ns':>9} {'tmax ns':>12} "
          f"{'points':>13} {'wall s':>7} {'cpu s':>7} {'guard s':>7}"]
     for s in ss:
