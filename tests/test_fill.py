@@ -317,7 +317,7 @@ def test_fill_dc_current_limit_each_side(made, tmp_path, amps, past, sign):
 @pytest.mark.parametrize("log", ["", "ZT i=\n", "ZT i=garbled\n"])
 def test_fill_dc_without_a_current_fails(made, tmp_path, monkeypatch, log):
     fill = FILLS[0]
-    monkeypatch.setattr(funcgate, "run_ngspice", lambda deck, workdir: log)
+    monkeypatch.setattr(funcgate, "run_ngspice", lambda deck, workdir, hang_guard: log)
     with pytest.raises(BenchError):
         funcgate.check(fill, CORNERS["tt_025C_1v80"], made[fill.short]["pex"], None, tmp_path)
 

@@ -21,14 +21,16 @@ import os
 import sys
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from zucas import guard
 from zucas.cells import BY_SHORT, CELLS
 from zucas.char import extrema, liberty, libparse
 from zucas.char.corners import CORNERS, DEFAULT_MAX_TRANSITION_NS, LOADS_PF, SLEWS_NS
-from tooling import need
+from tooling import need, views_guard
 
 ROOT = Path(__file__).resolve().parents[1]
 PEX = ROOT / "build" / "pex"
@@ -45,13 +47,14 @@ REPORT = ROOT / "build" / "char" / "liberty_regen_times.txt"
 @pytest.fixture(scope="module")
 def pex_dir():
     if not all((PEX / f"{c.name}.spice").is_file() for c in CELLS):
-        subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True)
+        guard.run(["make", "-s", "views"], views_guard(), cwd=ROOT, check=True)
     for c in CELLS:
         assert (PEX / f"{c.name}.spice").is_file(), f"no extracted netlist for {c.name}"
     return PEX
 
 
 RECORD = ROOT / "build" / "char" / "regen"       # `make lib` keeps its regeneration here
+PARALLEL = 4             # independent bench runs side by side (one ngspice thread each)
 
 
 @pytest.fixture(scope="module")
@@ -373,8 +376,10 @@ def test_opensta_reads_the_committed_liberty(committed_all, corner, tmp_path):
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_liberty {committed}\n"
                    "foreach c [get_lib_cells */*] { puts \"CELL [get_full_name $c]\" }\nexit\n")
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
-                       text=True, timeout=120)
+    # hang guard: OpenSTA read the library in 0.1 s (issue 12); 5 s a file, 5 s start-up
+    r = guard.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
+                  guard.Guard("sta reads a Liberty file", 1, "files", 5.0, 5.0),
+                  capture_output=True, text=True)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert not re.search(r"error|warning", out, re.I), out
@@ -472,7 +477,10 @@ def independent_delay(short, pin, edge, partner, out, out_edge, held, slew_ns, l
     lines += [f".tran 1p {tstop:.4f}n", ".control", "run", "set wr_singlescale",
               f"wrdata wave.txt v(in_{pin}) v(out_{out})", ".endc", ".end", ""]
     (work / "arc.sp").write_text("\n".join(lines))
-    r = subprocess.run(["ngspice", "-b", "arc.sp"], cwd=work, capture_output=True, text=True, timeout=600)
+    # hang guard: one transient of at most 45000 steps of a cell, a few seconds (issue 12)
+    r = guard.run(["ngspice", "-b", "arc.sp"], guard.Guard(f"independent arc bench {short}", 1,
+                                                             "transients", 30.0, 10.0),
+                  cwd=work, capture_output=True, text=True)
     wave = work / "wave.txt"
     assert wave.is_file(), r.stdout[-2000:] + r.stderr[-2000:]
     t, vin, vout = [], [], []
@@ -500,13 +508,16 @@ def table_value(lib_path, short, pin, edge, out, out_edge, si, li):
 
 @pytest.fixture(scope="module")
 def measured(pex_dir, tmp_path_factory):
-    """{(cell, corner): delay} by the independent bench, one arc per cell and corner."""
-    out = {}
+    """{(cell, corner): delay} by the independent bench, one arc per cell and corner (the
+    runs side by side, one ngspice thread each)."""
+    jobs = {}
     for c in ALL:
         for short, (pin, edge, partner, o, oedge, held, si, li) in ARCS.items():
-            out[(short, c)] = independent_delay(short, pin, edge, partner, o, oedge, held, SLEWS_NS[si],
-                                                LOADS_PF[li], tmp_path_factory.mktemp(f"arc_{short}_{c}"), c)
-    return out
+            jobs[(short, c)] = (short, pin, edge, partner, o, oedge, held, SLEWS_NS[si],
+                                LOADS_PF[li], tmp_path_factory.mktemp(f"arc_{short}_{c}"), c)
+    with ThreadPoolExecutor(max_workers=PARALLEL) as ex:
+        futs = {k: ex.submit(independent_delay, *a) for k, a in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
 
 
 def arc_problems(tables, measured):
@@ -851,8 +862,9 @@ def test_a_session_that_never_ends_is_stopped_by_its_guard_and_fails(pex_dir, tm
     shutil.copytree(ROOT / "zucas", copy / "zucas", ignore=shutil.ignore_patterns("__pycache__"))
     patch = ROOT / "tests" / "cases" / "patches" / "deck_never_ends.patch"
     assert patch.read_text().startswith("DELIBERATE TEST BUG")
-    r = subprocess.run(["patch", "-p1", "--batch", "-F0", "-i", str(patch)], cwd=copy,
-                       capture_output=True, text=True)
+    r = guard.run(["patch", "-p1", "--batch", "-F0", "-i", str(patch)],
+                  guard.Guard("patch deck_never_ends.patch", 1, "patches", 5.0, 0.0), cwd=copy,
+                  capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     code = ("import sys; from pathlib import Path; from zucas.cells import BY_SHORT\n"
             "from zucas.char import bench, corners\n"
@@ -863,9 +875,11 @@ def test_a_session_that_never_ends_is_stopped_by_its_guard_and_fails(pex_dir, tm
             "except bench.BenchError as e:\n"
             "    print('FAILED:', e); sys.exit(3)\n"
             "print('PASSED'); sys.exit(0)\n")
-    r = subprocess.run([sys.executable, "-c", code, str(pex_dir / "zucas12t__inv_1.spice"),
-                        str(tmp_path / "run")], cwd=copy, capture_output=True, text=True,
-                       env=dict(os.environ, PYTHONPATH=str(copy)))
+    # the outer run's guard, 160 s: above the session's own guard (8 x 12 s for one transient)
+    outer = guard.Guard("patched characterisation", 1, "sessions", 20.0, 0.0)
+    r = guard.run([sys.executable, "-c", code, str(pex_dir / "zucas12t__inv_1.spice"),
+                   str(tmp_path / "run")], outer, cwd=copy, capture_output=True, text=True,
+                  env=dict(os.environ, PYTHONPATH=str(copy)))
     out = r.stdout + r.stderr
     assert r.returncode == 3, out
     assert "could not run" in out and "hang guard" in out and "1 transients" in out, out
@@ -894,17 +908,15 @@ def history_cases(pex_dir, tmp_path_factory):
     from zucas.char import bench
     cell = BY_SHORT[HIST_CELL]
     si, li = HIST_POINT
-    out = {}
-    for t, c in cell.pairs:
-        held = []
-        for ev in bench.events(cell):
-            if ev.pins[0][0] == t:
-                held.append(dict(ev.static))
-        work = tmp_path_factory.mktemp(f"hist_{t}")
-        out[t] = tuple(independent_delay(HIST_CELL, t, "fall", c, "X", "fall", held, SLEWS_NS[si],
-                                         LOADS_PF[li], work / h, HIST_CORNER, h)
-                       for h in HISTORY_NAMES)
-    return out
+    futs = {}
+    with ThreadPoolExecutor(max_workers=PARALLEL) as ex:
+        for t, c in cell.pairs:
+            held = [dict(ev.static) for ev in bench.events(cell) if ev.pins[0][0] == t]
+            work = tmp_path_factory.mktemp(f"hist_{t}")
+            for h in HISTORY_NAMES:
+                futs[(t, h)] = ex.submit(independent_delay, HIST_CELL, t, "fall", c, "X", "fall",
+                                         held, SLEWS_NS[si], LOADS_PF[li], work / h, HIST_CORNER, h)
+        return {t: tuple(futs[(t, h)].result() for h in HISTORY_NAMES) for t, _ in cell.pairs}
 
 
 def test_the_liberty_holds_the_slower_history(committed_all, history_cases):

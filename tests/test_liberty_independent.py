@@ -16,6 +16,7 @@ tt Liberty:
 """
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -140,7 +141,9 @@ def run_cell(cell, work: Path):
         leak.append((name, v))
     tstop = T1 + 2 * WIN
     lines += [".control", "op"] + [f"print i(Vdd_{n})" for n, _ in leak]
-    lines += [f"tran 2p {tstop}n", "set wr_singlescale", "set wr_vecnames",
+    # largest step 5 ps: on dcvs_xor2_1 every figure of this file came out within 0.01 % of a
+    # run at 2 ps (issue 12), in 40 % of the time
+    lines += [f"tran 5p {tstop}n", "set wr_singlescale", "set wr_vecnames",
               "wrdata wave.txt " + " ".join(probes), ".endc", ".end", ""]
     (work / "bench.sp").write_text("\n".join(lines))
     devices = sum(1 for l in net.splitlines() if l[:1] in "Xx")
@@ -193,7 +196,10 @@ def lib():
 def sims(tmp_path_factory):
     if not all((PEX / f"{c.name}.spice").is_file() for c in LOGIC):
         guard.run(["make", "-s", "views"], views_guard(), cwd=ROOT, check=True)
-    return {c.short: run_cell(c, tmp_path_factory.mktemp(c.short)) for c in LOGIC}
+    # one session a cell, side by side (one ngspice thread each)
+    with ThreadPoolExecutor(max_workers=len(LOGIC)) as ex:
+        futs = {c.short: ex.submit(run_cell, c, tmp_path_factory.mktemp(c.short)) for c in LOGIC}
+        return {k: f.result() for k, f in futs.items()}
 
 
 def table_at(lc, out, pin, kind, slew, load, sense=None):

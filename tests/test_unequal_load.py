@@ -9,6 +9,7 @@ figures (README cites them), checks those two statements, and checks that the Li
 header states the assumption.
 """
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -71,7 +72,9 @@ def delays(cell, other_load_pf, work: Path):
                             f"targ v(out_{n}_{o}) val={VDD / 2} cross={cross}")
                 out_up = o_rises if edge == "rise" else not o_rises
                 keys.append((m, (p, o, "rise" if out_up else "fall")))
-    L += [".tran 1p 40n", ".control", "run"] + meas
+    # largest step 5 ps: on dcvs_xor2_1 every delay came out within 0.01 % of a run at 1 ps
+    # (issue 12), in a quarter of the time
+    L += [".tran 5p 40n", ".control", "run"] + meas
     L += ['echo "UL ' + " ".join(f"{m}=$&{m}" for m, _ in keys) + '"', ".endc", ".end", ""]
     (work / "unequal.sp").write_text("\n".join(L))
     copies = sum(len(ev.outputs) for ev in bench.events(cell))
@@ -93,8 +96,10 @@ def delays(cell, other_load_pf, work: Path):
 
 @pytest.mark.parametrize("cell", DCVS, ids=lambda c: c.short)
 def test_a_lighter_load_on_the_other_output_is_faster(cell, tmp_path):
-    same = delays(cell, LOAD, tmp_path / "same")
-    light = delays(cell, LIGHT, tmp_path / "light")
+    with ThreadPoolExecutor(max_workers=2) as ex:      # the two sessions side by side
+        f_same = ex.submit(delays, cell, LOAD, tmp_path / "same")
+        f_light = ex.submit(delays, cell, LIGHT, tmp_path / "light")
+        same, light = f_same.result(), f_light.result()
     for k in sorted(same):
         print(f"{cell.name} {k[0]}->{k[1]} {k[2]}: {same[k]:.4f} ns with {LOAD} pF on the other "
               f"output, {light[k]:.4f} ns with {LIGHT} pF ({100 * (light[k] / same[k] - 1):+.0f} %)")

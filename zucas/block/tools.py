@@ -32,33 +32,21 @@ def need(tool: str) -> str:
     return path
 
 
-def run(cmd, log: Path, *, cwd=None, env=None, timeout=600, guard: Guard = None, ok_codes=(0,)):
-    """Run cmd, write its stdout+stderr to log, return the text. Raises on a bad exit.
-    guard (zucas.guard.Guard): the hang guard; when it is hit, ToolError says "could not
-    run" and names it. (`timeout` is the older fixed limit, being replaced by guards.)"""
+def run(cmd, log: Path, *, guard: Guard, cwd=None, env=None, ok_codes=(0,)):
+    """Run cmd under its hang guard (zucas.guard.Guard), write its stdout+stderr to log,
+    return the text. Raises ToolError on a bad exit, and with "could not run", naming the
+    guard, when the guard is hit."""
     need(cmd[0])
     full_env = dict(os.environ)
     if env:
         full_env.update(env)
-    if guard:
-        try:
-            p = guard_run([str(c) for c in cmd], guard, error=ToolError, cwd=cwd, env=full_env,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                          errors="replace", stdin=subprocess.DEVNULL)
-        except ToolError as e:
-            Path(log).write_text(str(e) + "\n")
-            raise ToolError(f"{e} (log {log})") from None
-    else:
-        try:
-            p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=full_env, timeout=timeout,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                               errors="replace", stdin=subprocess.DEVNULL)
-        except subprocess.TimeoutExpired as e:
-            out = e.stdout or ""
-            if isinstance(out, bytes):
-                out = out.decode(errors="replace")
-            Path(log).write_text(out)
-            raise ToolError(f"{cmd[0]} timed out after {timeout} s (log {log})") from None
+    try:
+        p = guard_run([str(c) for c in cmd], guard, error=ToolError, cwd=cwd, env=full_env,
+                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                      errors="replace", stdin=subprocess.DEVNULL)
+    except ToolError as e:
+        Path(log).write_text(str(e) + "\n")
+        raise ToolError(f"{e} (log {log})") from None
     Path(log).write_text(p.stdout)
     if p.returncode not in ok_codes:
         tail = "\n".join(p.stdout.splitlines()[-15:])

@@ -337,12 +337,13 @@ def margin(cell, netlist_text, workdir, cases=CASES):
 
 def git_commit():
     root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    g = guard.Guard("git", 1, "commands", 5.0, 0.0)     # git answers in well under 0.1 s
     try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True,
-                              text=True, timeout=60).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=root, capture_output=True, text=True, timeout=60).stdout
-    except (OSError, subprocess.TimeoutExpired) as e:
+        head = guard.run(["git", "rev-parse", "HEAD"], g, cwd=root, capture_output=True,
+                         text=True).stdout.strip()
+        dirty = guard.run(["git", "status", "--porcelain", "--untracked-files=no"], g,
+                          cwd=root, capture_output=True, text=True).stdout
+    except (OSError, guard.CouldNotRun) as e:
         return f"unknown ({e})"
     files = [l[3:] for l in dirty.splitlines() if l.strip()]
     if not head:

@@ -8,14 +8,13 @@ fill) has one session of operating points only. Sessions of every corner share o
 `jobs` worker processes (one ngspice thread each), the largest first by a count of work (its
 transients times the element lines of its netlist); nothing in the plan is timed.
 """
-import math
 import os
-import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from zucas import guard
 from zucas.cells import BY_SHORT, Cell
 from zucas.char import bench
 from zucas.char.corners import corner as get_corner
@@ -196,16 +195,23 @@ def projection(records, corner_names, cells_dir=ROOT_HINT / "cells"):
     return out
 
 
+# git's hang guard: one command, 5 s (git answers these in well under 0.1 s)
+GIT_GUARD = guard.Guard("git", 1, "commands", 5.0, 0.0)
+
+
 def git_commit(root: Path) -> str:
+    """HEAD, and whether zucas/ or cells/ have uncommitted changes; "unknown (why)" when git
+    cannot answer."""
     try:
-        r = subprocess.run(["git", "-C", str(root), "rev-parse", "HEAD"], capture_output=True,
-                           text=True, timeout=60)
-        head = r.stdout.strip() or "unknown"
-        d = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--", "zucas", "cells"],
-                           capture_output=True, text=True, timeout=60).stdout.strip()
-        return head + (" (with uncommitted changes under zucas/ or cells/)" if d else "")
-    except (OSError, subprocess.SubprocessError):
-        return "unknown"
+        head = guard.run(["git", "-C", str(root), "rev-parse", "HEAD"], GIT_GUARD,
+                         capture_output=True, text=True).stdout.strip()
+        d = guard.run(["git", "-C", str(root), "status", "--porcelain", "--", "zucas", "cells"],
+                      GIT_GUARD, capture_output=True, text=True).stdout.strip()
+    except (OSError, guard.CouldNotRun) as e:
+        return f"unknown ({e})"
+    if not head:
+        return "unknown (git rev-parse gave nothing)"
+    return head + (" (with uncommitted changes under zucas/ or cells/)" if d else "")
 
 
 def report_text(records, wall_s, jobs, command, commit, corner_names, n_cells):
