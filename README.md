@@ -38,6 +38,11 @@ CI runs `bash .ci/run` (as root, on a fresh clone). In order, it
 6. runs `make test`, prints the reports, and fails unless it exits 0 and pytest reports passed
    tests.
 
+It sets one `ZUCAS_RUN_ID` a run (so that the Liberty tests read the regeneration `make library`
+made in the same run) and prints at its end the wall time of each stage: install, checks, setup,
+library, each of the five pytest groups of `make test` (which writes
+`build/test/group-<k>.seconds`), the test stage and the whole run.
+
 `tests/test_ci.py` calls the checks of `.ci/run` (its functions; sourcing it runs nothing) with
 stub tools and a stub `apt-get` in temp dirs.
 
@@ -193,7 +198,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | what the DCVS tables assume about the two outputs' loads (figures printed, Liberty header) | `tests/test_unequal_load.py` |
 | no cell equals a `sky130_fd_sc_hd` cell (XOR of diff, poly, li1, met1) | `tests/test_kit_xor.py` |
 | the routed block `zucas_adder4` (the 4-bit ripple-carry adder of issue 7; every built row cell): the generated netlist against the adder's arithmetic on every vector; taps placed by `tapcell` reach every cell point within 15 µm and stand inside rows (one site past the reach fails; fillers do not count); OpenSTA under the SDC of the specification, section 8.1, one run per corner (tt with the nom RC rules, ss with max, ff with min): setup and hold judged at every corner, max transition, fanout and capacitance at every corner; a violated setup at ss is a figure not yet met (printed; it must be on `UNMET.md` with the measured slack, or the test fails); planted on one corner's Liberty alone, just past and just inside each limit (each limit at each corner, setup at ss, hold at ff); DRC and LVS of the merged GDS; after routing, a carry cell's A and A_N (and a cell's X and X_N) exchanged in a copy of the powered Verilog fails LVS | `tests/test_block.py`, `tests/test_sdc.py` |
-| the block works after extraction: ngspice at tt and ss on the merged GDS's Magic extraction (R and C), 18 fixed vectors (the longest carry chain both ways among them) against the Verilog model (Icarus Verilog on the generated netlist and `library/verilog`), each output within 10 % of VPWR of its rail and settled 4.0 ns after each input change (the 5.0 ns period less the 0.5 ns input and output delays); any functional failure fails at both corners, a timing miss fails at tt and at ss is a figure not yet met (printed; on `UNMET.md`); the same A/A_N exchange made before placement fails it | `tests/test_block_extsim.py` |
+| the block works after extraction: ngspice at tt and ss on the merged GDS's Magic extraction (R and C), 18 fixed vectors (the longest carry chain both ways among them) against the Verilog model (Icarus Verilog on the generated netlist and `library/verilog`), each output within 10 % of VPWR of its rail and settled 4.0 ns after each input change (the 5.0 ns period less the 0.5 ns input and output delays); any functional failure fails at both corners, a timing miss fails at tt and at ss is a figure not yet met (printed; on `UNMET.md`); the same A/A_N exchange made before placement fails it. A corner's vectors are shared out over sessions of that corner, five at most a session, each share starting from the DC point of the vector before it (so every vector is entered by the same change as in one run; the shared plan is checked against the one-session plan, and merged shares against one session's judgement); the time steps (1 ns function, 0.0125 ns timing) come from `docs/extsim_accuracy.txt`; a deck that never ends (`endless_deck.patch` on a copy) is stopped by its guard and fails | `tests/test_block_extsim.py` |
 | planted bugs (patches on a copy), on every DCVS cell: a tree's A and A_N gates exchanged fails the function gate (tt and ss) and LVS; loads upsized just past the recorded ratio margin (`docs/ratio_margin.txt`, the least case) fail the ratio check. A dropped fold contact fails LVS (on the fold test case and on `dcvs_and2_1`) | `tests/test_synth_patches.py`, `tests/test_ratio.py` |
 | the shared trees' device counts stated in `cells/dcvs_xor2_1.spice` and `cells/dcvs_maj3_1.spice` (apart, as written, after the merge stage) against the netlists; each count off by one fails | `tests/test_cell_netlists.py` |
 | Euler acceptance on 20 tree netlists | `tests/test_euler_acceptance.py` |
