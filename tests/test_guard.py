@@ -372,3 +372,13 @@ def test_guard_times_writes_each_program_run(tmp_path):
     for row in rows[1:]:
         assert all(float(x) >= 0 for x in row[:3])
     assert float(rows[1][2]) >= 0.19          # the wall time of `sleep 0.2`
+
+
+def test_check_raises_on_a_non_zero_exit_as_subprocess_run_does():
+    import subprocess
+    from zucas import guard as g
+    gd = g.Guard("exit 3", 1, "runs", 1.0, 1.0)
+    assert g.run(["sh", "-c", "exit 3"], gd).returncode == 3
+    with pytest.raises(subprocess.CalledProcessError):
+        g.run(["sh", "-c", "exit 3"], gd, check=True)
+    assert g.run(["sh", "-c", "exit 0"], gd, check=True).returncode == 0

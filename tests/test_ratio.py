@@ -23,6 +23,7 @@ import pytest
 from zucas import guard
 from zucas.cells import CELLS
 from zucas.char import ratio
+from tooling import views_guard
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PEX = os.path.join(ROOT, "build", "pex")
@@ -35,7 +36,7 @@ RECORD = os.path.join(ROOT, "docs", "ratio_margin.txt")
 def pex_dir():
     need = [os.path.join(PEX, f"{c.name}.spice") for c in DCVS]
     if not all(os.path.isfile(p) for p in need):
-        subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True)
+        guard.run(["make", "-s", "views"], views_guard(), cwd=ROOT, check=True)
     return PEX
 
 

@@ -40,12 +40,13 @@ class Guard:
         return f"could not run: {self.what}: stopped by its {self.text()}"
 
 
-def run(cmd, guard: Guard, error=CouldNotRun, input=None, capture_output=False,
+def run(cmd, guard: Guard, error=CouldNotRun, input=None, capture_output=False, check=False,
         **kwargs) -> subprocess.CompletedProcess:
     """subprocess.run(cmd, **kwargs) under the guard, in a process group of its own. A run
     that outlasts guard.limit_s is killed with every process it started (so that none keeps
     its output pipes open) and raises `error` with guard.message(); a program that is not on
-    PATH raises `error` too ("could not run")."""
+    PATH raises `error` too ("could not run"). check=True raises CalledProcessError on a
+    non-zero exit, as subprocess.run does."""
     if capture_output:
         kwargs["stdout"] = kwargs["stderr"] = subprocess.PIPE
     if input is not None:
@@ -71,4 +72,6 @@ def run(cmd, guard: Guard, error=CouldNotRun, input=None, capture_output=False,
             pass
         p.wait()
         raise
+    if check and p.returncode:
+        raise subprocess.CalledProcessError(p.returncode, cmd, out, err)
     return subprocess.CompletedProcess(cmd, p.returncode, out, err)
