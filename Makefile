@@ -103,7 +103,7 @@ TEST_G5 := $(filter-out $(TEST_G1) $(TEST_G2) $(TEST_G3) $(TEST_G4),$(sort $(wil
 test: setup views ## every test and sign-off gate
 	mkdir -p build/test; rm -f build/test/group-*.seconds; pids=""; k=0; \
 	for g in "$(TEST_G1)" "$(TEST_G2)" "$(TEST_G3)" "$(TEST_G4)" "$(TEST_G5)"; do k=$$((k + 1)); \
-	  ( t0=$$(date +%s); $(PY) -m pytest -q -p no:cacheprovider $$g > build/test/group-$$k.txt 2>&1; \
+	  ( t0=$$(date +%s); $(PY) -m pytest -q -p no:cacheprovider --durations=10 $$g > build/test/group-$$k.txt 2>&1; \
 	    r=$$?; echo $$(( $$(date +%s) - t0 )) > build/test/group-$$k.seconds; exit $$r ) & \
 	  pids="$$pids $$!"; \
 	done; rc=0; for p in $$pids; do wait $$p || rc=1; done; \
