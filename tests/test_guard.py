@@ -86,6 +86,14 @@ def stubs(tmp_path, monkeypatch):
     return stub
 
 
+@pytest.fixture
+def tiny_magic_views(monkeypatch):
+    """zucas.signoff.views' Magic guard figures made tiny (limit 0.08 s for any layout)."""
+    from zucas.signoff import views
+    monkeypatch.setattr(views, "MAGIC_BASE_S", 0.01)
+    monkeypatch.setattr(views, "MAGIC_RECT_S", 0.0)
+
+
 def stopped(call, error, what):
     """call() must raise `error` saying "could not run", naming `what`, within FAST_S."""
     t0 = time.monotonic()
@@ -212,11 +220,9 @@ def test_views_run_magic_guard_hit(stubs, tmp_path):
     stopped(lambda: views.run_magic(script, {}, tmp_path, TINY), views.SignoffError, TINY.text())
 
 
-def test_views_extract_guard_hit(stubs, tmp_path, monkeypatch):
+def test_views_extract_guard_hit(stubs, tmp_path, tiny_magic_views):
     from zucas.signoff import views
     stubs("magic")
-    monkeypatch.setattr(views, "MAGIC_BASE_S", 0.01)
-    monkeypatch.setattr(views, "MAGIC_RECT_S", 0.0)
     mag = ROOT / "library" / "mag" / "zucas12t__inv_1.mag"
     stopped(lambda: views.extract_views("zucas12t__inv_1", mag, tmp_path / "run"),
             views.SignoffError, "Magic views of zucas12t__inv_1")
@@ -322,22 +328,18 @@ def test_synth_bench_runners_guard_hits(stubs, tmp_path, monkeypatch):
     stopped(bench.git_commit, guard.CouldNotRun, "git rev-parse")
 
 
-def test_magic_drc_array_guard_hit(stubs, tmp_path, monkeypatch):
+def test_magic_drc_array_guard_hit(stubs, tmp_path, tiny_magic_views):
     from zucas.signoff import magic_drc, views
     stubs("magic")
-    monkeypatch.setattr(views, "MAGIC_BASE_S", 0.01)
-    monkeypatch.setattr(views, "MAGIC_RECT_S", 0.0)
     mag = magic_drc.array_mag("arr", ROOT / "library" / "mag",
                               magic_drc.cell_row("inv_1"), tmp_path)
     stopped(lambda: magic_drc.run_magic_drc(mag, tmp_path / "arr.gds"), views.SignoffError,
             "Magic drc(full) of arr")
 
 
-def test_pin_extraction_guard_hit(stubs, tmp_path, monkeypatch):
+def test_pin_extraction_guard_hit(stubs, tmp_path, tiny_magic_views):
     from zucas.signoff import pin_geometry, views
     stubs("magic")
-    monkeypatch.setattr(views, "MAGIC_BASE_S", 0.01)
-    monkeypatch.setattr(views, "MAGIC_RECT_S", 0.0)
     mag = ROOT / "library" / "mag" / "zucas12t__inv_1.mag"
     stopped(lambda: pin_geometry.run_magic_extract("zucas12t__inv_1", mag, tmp_path / "p"),
             views.SignoffError, "Magic pin extraction of zucas12t__inv_1")
