@@ -255,10 +255,11 @@ time, peak memory, breaks, width and sign-off of every library cell and test tre
 
 ## Sizing (the specification, section 4; `make sizing`)
 
-`make sizing` runs both steps (about 20 minutes; not part of `make test`, whose gates check the
-committed widths) and writes `build/reports/sizing_inverter.txt` (+ `.png`) and
-`build/reports/sizing_dcvs.txt` (+ `.json`); `docs/sizing_inverter.txt` and
-`docs/sizing_dcvs.txt` are the committed copies, each naming the command and commit.
+`make sizing` runs both steps (not part of `make test`, whose gates check the committed widths;
+the three DCVS searches alone took 997, 1892 and 3080 s at 14df269, below) and writes
+`build/reports/sizing_inverter.txt` (+ `.png`) and `build/reports/sizing_dcvs.txt` (+ `.json`);
+`docs/sizing_inverter.txt` and `docs/sizing_dcvs.txt` are the committed copies, each naming the
+command and commit.
 
 - Inverter (4.1, `zucas/sizing/inverter.py`): W_T from the thesis's equation (4) with the
   project's rule values, W_T = H − 2(PP/2 + HG + PD) − PH = 4.8 − 2(0.105 + 0.13 + 0.185) − 0.27
@@ -276,21 +277,20 @@ committed widths) and writes `build/reports/sizing_inverter.txt` (+ `.png`) and
   for the wire to the block's pin: at 0.05 pF alone a `dcvs_maj3_1` at 0.0507 pF failed the
   routed adder's limit at ss by 1.1 fF of wire). Only if none of the points checked meets both
   does a second stage add three-finger trees (a drive-1 cell takes the fewest fingers that meet
-  the limits). The searches of `dcvs_and2_1` and
-  `dcvs_xor2_1` ran with the 0.05 pF limit; their choices meet 0.055 pF, and every point ahead
-  of them failed a limit already (`tests/test_sizing_dcvs.py` reads each report under the
-  limits as they are now). The searches ran with an earlier ratio check (0.05 pF on both
-  outputs only, each step read 59 ns after its ramp started) and recorded its margins in
-  docs/sizing_dcvs.txt; they have not been re-run under the present check. The margins in the
-  table below are the present check's (`docs/ratio_margin.txt`, `make ratio`: the least over
-  the loads and temperatures); the other columns are from docs/sizing_dcvs.txt (each cell's
-  part names its command and commit):
+  the limits). The three searches in docs/sizing_dcvs.txt were re-run for issue 12 at commit
+  14df269 (each part names its command): the present ratio check (its four cases, 10 ns for a
+  flip), the 0.055 pF limit, and the characterisation's present settings (1250 steps a window,
+  every edge the worst of its two histories). Each chose the same widths as the earlier searches
+  (0.05 pF limit; ratio check at 0.05 pF only, each step read 59 ns after its ramp started;
+  2000 steps and one history). Search times: `dcvs_and2_1` 997 s and `dcvs_xor2_1` 1892 s
+  (2 jobs each), `dcvs_maj3_1` 3080 s (6 jobs), side by side on 8 cores. The margins below are
+  also in `docs/ratio_margin.txt` (`make ratio`: the least over the loads and temperatures):
 
   | cell | tree X_N | tree X | loads | worst tt delay | ss max_capacitance X / X_N | margin | sites |
   |---|---|---|---|---|---|---|---|
   | `dcvs_and2_1` | 1.85 µm | 1.6 µm | 1.36 µm | 0.633 ns | 0.148 / 0.081 pF | 2.79x | 11 |
   | `dcvs_xor2_1` | 1.85 µm | 1.85 µm | 1.24 µm | 0.735 ns | 0.093 / 0.092 pF | 2.96x | 14 |
-  | `dcvs_maj3_1` | 2.775 µm | 2.775 µm | 1.12 µm | 0.894 ns | 0.063 / 0.059 pF | 2.91x | 26 |
+  | `dcvs_maj3_1` | 2.775 µm | 2.775 µm | 1.12 µm | 0.894 ns | 0.061 / 0.059 pF | 2.91x | 26 |
 
   No two-finger point of `dcvs_maj3_1` met the ss max_capacitance limit among the 40 checked:
   its three-high tree paths (C, h, B, A) are weak against the load, and wider loads take it
@@ -321,8 +321,8 @@ sessions, 686 s of ngspice CPU time):
 | `dcvs_xor2_1` | 3.32x | 3.34x | 3.67x | 2.96x | 2.96x (0.05 pF at 100 °C) |
 | `dcvs_maj3_1` | 2.94x | 3.31x | 3.46x | 2.91x | 2.91x (0.05 pF at 100 °C) |
 
-The earlier check (0.05 pF only, read 59 ns into each step) gave 3.77x, 4.12x and 3.90x
-(docs/sizing_dcvs.txt).
+The earlier check (0.05 pF only, read 59 ns into each step) gave 3.77x, 4.12x and 3.90x (the
+earlier searches' reports, docs/sizing_dcvs.txt before commit 14df269's re-run).
 
 ## Kit comparison (the specification, section 9.3; `make compare`)
 

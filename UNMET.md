@@ -28,11 +28,13 @@ no release is cut while it holds a row.
 - A tree that no placement of the bounded search routes (6 trail sets a row, 16 placements at
   the least width and 16 one site wider, 40 negotiation rounds) fails to build with a message.
   It has not happened on the trees of `tests/cases/synth/`, but it did on many width points of
-  the DCVS sizing searches (`make sizing`, docs/sizing_dcvs.txt, 224 points a cell): 42 points
-  of `dcvs_and2_1`, 58 of `dcvs_xor2_1` and 45 of `dcvs_maj3_1`, mostly with wide loads (1.6 um
-  and up) and wide trees (with both trees at 1.85 um: `dcvs_and2_1` from 1.6 um loads,
-  `dcvs_xor2_1` from 1.36 um). A further 56 points of each cell are refused because one trail
-  holds 0.925 um fingers beside 0.65 um ones (trees 0.925 or 1.85 um with 1.3 um): the trail's
+  the DCVS sizing searches (`make sizing`, docs/sizing_dcvs.txt, re-run at 14df269, 224 points
+  a cell in the first stage): 42 points of `dcvs_and2_1`, 58 of `dcvs_xor2_1` and 45 of
+  `dcvs_maj3_1` (and 25 of its 126 three-finger points), mostly with wide loads (1.6 um and up)
+  and wide trees (with both trees at 1.85 um: `dcvs_and2_1` from 1.6 um loads, `dcvs_xor2_1`
+  from 1.36 um). A further 56 points of each cell's first stage (and 28 of `dcvs_maj3_1`'s
+  second) are refused because one trail holds 0.925 um fingers beside 0.65 um ones (trees 0.925,
+  1.85 or 2.775 um with 1.3 um): the trail's
   edge then sits at the row limit, where the 0.65 um fingers' contacts take one licon. Those
   points are left out of the search (each is listed with its message); the widths chosen lie
   among the points that are drawn. The `dcvs_xor2_1` choice (trees 1.85 um, loads 1.24 um) is
