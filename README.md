@@ -41,7 +41,9 @@ CI runs `bash .ci/run` (as root, on a fresh clone). In order, it
 It sets one `ZUCAS_RUN_ID` a run (so that the Liberty tests read the regeneration `make library`
 made in the same run) and prints at its end the wall time of each stage: install, checks, setup,
 library, each of the five pytest groups of `make test` (which writes
-`build/test/group-<k>.seconds`), the test stage and the whole run.
+`build/test/group-<k>.seconds`), the test stage and the whole run. On a clean clone of
+49c6e89, on an otherwise idle 8-core machine, the run took 878 s: install 4, checks 3, setup
+13, library 221, test 637 (groups 583, 411, 635, 630 and 264 s, side by side).
 
 `tests/test_ci.py` calls the checks of `.ci/run` (its functions; sourcing it runs nothing) with
 stub tools and a stub `apt-get` in temp dirs.
@@ -240,7 +242,13 @@ time, peak memory, breaks, width and sign-off of every library cell and test tre
   the specification, section 6 (the planned cells' sessions at a built reference cell's measured
   seconds per transient, scaled by an assumed device count); its last line reads
   `library: N cells, three corners, T s wall on C cores`. `make lib` writes the same report of
-  its own run.
+  its own run. `docs/char_bench.txt` is the report of `make library` in `.ci/run` on a clean
+  clone of 49c6e89 on an otherwise idle 8-core machine: 48 sessions, 2808 transients, 217 s
+  wall on 8 cores (the longest session, a `dcvs_maj3_1` event at ff, 69 s); its projection for
+  the thirteen cells, a crude estimate from the counts, is 774 s wall on 8 cores. On the same
+  machine and the same extracted netlists, the earlier characterisation (e631cf3's `make lib`
+  recipe: one session per cell and corner, one history, 2000 steps a window, the three corners
+  side by side with two workers each) took 298 s wall, its `dcvs_maj3_1` sessions 277-299 s.
 - `make lib` keeps a copy of what it wrote in `build/char/regen/` with a stamp: a digest of
   every input (each cell's extracted netlist and layout, and the characterisation code) and
   `$ZUCAS_RUN_ID`, which `.ci/run` sets once a run. `tests/test_liberty.py` compares the
