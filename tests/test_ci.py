@@ -3,6 +3,7 @@ and FLOW_HOME pointing at temp dirs of stub programs and empty files. apt-get an
 here: these tests never run the real apt-get."""
 import os
 import shutil
+import time
 from pathlib import Path
 
 import pytest
@@ -13,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CI = ROOT / ".ci" / "run"
 BASH = shutil.which("bash")
 # system programs the functions and the stubs use besides the tools checked
-UTILS = ("awk", "tr", "cat", "head", "readlink", "chmod", "rm", "touch")
+UTILS = ("awk", "tr", "cat", "head", "readlink", "chmod", "rm", "touch", "flock", "wc")
 
 
 # Hang guard of one bash run of these tests (stub programs only): CPU time (user + system)
@@ -182,6 +183,11 @@ def test_check_venv_klayout_fails_without_a_venv(tmp_path):
     assert r.returncode == 1 and "no venv at" in r.stdout
 
 
+def install(tmp_path):
+    """install_debian_packages with the apt lock in tmp_path (not the machine's /var/lock)."""
+    return f"APT_LOCK={tmp_path / 'apt.lock'}; install_debian_packages"
+
+
 def apt_env(tmp_path, sim_output="", install=""):
     """Stubs: id (root), apt-get (logs its calls; `-s` prints sim_output; an install runs
     `install`), the tools in a dir behind an empty dir `front` that an install may write to."""
@@ -196,7 +202,7 @@ def apt_env(tmp_path, sim_output="", install=""):
 
 def test_install_runs_update_then_install_without_upgrades(tmp_path):
     path, log, _ = apt_env(tmp_path)
-    r = run("install_debian_packages && echo ok", path)
+    r = run(install(tmp_path) + " && echo ok", path)
     assert r.returncode == 0 and r.stdout.strip().endswith("ok"), r.stdout + r.stderr
     calls = log.read_text().splitlines()
     pk = " ".join(ci_var("DEBIAN_PACKAGES"))
@@ -207,7 +213,7 @@ def test_install_runs_update_then_install_without_upgrades(tmp_path):
 
 def test_install_refuses_when_apt_would_remove_a_package(tmp_path):
     path, log, _ = apt_env(tmp_path, sim_output="Remv python3-distutils [3.11.2-3]\\n")
-    r = run("install_debian_packages", path)
+    r = run(install(tmp_path), path)
     assert r.returncode == 1 and "would remove: python3-distutils" in r.stdout
     assert len(log.read_text().splitlines()) == 2          # update and the simulation only
 
@@ -216,21 +222,69 @@ def test_install_refuses_when_apt_would_remove_a_package(tmp_path):
 def test_install_fails_when_apt_takes_the_place_of_a_tool(tmp_path, tool):
     front = tmp_path / "front"
     path, _, _ = apt_env(tmp_path, install=f": > {front}/{tool}; chmod 755 {front}/{tool}")
-    r = run("install_debian_packages", path)
+    r = run(install(tmp_path), path)
     assert r.returncode == 1 and r.stdout.strip().startswith(f"CI FAIL: apt changed the {tool}")
 
 
 def test_install_fails_when_a_tool_vanishes(tmp_path):
     path, _, _ = apt_env(tmp_path, install=f"rm {tmp_path}/tools/vvp")
-    r = run("install_debian_packages", path)
+    r = run(install(tmp_path), path)
     assert r.returncode == 1 and "apt changed the vvp" in r.stdout
 
 
 def test_install_needs_root(tmp_path):
     path, log, _ = apt_env(tmp_path)
     stub(tmp_path / "stubs", "id", "echo 1000")
-    r = run("install_debian_packages", path)
+    r = run(install(tmp_path), path)
     assert r.returncode == 1 and "apt-get needs root" in r.stdout and not log.exists()
+
+
+def test_apt_lock_guard_is_eight_times_the_apt_steps_bound(tmp_path):
+    r = run('echo "$(apt_guard_s) $APT_BASE_S $APT_PACKAGE_S $APT_LOCK"', [utils_dir(tmp_path)])
+    g, base, pkg, lock = r.stdout.split()
+    n = len(ci_var("DEBIAN_PACKAGES"))
+    assert int(g) == 8 * (int(base) + n * int(pkg)) == 8 * (30 + 4 * 15)
+    assert lock == "/var/lock/zucas-ci-apt.lock"
+
+
+def test_a_second_run_waits_for_the_first_runs_apt_lock(tmp_path):
+    """Two CI runs side by side: the second's apt steps wait for the first's lock (here held
+    by this test for 1 s), then run and pass."""
+    import fcntl
+    import threading
+    path, log, _ = apt_env(tmp_path)
+    f = open(tmp_path / "apt.lock", "w")
+    fcntl.flock(f, fcntl.LOCK_EX)
+    threading.Timer(1.0, lambda: (fcntl.flock(f, fcntl.LOCK_UN), f.close())).start()
+    t0 = time.monotonic()
+    r = run(install(tmp_path) + " && echo ok", path)
+    assert r.returncode == 0 and r.stdout.strip().endswith("ok"), r.stdout + r.stderr
+    assert time.monotonic() - t0 >= 0.9, "the apt steps did not wait for the lock"
+    assert len(log.read_text().splitlines()) == 3
+
+
+def test_a_lock_held_past_the_guard_could_not_run(tmp_path):
+    """The lock held for the whole run, with the guard's figures set to 0 after sourcing (as
+    monkeypatch sets a module's): the run fails naming the guard, and apt-get never runs."""
+    import fcntl
+    path, log, _ = apt_env(tmp_path)
+    with open(tmp_path / "apt.lock", "w") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        r = run(f"APT_BASE_S=0; APT_PACKAGE_S=0; {install(tmp_path)}", path)
+    assert r.returncode == 1 and "could not run: apt-get" in r.stdout, r.stdout
+    assert "hang guard of 0 s" in r.stdout and not log.exists()
+
+
+def test_a_missing_flock_could_not_run(tmp_path):
+    path, log, _ = apt_env(tmp_path)
+    bare = tmp_path / "bare"
+    bare.mkdir()
+    for u in UTILS:
+        if u != "flock":
+            (bare / u).symlink_to(shutil.which(u))
+    path = [p for p in path if p != utils_dir(tmp_path)] + [bare]
+    r = run(install(tmp_path), path)
+    assert r.returncode == 1 and "flock is not on PATH" in r.stdout and not log.exists()
 
 
 def test_stage_times_are_printed_with_each_test_group(tmp_path):

@@ -25,7 +25,10 @@ CI runs `bash .ci/run` (as root, on a fresh clone). In order, it
 1. runs `apt-get update`, then `apt-get install -y --no-install-recommends --no-upgrade iverilog
    make patch git` (a package already installed is left as it is; the run fails before
    installing if apt would remove a package, and fails after if apt changed the file that PATH
-   finds for any tool);
+   finds for any tool); these apt steps run under a lock (`flock` on
+   `/var/lock/zucas-ci-apt.lock`), so that two runs side by side take turns instead of the
+   second's `apt-get update` failing on apt's own lock; the wait has a hang guard of
+   8 x (30 s + 15 s a package), 720 s, and a run that hits it fails with "could not run";
 2. checks that `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `sta`, `iverilog`, `vvp`,
    `python3`, `make`, `patch` and `git` are on PATH, that `python3` is 3.11 with its `venv`
    module, and that the kit and flow files the project reads are there (Magic's magicrc and
