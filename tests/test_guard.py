@@ -256,20 +256,27 @@ def test_funcgate_iverilog_and_vvp_guard_hits(stubs, tmp_path, monkeypatch):
     from zucas.cells import BY_SHORT
     from zucas.char import funcgate
     from zucas.char.bench import BenchError
-    monkeypatch.setattr(funcgate, "VERILOG_BASE_S", 0.01)
-    monkeypatch.setattr(funcgate, "VECTOR_S", 0.0)
     cell = BY_SHORT["inv_1"]
     vlog = ROOT / "library" / "verilog" / "zucas12t.v"
     vecs = funcgate.vectors(cell)
-    stubs("iverilog")
-    stopped(lambda: funcgate.verilog_outputs(vlog, cell, vecs, tmp_path / "a"), BenchError,
-            "iverilog of zucas12t__inv_1")
-    # vvp: a real iverilog, then a stub vvp
-    stubs_dir = Path(os.environ["PATH"].split(os.pathsep)[0])
-    (stubs_dir / "iverilog").unlink()
+    # vvp: the real iverilog under its own guard (a busy machine may take it past a tiny one),
+    # then a stub vvp whose guard alone is made tiny
+    real_run = guard.run
+
+    def tiny_vvp_guard(args, g, **kw):
+        if args[0] == "vvp":
+            g = Guard(g.what, g.units, g.unit, 0.0, 0.01)
+        return real_run(args, g, **kw)
+    monkeypatch.setattr(guard, "run", tiny_vvp_guard)
     stubs("vvp")
     stopped(lambda: funcgate.verilog_outputs(vlog, cell, vecs, tmp_path / "b"), BenchError,
             "vvp of zucas12t__inv_1")
+    # iverilog: a stub, with the module's figures made tiny
+    monkeypatch.setattr(funcgate, "VERILOG_BASE_S", 0.01)
+    monkeypatch.setattr(funcgate, "VECTOR_S", 0.0)
+    stubs("iverilog")
+    stopped(lambda: funcgate.verilog_outputs(vlog, cell, vecs, tmp_path / "a"), BenchError,
+            "iverilog of zucas12t__inv_1")
 
 
 def test_compare_bench_guard_hit(stubs, tmp_path, monkeypatch):
