@@ -60,3 +60,15 @@ no release is cut while it holds a row.
   (tap | inv_1 | tap, extracted), the fills by theirs (no device, ports as the registry, VPWR
   current 0 within 1 nA at tt and ss) instead of a netgen match.
 - Sequential cells and their Liberty arcs: none built.
+- 10.2 across row boundaries: the DRC arrays abut cells left and right and stack rows of the
+  same cells aligned; no array puts cells of two rows against each other at an offset, and the
+  block's flow keeps two taps from meeting at a corner across a row edge
+  (scripts/openroad/pnr.tcl) instead of the cells being fixed. A trial, not a gate (`python
+  scripts/trial_row_boundaries.py`, run at 91638a8's library): every ordered pair of the seven
+  row cells, each cell between two `tap_1`, in three rows (the pair across a VPWR and a VGND row
+  edge, the upper row mirrored), the upper cell's left or right edge against the lower cell's
+  left or right edge (196 blocks, each flattened and checked alone). Magic `drc(full)` was clean
+  on all; the KLayout deck flagged 76: every pair of the six non-tap row cells with the cells
+  corner to corner (nsdm.1/.2, psdm.1/.2: the tap's implants are the other way round from the
+  other cells', so the two cells' implants meet at one point), and `inv_1` with `fill_2` edge to
+  edge (nsdm.2, psdm.2). To be fixed in the cells with a gate over these arrays (issue 13).
