@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from zucas import guard
-from zucas.cells import BY_SHORT, Cell
+from zucas.cells import BY_SHORT, PLANNED_BY_SHORT
 from zucas.char import bench
 from zucas.char.corners import corner as get_corner
 from zucas.char.netlist import netlist_path
@@ -117,32 +117,15 @@ def default_jobs():
 
 
 # --- the benchmark report ------------------------------------------------------------------
-# Cells of the specification, section 6 (central and next rows) not built yet, for the
-# projection only: their functions as the specification states them, the built cell whose
+# The planned cells (zucas/cells.py PLANNED), for the projection: the built cell whose
 # measured seconds per transient stand in for theirs, and the devices of its source netlist
 # as planned (loads and tree nfets of a shared DCVS tree: xor3 2 + 4 + 4 and two loads; mux2
 # and ao21 6 and two loads; buf_2 two inverters). The estimate scales the reference's time by
 # the ratio of source devices (cells/<reference>.spice): a crude figure, since folding and
 # parasitics are not known before a cell is sized and drawn.
-PLANNED = (
-    (Cell("buf_2", ("A", "X", "VPWR", "VGND", "VPB", "VNB"), inputs=("A",), outputs=("X",),
-          functions={"X": "A"}), "inv_1", 4),
-    (Cell("inv_4", ("A", "Y", "VPWR", "VGND", "VPB", "VNB"), inputs=("A",), outputs=("Y",),
-          functions={"Y": "!A"}), "inv_1", 2),
-    (Cell("dcvs_xor3_1", ("A", "A_N", "B", "B_N", "C", "C_N", "X", "X_N", "VPWR", "VGND", "VPB", "VNB"),
-          inputs=("A", "A_N", "B", "B_N", "C", "C_N"), outputs=("X", "X_N"),
-          functions={"X": "A ^ B ^ C", "X_N": "!(A ^ B ^ C)"},
-          pairs=(("A", "A_N"), ("B", "B_N"), ("C", "C_N"))), "dcvs_maj3_1", 12),
-    (Cell("dcvs_mux2_1", ("A0", "A0_N", "A1", "A1_N", "S", "S_N", "X", "X_N", "VPWR", "VGND", "VPB", "VNB"),
-          inputs=("A0", "A0_N", "A1", "A1_N", "S", "S_N"), outputs=("X", "X_N"),
-          functions={"X": "(A0 & !S) | (A1 & S)", "X_N": "!((A0 & !S) | (A1 & S))"},
-          pairs=(("A0", "A0_N"), ("A1", "A1_N"), ("S", "S_N"))), "dcvs_maj3_1", 8),
-    (Cell("dcvs_ao21_1", ("A1", "A1_N", "A2", "A2_N", "B1", "B1_N", "X", "X_N", "VPWR", "VGND", "VPB", "VNB"),
-          inputs=("A1", "A1_N", "A2", "A2_N", "B1", "B1_N"), outputs=("X", "X_N"),
-          functions={"X": "(A1 & A2) | B1", "X_N": "!((A1 & A2) | B1)"},
-          pairs=(("A1", "A1_N"), ("A2", "A2_N"), ("B1", "B1_N"))), "dcvs_maj3_1", 8),
-    (Cell("conb_1", ("HI", "LO", "VPWR", "VGND", "VPB", "VNB"), kind="tie"), "tap_1", 2),
-)
+PLANNED = tuple((PLANNED_BY_SHORT[short], ref, n_dev) for short, ref, n_dev in (
+    ("buf_2", "inv_1", 4), ("inv_4", "inv_1", 2), ("dcvs_xor3_1", "dcvs_maj3_1", 12),
+    ("dcvs_mux2_1", "dcvs_maj3_1", 8), ("dcvs_ao21_1", "dcvs_maj3_1", 8), ("conb_1", "tap_1", 2)))
 
 
 def devices(path: Path) -> int:

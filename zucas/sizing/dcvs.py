@@ -42,7 +42,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from zucas.cells import BY_SHORT
+from zucas.cells import BY_SHORT, PLANNED_BY_SHORT
 from zucas.char import bench, ratio
 from zucas.char.corners import DEFAULT_MAX_TRANSITION_NS, LOADS_PF, SLEWS_NS, corner
 from zucas.char.extrema import largest, max_capacitance
@@ -199,9 +199,18 @@ def ss_max_capacitance(raw):
     return out
 
 
+def dcvs_cell(short):
+    """The record of a DCVS cell, built (zucas/cells.py CELLS) or planned (PLANNED: sized from
+    its source netlist cells/<short>.spice before it is built)."""
+    cell = BY_SHORT.get(short) or PLANNED_BY_SHORT.get(short)
+    if cell is None or not cell.pairs:
+        raise SizingError(f"{short} is not a DCVS cell of zucas/cells.py (built or planned)")
+    return cell
+
+
 def layout_and_delay(short, tree_w, load_w, work: Path) -> Candidate:
     """Synthesise and extract one candidate in its own folder; its tt delays."""
-    cell = BY_SHORT[short]
+    cell = dcvs_cell(short)
     c = Candidate(tuple(tree_w), load_w)
     run = Path(work) / c.name
     try:
@@ -210,7 +219,7 @@ def layout_and_delay(short, tree_w, load_w, work: Path) -> Candidate:
         widths = {"X_N": tree_w[0], "X": tree_w[1]}
         (run / "cells" / f"{short}.spice").write_text(sized_netlist(src, cell, widths, load_w))
         mag = run / f"{cell.name}.mag"
-        mag.write_text(build.mag_text(short, str(run / "cells")))
+        mag.write_text(build.mag_text_for(cell, str(run / "cells" / f"{short}.spice")))
         made = views.extract_views(cell.name, mag, run / "views", ports=list(cell.ports))
         c.pex = str(made["pex"])
         c.area_um2 = cell_area_um2(mag)
@@ -233,7 +242,7 @@ def check(short, c: Candidate, work: Path):
     """Both constraints on one candidate: the latch flips with the loads x1 and x1.5 at ss
     in every case of the ratio check (each output load at both temperatures), and the ss
     max_capacitance of every output."""
-    cell = BY_SHORT[short]
+    cell = dcvs_cell(short)
     run = Path(work) / c.name
     try:
         text = Path(c.pex).read_text()
@@ -296,7 +305,7 @@ def search(short, work: Path, jobs=JOBS, log=print):
             stage_used = k
             break
     if best is not None:
-        best.margin, _ = ratio.margin(BY_SHORT[short], Path(best.pex).read_text(),
+        best.margin, _ = ratio.margin(dcvs_cell(short), Path(best.pex).read_text(),
                                       str(Path(work) / best.name / "ratio"))
     return best, cands, stage_used
 
@@ -315,7 +324,7 @@ def line(c: Candidate):
 
 
 def report(short, best, cands, seconds, command="", commit="", stage_used=None):
-    cell = BY_SHORT[short]
+    cell = dcvs_cell(short)
     L = [f"{cell.name}: DCVS sizing (the specification, section 4.2), zucas.sizing.dcvs",
          f"command: {command}", f"commit: {commit}",
          f"objective: least worst-case tt delay of X and X_N, every arc and edge, at input slew "
@@ -357,8 +366,10 @@ def main(argv=None):
     a = ap.parse_args(argv)
     texts, results, bad = [], {}, 0
     for short in a.cells:
-        if short not in BY_SHORT or not BY_SHORT[short].pairs:
-            print(f"zucas.sizing.dcvs: {short} is not a DCVS cell of zucas/cells.py", file=sys.stderr)
+        try:
+            dcvs_cell(short)
+        except SizingError as e:
+            print(f"zucas.sizing.dcvs: {e}", file=sys.stderr)
             return 1
         t0 = time.monotonic()
         best, cands, stage_used = search(short, Path(a.work) / short, a.jobs)
