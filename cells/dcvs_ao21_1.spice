@@ -8,9 +8,9 @@
 * function allows, a decision on B1 for both trees (B1 from VGND to X_N, B1_N to a node from
 * which A1 and then A2 decide), also has 6 tree devices but puts B1_N in series with every
 * path through A1, three high. Both were drawn and simulated at trees 1.85 um and loads
-* 1.24 um (zucas.sizing.dcvs.layout_and_delay, a trial in the issue 12 session at 95b8464):
-* worst tt delay at (0.1 ns, 0.05 pF) 0.924 ns shared, 0.755 ns apart, both 14 sites. The
-* trees are written apart.
+* 1.24 um (zucas.sizing.dcvs.layout_and_delay, run once in the issue 12 session on 91638a8
+* with the cell registered; not a committed run): worst tt delay at (0.1 ns, 0.05 pF) 0.924 ns
+* shared, 0.755 ns apart, both 14 sites. The trees are written apart.
 * Two cross-coupled pfet loads restore the high side.
 * Widths: trial widths (trees 1.85 um, loads 1.24 um) for the sizing of the specification,
 * section 4.2 (`make sizing`, docs/sizing_dcvs.txt), which sets them.

@@ -143,6 +143,18 @@ def test_tree_groups_and_a_shared_device():
     assert out.count("w=1.6") == 2
 
 
+def test_a_planned_dcvs_cell_can_be_sized_and_others_are_refused():
+    """The sizing takes a built DCVS cell or a planned one (zucas/cells.py PLANNED); a planned
+    static cell and an unknown name are refused."""
+    from zucas.cells import PLANNED_BY_SHORT
+    assert dcvs.dcvs_cell("dcvs_maj3_1") is BY_SHORT["dcvs_maj3_1"]
+    assert dcvs.dcvs_cell("dcvs_mux2_1") is PLANNED_BY_SHORT["dcvs_mux2_1"]
+    for bad in ("buf_2", "inv_1", "no_such_cell"):
+        with pytest.raises(dcvs.SizingError):
+            dcvs.dcvs_cell(bad)
+    assert dcvs.main(["--report", "/dev/null", "no_such_cell"]) == 1
+
+
 def test_sized_netlist_refuses_a_cell_without_two_loads():
     cell = BY_SHORT["dcvs_and2_1"]
     text = ".subckt s X X_N\nXN1 X A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
