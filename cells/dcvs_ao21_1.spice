@@ -3,7 +3,7 @@
 * Source netlist for the synthesiser and schematic for LVS (written as text, not extracted).
 * Devices are X instances of the kit models, as Magic extracts them, so netgen compares like with like.
 * f tree (B1 | A1 & A2) pulls X_N low; f-bar tree (B1_N & (A1_N | A2_N)) pulls X low.
-* Tree devices: 6 with the two trees apart (3 each), 6 as written, and 6 after the merge stage
+* Tree devices: 6 with the two trees apart (3 each); 6 as written, and 6 after the merge stage
 * (zucas/synth/s2_merge.py), which finds no device or node to share. The one sharing the
 * function allows, a decision on B1 for both trees (B1 from VGND to X_N, B1_N to a node from
 * which A1 and then A2 decide), also has 6 tree devices but puts B1_N in series with every
@@ -12,8 +12,10 @@
 * with the cell registered; not a committed run): worst tt delay at (0.1 ns, 0.05 pF) 0.924 ns
 * shared, 0.755 ns apart, both 14 sites. The trees are written apart.
 * Two cross-coupled pfet loads restore the high side.
-* Widths: trial widths (trees 1.85 um, loads 1.24 um) for the sizing of the specification,
-* section 4.2 (`make sizing`, docs/sizing_dcvs.txt), which sets them.
+* Widths from the sizing of the specification, section 4.2 (docs/sizing_dcvs.txt, its part for
+* this cell names the command and commit): both trees 1.85 um (each device two fingers), loads
+* 1.48 um; worst tt delay 0.690 ns (B1->X_N rise), ss max_capacitance X 0.0638 / X_N 0.0746 pF,
+* ratio margin 2.39x, 14 sites.
 .subckt zucas12t__dcvs_ao21_1 A1 A1_N A2 A2_N B1 B1_N X X_N VPWR VGND VPB VNB
 * f tree: B1, or A1 and A2 in series, from X_N to VGND
 XNB1 X_N B1 VGND VNB sky130_fd_pr__nfet_01v8 w=1.85 l=0.15
@@ -24,6 +26,6 @@ XNB1N n B1_N VGND VNB sky130_fd_pr__nfet_01v8 w=1.85 l=0.15
 XNA1N X A1_N n VNB sky130_fd_pr__nfet_01v8 w=1.85 l=0.15
 XNA2N X A2_N n VNB sky130_fd_pr__nfet_01v8 w=1.85 l=0.15
 * cross-coupled loads
-XPX X X_N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.24 l=0.15
-XPXN X_N X VPWR VPB sky130_fd_pr__pfet_01v8 w=1.24 l=0.15
+XPX X X_N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.48 l=0.15
+XPXN X_N X VPWR VPB sky130_fd_pr__pfet_01v8 w=1.48 l=0.15
 .ends zucas12t__dcvs_ao21_1

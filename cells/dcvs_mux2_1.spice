@@ -8,8 +8,10 @@
 * and 6 after the merge stage (zucas/synth/s2_merge.py), which also gives 6 from the trees
 * written apart.
 * Two cross-coupled pfet loads restore the high side.
-* Widths: trial widths (trees 1.85 um, loads 1.24 um) for the sizing of the specification,
-* section 4.2 (`make sizing`, docs/sizing_dcvs.txt), which sets them.
+* Widths from the sizing of the specification, section 4.2 (docs/sizing_dcvs.txt, its part for
+* this cell names the command and commit): both trees 1.85 um (each device two fingers), loads
+* 1.36 um; worst tt delay 0.736 ns (S->X_N rise), ss max_capacitance X 0.0597 / X_N 0.0694 pF,
+* ratio margin 2.50x, 14 sites.
 .subckt zucas12t__dcvs_mux2_1 A0 A0_N A1 A1_N S S_N X X_N VPWR VGND VPB VNB
 * decision on S, shared by both trees
 XNS s1 S VGND VNB sky130_fd_pr__nfet_01v8 w=1.85 l=0.15
@@ -21,6 +23,6 @@ XNA1N X A1_N s1 VNB sky130_fd_pr__nfet_01v8 w=1.85 l=0.15
 XNA0 X_N A0 s0 VNB sky130_fd_pr__nfet_01v8 w=1.85 l=0.15
 XNA0N X A0_N s0 VNB sky130_fd_pr__nfet_01v8 w=1.85 l=0.15
 * cross-coupled loads
-XPX X X_N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.24 l=0.15
-XPXN X_N X VPWR VPB sky130_fd_pr__pfet_01v8 w=1.24 l=0.15
+XPX X X_N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.36 l=0.15
+XPXN X_N X VPWR VPB sky130_fd_pr__pfet_01v8 w=1.36 l=0.15
 .ends zucas12t__dcvs_mux2_1

@@ -8,12 +8,16 @@ from pathlib import Path
 
 import pytest
 
-from zucas.cells import CELLS
+from zucas.cells import CELLS, PLANNED
 from zucas.sizing import dcvs
 from zucas.synth import s1_parse, s2_merge
 
 ROOT = Path(__file__).resolve().parents[1]
-SHARED = [c for c in CELLS if c.pairs and c.short != "dcvs_and2_1"]
+# the DCVS cells whose header states the counts: built, and planned with a netlist written
+SHARED = [c for c in CELLS if c.pairs and c.short != "dcvs_and2_1"] + \
+    [c for c in PLANNED if c.pairs and (ROOT / "cells" / f"{c.short}.spice").is_file()]
+# trees that share no device: the header says why (a shared form was slower)
+UNSHARED = ("dcvs_ao21_1",)
 W = r"[\s*]+"          # spaces, or a line break and the next comment line's "*"
 COUNTS = re.compile(rf"Tree devices:{W}(\d+){W}with the two trees apart{W}\([^)]*\);{W}(\d+){W}as written,"
                     rf"{W}and{W}(\d+){W}after{W}the{W}merge{W}stage")
@@ -40,7 +44,10 @@ def test_header_counts_are_the_netlists(cell):
     got = counted(cell, text, path)
     print(f"{cell.short}: apart {got[0]}, written {got[1]}, after merge {got[2]}")
     assert stated(text) == got
-    assert got[0] > got[1], "the two trees share no device"
+    if cell.short in UNSHARED:
+        assert got[0] == got[1] == got[2]
+    else:
+        assert got[0] > got[1], "the two trees share no device"
 
 
 @pytest.mark.parametrize("cell", SHARED, ids=lambda c: c.short)

@@ -4,7 +4,9 @@
     search chose (docs/sizing_dcvs.txt, RESULT line), and the figures that line reports agree
     with the committed Liberty: the worst tt delay with the greatest cell_rise / cell_fall at
     (0.1 ns, 0.05 pF) over the cell's arcs, each ss max_capacitance with the ss Liberty's.
-    (The ratio margin it reports is re-measured by tests/test_ratio.py.)
+    (The ratio margin it reports is re-measured by tests/test_ratio.py.) A planned DCVS cell
+    (zucas/cells.py PLANNED) whose netlist is written is sized before it is built: its widths
+    are checked against its recorded search; it has no Liberty or ratio report yet.
 (b) The choice on made-up candidates: the feasible one of least delay, in both orders; a
     candidate just past either constraint (the latch does not flip at x1.5; a max_capacitance
     just below 0.055 pF, the sizing's limit) is never chosen; ties go to the smaller area.
@@ -15,7 +17,7 @@ from pathlib import Path
 
 import pytest
 
-from zucas.cells import CELLS, BY_SHORT
+from zucas.cells import BY_SHORT, CELLS, PLANNED
 from zucas.char import libparse
 from zucas.sizing import dcvs
 
@@ -23,6 +25,9 @@ ROOT = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "docs" / "sizing_dcvs.txt"
 LIB = ROOT / "library" / "lib"
 DCVS = [c for c in CELLS if c.pairs]
+# planned DCVS cells whose source netlist is written: sized before they are built
+PLANNED_SIZED = [c for c in PLANNED if c.pairs and (ROOT / "cells" / f"{c.short}.spice").is_file()]
+SIZED = DCVS + PLANNED_SIZED
 RESULT = re.compile(
     r"^RESULT: tree X_N ([0-9.]+) um, tree X ([0-9.]+) um, loads ([0-9.]+) um: worst tt delay "
     r"([0-9.]+) ns \(([^)]*)\), ss max_capacitance (.*?), ratio margin ([0-9.]+)x, (\d+) sites$")
@@ -55,7 +60,7 @@ def committed_widths(cell):
     return tree, loads
 
 
-@pytest.mark.parametrize("cell", DCVS, ids=lambda c: c.short)
+@pytest.mark.parametrize("cell", SIZED, ids=lambda c: c.short)
 def test_committed_widths_are_the_recorded_choice(cell):
     """Each tree nfet at its tree's recorded width; a device on both trees at the larger."""
     r = recorded(cell)
@@ -231,12 +236,11 @@ def checked_lines(cell, path=REPORT):
     return out
 
 
-@pytest.mark.parametrize("cell", DCVS, ids=lambda c: c.short)
+@pytest.mark.parametrize("cell", SIZED, ids=lambda c: c.short)
 def test_recorded_choice_is_the_first_feasible_under_the_current_limits(cell):
     """Each recorded search, read under the limits of zucas/sizing/dcvs.py as they are now:
-    every point checked ahead of the choice (less delay) fails one, the choice meets both. (The
-    reports of dcvs_and2_1 and dcvs_xor2_1 were made when the max_capacitance limit was the
-    specification's 0.05 pF; this shows the wire allowance leaves their choices unchanged.)"""
+    every point checked ahead of the choice (less delay) fails one, the choice meets both.
+    Built cells and the planned cells whose netlist is written (sized before they are built)."""
     r = recorded(cell)
     rows = checked_lines(cell)
     chosen = [k for k, x in enumerate(rows) if x["w"] == (r["tree"][0], r["tree"][1], r["load"])]

@@ -5,7 +5,9 @@ no release is cut while it holds a row.
 
 ## Cells (the specification, section 6)
 - `buf_2`, `inv_4`, `dcvs_xor3_1`, `dcvs_mux2_1`, `dcvs_ao21_1`, `conb_1` (next): not built
-  yet.
+  yet. `dcvs_mux2_1` and `dcvs_ao21_1` have source netlists (cells/, records in zucas/cells.py
+  PLANNED) sized by the search of section 4.2 (docs/sizing_dcvs.txt); they have no views,
+  gates, Liberty or kit comparison yet, and the block's mux and and-or stages wait for them.
 - Phase 2 (clocked DCVS variants, sense-amplifier flip-flops, the thesis's fill and cut cells):
   not started.
 - `tap_1` has the ports `VPWR VGND` only (its nwell and substrate are tied inside, as in the
@@ -28,17 +30,19 @@ no release is cut while it holds a row.
 - A tree that no placement of the bounded search routes (6 trail sets a row, 16 placements at
   the least width and 16 one site wider, 40 negotiation rounds) fails to build with a message.
   It has not happened on the trees of `tests/cases/synth/`, but it did on many width points of
-  the DCVS sizing searches (`make sizing`, docs/sizing_dcvs.txt, re-run at 14df269, 224 points
-  a cell in the first stage): 42 points of `dcvs_and2_1`, 58 of `dcvs_xor2_1` and 45 of
-  `dcvs_maj3_1` (and 25 of its 126 three-finger points), mostly with wide loads (1.6 um and up)
-  and wide trees (with both trees at 1.85 um: `dcvs_and2_1` from 1.6 um loads, `dcvs_xor2_1`
-  from 1.36 um). A further 56 points of each cell's first stage (and 28 of `dcvs_maj3_1`'s
-  second) are refused because one trail holds 0.925 um fingers beside 0.65 um ones (trees 0.925,
-  1.85 or 2.775 um with 1.3 um): the trail's
+  the DCVS sizing searches (`make sizing`, docs/sizing_dcvs.txt: the built cells' searches at
+  14df269, the planned cells' at 908544b; 224 points a cell in the first stage): 42 points of
+  `dcvs_and2_1`, 58 of `dcvs_xor2_1` and 45 of `dcvs_maj3_1` (and 25 of its 126 three-finger
+  points); of the planned cells, 39 of `dcvs_mux2_1` and 49 of `dcvs_ao21_1`; mostly with wide
+  loads (1.6 um and up) and wide trees (with both trees at 1.85 um: `dcvs_and2_1` from 1.6 um
+  loads, `dcvs_xor2_1` from 1.36 um). A further 56 points of each cell's first stage (the
+  planned cells' too), and 28 of `dcvs_maj3_1`'s second, are refused because one trail holds
+  0.925 um fingers beside 0.65 um ones (trees 0.925, 1.85 or 2.775 um with 1.3 um): the trail's
   edge then sits at the row limit, where the 0.65 um fingers' contacts take one licon. Those
   points are left out of the search (each is listed with its message); the widths chosen lie
-  among the points that are drawn. The `dcvs_xor2_1` choice (trees 1.85 um, loads 1.24 um) is
-  the widest load that routes with those trees: the search's delay still fell with wider loads.
+  among the points that are drawn. The `dcvs_xor2_1` choice (trees 1.85 um, loads 1.24 um) and
+  the planned `dcvs_ao21_1`'s (trees 1.85 um, loads 1.48 um) are the widest loads that route
+  with those trees: the searches' delay still fell with wider loads.
 
 ## Views (the specification, section 7)
 - Datasheets (`library/datasheet/`): not built.
