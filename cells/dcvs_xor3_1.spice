@@ -9,8 +9,10 @@
 * from each of e and o); 10 as written, and 10 after the merge stage
 * (zucas/synth/s2_merge.py), which finds nothing more.
 * Two cross-coupled pfet loads restore the high side.
-* Widths: trial widths (trees 1.85 um, loads 1.24 um) for the sizing of the specification,
-* section 4.2 (`make sizing`, docs/sizing_dcvs.txt), which sets them.
+* Widths from the sizing of the specification, section 4.2 (docs/sizing_dcvs.txt, its part for
+* this cell names the command and commit): both trees 1.85 um (each device two fingers), loads
+* 0.88 um; worst tt delay 1.164 ns (A->X_N rise), ss max_capacitance X 0.0662 / X_N 0.0678 pF,
+* ratio margin 2.58x, 22 sites.
 .subckt zucas12t__dcvs_xor3_1 A A_N B B_N C C_N X X_N VPWR VGND VPB VNB
 * decision on A, shared by both trees
 XNA pa1 A VGND VNB sky130_fd_pr__nfet_01v8 w=1.85 l=0.15
@@ -26,6 +28,6 @@ XNCNE X C_N e VNB sky130_fd_pr__nfet_01v8 w=1.85 l=0.15
 XNCO X C o VNB sky130_fd_pr__nfet_01v8 w=1.85 l=0.15
 XNCNO X_N C_N o VNB sky130_fd_pr__nfet_01v8 w=1.85 l=0.15
 * cross-coupled loads
-XPX X X_N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.24 l=0.15
-XPXN X_N X VPWR VPB sky130_fd_pr__pfet_01v8 w=1.24 l=0.15
+XPX X X_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.88 l=0.15
+XPXN X_N X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.88 l=0.15
 .ends zucas12t__dcvs_xor3_1

@@ -86,9 +86,9 @@ floats: on `dcvs_maj3_1` at ss, X falls more slowly from the DC point than after
 transition (`tests/test_liberty.py` prints the figures from its own bench and checks that the
 table holds the slower).
 
-Planned, not built: `dcvs_mux2_1` (X = S ? A1 : A0) and `dcvs_ao21_1` (X = (A1 & A2) | B1)
-have source netlists in `cells/` and sized widths (below, "Sizing"), but no views, gates or
-Liberty yet; the block does not use them.
+Planned, not built: `dcvs_mux2_1` (X = S ? A1 : A0), `dcvs_ao21_1` (X = (A1 & A2) | B1) and
+`dcvs_xor3_1` (X = A ^ B ^ C) have source netlists in `cells/` and sized widths (below,
+"Sizing"), but no views, gates or Liberty yet; the block does not use them.
 
 Everything the specification asks for and that is not built or not met is on `UNMET.md`.
 
@@ -209,7 +209,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | the routed block `zucas_adder4` (the 4-bit ripple-carry adder of issue 7; every built row cell): the generated netlist against the adder's arithmetic on every vector; taps placed by `tapcell` reach every cell point within 15 µm and stand inside rows (one site past the reach fails; fillers do not count); OpenSTA under the SDC of the specification, section 8.1, one run per corner (tt with the nom RC rules, ss with max, ff with min): setup and hold judged at every corner, max transition, fanout and capacitance at every corner; a violated setup at ss is a figure not yet met (printed; it must be on `UNMET.md` with the measured slack, or the test fails); planted on one corner's Liberty alone, just past and just inside each limit (each limit at each corner, setup at ss, hold at ff); DRC and LVS of the merged GDS; after routing, a carry cell's A and A_N (and a cell's X and X_N) exchanged in a copy of the powered Verilog fails LVS | `tests/test_block.py`, `tests/test_sdc.py` |
 | the block works after extraction: ngspice at tt and ss on the merged GDS's Magic extraction (R and C), 18 fixed vectors (the longest carry chain both ways among them) against the Verilog model (Icarus Verilog on the generated netlist and `library/verilog`), each output within 10 % of VPWR of its rail and settled 4.0 ns after each input change (the 5.0 ns period less the 0.5 ns input and output delays); any functional failure fails at both corners, a timing miss fails at tt and at ss is a figure not yet met (printed; on `UNMET.md`); the same A/A_N exchange made before placement fails it. A corner's vectors are shared out over sessions of that corner, five at most a session, each share starting from the DC point of the vector before it (so every vector is entered by the same change as in one run; the shared plan is checked against the one-session plan, and merged shares against one session's judgement); the time steps (1 ns function, 0.0125 ns timing) come from `docs/extsim_accuracy.txt`; a deck that never ends (`endless_deck.patch` on a copy) is stopped by its guard and fails | `tests/test_block_extsim.py` |
 | planted bugs (patches on a copy), on every DCVS cell: a tree's A and A_N gates exchanged fails the function gate (tt and ss) and LVS; loads upsized just past the recorded ratio margin (`docs/ratio_margin.txt`, the least case) fail the ratio check. A dropped fold contact fails LVS (on the fold test case and on `dcvs_and2_1`) | `tests/test_synth_patches.py`, `tests/test_ratio.py` |
-| the trees' device counts stated in `cells/dcvs_xor2_1.spice`, `cells/dcvs_maj3_1.spice` and the planned `dcvs_mux2_1` and `dcvs_ao21_1` (apart, as written, after the merge stage) against the netlists; each count off by one fails | `tests/test_cell_netlists.py` |
+| the trees' device counts stated in `cells/dcvs_xor2_1.spice`, `cells/dcvs_maj3_1.spice` and the planned `dcvs_mux2_1`, `dcvs_ao21_1` and `dcvs_xor3_1` (apart, as written, after the merge stage) against the netlists; each count off by one fails | `tests/test_cell_netlists.py` |
 | Euler acceptance on 20 tree netlists | `tests/test_euler_acceptance.py` |
 | the synthesiser's reach: the DCVS trees of `tests/cases/synth/` (written by its `make_cases.py`; headers checked at switch level) synthesised by `python3 -m zucas.synth` and signed off by `zucas/synth/acceptance.py` (Magic views; Magic `drc(full)` and the KLayout deck between taps and abutted to itself; netgen LVS against the merged netlist; the merged netlist against the input at switch level; ngspice with parasitics at tt and ss); at least 18 must sign off, misses printed; must-fail: swapped gate labels, nwell pulled in at the left edge, no `.mag`, A/A_N exchanged in the reference, a crashing step | `tests/test_synth_acceptance.py` |
 | two extractions of one layout give byte-identical netlists (parasitic R and C in a canonical order, `canonical_pex`), so two runs of `make library` give identical files; CI runs `make library` and fails if a committed view changes | `tests/test_views.py`, `.ci/run` |
@@ -308,10 +308,12 @@ command and commit.
   | `dcvs_maj3_1` | 2.775 µm | 2.775 µm | 1.12 µm | 0.894 ns | 0.061 / 0.059 pF | 2.91x | 26 |
   | `dcvs_mux2_1` (planned) | 1.85 µm | 1.85 µm | 1.36 µm | 0.736 ns | 0.060 / 0.069 pF | 2.50x | 14 |
   | `dcvs_ao21_1` (planned) | 1.85 µm | 1.85 µm | 1.48 µm | 0.690 ns | 0.064 / 0.075 pF | 2.39x | 14 |
+  | `dcvs_xor3_1` (planned) | 1.85 µm | 1.85 µm | 0.88 µm | 1.164 ns | 0.066 / 0.068 pF | 2.58x | 22 |
 
   The planned cells (zucas/cells.py `PLANNED`: in no view, gate or block yet) are sized from
-  their source netlists before they are built (`python -m zucas.sizing.dcvs ... dcvs_mux2_1`,
-  at 908544b; each part of docs/sizing_dcvs.txt names its command); their margins are the
+  their source netlists before they are built (`python -m zucas.sizing.dcvs ... dcvs_mux2_1`;
+  `dcvs_mux2_1` and `dcvs_ao21_1` at 908544b, `dcvs_xor3_1` at d9a1a77; each part of
+  docs/sizing_dcvs.txt names its command and commit); their margins are the
   search's own measurement of its choice (`zucas.char.ratio.margin`, the same four cases), not
   yet in docs/ratio_margin.txt. `dcvs_mux2_1`'s next point (loads 1.48 um, 0.730 ns) missed the
   max_capacitance limit at X (0.0525 pF); `dcvs_ao21_1`'s loads are the widest that route with

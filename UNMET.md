@@ -5,9 +5,10 @@ no release is cut while it holds a row.
 
 ## Cells (the specification, section 6)
 - `buf_2`, `inv_4`, `dcvs_xor3_1`, `dcvs_mux2_1`, `dcvs_ao21_1`, `conb_1` (next): not built
-  yet. `dcvs_mux2_1` and `dcvs_ao21_1` have source netlists (cells/, records in zucas/cells.py
-  PLANNED) sized by the search of section 4.2 (docs/sizing_dcvs.txt); they have no views,
-  gates, Liberty or kit comparison yet, and the block's mux and and-or stages wait for them.
+  yet. `dcvs_mux2_1`, `dcvs_ao21_1` and `dcvs_xor3_1` have source netlists (cells/, records in
+  zucas/cells.py PLANNED) sized by the search of section 4.2 (docs/sizing_dcvs.txt); they have
+  no views, gates, Liberty or kit comparison yet, and the block's mux and and-or stages wait
+  for the first two.
 - Phase 2 (clocked DCVS variants, sense-amplifier flip-flops, the thesis's fill and cut cells):
   not started.
 - `tap_1` has the ports `VPWR VGND` only (its nwell and substrate are tied inside, as in the
@@ -31,9 +32,10 @@ no release is cut while it holds a row.
   the least width and 16 one site wider, 40 negotiation rounds) fails to build with a message.
   It has not happened on the trees of `tests/cases/synth/`, but it did on many width points of
   the DCVS sizing searches (`make sizing`, docs/sizing_dcvs.txt: the built cells' searches at
-  14df269, the planned cells' at 908544b; 224 points a cell in the first stage): 42 points of
-  `dcvs_and2_1`, 58 of `dcvs_xor2_1` and 45 of `dcvs_maj3_1` (and 25 of its 126 three-finger
-  points); of the planned cells, 39 of `dcvs_mux2_1` and 49 of `dcvs_ao21_1`; mostly with wide
+  14df269, the planned `dcvs_mux2_1`'s and `dcvs_ao21_1`'s at 908544b, `dcvs_xor3_1`'s at
+  d9a1a77; 224 points a cell in the first stage): 42 points of `dcvs_and2_1`, 58 of
+  `dcvs_xor2_1` and 45 of `dcvs_maj3_1` (and 25 of its 126 three-finger points); of the planned
+  cells, 39 of `dcvs_mux2_1`, 49 of `dcvs_ao21_1` and 43 of `dcvs_xor3_1`; mostly with wide
   loads (1.6 um and up) and wide trees (with both trees at 1.85 um: `dcvs_and2_1` from 1.6 um
   loads, `dcvs_xor2_1` from 1.36 um). A further 56 points of each cell's first stage (the
   planned cells' too), and 28 of `dcvs_maj3_1`'s second, are refused because one trail holds
