@@ -22,7 +22,6 @@ from zucas.cells import BY_SHORT, CELLS                       # noqa: E402
 from zucas.signoff import klayout_drc, magic_drc              # noqa: E402
 from zucas.signoff.views import MAX_PROCS                     # noqa: E402
 
-ROW_H = magic_drc.ROW_H
 OFFSETS = ("LL", "LR", "RL", "RR")
 
 
@@ -38,10 +37,7 @@ def block_mag(name, magdir, a, b, off, out_dir):
     n = 0
     for k, cell, x in ((0, a, xa), (1, b, xa + dx), (2, a, xa)):
         for c, xc in ((tap, x - w[tap]), (cell, x), (tap, x + w[cell])):
-            x0, y0, x1, y1 = box[c]
-            e, f = (-1, (k + 1) * ROW_H + y0) if k % 2 else (1, k * ROW_H - y0)
-            lines += [f"use {c} {c}_{n} {magdir}", "timestamp 0",
-                      f"transform 1 0 {xc - x0} 0 {e} {f}", f"box {x0} {y0} {x1} {y1}"]
+            lines += magic_drc.use_lines(c, n, magdir, box[c], xc, k)
             n += 1
     lines.append("<< end >>")
     d = Path(out_dir) / name

@@ -46,9 +46,9 @@ def recorded(cell, path=REPORT):
             "delay": float(m.group(4)), "caps": caps, "margin": float(m.group(7))}
 
 
-def committed_widths(cell):
+def committed_widths(cell, text=None):
     """({device: (width, outputs whose tree it lies on)} of the tree nfets, {load widths})."""
-    text = (ROOT / "cells" / f"{cell.short}.spice").read_text()
+    text = text if text is not None else (ROOT / "cells" / f"{cell.short}.spice").read_text()
     groups = dcvs.tree_groups(text, cell)
     tree, loads = {}, set()
     for line in text.splitlines():
@@ -60,17 +60,36 @@ def committed_widths(cell):
     return tree, loads
 
 
+def width_misses(cell, text, r):
+    """Where a netlist's widths differ from the recorded choice r: each tree nfet at its tree's
+    width (a device on both trees at the larger), both loads at the load width."""
+    want = {"X_N": r["tree"][0], "X": r["tree"][1]}
+    tree, loads = committed_widths(cell, text)
+    miss = [] if tree else ["no tree nfet"]
+    miss += [(dev, w, outs) for dev, (w, outs) in tree.items() if w != max(want[o] for o in outs)]
+    if {o for _, outs in tree.values() for o in outs} != {"X", "X_N"}:
+        miss.append("a tree is missing")
+    if loads != {r["load"]}:
+        miss.append(("loads", loads))
+    return miss
+
+
 @pytest.mark.parametrize("cell", SIZED, ids=lambda c: c.short)
 def test_committed_widths_are_the_recorded_choice(cell):
-    """Each tree nfet at its tree's recorded width; a device on both trees at the larger."""
-    r = recorded(cell)
-    want = {"X_N": r["tree"][0], "X": r["tree"][1]}
-    tree, loads = committed_widths(cell)
-    assert tree
-    for dev, (w, outs) in tree.items():
-        assert w == max(want[o] for o in outs), (dev, w, outs, r)
-    assert {o for _, outs in tree.values() for o in outs} == {"X", "X_N"}
-    assert loads == {r["load"]}, (loads, r)
+    text = (ROOT / "cells" / f"{cell.short}.spice").read_text()
+    assert width_misses(cell, text, recorded(cell)) == []
+
+
+@pytest.mark.parametrize("cell", SIZED, ids=lambda c: c.short)
+@pytest.mark.parametrize("step", [0.005, -0.005])
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_a_width_one_grid_step_off_the_choice_fails(cell, step, kind):
+    """The first tree nfet, or the first load, one 0.005 um grid step wider or narrower."""
+    text = (ROOT / "cells" / f"{cell.short}.spice").read_text()
+    m = re.search(rf"^X\S+ .*sky130_fd_pr__{kind}_01v8 w=([0-9.]+)", text, re.M)
+    a, b = m.span(1)
+    bad = text[:a] + f"{float(m.group(1)) + step:g}" + text[b:]
+    assert width_misses(cell, bad, recorded(cell)) != []
 
 
 @pytest.mark.parametrize("cell", DCVS, ids=lambda c: c.short)

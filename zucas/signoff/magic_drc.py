@@ -61,6 +61,16 @@ def mag_bbox(path: Path):
     return x0, y0, x1, y1
 
 
+def use_lines(cell: str, n: int, magdir: Path, box, x: int, k: int, mirror: bool = False) -> list:
+    """The .mag lines of instance n of `cell` (FIXED_BBOX `box`) with its left edge at x in
+    row k: even rows as drawn, odd rows flipped in Y (rows share their rails); mirror: in X."""
+    x0, y0, x1, y1 = box
+    a, c = (-1, x + x1) if mirror else (1, x - x0)      # local bbox -> [x, x+w]
+    e, f = (-1, (k + 1) * ROW_H + y0) if k % 2 else (1, k * ROW_H - y0)
+    return [f"use {cell} {cell}_{n} {magdir}", "timestamp 0",
+            f"transform {a} 0 {c} 0 {e} {f}", f"box {x0} {y0} {x1} {y1}"]
+
+
 def array_mag(name: str, magdir: Path, row: list, out_dir: Path, n_rows: int = N_ROWS) -> Path:
     """Write <out_dir>/<name>.mag: `row` is a list of (cell name, mirror_x) placed left to
     right from x=0; rows alternate as drawn / flipped in Y. Returns the file's path."""
@@ -71,14 +81,9 @@ def array_mag(name: str, magdir: Path, row: list, out_dir: Path, n_rows: int = N
     for k in range(n_rows):
         x = 0
         for cell, mirror in row:
-            x0, y0, x1, y1 = boxes[cell]
-            w = x1 - x0
-            a, c = (-1, x + x1) if mirror else (1, x - x0)      # local bbox -> [x, x+w]
-            e, f = (-1, (k + 1) * ROW_H + y0) if k % 2 else (1, k * ROW_H - y0)
-            lines += [f"use {cell} {cell}_{n} {magdir}", "timestamp 0",
-                      f"transform {a} 0 {c} 0 {e} {f}", f"box {x0} {y0} {x1} {y1}"]
+            lines += use_lines(cell, n, magdir, boxes[cell], x, k, mirror)
             n += 1
-            x += w
+            x += boxes[cell][2] - boxes[cell][0]
     lines.append("<< end >>")
     p = Path(out_dir) / f"{name}.mag"
     p.write_text("\n".join(lines) + "\n")
