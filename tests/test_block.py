@@ -1,4 +1,4 @@
-"""The routed block (issue 7): `zucas_adder4`, a 4-bit ripple-carry adder of the central cells
+"""The routed block (issue 7): `zucas_block`, a 4-bit ripple-carry adder of the central cells
 (zucas/block/netlist.py), placed and routed by OpenROAD with taps placed by the flow, timed
 by OpenSTA under the SDC of the specification, section 8.1 (one run per corner: setup and hold
 at every corner, max transition, fanout and capacitance at every corner), its merged GDS clean
@@ -21,8 +21,8 @@ from zucas.block import corners, drc, flow, liberty, lvs, netlist, sta, taps, to
 
 REPO = tools.REPO
 CASES = REPO / "tests" / "cases" / "block"
-TOP = "zucas_adder4"
-OUTPUTS = list(netlist.adder4().outputs)
+TOP = "zucas_block"
+OUTPUTS = list(netlist.block().outputs)
 CORNERS = [c for c, _ in corners.CORNER_RC]
 # the committed Liberty of the three corners
 LIB_DIR = REPO / "library" / "lib"
@@ -61,37 +61,56 @@ def _step(run, name):
 
 # --- the netlist -----------------------------------------------------------------------------
 def test_netlist_function_and_structure():
-    b = netlist.adder4()
+    b = netlist.block()
     netlist.check(b)
     netlist.truth_check(b)
     text = netlist.verilog(b)
-    count = {s: text.count(f"zucas12t__{s} ") for s in ("inv_1", "dcvs_xor2_1", "dcvs_maj3_1",
-                                                          "dcvs_and2_1")}
-    assert count == {"inv_1": 9, "dcvs_xor2_1": 8, "dcvs_maj3_1": 4, "dcvs_and2_1": 3}, count
+    shorts = ("inv_1", "dcvs_xor2_1", "dcvs_maj3_1", "dcvs_mux2_1", "dcvs_ao21_1", "dcvs_and2_1")
+    count = {s: text.count(f"zucas12t__{s} ") for s in shorts}
+    assert count == {"inv_1": 22, "dcvs_xor2_1": 8, "dcvs_maj3_1": 4, "dcvs_mux2_1": 4,
+                     "dcvs_ao21_1": 1, "dcvs_and2_1": 3}, count
     # every built logic cell is used (the tap and fill cells are placed by the flow)
     from zucas.cells import CELLS
     assert {c.short for c in CELLS if c.kind == "logic"} == set(count)
     assert {c.kind for c in CELLS} == {"logic", "tap", "fill"}
-    assert "input [3:0] a;" in text and "output [3:0] s;" in text
-    assert b.outputs == ("s[0]", "s[1]", "s[2]", "s[3]", "cout", "p")
+    assert "input [3:0] a;" in text and "output [3:0] s;" in text and "output [3:0] y;" in text
+    assert b.inputs[-3:] == ("cin", "sel", "en")
+    assert b.outputs == ("s[0]", "s[1]", "s[2]", "s[3]", "cout", "y[0]", "y[1]", "y[2]", "y[3]",
+                         "z", "p")
+    # the header states the function
+    for line in ("{cout, s} = a + b + cin;", "y[i] = sel ? s[i] : a[i]", "z = (y[3] & cout) | en;"):
+        assert line in text.split("module")[0], line
 
 
-def test_reference_is_the_sum_on_unequal_inputs():
-    ref = netlist.adder_reference
-    env = {f"a[{i}]": 0 for i in range(4)} | {f"b[{i}]": 1 for i in range(4)} | {"cin": 1}
-    got = ref(env)           # 0 + 15 + 1 = 16: every carry ripples
+def test_reference_on_unequal_inputs():
+    ref = netlist.block_reference
+
+    def env(a, b, cin, sel, en):
+        return ({f"a[{i}]": (a >> i) & 1 for i in range(4)} | {f"b[{i}]": (b >> i) & 1 for i in range(4)}
+                | {"cin": cin, "sel": sel, "en": en})
+    got = ref(env(0, 15, 1, 1, 0))      # 0 + 15 + 1 = 16: every carry ripples; y = s
     assert [got[f"s[{i}]"] for i in range(4)] == [0, 0, 0, 0] and got["cout"] == 1 and got["p"] == 1
-    env = {f"a[{i}]": (5 >> i) & 1 for i in range(4)} | {f"b[{i}]": (6 >> i) & 1 for i in range(4)} \
-        | {"cin": 0}
-    got = ref(env)           # 5 + 6 = 11 = 0b1011, p = 0 (bit 2: 1 ^ 1)
+    assert [got[f"y[{i}]"] for i in range(4)] == [0, 0, 0, 0] and got["z"] == 0
+    got = ref(env(5, 6, 0, 1, 0))       # 5 + 6 = 11 = 0b1011, p = 0 (bit 2: 1 ^ 1)
     assert [got[f"s[{i}]"] for i in range(4)] == [1, 1, 0, 1] and got["cout"] == 0 and got["p"] == 0
+    got = ref(env(5, 6, 0, 0, 0))       # sel = 0: y = a = 0b0101
+    assert [got[f"y[{i}]"] for i in range(4)] == [1, 0, 1, 0] and got["z"] == 0
+    got = ref(env(8, 15, 1, 1, 0))      # 8 + 15 + 1 = 24 = 0b11000: y[3] = 1, cout = 1
+    assert got["y[3]"] == 1 and got["cout"] == 1 and got["z"] == 1
+    got = ref(env(8, 15, 1, 0, 0))      # sel = 0: y[3] = a[3] = 1, cout = 1
+    assert got["z"] == 1
+    got = ref(env(0, 0, 0, 0, 1))       # en = 1 alone
+    assert got["z"] == 1 and got["cout"] == 0 and got["y[3]"] == 0
+    got = ref(env(7, 0, 0, 0, 0))       # sel = 0: y[3] = a[3] = 0 and cout = 0, en = 0
+    assert got["z"] == 0
 
 
 @pytest.mark.parametrize("inst,pin,new", [("u_maj1", "C", "c1_n"), ("u_sx2", "A", "p2_n"),
-                                          ("u_andp", "B_N", "p01_n")])
+                                          ("u_andp", "B_N", "p01_n"), ("u_mux1", "A1", "s2"),
+                                          ("u_ao", "A2", "c3")])
 def test_netlist_wrong_wiring_fails(inst, pin, new):
     # deliberate test bug: one cell input reads the wrong net
-    b = netlist.adder4()
+    b = netlist.block()
     insts = [(n, s, tuple((p, new if (n, p) == (inst, pin) else x) for p, x in c))
              for n, s, c in b.instances]
     assert insts != list(b.instances)
@@ -99,6 +118,36 @@ def test_netlist_wrong_wiring_fails(inst, pin, new):
     with pytest.raises(netlist.NetlistError):
         netlist.check(bad)
         netlist.truth_check(bad)
+
+
+# The generated Verilog against the function on every input vector: Icarus Verilog on the
+# generated text and the library's cell models (library/verilog/zucas12t.v), every one of the
+# 2^11 input vectors, each output compared with netlist.block_reference.
+MODELS = REPO / "library" / "verilog" / "zucas12t.v"
+
+
+def verilog_problems(text, work):
+    from zucas.block import extsim
+    b = netlist.block()
+    v = Path(work) / f"{b.name}.v"
+    v.parent.mkdir(parents=True, exist_ok=True)
+    v.write_text(text)
+    _, problems = extsim.expectation(b, v, MODELS, list(netlist.vectors(b)), Path(work) / "iv")
+    return problems
+
+
+def test_generated_verilog_computes_the_function_on_every_vector(tmp_path):
+    assert len(list(netlist.vectors(netlist.block()))) == 2 ** 11
+    assert verilog_problems(netlist.verilog(netlist.block()), tmp_path) == []
+
+
+@pytest.mark.parametrize("old,new", [(".A1(s1)", ".A1(s2)"), (".A2(c4)", ".A2(c3)"),
+                                     (".S(sel), .S_N(sel_n), .X(y3)", ".S(sel_n), .S_N(sel), .X(y3)")])
+def test_generated_verilog_with_a_wrong_connection_fails(tmp_path, old, new):
+    # deliberate test bug: one connection of a copy of the generated Verilog changed
+    text = netlist.verilog(netlist.block())
+    assert text.count(old) == 1, old
+    assert verilog_problems(text.replace(old, new), tmp_path)
 
 
 def test_makefile_block_target_runs_the_flow():
@@ -768,10 +817,12 @@ def test_lyrdb_damage_fails(run, tmp_path):
 
 
 # --- LVS must-fail cases -----------------------------------------------------------------------
-@pytest.mark.parametrize("inst,pin1,pin2", [("u_maj1", "A", "A_N"), ("u_and01", "X", "X_N")])
+@pytest.mark.parametrize("inst,pin1,pin2", [("u_maj1", "A", "A_N"), ("u_and01", "X", "X_N"),
+                                            ("u_mux2", "S", "S_N")])
 def test_swapped_nets_fail_lvs(run, tmp_path, inst, pin1, pin2):
     """After routing, two pins of one instance exchanged in a copy of the powered Verilog
-    (the A and A_N inputs of a carry cell, as issue 7 asks; and a cell's two outputs): LVS
+    (the A and A_N inputs of a carry cell, as issue 7 asks; a cell's two outputs; one mux
+    cell's S and S_N, as issue 13 asks): LVS
     of the unchanged layout against it must fail."""
     src = run["out"] / f"{TOP}_pwr.v"
     bad_v = tmp_path / f"{TOP}_pwr.v"

@@ -4,7 +4,7 @@ tt_025C_1v80 and ss_100C_1v60 against the block's Verilog model.
 
 The block flow runs once (tests/conftest.py, shared with tests/test_block.py); its outputs are then damaged on
 copies, and the judgement is tried on synthetic measurements and waveforms just inside and just
-past each limit. The planted bug (tests/cases/block/swap_carry_inputs.py) is placed and routed
+past each limit. The planted bugs (tests/cases/block/swap_carry_inputs.py, swap_mux_select.py) are placed and routed
 from a patched copy of the generated Verilog and must fail the extracted simulation.
 """
 import dataclasses
@@ -53,18 +53,32 @@ def _carries(a, b, cin):
 
 def test_vectors_cover_the_carry_chain_and_every_toggle():
     vecs = extsim.VECTORS
-    assert len(vecs) >= 16
-    chain = [(0, 15, 0), (0, 15, 1), (0, 15, 0)]
+    assert len(vecs) >= 24 and len(set(vecs)) >= 24, "at least 24 different vectors"
+    chain = [(0, 15, 0, 1, 0), (0, 15, 1, 1, 0), (0, 15, 0, 1, 0)]
     assert any(list(vecs[i:i + 3]) == chain for i in range(len(vecs) - 2)), "0000 + 1111 chain"
     # the middle vector sets every carry c1..c4, and the vectors either side clear each
     assert _carries(0, 15, 0) == [0, 0, 0, 0] and _carries(0, 15, 1) == [1, 1, 1, 1]
-    block = netlist.adder4()
-    outs = [block.reference(v) for v in extsim.vector_list(block)]
+    block = netlist.block()
+    vl = extsim.vector_list(block)
+    outs = [block.reference(v) for v in vl]
+    # the longest carry chain into z through y[3]: cin alone changes, sel = 1, en = 0, bit 3
+    # generates (cout stays 1), and z follows c3 through s[3] and y[3]
+    hits = [k for k in range(1, len(vl))
+            if {x for x in vl[k] if vl[k][x] != vl[k - 1][x]} == {"cin"}
+            and vl[k]["sel"] == 1 and vl[k]["en"] == 0 and outs[k - 1]["cout"] == outs[k]["cout"] == 1
+            and outs[k]["z"] != outs[k - 1]["z"]
+            and _carries(*vecs[k][:3])[:3] != _carries(*vecs[k - 1][:3])[:3]
+            and all(_carries(*vecs[k][:3])[j] != _carries(*vecs[k - 1][:3])[j] for j in range(3))]
+    assert hits, "no vector takes cin through c1, c2, c3, s[3] and y[3] into z"
+    # and the chain into z through cout (sel = 0, y[3] = a[3] = 1)
+    assert any({x for x in vl[k] if vl[k][x] != vl[k - 1][x]} == {"cin"} and vl[k]["sel"] == 0
+               and vl[k]["en"] == 0 and outs[k]["cout"] != outs[k - 1]["cout"]
+               and outs[k]["z"] != outs[k - 1]["z"] for k in range(1, len(vl)))
+    assert {v["sel"] for v in vl} == {0, 1} and {v["en"] for v in vl} == {0, 1}
     for y in block.outputs:
         seq = [o[y] for o in outs]
         pairs = set(zip(seq, seq[1:]))
         assert (0, 1) in pairs and (1, 0) in pairs, (y, seq)
-    assert len(set(vecs)) >= 16, "at least 16 different vectors"
 
 
 # --- the gate on the real run ------------------------------------------------------------------
@@ -244,7 +258,7 @@ def test_shares_enter_every_vector_as_the_single_session():
     """Each share of a corner's vectors starts from the operating point of the vector before
     it: every vector is entered from the same vector, by the same input ramps at the same time
     in its slot, as in one session over the whole list; the windows are the same."""
-    vecs = extsim.vector_list(netlist.adder4())
+    vecs = extsim.vector_list(netlist.block())
     for n in (1, 2, 5, 6, 17, len(vecs)):
         for per in (1, 2, 4, 5, 6, n):
             sessions = extsim.plan((TT,), n, per)
@@ -270,7 +284,7 @@ def test_shares_enter_every_vector_as_the_single_session():
 def test_a_share_from_its_own_operating_point_is_caught(monkeypatch):
     """Must-fail case of the comparison: shares that start from their first vector's own
     operating point (no change into it) differ from the single session."""
-    vecs = extsim.vector_list(netlist.adder4())
+    vecs = extsim.vector_list(netlist.block())
     real = extsim.initial_vector
 
     def own(n, phase, first=0):
@@ -345,7 +359,7 @@ def test_canonical_parasitic_order_is_stable(run):
 
 # --- synthetic measurements: the limits on each side -------------------------------------------
 def _block():
-    b = netlist.adder4()
+    b = netlist.block()
     vecs = extsim.vector_list(b)
     return b, vecs, [b.reference(v) for v in vecs]
 
@@ -565,7 +579,7 @@ def _shared(expect, outputs, vdd, per=5, **kw):
     out = []
     for s in extsim.plan((TT,), len(expect), per):
         meas, unread, errors = extsim.measure_session(
-            _waves(expect, outputs, vdd, session=s, **kw), netlist.adder4(), s, vdd)
+            _waves(expect, outputs, vdd, session=s, **kw), netlist.block(), s, vdd)
         out.append({"session": s, "meas": meas, "unread": unread, "errors": errors})
     return out
 
@@ -720,8 +734,8 @@ def test_real_waveforms_rejudged_and_damaged(run, corner):
 
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(extsim.ExtsimError):
-        extsim.extract(tmp_path / "none.gds", "zucas_adder4", tmp_path)
-    setup = types.SimpleNamespace(block=netlist.adder4(), verilog=tmp_path / "none.v")
+        extsim.extract(tmp_path / "none.gds", "zucas_block", tmp_path)
+    setup = types.SimpleNamespace(block=netlist.block(), verilog=tmp_path / "none.v")
     g = flow.Gate()
     flow._step(g, "extsim", lambda: extsim.step(setup, tmp_path / "none.gds", tmp_path))
     assert not g.steps["extsim"]["ok"] and not g.ok
@@ -761,13 +775,16 @@ def test_verilog_model_checked_against_the_intended_function(run, tmp_path):
     expect, problems = extsim.expectation(b, run["setup"].verilog, extsim.DEFAULT_MODELS, vecs,
                                           tmp_path / "good")
     assert problems == [] and expect == [b.reference(v) for v in vecs]
-    # deliberate test damage to a copy of the cell models: the maj3 model computes A & B
+    # deliberate test damage to a copy of the cell models: the maj3 model computes A & B (on
+    # both outputs, so that they stay complementary and the block reads a wrong value, not x)
     text = extsim.DEFAULT_MODELS.read_text()
     m = re.search(r"module zucas12t__dcvs_maj3_1\b.*?endmodule", text, re.S)
     assert m
     body = re.sub(r"wire x_f = pairs_ok \? \([^;]*\) : 1'bx;", "wire x_f = pairs_ok ? (A & B) : 1'bx;",
                   m.group(0), count=1)
-    assert body != m.group(0)
+    body = re.sub(r"wire x_n_f = pairs_ok \? ~\([^;]*\) : 1'bx;",
+                  "wire x_n_f = pairs_ok ? ~(A & B) : 1'bx;", body, count=1)
+    assert body.count("(A & B) : 1'bx;") == 2
     bad = tmp_path / "models.v"
     bad.write_text(text[:m.start()] + body + text[m.end():])
     _, problems = extsim.expectation(b, run["setup"].verilog, bad, vecs, tmp_path / "bad")
@@ -812,7 +829,7 @@ def test_endless_deck_is_stopped_by_its_guard(tmp_path, planted):
     unpatched ends inside its guard. One vector on a stand-in netlist: a small count."""
     need("ngspice")
     mod = _patched_extsim(tmp_path, "endless_deck.patch") if planted else extsim
-    block = netlist.adder4()
+    block = netlist.block()
     vecs = mod.vector_list(block)[:1]
     spice = _standin(tmp_path, block)
     facts = mod.netlist_facts(spice.read_text(), block.name)
@@ -863,14 +880,20 @@ def test_magic_and_icarus_guards_fail_naming_the_guard(run, tmp_path, monkeypatc
                            tmp_path / "verilog")
 
 
-# --- the planted bug of issue 7 ------------------------------------------------------------------
-def test_planted_carry_swap_before_placement_fails_extsim(run, tmp_path):
+# --- the planted bugs of issues 7 and 13 -----------------------------------------------------------
+@pytest.mark.parametrize("case,want", [
+    ("swap_carry_inputs", r"\bu_maj1 \(\.A\(a1_n\), \.A_N\(a\[1\]\)"),
+    ("swap_mux_select", r"\bu_mux2 \(.*\.S\(sel_n\), \.S_N\(sel\)")])
+def test_planted_swap_before_placement_fails_extsim(run, tmp_path, case, want):
+    """A carry cell's A and A_N (issue 7), one mux cell's S and S_N (issue 13), exchanged
+    in a copy of the generated Verilog before placement: the routed copy's extracted
+    simulation fails against the unpatched block's model."""
     setup = run["setup"]
     src = setup.verilog.read_text()
     bad_v = tmp_path / setup.verilog.name
-    bad_v.write_text(_case("swap_carry_inputs").apply(src))
+    bad_v.write_text(_case(case).apply(src))
     assert bad_v.read_text() != src
-    assert re.search(r"\bu_maj1 \(\.A\(a1_n\), \.A_N\(a\[1\]\)", bad_v.read_text())
+    assert re.search(want, bad_v.read_text())
     patched = dataclasses.replace(setup, verilog=bad_v)
     routed = pnr.run(patched, tmp_path, [])
     merged = gds.merge(setup.top, routed["def"], [setup.tech_lef] + setup.lefs, setup.cell_gds,

@@ -72,7 +72,7 @@ def test_the_report_lists_every_session_and_ends_with_the_library_line(pex):
     recs = _records()
     text = sessions.report_text(recs, 123.4, 8, "make bench-char", "abc", ALL, len(CELLS))
     lines = text.splitlines()
-    assert re.fullmatch(r"library: 7 cells, three corners, 123 s wall on 8 cores", lines[-1]), lines[-1]
+    assert lines[-1] == f"library: {len(CELLS)} cells, three corners, 123 s wall on 8 cores", lines[-1]
     for r in recs:
         row = [l for l in lines if l.startswith(r["session"] + " ")]
         assert len(row) == 1, r["session"]

@@ -237,7 +237,18 @@ def test_lef_is_a_core_spacer_with_the_power_pins(made, fill):
     assert re.findall(r"(?m)^  PIN (\S+)$", lef) == list(POWER)
     uses = dict(re.findall(r"(?ms)^  PIN (\S+)$.*?^    USE (\w+) ;", lef))
     assert uses == {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
-    assert "OBS" not in lef
+    # the LEF is written with -pinonly (scripts/magic/views.tcl): the li1 of the rails inside
+    # the cell is OBS; nothing else is (no shape of the fill but its rails)
+    obs = re.search(r"(?ms)^  OBS\n(.*?)^  END\n", lef)
+    if obs:
+        layers = re.findall(r"LAYER (\S+) ;", obs.group(1))
+        rects = [tuple(map(float, r)) for r in
+                 re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", obs.group(1))]
+        assert layers == ["li1"], layers
+        rail = round(T.rail_li_w / 2, 3)
+        for x1, y1, x2, y2 in rects:
+            assert (x1, x2) == (0.0, round(w, 3)) and \
+                ((y1, y2) == (0.0, rail) or (y1, y2) == (T.height - rail, T.height)), (x1, y1, x2, y2)
 
 
 @pytest.mark.parametrize("fill", FILLS, ids=lambda c: c.short)

@@ -401,6 +401,12 @@ ARCS = {
     # two sets of held inputs sensitise C (A, B = 1, 0 and 0, 1): the table holds the greater
     "dcvs_maj3_1": ("C", "rise", "C_N", "X", "rise", [{"A": 1, "A_N": 0, "B": 0, "B_N": 1},
                                                       {"A": 0, "A_N": 1, "B": 1, "B_N": 0}], 1, 3),
+    # S selects A0 = 1 against A1 = 0: S rising takes X low (the negative_unate group of S)
+    "dcvs_mux2_1": ("S", "rise", "S_N", "X", "fall", {"A0": 1, "A0_N": 0, "A1": 0, "A1_N": 1}, 0, 4),
+    # three sets of held inputs sensitise B1 (A1, A2 = 0 0, 0 1, 1 0): the table holds the greatest
+    "dcvs_ao21_1": ("B1_N", "fall", "B1", "X", "rise",
+                    [{"A1": 0, "A1_N": 1, "A2": 0, "A2_N": 1}, {"A1": 0, "A1_N": 1, "A2": 1, "A2_N": 0},
+                     {"A1": 1, "A1_N": 0, "A2": 0, "A2_N": 1}], 4, 0),
 }
 TOL_REL, TOL_FLOOR_NS = 0.05, 0.002
 

@@ -243,7 +243,9 @@ def test_loads_just_past_the_margin_fail_and_at_it_pass(cell, pex_dir, tmp_path)
 SPEC_VDD, SPEC_SLEW_NS = 1.60, 3.2          # the specification, section 4.2 (ss)
 TRUTH = {"dcvs_and2_1": lambda v: v["A"] & v["B"],
          "dcvs_xor2_1": lambda v: v["A"] ^ v["B"],
-         "dcvs_maj3_1": lambda v: int(v["A"] + v["B"] + v["C"] >= 2)}
+         "dcvs_maj3_1": lambda v: int(v["A"] + v["B"] + v["C"] >= 2),
+         "dcvs_mux2_1": lambda v: v["A1"] if v["S"] else v["A0"],
+         "dcvs_ao21_1": lambda v: (v["A1"] & v["A2"]) | v["B1"]}
 NEAR = 0.03       # the own bench must flip at the recorded figure - NEAR and fail at + NEAR
 
 

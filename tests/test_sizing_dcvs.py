@@ -172,7 +172,7 @@ def test_a_planned_dcvs_cell_can_be_sized_and_others_are_refused():
     static cell and an unknown name are refused."""
     from zucas.cells import PLANNED_BY_SHORT
     assert dcvs.dcvs_cell("dcvs_maj3_1") is BY_SHORT["dcvs_maj3_1"]
-    assert dcvs.dcvs_cell("dcvs_mux2_1") is PLANNED_BY_SHORT["dcvs_mux2_1"]
+    assert dcvs.dcvs_cell("dcvs_xor3_1") is PLANNED_BY_SHORT["dcvs_xor3_1"]
     for bad in ("buf_2", "inv_1", "no_such_cell"):
         with pytest.raises(dcvs.SizingError):
             dcvs.dcvs_cell(bad)

@@ -54,6 +54,15 @@ def build_and_extract(copy, short):
 
 
 DCVS = [c for c in CELLS if c.pairs]
+# The exchanged pair of each DCVS cell: A and A_N where the cell has them, else A1 and A1_N
+# (dcvs_mux2_1, dcvs_ao21_1), each its own patch.
+SWAP_PATCH = {"A": "swap_a_an_gates.patch", "A1": "swap_a1_a1n_gates.patch"}
+
+
+def swap_patch(cell):
+    pin = "A" if "A" in cell.inputs else "A1"
+    assert pin in cell.inputs and f"{pin}_N" in cell.inputs, f"{cell.short}: no pair to exchange"
+    return SWAP_PATCH[pin]
 
 
 @pytest.mark.parametrize("cell", DCVS, ids=lambda c: c.short)
@@ -71,13 +80,14 @@ def test_unpatched_copy_passes_the_function_gate(tmp_path, cell):
 @pytest.fixture(scope="module")
 def swapped(tmp_path_factory):
     """Per DCVS cell: the cell built and extracted by a copy of the synthesiser with the
-    swap_a_an_gates patch (made once per cell, on first use)."""
+    swap_a_an_gates or swap_a1_a1n_gates patch (swap_patch; made once per cell, on first use)."""
     made = {}
 
     def get(short):
         if short not in made:
             tmp = tmp_path_factory.mktemp(f"swap_{short}")
-            made[short] = (build_and_extract(patched_copy(tmp, "swap_a_an_gates.patch"), short), tmp)
+            made[short] = (build_and_extract(patched_copy(tmp, swap_patch(BY_SHORT[short])), short),
+                           tmp)
         return made[short]
     return get
 
@@ -88,7 +98,7 @@ def test_tree_gates_a_and_a_n_exchanged_fail_the_function_gate(swapped, tmp_path
     out, _ = swapped(cell.short)
     probs = funcgate.check(cell, CORNERS[corner], out / "pex" / f"{cell.name}.spice",
                            ROOT / "library" / "verilog" / "zucas12t.v", tmp_path / "run")
-    assert probs, "the function gate passed a cell whose tree's A and A_N gates are exchanged"
+    assert probs, f"the function gate passed a cell whose tree's gates are exchanged ({swap_patch(cell)})"
 
 
 @pytest.mark.parametrize("cell", DCVS, ids=lambda c: c.short)

@@ -164,6 +164,102 @@ endmodule
 `endcelldefine
 
 `celldefine
+module zucas12t__dcvs_mux2_1 (
+    A0, A0_N, A1, A1_N, S, S_N, X, X_N
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input A0;
+    input A0_N;
+    input A1;
+    input A1_N;
+    input S;
+    input S_N;
+    output X;
+    output X_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire pairs_ok = (A0 ^ A0_N) & (A1 ^ A1_N) & (S ^ S_N);  // 1 only when every input pair is complementary
+    wire x_f = pairs_ok ? ((A0 & ~S) | (A1 & S)) : 1'bx;
+    buf (X, x_f);
+    wire x_n_f = pairs_ok ? ~((A0 & ~S) | (A1 & S)) : 1'bx;
+    buf (X_N, x_n_f);
+    specify
+        (A0 +=> X) = (0.695076, 0.193925);
+        (A0_N -=> X) = (0.695076, 0.193925);
+        (A1 +=> X) = (0.698459, 0.207721);
+        (A1_N -=> X) = (0.698459, 0.207721);
+        (S => X) = (0.708145, 0.213331);
+        (S_N => X) = (0.708145, 0.213331);
+        (A0 -=> X_N) = (0.695257, 0.19403);
+        (A0_N +=> X_N) = (0.695257, 0.19403);
+        (A1 -=> X_N) = (0.728812, 0.192618);
+        (A1_N +=> X_N) = (0.728812, 0.192618);
+        (S => X_N) = (0.735808, 0.202637);
+        (S_N => X_N) = (0.735808, 0.202637);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module zucas12t__dcvs_ao21_1 (
+    A1, A1_N, A2, A2_N, B1, B1_N, X, X_N
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input A1;
+    input A1_N;
+    input A2;
+    input A2_N;
+    input B1;
+    input B1_N;
+    output X;
+    output X_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire pairs_ok = (A1 ^ A1_N) & (A2 ^ A2_N) & (B1 ^ B1_N);  // 1 only when every input pair is complementary
+    wire x_f = pairs_ok ? ((A1 & A2) | B1) : 1'bx;
+    buf (X, x_f);
+    wire x_n_f = pairs_ok ? ~((A1 & A2) | B1) : 1'bx;
+    buf (X_N, x_n_f);
+    specify
+        (A1 +=> X) = (0.629325, 0.197236);
+        (A1_N -=> X) = (0.629325, 0.197236);
+        (A2 +=> X) = (0.633278, 0.195737);
+        (A2_N -=> X) = (0.633278, 0.195737);
+        (B1 +=> X) = (0.513185, 0.207081);
+        (B1_N -=> X) = (0.513185, 0.207081);
+        (A1 -=> X_N) = (0.656488, 0.194141);
+        (A1_N +=> X_N) = (0.656488, 0.194141);
+        (A2 -=> X_N) = (0.676655, 0.198112);
+        (A2_N +=> X_N) = (0.676655, 0.198112);
+        (B1 -=> X_N) = (0.689899, 0.126531);
+        (B1_N +=> X_N) = (0.689899, 0.126531);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module zucas12t__tap_1 (
 `ifdef USE_POWER_PINS
     VPWR, VGND

@@ -46,9 +46,12 @@ ext2spice cthresh 0 rthresh 0
 ext2spice extresist on
 ext2spice -o $run/pex/$cell.spice
 
-# 3. GDS and LEF (LEF: pins as drawn, every other shape as its own OBS rectangle)
+# 3. GDS and LEF (LEF: each pin's shape is its label rectangle alone (-pinonly), every other
+# shape, the rest of the pin's own net included, an OBS rectangle: the router then drops its
+# mcon only where the template put the pin, over its two track crossings, never on other li1
+# of the net beside one of the cell's own mcons)
 cd $run
 gds write $run/$cell.gds
-lef write $run/$cell.lef
+lef write $run/$cell.lef -pinonly
 puts "ZUCAS DONE $cell"
 quit -noprompt

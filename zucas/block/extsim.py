@@ -108,14 +108,22 @@ MAGIC_UNIT_S = 0.15
 IVERILOG_BASE_S = 2.0
 IVERILOG_UNIT_S = 0.01
 
-# (a, b, cin), in this order. Consecutive vectors 1-3 and 4-6 switch every carry (0000 + 1111
-# with cin = 1, and 1111 + 0000 with cin = 1) and back; vector 7 generates every carry and
-# vector 8 kills every one; the rest mixes propagate, generate and kill bits. Every output
-# rises and falls somewhere in the list (tests/test_block_extsim.py checks it).
+# (a, b, cin, sel, en), in this order. Vectors 1-3 switch every carry (0000 + 1111 with
+# cin = 1) and back, with sel = 1 (y = s); vectors 4-6 switch every carry of 1111 + 0000 with
+# sel = 0 (y = a = 1111), so z = y[3] & cout follows cout: the carry chain into z through the
+# and-or stage's A2. Vectors 7-9 (1000 + 1111, sel = 1): bit 3 generates, so cout stays 1 and
+# z = y[3] = s[3] = c3 follows cin through three carries, the sum XOR, the mux and the and-or
+# stage's A1: the longest path into z. Vector 10 generates every carry; the rest mix
+# propagate, generate and kill bits with both values of sel and en. Every output rises and
+# falls somewhere in the list (tests/test_block_extsim.py checks it).
 VECTORS = (
-    (0, 0, 0), (0, 15, 0), (0, 15, 1), (0, 15, 0), (15, 0, 0), (15, 0, 1), (15, 0, 0),
-    (15, 15, 0), (0, 0, 1), (5, 10, 0), (10, 5, 1), (3, 12, 0), (8, 8, 1), (7, 9, 0),
-    (6, 3, 1), (12, 4, 0), (1, 14, 1), (9, 6, 0),
+    (0, 0, 0, 1, 0), (0, 15, 0, 1, 0), (0, 15, 1, 1, 0), (0, 15, 0, 1, 0),
+    (15, 0, 0, 0, 0), (15, 0, 1, 0, 0), (15, 0, 0, 0, 0),
+    (8, 15, 0, 1, 0), (8, 15, 1, 1, 0), (8, 15, 0, 1, 0),
+    (15, 15, 0, 1, 0), (0, 0, 1, 0, 1), (5, 10, 0, 1, 1), (10, 5, 1, 0, 0), (3, 12, 0, 1, 0),
+    (8, 8, 1, 0, 1), (7, 9, 0, 1, 0), (6, 3, 1, 0, 0), (12, 4, 0, 1, 1), (1, 14, 1, 1, 0),
+    (9, 6, 0, 0, 0), (9, 6, 0, 1, 0), (9, 6, 0, 0, 1), (14, 2, 1, 1, 0), (11, 13, 0, 0, 0),
+    (4, 12, 1, 1, 1), (2, 13, 1, 0, 1),
 )
 
 
@@ -124,13 +132,13 @@ class ExtsimError(tools.ToolError):
 
 
 def vector_list(block=None):
-    """VECTORS as {input bit name: 0/1} for the block (adder4 port names)."""
-    block = block or netlist.adder4()
+    """VECTORS as {input bit name: 0/1} for the block (zucas_block's port names)."""
+    block = block or netlist.block()
     out = []
-    for a, b, cin in VECTORS:
+    for a, b, cin, sel, en in VECTORS:
         v = {f"a[{i}]": (a >> i) & 1 for i in range(netlist.BITS)}
         v.update({f"b[{i}]": (b >> i) & 1 for i in range(netlist.BITS)})
-        v["cin"] = cin
+        v.update(cin=cin, sel=sel, en=en)
         if set(v) != set(block.inputs):
             raise ExtsimError(f"vector inputs {sorted(v)} != block inputs {sorted(block.inputs)}")
         out.append({x: v[x] for x in block.inputs})
@@ -295,7 +303,8 @@ def _vec_text(v):
     if a is None:
         return str(v)
     b = sum(v[f"b[{i}]"] << i for i in range(netlist.BITS))
-    return f"(a={a:04b} b={b:04b} cin={v['cin']})"
+    more = "".join(f" {k}={v[k]}" for k in ("sel", "en") if k in v)
+    return f"(a={a:04b} b={b:04b} cin={v['cin']}{more})"
 
 
 # --- the bench -------------------------------------------------------------------------------

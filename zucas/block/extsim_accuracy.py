@@ -136,7 +136,7 @@ def main(argv=None):
                     help="take a run's results from DIR/<label>/run.json when its netlist, "
                          "settings and corners are the same")
     a = ap.parse_args(argv)
-    block = netlist.adder4()
+    block = netlist.block()
     vecs = extsim.vector_list(block)
     runs = [(lab, tm, per or a.per_session) for lab, tm, per in a.run]
     results = {}

@@ -115,7 +115,7 @@ def project_setup(out: Path, *, lef_dir=None, lib_dir=None, gds_dir=None, sdc_fi
     if not fills or spacers != fills:
         raise tools.ToolError(f"fill cells {fills} of zucas.cells and the LEFs' CORE SPACER "
                               f"macros {spacers} differ (the flow fills the rows' gaps with them)")
-    block = netlist.adder4()
+    block = netlist.block()
     out = Path(out)
     return Setup(
         top=block.name, block=block, verilog=out / f"{block.name}.v", tech_lef=tech_lef,

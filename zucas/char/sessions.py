@@ -119,13 +119,13 @@ def default_jobs():
 # --- the benchmark report ------------------------------------------------------------------
 # The planned cells (zucas/cells.py PLANNED), for the projection: the built cell whose
 # measured seconds per transient stand in for theirs, and the devices of its source netlist
-# as planned (loads and tree nfets of a shared DCVS tree: xor3 2 + 4 + 4 and two loads; mux2
-# and ao21 6 and two loads; buf_2 two inverters). The estimate scales the reference's time by
+# as planned (loads and tree nfets of a shared DCVS tree: xor3 2 + 4 + 4 and two loads; buf_2
+# two inverters). The estimate scales the reference's time by
 # the ratio of source devices (cells/<reference>.spice): a crude figure, since folding and
 # parasitics are not known before a cell is sized and drawn.
 PLANNED = tuple((PLANNED_BY_SHORT[short], ref, n_dev) for short, ref, n_dev in (
     ("buf_2", "inv_1", 4), ("inv_4", "inv_1", 2), ("dcvs_xor3_1", "dcvs_maj3_1", 12),
-    ("dcvs_mux2_1", "dcvs_maj3_1", 8), ("dcvs_ao21_1", "dcvs_maj3_1", 8), ("conb_1", "tap_1", 2)))
+    ("conb_1", "tap_1", 2)))
 
 
 def devices(path: Path) -> int:

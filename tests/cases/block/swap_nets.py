@@ -1,5 +1,5 @@
 # DELIBERATE TEST BUG: swaps the nets of two pins of one instance in a COPY of the block's
-# Verilog (the routed zucas_adder4_pwr.v for tests/test_block.py, where LVS must then fail).
+# Verilog (the routed zucas_block_pwr.v for tests/test_block.py, where LVS must then fail).
 # The default swaps the A and A_N inputs of u_maj1, the carry cell of bit 1.
 import re
 

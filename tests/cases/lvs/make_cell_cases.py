@@ -1,8 +1,9 @@
-"""Writes the per-cell LVS must-fail cases of the DCVS cells added in issue 7 (W and L of one
-nfet and one pfet just past netgen's tolerance, two ports swapped), from the widths in
-cells/<cell>.spice:
+"""Writes the per-cell LVS must-fail cases of a DCVS cell (W and L of one nfet, gated by the
+first pair's true input, and of one pfet just past netgen's tolerance; the second pair's two
+ports swapped), from the widths in cells/<cell>.spice:
 
     build/venv/bin/python tests/cases/lvs/make_cell_cases.py dcvs_xor2_1 dcvs_maj3_1
+    build/venv/bin/python tests/cases/lvs/make_cell_cases.py dcvs_mux2_1 dcvs_ao21_1
 
 The limits come from tests/test_lvs.py's own `limits` (the test checks them again). The cases
 of inv_1 and dcvs_and2_1 were written earlier in the same form."""
@@ -15,6 +16,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT))
+from zucas.cells import BY_SHORT  # noqa: E402
 spec = importlib.util.spec_from_file_location("test_lvs", ROOT / "tests" / "test_lvs.py")
 T = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(T)
@@ -88,12 +90,15 @@ def ports_case(cell, a, b):
 def main(cells):
     for cell in cells:
         devs = devices(cell)
-        n = next(d for d in devs if d["model"].endswith("nfet_01v8") and d["gate"] == "A")
+        c = BY_SHORT[cell]
+        # the nfet gated by the first pair's true input; the second pair's ports swapped
+        (first, _), (second, second_n) = c.pairs[0], c.pairs[1]
+        n = next(d for d in devs if d["model"].endswith("nfet_01v8") and d["gate"] == first)
         p = next(d for d in devs if d["model"].endswith("pfet_01v8") and d["gate"] == "X")
         for kind, d in (("nfet", n), ("pfet", p)):
             (HERE / f"w-{cell}-{kind}.patch").write_text(w_case(cell, d, kind))
             (HERE / f"l-{cell}-{kind}.patch").write_text(l_case(cell, d, kind))
-        (HERE / f"ports-swap-{cell}.patch").write_text(ports_case(cell, "B", "B_N"))
+        (HERE / f"ports-swap-{cell}.patch").write_text(ports_case(cell, second, second_n))
         print(f"wrote the W, L and port cases of {cell}")
 
 

@@ -59,6 +59,8 @@ stub tools and a stub `apt-get` in temp dirs.
 | `zucas12t__dcvs_and2_1` | DCVS AND2: X = A & B, X_N = !(A & B), inputs A/A_N, B/B_N; widths from section 4.2 (below) | mag, LEF, CDL, Verilog, Liberty (tt, ss, ff) |
 | `zucas12t__dcvs_xor2_1` | DCVS XOR2: X = A ^ B, X_N = !(A ^ B), inputs A/A_N, B/B_N; the two trees share the nodes p, q and the bottom A, A_N devices (8 tree nfets apart, 6 shared); trees 1.85 µm, loads 1.24 µm, 14 sites (section 4.2) | mag, LEF, CDL, Verilog, Liberty (tt, ss, ff) |
 | `zucas12t__dcvs_maj3_1` | DCVS MAJ3: X = majority of A, B, C, X_N its complement, inputs A/A_N, B/B_N, C/C_N; the trees share a decision on A, then B (node h), then C (12 tree nfets apart, 8 shared); trees 2.775 µm (three fingers), loads 1.12 µm, 26 sites (section 4.2) | mag, LEF, CDL, Verilog, Liberty (tt, ss, ff) |
+| `zucas12t__dcvs_mux2_1` | DCVS 2:1 mux: X = S ? A1 : A0, X_N its complement, inputs A0/A0_N, A1/A1_N, S/S_N (the kit's `mux2_1` names); the decision on S is shared by both trees (8 tree nfets apart, 6 written and after the merge stage); trees 1.85 µm, loads 1.36 µm, 14 sites (section 4.2) | mag, LEF, CDL, Verilog, Liberty (tt, ss, ff) |
+| `zucas12t__dcvs_ao21_1` | DCVS and-or: X = (A1 & A2) \| B1, X_N its complement, inputs A1/A1_N, A2/A2_N, B1/B1_N (the kit's `a21o_1` names); the trees are written apart (6 tree nfets; the function allows only a decision on B1 shared by both trees, also 6 nfets but three high, and slower: header of `cells/dcvs_ao21_1.spice`); trees 1.85 µm, loads 1.48 µm, 14 sites | mag, LEF, CDL, Verilog, Liberty (tt, ss, ff) |
 | `zucas12t__fill_1`, `zucas12t__fill_2` | fill cells, one and two sites: the logic cells' rails, wells and implants, no devices | mag, LEF (CLASS CORE SPACER), CDL, Verilog (a module with the four power pins and no logic), Liberty (tt, ss, ff: area, leakage, pg_pins) |
 | `zucas12t__tap_1` | well and substrate tap (ties the nwell to VPWR, the substrate to VGND) | mag, LEF, CDL, Verilog (a module with the two power pins and no logic), Liberty (tt, ss, ff) |
 
@@ -86,9 +88,8 @@ floats: on `dcvs_maj3_1` at ss, X falls more slowly from the DC point than after
 transition (`tests/test_liberty.py` prints the figures from its own bench and checks that the
 table holds the slower).
 
-Planned, not built: `dcvs_mux2_1` (X = S ? A1 : A0), `dcvs_ao21_1` (X = (A1 & A2) | B1) and
-`dcvs_xor3_1` (X = A ^ B ^ C) have source netlists in `cells/` and sized widths (below,
-"Sizing"), but no views, gates or Liberty yet; the block does not use them.
+Planned, not built: `dcvs_xor3_1` (X = A ^ B ^ C) has a source netlist in `cells/` and sized
+widths (below, "Sizing"), but no views, gates or Liberty yet; the block does not use it.
 
 Everything the specification asks for and that is not built or not met is on `UNMET.md`.
 
@@ -116,7 +117,7 @@ Everything the specification asks for and that is not built or not met is on `UN
 - `zucas/char/`: ngspice characterisation, Liberty and Verilog writers, the ratio check.
 - `zucas/sizing/`: the sizing of the specification, section 4 (`inverter.py`, `dcvs.py`).
 - `zucas/compare/`: the kit comparison of the specification, section 9.3.
-- `zucas/block/`: the routed block `zucas_adder4` (`netlist.py` writes its Verilog; OpenROAD,
+- `zucas/block/`: the routed block `zucas_block` (`netlist.py` writes its Verilog; OpenROAD,
   the tap check `taps.py`, OpenSTA, block DRC and LVS, the extracted simulation `extsim.py`).
 - `library/<view>/`: released views; `build/`: everything generated (ignored by git).
 - `tests/`: the tests and gates; `tests/cases/`: inputs the project wrote itself.
@@ -160,7 +161,7 @@ a 0.46 µm site. The library's numbers:
 | p diffusion | y from at least 1.755 to 4.565 (or 4.525) µm (W_P ≤ 2.81 µm unfolded) |
 | nwell edge | y = 1.54 µm, every cell (the tap cell's nwell reaches 0.19 µm past its sides) |
 | implants | full width; logic cells and fills: nsdm below, psdm above y = 1.55 µm; the tap cell the other way round: psdm (over its p tap) below, nsdm (over its n tap) above y = 1.13 µm |
-| pins | li1 covering at least two crossings of the routing tracks (x = 0.23 + 0.46 k, y = 0.20 + 0.40 j), no in-cell met1 over those crossings; a LEF pin holds every li1 and met1 shape of its net (Magic's `lef write` without `-hide`), every other shape is its own OBS rectangle |
+| pins | li1 covering at least two crossings of the routing tracks (x = 0.23 + 0.46 k, y = 0.20 + 0.40 j), no in-cell met1 over those crossings; a LEF signal pin is its label rectangle alone, every other shape (the rest of the pin's net included) its own OBS rectangle (Magic's `lef write -pinonly`: the router drops its mcon only on the pin's crossings; with the whole net as the pin it once dropped one on the net's li1 0.06 µm from the cell's own mcon, mcon.2 in the routed block); a power pin is its met1 rail and what lies outside the cell, the li1 rail inside the cell OBS |
 | poly contacts | horizontal pads, 0.33 × 0.27 µm of poly around one licon; neighbouring pads at any track |
 | tap spacing | every diffusion point within 15 µm of a tap (kit rule LU.2/LU.3): taps at most 30 µm apart |
 
@@ -206,9 +207,10 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | the sizing: W_T and its terms, the inverter's crossing re-simulated by an independent bench at W_N and a few grid steps either side; the DCVS search's choice equals the committed widths | `tests/test_sizing_inverter.py`, `tests/test_sizing_dcvs.py` |
 | what the DCVS tables assume about the two outputs' loads (figures printed, Liberty header) | `tests/test_unequal_load.py` |
 | no cell equals a `sky130_fd_sc_hd` cell (XOR of diff, poly, li1, met1) | `tests/test_kit_xor.py` |
-| the routed block `zucas_adder4` (the 4-bit ripple-carry adder of issue 7; every built row cell): the generated netlist against the adder's arithmetic on every vector; taps placed by `tapcell` reach every cell point within 15 µm and stand inside rows (one site past the reach fails; fillers do not count); OpenSTA under the SDC of the specification, section 8.1, one run per corner (tt with the nom RC rules, ss with max, ff with min): setup and hold judged at every corner, max transition, fanout and capacitance at every corner; a violated setup at ss is a figure not yet met (printed; it must be on `UNMET.md` with the measured slack, or the test fails); planted on one corner's Liberty alone, just past and just inside each limit (each limit at each corner, setup at ss, hold at ff); DRC and LVS of the merged GDS; after routing, a carry cell's A and A_N (and a cell's X and X_N) exchanged in a copy of the powered Verilog fails LVS | `tests/test_block.py`, `tests/test_sdc.py` |
-| the block works after extraction: ngspice at tt and ss on the merged GDS's Magic extraction (R and C), 18 fixed vectors (the longest carry chain both ways among them) against the Verilog model (Icarus Verilog on the generated netlist and `library/verilog`), each output within 10 % of VPWR of its rail and settled 4.0 ns after each input change (the 5.0 ns period less the 0.5 ns input and output delays); any functional failure fails at both corners, a timing miss fails at tt and at ss is a figure not yet met (printed; on `UNMET.md`); the same A/A_N exchange made before placement fails it. A corner's vectors are shared out over sessions of that corner, five at most a session, each share starting from the DC point of the vector before it (so every vector is entered by the same change as in one run; the shared plan is checked against the one-session plan, and merged shares against one session's judgement); the time steps (1 ns function, 0.0125 ns timing) come from `docs/extsim_accuracy.txt`; a deck that never ends (`endless_deck.patch` on a copy) is stopped by its guard and fails | `tests/test_block_extsim.py` |
-| planted bugs (patches on a copy), on every DCVS cell: a tree's A and A_N gates exchanged fails the function gate (tt and ss) and LVS; loads upsized just past the recorded ratio margin (`docs/ratio_margin.txt`, the least case) fail the ratio check. A dropped fold contact fails LVS (on the fold test case and on `dcvs_and2_1`) | `tests/test_synth_patches.py`, `tests/test_ratio.py` |
+| the routed block `zucas_block` (the block of section 8: the 4-bit ripple-carry adder, the mux stage and the and-or stage; every built row cell): the generated netlist against the function on every vector, by the netlist's own evaluation and by Icarus Verilog on the generated Verilog and the cells' models (all 2048 vectors; a wrong connection in a copy fails); taps placed by `tapcell` reach every cell point within 15 µm and stand inside rows (one site past the reach fails; fillers do not count); OpenSTA under the SDC of the specification, section 8.1, one run per corner (tt with the nom RC rules, ss with max, ff with min): setup and hold judged at every corner, max transition, fanout and capacitance at every corner; a violated setup at ss is a figure not yet met (printed; it must be on `UNMET.md` with the measured slack, or the test fails); planted on one corner's Liberty alone, just past and just inside each limit (each limit at each corner, setup at ss, hold at ff); DRC and LVS of the merged GDS; after routing, a carry cell's A and A_N, a cell's X and X_N, and a mux cell's S and S_N exchanged in a copy of the powered Verilog fail LVS | `tests/test_block.py`, `tests/test_sdc.py` |
+| the block works after extraction: ngspice at tt and ss on the merged GDS's Magic extraction (R and C), 27 fixed vectors (24 different; the longest carry chain both ways, the carry chain into z through y[3] and through cout, both values of sel and en among them) against the Verilog model (Icarus Verilog on the generated netlist and `library/verilog`), each output within 10 % of VPWR of its rail and settled 4.0 ns after each input change (the 5.0 ns period less the 0.5 ns input and output delays); any functional failure fails at both corners, a timing miss fails at tt and at ss is a figure not yet met (printed; on `UNMET.md`); the same A/A_N exchange, and a mux cell's S/S_N exchange, made before placement fail it. A corner's vectors are shared out over sessions of that corner, five at most a session, each share starting from the DC point of the vector before it (so every vector is entered by the same change as in one run; the shared plan is checked against the one-session plan, and merged shares against one session's judgement); the time steps (1 ns function, 0.0125 ns timing) come from `docs/extsim_accuracy.txt`; a deck that never ends (`endless_deck.patch` on a copy) is stopped by its guard and fails | `tests/test_block_extsim.py` |
+| planted bugs (patches on a copy), on every DCVS cell: a tree's A and A_N gates (A1 and A1_N on `dcvs_mux2_1` and `dcvs_ao21_1`) exchanged fails the function gate (tt and ss) and LVS; loads upsized just past the recorded ratio margin (`docs/ratio_margin.txt`, the least case) fail the ratio check. A dropped fold contact fails LVS (on the fold test case and on `dcvs_and2_1`) | `tests/test_synth_patches.py`, `tests/test_ratio.py` |
+| two input pins swapped in a copy of the layout (label texts exchanged, port order kept): `dcvs_ao21_1`'s A1 and B1 (section 9.5), `dcvs_mux2_1`'s A0 and A1 (section 10.8): netgen LVS and the function gate (tt and ss) fail each; the pin-geometry gate passes them (every label still on its own net's li1), so it is not one of the gates that catch it | `tests/test_pin_swaps.py` |
 | the trees' device counts stated in `cells/dcvs_xor2_1.spice`, `cells/dcvs_maj3_1.spice` and the planned `dcvs_mux2_1`, `dcvs_ao21_1` and `dcvs_xor3_1` (apart, as written, after the merge stage) against the netlists; each count off by one fails | `tests/test_cell_netlists.py` |
 | Euler acceptance on 20 tree netlists | `tests/test_euler_acceptance.py` |
 | the synthesiser's reach: the DCVS trees of `tests/cases/synth/` (written by its `make_cases.py`; headers checked at switch level) synthesised by `python3 -m zucas.synth` and signed off by `zucas/synth/acceptance.py` (Magic views; Magic `drc(full)` and the KLayout deck between taps and abutted to itself; netgen LVS against the merged netlist; the merged netlist against the input at switch level; ngspice with parasitics at tt and ss); at least 18 must sign off, misses printed; must-fail: swapped gate labels, nwell pulled in at the left edge, no `.mag`, A/A_N exchanged in the reference, a crashing step | `tests/test_synth_acceptance.py` |
@@ -222,7 +224,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 Other targets (`make help` lists them all): `make views` (GDS, LVS and parasitic netlists, LEF
 into `build/`), `make lvs`, `make pins` (the LEF pin geometry gate), `make bench` (synthesis
 time, peak memory, breaks, width and sign-off of every library cell and test tree, into
-`build/reports/synth_bench.txt`), `make ratio` (below), `make block` (the routed adder into
+`build/reports/synth_bench.txt`), `make ratio` (below), `make block` (the routed block into
 `build/block/`; `summary.txt` lists each step, `extsim/report.txt` every vector and output),
 `make sizing` (below), `make compare` (below).
 
@@ -306,16 +308,16 @@ command and commit.
   | `dcvs_and2_1` | 1.85 µm | 1.6 µm | 1.36 µm | 0.633 ns | 0.148 / 0.081 pF | 2.79x | 11 |
   | `dcvs_xor2_1` | 1.85 µm | 1.85 µm | 1.24 µm | 0.735 ns | 0.093 / 0.092 pF | 2.96x | 14 |
   | `dcvs_maj3_1` | 2.775 µm | 2.775 µm | 1.12 µm | 0.894 ns | 0.061 / 0.059 pF | 2.91x | 26 |
-  | `dcvs_mux2_1` (planned) | 1.85 µm | 1.85 µm | 1.36 µm | 0.736 ns | 0.060 / 0.069 pF | 2.50x | 14 |
-  | `dcvs_ao21_1` (planned) | 1.85 µm | 1.85 µm | 1.48 µm | 0.690 ns | 0.064 / 0.075 pF | 2.39x | 14 |
+  | `dcvs_mux2_1` | 1.85 µm | 1.85 µm | 1.36 µm | 0.736 ns | 0.060 / 0.069 pF | 2.50x | 14 |
+  | `dcvs_ao21_1` | 1.85 µm | 1.85 µm | 1.48 µm | 0.690 ns | 0.064 / 0.075 pF | 2.39x | 14 |
   | `dcvs_xor3_1` (planned) | 1.85 µm | 1.85 µm | 0.88 µm | 1.164 ns | 0.066 / 0.068 pF | 2.58x | 22 |
 
-  The planned cells (zucas/cells.py `PLANNED`: in no view, gate or block yet) are sized from
-  their source netlists before they are built (`python -m zucas.sizing.dcvs ... dcvs_mux2_1`;
-  `dcvs_mux2_1` and `dcvs_ao21_1` at 908544b, `dcvs_xor3_1` at d9a1a77; each part of
-  docs/sizing_dcvs.txt names its command and commit); their margins are the
-  search's own measurement of its choice (`zucas.char.ratio.margin`, the same four cases), not
-  yet in docs/ratio_margin.txt. `dcvs_mux2_1`'s next point (loads 1.48 um, 0.730 ns) missed the
+  `dcvs_mux2_1` and `dcvs_ao21_1` were sized from their source netlists before they were
+  built (`python -m zucas.sizing.dcvs ... dcvs_mux2_1`, at 908544b), and the planned
+  `dcvs_xor3_1` (zucas/cells.py `PLANNED`: in no view, gate or block yet) at d9a1a77; each part
+  of docs/sizing_dcvs.txt names its command and commit. `dcvs_xor3_1`'s margin is the search's
+  own measurement of its choice (`zucas.char.ratio.margin`, the same four cases), not yet in
+  docs/ratio_margin.txt. `dcvs_mux2_1`'s next point (loads 1.48 um, 0.730 ns) missed the
   max_capacitance limit at X (0.0525 pF); `dcvs_ao21_1`'s loads are the widest that route with
   its trees.
 
@@ -367,15 +369,23 @@ a complement. Reported, not gated; the file names its commit and command.
 
 ## The block (the specification, section 8; `make block`)
 
-`zucas_adder4` (`zucas/block/netlist.py`): a 4-bit ripple-carry adder, the first stage of the
-specification's block, of every built row cell: nine `inv_1` make the complements of the
-single-rail inputs `a[3:0]`, `b[3:0]`, `cin`; per bit, one `dcvs_xor2_1` gives p = a ^ b, a
-second the sum s = p ^ c, and a `dcvs_maj3_1` the carry (the late carry enters the input nearest
-the outputs in each tree: B of the xor2, C of the maj3); three `dcvs_and2_1` give the group
-propagate `p`. Outputs `s[3:0]`, `cout`, `p`; the complements nothing reads are left open. The
-flow places taps with `tapcell` at the template's spacing (end caps and taps inside the rows) and
+`zucas_block` (`zucas/block/netlist.py`): the block of the specification, section 8, of every
+built row cell. Its function, stated in the generated Verilog's header and checked on all 2048
+input vectors: `{cout, s} = a + b + cin`, `y[i] = sel ? s[i] : a[i]`, `z = (y[3] & cout) | en`,
+and a further port `p`, the adder's group propagate `p = &(a ^ b)` (it makes the block use
+`dcvs_and2_1`). Eleven `inv_1` make the complements of the single-rail inputs `a[3:0]`,
+`b[3:0]`, `cin`, `sel`, `en`; per bit, one `dcvs_xor2_1` gives p = a ^ b, a second the sum
+s = p ^ c, and a `dcvs_maj3_1` the carry (the late carry enters the input nearest the outputs
+in each tree: B of the xor2, C of the maj3); four `dcvs_mux2_1` give y (A0 = a[i], A1 = s[i],
+S = sel); one `dcvs_ao21_1` gives z (A1 = y[3], the later of its two inputs, on the device
+nearest the output; A2 = cout; B1 = en); three `dcvs_and2_1` give `p`. Every output port is
+driven by an `inv_1` from the complement output of its cell, so that no DCVS output carries the
+0.05 pF port load: with the ports on the DCVS outputs the tt setup slack was -0.58 ns (b[0] -> z
+through three port-loaded DCVS outputs), with the drivers +1.07 ns. Section 8's `buf_2` and
+`inv_4` take their place once built (UNMET.md). The complements nothing reads are left open.
+The flow places taps with `tapcell` at the template's spacing (end caps and taps inside the rows) and
 fills the gaps with `fill_1` and `fill_2`. `tapcell` puts an extra tap in the first and last rows
 one site from the next row's tap; as the tap cell's implants are the other way round from the
 logic cells' and fills', two taps meeting at a corner across a row edge break nsdm/psdm width and
 spacing, so `scripts/openroad/pnr.tcl` moves such a tap one site (and stops if it cannot), and
-the taps check fails a DEF where two meet. It replaces issue 2's 4-input AND tree, which is gone.
+the taps check fails a DEF where two meet.

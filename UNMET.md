@@ -4,11 +4,9 @@ One list, printed by CI. Each row: what is missing, and why. It is empty only wh
 no release is cut while it holds a row.
 
 ## Cells (the specification, section 6)
-- `buf_2`, `inv_4`, `dcvs_xor3_1`, `dcvs_mux2_1`, `dcvs_ao21_1`, `conb_1` (next): not built
-  yet. `dcvs_mux2_1`, `dcvs_ao21_1` and `dcvs_xor3_1` have source netlists (cells/, records in
-  zucas/cells.py PLANNED) sized by the search of section 4.2 (docs/sizing_dcvs.txt); they have
-  no views, gates, Liberty or kit comparison yet, and the block's mux and and-or stages wait
-  for the first two.
+- `buf_2`, `inv_4`, `dcvs_xor3_1`, `conb_1` (next): not built yet. `dcvs_xor3_1` has a source
+  netlist (cells/, record in zucas/cells.py PLANNED) sized by the search of section 4.2
+  (docs/sizing_dcvs.txt); it has no views, gates, Liberty or kit comparison yet.
 - Phase 2 (clocked DCVS variants, sense-amplifier flip-flops, the thesis's fill and cut cells):
   not started.
 - `tap_1` has the ports `VPWR VGND` only (its nwell and substrate are tied inside, as in the
@@ -50,14 +48,20 @@ no release is cut while it holds a row.
 - Datasheets (`library/datasheet/`): not built.
 
 ## Block (the specification, section 8)
-- Only the first stage of the specification's block is built: the 4-bit ripple-carry adder
-  (`zucas_adder4`, `make block`). The 2:1 mux stage and the ao21 stage are not: they need
-  `dcvs_mux2_1` and `dcvs_ao21_1`, which are not built.
+- The block's outputs are driven by `inv_1` cells (from each output's complement rail), not by
+  `buf_2` and `inv_4`, which section 8 asks for once built: they are not built yet.
+- The block's setup slack at ss_100C_1v60 is -0.382 ns (a figure not yet met): OpenSTA, a[0] ->
+  z through the carry chain, the sum XOR of bit 3, the mux and the and-or stage (`make block`,
+  build/block/sta_report_ss_100C_1v60.txt). tt (+1.066 ns), hold at ff, the limits, DRC and LVS
+  are met and gate CI.
+- The block's extracted simulation at ss_100C_1v60: worst measured slack 0.155 ns (z, vector
+  9, a=1000 b=1111 cin=0 sel=1 en=0), a miss: z crosses 50 % at 3.845 ns, but at the sample
+  (4 ns) it is still 0.291 V, not within 10 % of VDD (0.16 V) of its rail. tt passes (worst
+  slack 1.373 ns).
 
 ## Acceptance (the specification, section 9)
 - 9.3 delay after extraction against the kit's cells: tabulated (`make compare`,
   docs/kit_comparison.md) for the built cells only; the cells not built have no row.
-- 9.5 planted patch not built: the `A1`/`B1` pins of `dcvs_ao21_1` swapped (cell not built).
 
 ## Continuous integration (the specification, section 10)
 - 10.3 for `tap_1`, `fill_1`, `fill_2`: netgen does not compare a cell without devices (it
