@@ -172,5 +172,19 @@ MAG_LAYERS = {
     "ptap": "psubdiff", "ntap": "nsubdiff", "ptapc": "psubdiffcont", "ntapc": "nsubdiffcont",
 }
 
+# Template practice (the specification, section 3.3), checked on every .mag by
+# zucas/signoff/template_practice.py:
+MIN_DIFF_LICONS = 2        # licons on every diffusion node (source/drain region, tap)
+POLY_PAD_H_MAX = round(RULES["licon.1"] + 2 * RULES["licon.8"], 3)
+                           # 0.27 um: the thesis's PH (section 3.1.3), a licon with licon.8 of
+                           # poly above and below
+MIN_PIN_CROSSINGS = 2      # routing-track crossings (TEMPLATE's tracks) under every li1 pin
+# How Magic's cifoutput (style gdsii of libs.tech/magic/sky130A.tech, `layer CONT allcont`,
+# `squares-grid 0 170 170`) cuts a contact area into licons: border, size, spacing (um).
+LICON_CIF_CUT = (0.0, RULES["licon.1"], RULES["licon.2"])
+# A .mag coordinate without a `magscale` line is Magic's sky130A lambda, 0.01 um; with
+# `magscale n d` it is n/d of that (magscale 1 2: 0.005 um = 1 / UNITS_PER_UM).
+MAG_LAMBDA_UM = 0.01
+
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"

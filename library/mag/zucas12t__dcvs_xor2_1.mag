@@ -226,24 +226,24 @@ rect 951 345 1073 375
 rect 289 375 305 377
 rect 399 375 429 505
 rect 859 375 889 733
-rect 979 375 1073 423
+rect 1043 375 1073 493
 rect 105 377 171 387
 rect 289 377 355 387
 rect 657 377 723 387
 rect 1117 377 1183 387
-rect 979 423 995 457
-rect 1029 423 1073 455
 rect 491 425 613 455
 rect 491 455 521 585
-rect 1029 455 1045 457
-rect 979 457 1045 467
 rect 703 493 769 503
+rect 1025 493 1091 503
 rect 703 503 719 505
 rect 753 503 769 537
+rect 1025 503 1041 537
+rect 1075 503 1091 537
 rect 307 505 429 535
 rect 675 505 719 537
 rect 307 535 337 813
 rect 675 537 769 547
+rect 1025 537 1091 547
 rect 675 547 705 665
 rect 565 573 631 583
 rect 565 583 581 617
@@ -271,8 +271,8 @@ rect 121 343 155 377
 rect 305 343 339 377
 rect 673 343 707 377
 rect 1133 343 1167 377
-rect 995 423 1029 457
 rect 719 503 753 537
+rect 1041 503 1075 537
 rect 581 583 615 617
 rect 443 743 477 777
 rect 857 743 891 777
@@ -348,12 +348,14 @@ rect 903 377 937 503
 rect 167 393 201 423
 rect 167 423 247 457
 rect 305 423 351 457
-rect 979 423 995 457
-rect 1029 423 1045 457
+rect 1029 423 1075 457
 rect 213 457 247 503
+rect 1041 457 1075 503
 rect 213 503 385 537
 rect 443 503 719 537
 rect 753 503 769 537
+rect 1025 503 1041 537
+rect 1075 503 1091 537
 rect 351 537 385 743
 rect 443 537 477 663
 rect 565 583 581 617

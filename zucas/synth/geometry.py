@@ -7,7 +7,7 @@ drc(full) and the kit's KLayout deck judge the written cells.
 """
 from dataclasses import dataclass
 
-from zucas.tech import du, RULES
+from zucas.tech import du, RULES, POLY_PAD_H_MAX
 
 LI_W = du(RULES["li.1"]) // 2              # 17
 M1_W = du(RULES["m1.1"]) // 2              # 14
@@ -21,6 +21,7 @@ EDGE = {k: (v + 1) // 2 for k, v in SPACE.items()}   # half spacing from the cel
 MIN_AREA = {"li1": 0.0561, "met1": 0.083}           # li.6, m1.6 (um^2)
 
 MIN_WIDTH = {"li1": 2 * LI_W, "met1": 2 * M1_W, "poly": 2 * POLY_W}
+PAD_H = du(POLY_PAD_H_MAX)     # 54: a poly contact pad's greatest height (the thesis's PH)
 
 
 @dataclass(frozen=True)
@@ -188,7 +189,61 @@ def check(shapes, width):
         for area, net in islands(by_layer.get(layer, [])):
             if area < amin - 1e-9:
                 probs.append(f"{layer} island of {net} has area {area:.4f} um2 < {amin}")
+    for pad, ext in tall_pads(shapes):
+        at = (pad.x0, pad.y0, pad.x1, pad.y1)
+        if ext is None:
+            probs.append(f"licon of {pad.net} at {at} is not covered by poly")
+        else:
+            probs.append(f"poly pad of {pad.net} at {at} is {ext[1] - ext[0]} units tall "
+                         f"(poly from y {ext[0]} to {ext[1]}), more than {PAD_H}")
     return probs
+
+
+def pad_extent(poly, cut):
+    """(bottom, top) of the poly (rects x0, y0, x1, y1) that covers the whole x range of the
+    licon `cut` and is contiguous with it: the contact's pad as the specification, section
+    3.3, measures it (poly beside the pad that does not span the contact adds nothing)."""
+    x0, y0, x1, y1 = cut
+    col = [r for r in poly if r[2] > x0 and r[0] < x1]
+    ys = sorted({v for r in col for v in (r[1], r[3])})
+
+    def spans(a, b):
+        cur = x0
+        for r0, r1 in sorted((r[0], r[2]) for r in col if r[1] <= a and r[3] >= b):
+            if r0 > cur:
+                return False
+            cur = max(cur, r1)
+        return cur >= x1
+    slabs = [(a, b) for a, b in zip(ys, ys[1:])]
+    ok = [spans(a, b) for a, b in slabs]
+    inside = [i for i, (a, b) in enumerate(slabs) if a < y1 and b > y0]
+    if not inside or not all(ok[i] for i in inside):
+        return None
+    lo, hi = min(inside), max(inside)
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    while hi + 1 < len(slabs) and ok[hi + 1]:
+        hi += 1
+    return slabs[lo][0], slabs[hi][1]
+
+
+def tall_pads(shapes):
+    """(licon Rect, (bottom, top)) of each poly contact pad taller than PAD_H, (licon Rect,
+    None) of one not covered by poly (licons on poly: every licon that is not a diffusion
+    contact's)."""
+    poly = [(s.x0, s.y0, s.x1, s.y1) for s in shapes if s.layer == "poly"]
+    out, seen = [], set()
+    for s in shapes:
+        if s.layer != "licon" or s.kind == "dcont":
+            continue
+        cut = (s.x0, s.y0, s.x1, s.y1)
+        if cut in seen:
+            continue
+        seen.add(cut)
+        ext = pad_extent(poly, cut)
+        if ext is None or ext[1] - ext[0] > PAD_H:
+            out.append((s, ext))
+    return out
 
 
 def islands(rects):

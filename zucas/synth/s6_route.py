@@ -14,8 +14,13 @@ Every net is routed as a tree (cheapest path from the tree to the next terminal)
 reach a pin: li1 covering two crossings of the block's routing tracks (x = 0.23 + 0.46 k,
 y = 0.20 + 0.40 j) with the met1 above both crossings kept free. PathFinder: nets that share
 conflicting vertices are ripped up and routed again with a growing present-congestion factor
-and a history cost, for at most MAX_ITERATIONS rounds (a count, never a time). Orders and ties
-are fixed, so the result is deterministic. The drawn result is checked again, shape by shape,
+and a history cost, for at most MAX_ITERATIONS rounds (a count, never a time). A round without
+congestion is also measured for tall pads (the specification, section 3.3: a pad at most 0.27 um
+tall, measured as the poly covering the contact's whole x range): a same-net poly wire run
+through the next track under or over a pad, or a second pad there, lies closer than poly.2 and
+is bridged to it, which makes the pad tall. That pad's place (both kinds at its column and
+track) is then barred for that net, and the net is routed again in the next round. Orders and
+ties are fixed, so the result is deterministic. The drawn result is checked again, shape by shape,
 against the same rules, and a route that fails that check is refused.
 """
 from dataclasses import dataclass
@@ -23,7 +28,8 @@ import heapq
 import math
 
 from zucas.tech import TEMPLATE as T, du, RULES
-from .geometry import (EDGE, LI_W, M1_W, POLY_W, Rect, bridge, check, dedupe, relation)
+from .geometry import (EDGE, LI_W, M1_W, POLY_W, Rect, bridge, check, dedupe, relation,
+                       tall_pads)
 
 H = du(T.height)
 COL = du(0.23)
@@ -408,6 +414,7 @@ class Router:
         self.wires = {}                   # net -> set of (u, w) wire steps
         self.pin = {}                     # net -> li1 rect of its pin
         self.pfac = PRES_FAC0
+        self.pad_bar = {}                 # net -> pad vertices barred for it (tall pads)
 
     def _occupy(self, net, v, sign):
         for w in self.g.conf[v]:
@@ -455,8 +462,9 @@ class Router:
         return None, dist
 
     def _barred(self, net):
-        """Vertices this net may not use because a cut of its own is too close."""
-        out = set()
+        """Vertices this net may not use because a cut of its own is too close, and the pad
+        places barred for it because a pad there came out tall."""
+        out = set(self.pad_bar.get(net, ()))
         for v in self.used[net]:
             out.update(w for w in self.g.cut[v] if w != v)
         return out
@@ -549,22 +557,41 @@ class Router:
                     nets.update(others)
         return bad, nets
 
+    def tall(self):
+        """{net: pad vertices it uses whose drawn pad is taller than the rule}."""
+        out = {}
+        for pad, _ in tall_pads(draw(self.g, self)):
+            c, y = (pad.x0 + pad.x1) // 2 // COL, (pad.y0 + pad.y1) // 2
+            j = TRACKS.index(y)
+            vs = [self.g.index[(k, c, j)] for k in ("Ch", "Cv") if (k, c, j) in self.g.index]
+            out.setdefault(pad.net, set()).update(vs)
+        return out
+
     def run(self):
         for net in self.nets:
             self.route_net(net)
         for it in range(1, MAX_ITERATIONS + 1):
             bad, nets = self.overused()
             if not bad:
-                return it
-            for v in bad:
-                self.hist[v] += HIST_INC
-            self.pfac *= PRES_MULT
+                tall = self.tall()
+                if not tall:
+                    return it
+                for net, vs in tall.items():
+                    self.pad_bar.setdefault(net, set()).update(vs)
+                nets = set(tall)
+            else:
+                for v in bad:
+                    self.hist[v] += HIST_INC
+                self.pfac *= PRES_MULT
             for net in self.nets:
                 if net in nets:
                     self.route_net(net)
         bad, nets = self.overused()
-        if not bad:
+        if not bad and not self.tall():
             return MAX_ITERATIONS
+        if not bad:
+            raise RouteError(f"tall poly pads left after {MAX_ITERATIONS} rounds on nets "
+                             f"{sorted(self.tall())}")
         raise RouteError(f"congestion left after {MAX_ITERATIONS} rounds on nets {sorted(nets)}")
 
 
