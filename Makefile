@@ -16,7 +16,7 @@ export PYTHONPATH := $(CURDIR)
 MAG_FIRST := $(if $(filter mag library,$(MAKECMDGOALS)),mag)
 LIB_FIRST := $(if $(filter lib library,$(MAKECMDGOALS)),lib)
 
-.PHONY: help setup library mag views lef cdl lib verilog lvs pins ratio sizing compare bench \
+.PHONY: help setup library mag views lef cdl lib verilog lvs practice pins ratio sizing compare bench \
         bench-char char-accuracy test block clean
 
 help: ## list the targets
@@ -65,6 +65,9 @@ library: mag views lef cdl lib verilog ## build every view of every cell (the ma
 
 lvs: views ## LVS of every cell (netgen with the kit's setup, plus the port-order check)
 	$(PY) -m zucas.signoff.lvs --layout build/lvs --schematic cells --work build/signoff-lvs $(CELLS)
+
+practice: setup ## template practice of section 3.3 on every committed .mag (licons, pads, pins, grid)
+	$(PY) -m zucas.signoff.template_practice --mag library/mag
 
 pins: views ## every LEF pin shape on its own net's layout shapes, touching no other net's
 	$(PY) -m zucas.signoff.pin_geometry --mag library/mag --gds build/gds --lef build/lef $(CELLS)

@@ -162,7 +162,7 @@ a 0.46 µm site. The library's numbers:
 | nwell edge | y = 1.54 µm, every cell (the tap cell's nwell reaches 0.19 µm past its sides) |
 | implants | full width; logic cells and fills: nsdm below, psdm above y = 1.55 µm; the tap cell the other way round: psdm (over its p tap) below, nsdm (over its n tap) above y = 1.13 µm |
 | pins | li1 covering at least two crossings of the routing tracks (x = 0.23 + 0.46 k, y = 0.20 + 0.40 j), no in-cell met1 over those crossings; a LEF signal pin is its label rectangle alone, every other shape (the rest of the pin's net included) its own OBS rectangle (Magic's `lef write -pinonly`: the router drops its mcon only on the pin's crossings; with the whole net as the pin it once dropped one on the net's li1 0.06 µm from the cell's own mcon, mcon.2 in the routed block); a power pin is its met1 rail and what lies outside the cell, the li1 rail inside the cell OBS |
-| poly contacts | horizontal pads, 0.33 × 0.27 µm of poly around one licon; neighbouring pads at any track |
+| poly contacts | horizontal pads, 0.33 × 0.27 µm of poly around one licon; neighbouring pads at any track; a pad (the poly covering its licon's whole width, contiguous with it) is at most 0.27 µm tall: a same-net poly wire on the next track would be bridged to it, and the router then bars that pad place for that net and routes the net again |
 | tap spacing | every diffusion point within 15 µm of a tap (kit rule LU.2/LU.3): taps at most 30 µm apart |
 
 ## Placer and router (the specification, section 5)
@@ -181,7 +181,9 @@ a 0.46 µm site. The library's numbers:
   Nets are routed as trees (Dijkstra from the tree to the next terminal); a port also reaches a
   pin (li1 over two routing-track crossings, met1 kept off both). Negotiated congestion
   (PathFinder): nets that share conflicting vertices are routed again with a growing present
-  cost and a history cost, at most 40 rounds. All bounds are counts; orders and ties are fixed.
+  cost and a history cost, at most 40 rounds. A round without congestion is also measured for
+  pads taller than 0.27 µm; the net of such a pad has that pad place barred and is routed again
+  within the same 40 rounds. All bounds are counts; orders and ties are fixed.
 - The drawn cell is checked again by the same rules (`zucas/synth/geometry.py`, with KLayout's
   region checks for merged shapes) before it is written; Magic `drc(full)` and the kit's deck
   sign it off. No solver is taken from PyPI.
@@ -202,6 +204,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | DCVS ratio check at ss (−40 °C and 100 °C, 1.60 V, 3.2 ns slews), with no load and with 0.05 pF on both outputs, over a walk that takes every single-pair flip from every complementary vector once, each step read 10 ns after the start of its input ramp: the margin, to 0.01, the least over the loads and temperatures, at least 1.5; every case's figure equal to the committed `docs/ratio_margin.txt` (a missing, garbled or differing report fails); each figure within 0.03 of a bench of the test's own (own deck, walk and reading); each case alone the lowest, and alone the highest, on made-up verdicts; loads just past the least margin fail in the least case, at it pass; the 90 % / 10 % levels just past each side; a hang guard hit, a missing netlist, a garbled deck and a missing measurement fail | `tests/test_ratio.py` |
 | committed LEF equals the regenerated one | `tests/test_lef.py` |
 | every LEF pin shape lies on its own net's shapes of its layer in the layout (net named by Magic's extraction, shapes joined by KLayout's netlist extraction from the GDS) and touches no other net's | `tests/test_pin_geometry.py` |
+| the template practice of the specification, section 3.3, on every committed `.mag` of `zucas/cells.py` (taps and fills too), read as text (`make practice`): at least 2 licons on every diffusion node (counted as Magic's cifoutput cuts each contact area, `squares-grid 0 170 170`; the count equals the licons in Magic's GDS of every cell), every poly pad at most 0.27 µm tall (the poly covering its licon's whole width), every li1 pin over at least 2 routing-track crossings (an mcon square on the label and its li1), every coordinate on the 0.005 µm grid (unit from `magscale`); must-fail, each on a copy: one licon removed from a two-licon contact, a pad 0.275 µm tall, a pin over one crossing, one coordinate half a grid step off (a `magscale 1 4` copy), a 0.505 µm merged contact area (one licon); passing at the limit: a 0.27 µm pad, the `magscale 1 4` copy on the grid, a 0.51 µm area; unreadable input could not run; the synthesiser without its tall-pad repair (a patch on a copy) writes a `dcvs_xor2_1` the gate fails | `tests/test_template_practice.py` |
 | the synthesiser's input checks (the specification, section 5): each bad netlist refused with one line naming the problem, the file and the device or net, nothing written | `tests/test_synth_contract.py` |
 | at each of the three corners: committed Liberty within 1 % (or 0.5 ps) of a regeneration (the one `make lib` kept in the same CI run from the same sources, else one made by the test), one arc per cell re-simulated by an independent bench (the slower of the edge from the DC point and after the opposite edge) within 5 % or 2 ps, one corner alone just past either limit fails while the other two pass; where `dcvs_maj3_1`'s histories differ by more than 2 % at ss the table within 1 % of the slower (the faster in its place fails); every entry the worst history on made-up unequal histories in both orders; a kept regeneration not read from another run or other sources; sessions merged only whole; a deck that never ends (patch `deck_never_ends.patch` on a copy) stopped by its hang guard and failed; at ss every output's max_capacitance at least 0.05 pF; every entry type against an independent bench (tt); Verilog delays from the tt Liberty | `tests/test_liberty.py`, `tests/test_liberty_independent.py`, `tests/test_verilog.py` |
 | the sizing: W_T and its terms, the inverter's crossing re-simulated by an independent bench at W_N and a few grid steps either side; the DCVS search's choice equals the committed widths | `tests/test_sizing_inverter.py`, `tests/test_sizing_dcvs.py` |
@@ -222,7 +225,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | the kit comparison's figures: ours against the committed Liberty, the kit cells' against the characterisation bench on the same extracted netlists | `tests/test_compare.py` |
 
 Other targets (`make help` lists them all): `make views` (GDS, LVS and parasitic netlists, LEF
-into `build/`), `make lvs`, `make pins` (the LEF pin geometry gate), `make bench` (synthesis
+into `build/`), `make lvs`, `make practice` (the template practice gate), `make pins` (the LEF pin geometry gate), `make bench` (synthesis
 time, peak memory, breaks, width and sign-off of every library cell and test tree, into
 `build/reports/synth_bench.txt`), `make ratio` (below), `make block` (the routed block into
 `build/block/`; `summary.txt` lists each step, `extsim/report.txt` every vector and output),
