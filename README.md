@@ -344,14 +344,17 @@ largest factor on both loads' widths, to 0.01, with every step flipping in time;
 margin is the least of its four cases, and must be at least 1.5 (`tests/test_ratio.py`
 recomputes every case and compares it with the committed report).
 
-Margins (`docs/ratio_margin.txt`, made at commit 8f89de4 by `make ratio`: 48 ngspice
-sessions, 686 s of ngspice CPU time):
+Margins (`docs/ratio_margin.txt`, made at commit 99ee38a by `make ratio`: 80 ngspice
+sessions, 968 s of ngspice CPU time; the `dcvs_xor2_1` layout changed after that commit (one
+poly pad moved, 43408c9): its four figures, re-run on the new layout, came out the same):
 
 | cell | none, −40 °C | none, 100 °C | 0.05 pF, −40 °C | 0.05 pF, 100 °C | margin (least) |
 |---|---|---|---|---|---|
 | `dcvs_and2_1` | 2.79x | 3.25x | 3.37x | 2.79x | 2.79x (none at −40 °C, and 0.05 pF at 100 °C) |
 | `dcvs_xor2_1` | 3.32x | 3.34x | 3.67x | 2.96x | 2.96x (0.05 pF at 100 °C) |
 | `dcvs_maj3_1` | 2.94x | 3.31x | 3.46x | 2.91x | 2.91x (0.05 pF at 100 °C) |
+| `dcvs_mux2_1` | 2.52x | 2.83x | 2.98x | 2.50x | 2.50x (0.05 pF at 100 °C) |
+| `dcvs_ao21_1` | 2.46x | 2.71x | 2.94x | 2.39x | 2.39x (0.05 pF at 100 °C) |
 
 The earlier check (0.05 pF only, read 59 ns into each step) gave 3.77x, 4.12x and 3.90x (the
 earlier searches' reports, docs/sizing_dcvs.txt before commit 14df269's re-run).
