@@ -169,13 +169,18 @@ def ours(run, lib, short):
     return cell, run["figs"][cell.name], lib[cell.name]
 
 
+# the pins whose arcs are non-unate (both senses on every output); every other pin has one
+NON_UNATE = {"dcvs_xor2_1": ("A", "A_N", "B", "B_N"), "dcvs_mux2_1": ("S", "S_N")}
+
+
 @pytest.mark.parametrize("short", [c.short for c in LOGIC])
 def test_our_timing_matches_the_liberty(run, lib, short):
     cell, f, lc = ours(run, lib, short)
     assert {p for p, _, _ in f.arcs} == set(cell.inputs) and {o for _, o, _ in f.arcs} == set(cell.outputs)
-    if cell.short == "dcvs_xor2_1":        # a non-unate arc: both senses on every (pin, output)
-        assert all(senses_of(f, p, o) == ["negative_unate", "positive_unate"]
-                   for p in cell.inputs for o in cell.outputs), sorted(f.arcs)
+    both = NON_UNATE.get(cell.short, ())
+    for p in cell.inputs:
+        for o in cell.outputs:
+            assert len(senses_of(f, p, o)) == (2 if p in both else 1), (p, o, sorted(f.arcs))
     assert timing_problems(cell, f, lc) == []
 
 
@@ -321,6 +326,14 @@ KIT_CELLS = {      # ports in the order of the extracted .subckt line (checked b
         "maj3_1", ("VPB", "VNB", "VGND", "VPWR", "X", "C", "A", "B"), inputs=("A", "B", "C"),
         outputs=("X",), functions={"X": "(A & B) | (A & C) | (B & C)"},
         full_name="sky130_fd_sc_hd__maj3_1"),
+    "sky130_fd_sc_hd__mux2_1": Cell(
+        "mux2_1", ("VGND", "VPWR", "VPB", "VNB", "X", "A1", "S", "A0"), inputs=("A0", "A1", "S"),
+        outputs=("X",), functions={"X": "(A0 & !S) | (A1 & S)"},
+        full_name="sky130_fd_sc_hd__mux2_1"),
+    "sky130_fd_sc_hd__a21o_1": Cell(
+        "a21o_1", ("VPWR", "VGND", "VPB", "VNB", "A2", "A1", "B1", "X"),
+        inputs=("A1", "A2", "B1"), outputs=("X",), functions={"X": "(A1 & A2) | B1"},
+        full_name="sky130_fd_sc_hd__a21o_1"),
 }
 PAIR_INV = nearest.kit_name(nearest.KIT_INV)
 KIT_POWER = ("VPWR", "VGND", "VPB", "VNB")
@@ -864,6 +877,76 @@ def test_xor2_arcs_have_both_senses_on_every_pin_and_output(d):
         assert arc[0]["cell_rise"] == pytest.approx(x if first_up else 2 * x, rel=1e-3), (p, o, sense)
         assert arc[0]["cell_fall"] == pytest.approx(2 * x if first_up else x, rel=1e-3), (p, o, sense)
     assert len(f.energy) == 4
+
+
+MUX2_PINS = ("A0", "A1", "S")
+MUX2_KIT = dut.Dut("mux2", (), (), MUX2_PINS, ("X",), {"X": "(A0 & !S) | (A1 & S)"})
+MUX2_DCVS = dut.Dut("dcvs mux2", (), (), ("A0", "A0_N", "A1", "A1_N", "S", "S_N"), ("X", "X_N"),
+                    {"X": "(A0 & !S) | (A1 & S)", "X_N": "!((A0 & !S) | (A1 & S))"},
+                    (("A0", "A0_N"), ("A1", "A1_N"), ("S", "S_N")))
+AO21_KIT = dut.Dut("a21o", (), (), ("A1", "A2", "B1"), ("X",), {"X": "(A1 & A2) | B1"})
+AO21_DCVS = dut.Dut("dcvs ao21", (), (), ("A1", "A1_N", "A2", "A2_N", "B1", "B1_N"), ("X", "X_N"),
+                    {"X": "(A1 & A2) | B1", "X_N": "!((A1 & A2) | B1)"},
+                    (("A1", "A1_N"), ("A2", "A2_N"), ("B1", "B1_N")))
+
+
+def _true_held(ev, trues):
+    return (ev.pins[0][0], {p: v for p, v in ev.held.items() if p in trues})
+
+
+@pytest.mark.parametrize("d", [MUX2_KIT, MUX2_DCVS], ids=lambda d: d.label)
+def test_mux2_events_and_arcs(d):
+    """The mux (pins A0, A1, S): A0 with S = 0 and A1 at 0 and 1, A1 with S = 1 and A0 at 0
+    and 1, S with (A0, A1) at (0, 1) and (1, 0); S's arcs have both senses on every output,
+    A0's and A1's one (positive on X, negative on X_N)."""
+    evs = bench.events(d)
+    assert [_true_held(e, MUX2_PINS) for e in evs] == [
+        ("A0", {"A1": 0, "S": 0}), ("A0", {"A1": 1, "S": 0}),
+        ("A1", {"A0": 0, "S": 1}), ("A1", {"A0": 1, "S": 1}),
+        ("S", {"A0": 0, "A1": 1}), ("S", {"A0": 1, "A1": 0})]
+    assert len(bench.states(d)) == 8
+    f = figures.figures(synthetic_session(d, lambda e: 0.1 * (e + 1)))
+    want = set()
+    for p in d.inputs:
+        for o in d.outputs:
+            if p.startswith("S"):
+                want |= {(p, o, "positive_unate"), (p, o, "negative_unate")}
+            else:
+                pos = p.endswith("_N") == o.endswith("_N")
+                want.add((p, o, "positive_unate" if pos else "negative_unate"))
+    assert set(f.arcs) == want
+    # A0's two events (A1 at 0, at 1): the worst is the second's (the greater sizes)
+    assert f.arcs[("A0", "X", "positive_unate")][0]["cell_rise"] == pytest.approx(0.2, rel=1e-3)
+    assert len(f.energy) == 6
+
+
+@pytest.mark.parametrize("d", [AO21_KIT, AO21_DCVS], ids=lambda d: d.label)
+def test_ao21_events_and_arcs(d):
+    """The and-or (pins A1, A2, B1): A1 with A2 = 1, B1 = 0; A2 with A1 = 1, B1 = 0; B1 with
+    (A1, A2) at (0, 0), (0, 1), (1, 0); every arc one sense (positive on X)."""
+    trues = ("A1", "A2", "B1")
+    evs = bench.events(d)
+    assert [_true_held(e, trues) for e in evs] == [
+        ("A1", {"A2": 1, "B1": 0}), ("A2", {"A1": 1, "B1": 0}),
+        ("B1", {"A1": 0, "A2": 0}), ("B1", {"A1": 0, "A2": 1}), ("B1", {"A1": 1, "A2": 0})]
+    f = figures.figures(synthetic_session(d, lambda e: 0.1 * (e + 1)))
+    assert set(f.arcs) == {(p, o, "positive_unate" if p.endswith("_N") == o.endswith("_N")
+                            else "negative_unate") for p in d.inputs for o in d.outputs}
+    # B1's worst over its three events is the last's
+    assert f.arcs[("B1", "X", "positive_unate")][0]["cell_rise"] == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("short,kit_short,want", [
+    ("dcvs_mux2_1", "mux2_1", {"A0": "A0", "A0_N": "A0", "A1": "A1", "A1_N": "A1", "S": "S",
+                               "S_N": "S"}),
+    ("dcvs_ao21_1", "a21o_1", {"A1": "A1", "A1_N": "A1", "A2": "A2", "A2_N": "A2", "B1": "B1",
+                               "B1_N": "B1"})])
+def test_mux2_and_ao21_pins_map_to_the_kit_cells(short, kit_short, want):
+    assert nearest.nearest(short) == nearest.kit_name(kit_short)
+    kc = kitlib.read_cell(nearest.nearest(short))
+    assert sorted(kc.inputs) == sorted(set(want.values())) and kc.outputs == ("X",)
+    assert cmpmain.pin_map(BY_SHORT[short], kc) == want
+    assert nearest.kit_name(kit_short) in KIT_CELLS
 
 
 def test_liberty_rows_take_each_arc_of_its_sense():

@@ -1,13 +1,14 @@
-"""The block row of the kit comparison (issue 7, part 3; zucas/compare/block.py and
-zucas/compare/kitblock.py): the same adder of sky130_fd_sc_hd cells through the block flow's
+"""The block row of the kit comparison (issue 7, part 3; issue 13, part 3;
+zucas/compare/block.py and zucas/compare/kitblock.py): the block of the specification,
+section 8 (adder, mux stage, and-or stage), of sky130_fd_sc_hd cells through the block flow's
 modules, and the figures read back from OpenROAD's DEF and OpenSTA's reports.
 
-The kit adder is built and timed once for real (OpenROAD and OpenSTA, about 4 s, in a temp
-folder); its reports are then damaged on copies, and each damage must fail the reader (never
-a zero, a skip or a half-read figure). Every worst value is taken on unequal inputs in both
-orders. The kit adder's netlist is checked against the adder's reference on every input
-vector. Our adder's own run goes through the same functions in `make compare`; here a row of
-ours is made up only to test the Markdown section.
+The kit block is built and timed once for real (OpenROAD and OpenSTA, in a temp folder); its
+reports are then damaged on copies, and each damage must fail the reader (never a zero, a skip
+or a half-read figure). Every worst value is taken on unequal inputs in both orders. The kit
+block's netlist is checked against the block's reference on every input vector, and wired as
+our block's. Our block's own run goes through the same functions in `make compare`; here a row
+of ours is made up only to test the Markdown section.
 """
 import copy
 import dataclasses
@@ -35,7 +36,7 @@ def kit(tmp_path_factory):
     out = tmp_path_factory.mktemp("kitblock")
     s = kitblock.setup(out)
     routed = block.build(s, out)
-    timed = block.time_adder(s, routed, out)
+    timed = block.time_block(s, routed, out)
     fig = block.figures("kit", s, routed, timed, out)
     return {"setup": s, "routed": routed, "timed": timed, "fig": fig, "out": out}
 
@@ -53,38 +54,89 @@ def _power_kw(kit):
             "physical": {s.tap, *s.fillers}}
 
 
-# --- the kit adder's netlist ----------------------------------------------------------------------
-def test_kit_adder_equals_the_reference_on_every_vector():
-    b, _ = kitblock.kit_adder()
+# --- the kit block's netlist ----------------------------------------------------------------------
+KIT_COUNT = {"xor2_1": 8, "maj3_1": 4, "and2_1": 3, "mux2_1": 4, "a21o_1": 1}
+
+
+def test_kit_block_equals_the_reference_on_every_vector():
+    b, _ = kitblock.kit_block()
+    assert b.name == "kit_block"
+    assert b.inputs == netlist.block().inputs and b.outputs == netlist.block().outputs
     n = 0
     for env in netlist.vectors(b):
-        assert netlist.simulate(b, env) == netlist.adder_reference(env), env
+        assert netlist.simulate(b, env) == netlist.block_reference(env), env
         n += 1
-    assert n == 2 ** 9
+    assert n == 2 ** 11
     netlist.truth_check(b)
 
 
-def test_a_miswired_kit_adder_fails_the_function_check():
-    b, _ = kitblock.kit_adder()
+def _rewire(b, inst, pin, net):
+    """Deliberate test damage: a copy of the block with one input pin of one instance moved."""
     insts = list(b.instances)
-    i = [k for k, x in enumerate(insts) if x[0] == "u_sx3"][0]
+    i = [k for k, x in enumerate(insts) if x[0] == inst][0]
     name, cell, conns = insts[i]
-    # deliberate test damage: the sum's carry input fed by the bit's half sum
-    insts[i] = (name, cell, tuple((p, "p3" if p == "B" else n) for p, n in conns))
-    bad = dataclasses.replace(b, instances=tuple(insts))
+    assert pin in dict(conns), (inst, pin)
+    insts[i] = (name, cell, tuple((p, net if p == pin else n) for p, n in conns))
+    return dataclasses.replace(b, instances=tuple(insts))
+
+
+@pytest.mark.parametrize("inst,pin,net", [
+    ("u_sx3", "B", "p3"),          # the sum's carry input fed by the bit's half sum
+    ("u_mux2", "A0", "s[2]"),      # the mux's A0 fed by the sum, not a[2]
+    ("u_mux1", "S", "en"),         # the mux's select fed by en
+    ("u_ao", "A2", "c3"),          # the and-or's A2 fed by the carry into bit 3, not cout
+    ("u_ao", "B1", "sel"),         # the and-or's B1 fed by sel
+])
+def test_a_miswired_kit_block_fails_the_function_check(inst, pin, net):
+    bad = _rewire(kitblock.kit_block()[0], inst, pin, net)
     with pytest.raises(netlist.NetlistError):
         netlist.truth_check(bad)
 
 
-def test_kit_adder_cells_and_no_inverter():
-    b, fast = kitblock.kit_adder()
+def test_kit_block_wired_as_ours():
+    """The kit block's mux and and-or stages are wired as our block's: the same pin of the
+    same instance on the same signal (our nets s<i>, c4, y3 are the kit's s[i], cout, y[3];
+    our complement pins have no kit counterpart)."""
+    b, _ = kitblock.kit_block()
+    ours = netlist.block()
+    kit_conns = {x[0]: dict(x[2]) for x in b.instances}
+    our_conns = {x[0]: dict(x[2]) for x in ours.instances}
+    alias = {"c4": "cout", "y3": "y[3]", **{f"s{i}": f"s[{i}]" for i in range(4)}}
+    for inst in [f"u_mux{i}" for i in range(4)] + ["u_ao"]:
+        kc = kit_conns[inst]
+        assert set(kc) == {p for p in our_conns[inst] if not p.endswith("_N")}
+        for p, n in kc.items():
+            if p == "X":
+                continue
+            assert alias.get(our_conns[inst][p], our_conns[inst][p]) == n, (inst, p)
+    assert kit_conns["u_ao"] == {"A1": "y[3]", "A2": "cout", "B1": "en", "X": "z"}
+    for i in range(4):
+        assert kit_conns[f"u_mux{i}"] == {"A0": f"a[{i}]", "A1": f"s[{i}]", "S": "sel",
+                                          "X": f"y[{i}]"}
+
+
+def test_a_kit_cell_with_other_pins_is_refused():
+    cells = kitblock.kit_cells()
+    # deliberate test damage: the mux record with its select renamed
+    cells["mux2_1"] = dataclasses.replace(cells["mux2_1"], inputs=("A0", "A1", "S0"))
+    with pytest.raises(CompareError, match="mux2_1"):
+        kitblock.block_of(cells, "B", "B")
+    cells = kitblock.kit_cells()
+    del cells["a21o_1"]
+    with pytest.raises(CompareError, match="a21o_1"):
+        kitblock.block_of(cells, "B", "B")
+
+
+def test_kit_block_cells_and_no_inverter():
+    b, fast = kitblock.kit_block()
     netlist.check(b)
     count = {}
     for _, short, _ in b.instances:
         count[short] = count.get(short, 0) + 1
-    assert count == {"xor2_1": 8, "maj3_1": 4, "and2_1": 3}
+    assert count == KIT_COUNT
     text = netlist.verilog(b)
     assert "sky130_fd_sc_hd__inv_1" not in text and "_n" not in text
+    assert "module kit_block " in text and "z = (y[3] & cout) | en" in text
     # the late carry on the input the kit's tt Liberty shows fastest: B of both cells
     assert fast["xor2_1"][0] == "B" and fast["maj3_1"][0] == "B"
     for i in range(4):
@@ -168,7 +220,7 @@ def test_missing_platform_fails(monkeypatch, tmp_path):
 
 
 # --- the same flow, SDC and RC rules --------------------------------------------------------------
-def test_kit_adder_ran_the_block_flow(kit):
+def test_kit_block_ran_the_block_flow(kit):
     s, r, out = kit["setup"], kit["routed"], kit["out"]
     assert s.sdc == sdc.SDC_FILE
     assert sorted(r["spef"]) == sorted(CORNERS)
@@ -191,8 +243,7 @@ def test_kit_adder_ran_the_block_flow(kit):
 
 def test_kit_figures_read(kit):
     f = kit["fig"]
-    assert f.masters == {"sky130_fd_sc_hd__xor2_1": 8, "sky130_fd_sc_hd__maj3_1": 4,
-                         "sky130_fd_sc_hd__and2_1": 3}
+    assert f.masters == {f"sky130_fd_sc_hd__{s}": n for s, n in KIT_COUNT.items()}
     assert f.core == tuple(kit["routed"]["floorplan"]["core"])
     assert f.core_area == pytest.approx((f.core[2] - f.core[0]) * (f.core[3] - f.core[1]))
     assert f.cell_area > 0 and f.core_area > f.cell_area + f.taps[1]
@@ -330,6 +381,10 @@ def test_damaged_sta_report_fails(kit, corner):
 def test_negative_slack_labelled_met_fails(kit, corner, key):
     text = kit["timed"]["sta"][corner]
     kw = _sta_kw(kit, corner)
+    # every other path far from zero, so that path 0 is the worst (the kit block's own worst
+    # setup slack at ss is below zero)
+    for k in range(1, len(_path_spans(text, f"{key} {corner}")[2])):
+        text = _set_slack(text, f"{key} {corner}", 9.0, "MET", k)
     # just past zero each side: -0.0001 VIOLATED is read (a figure, not an error) ...
     got = block.read_sta(_set_slack(text, f"{key} {corner}", -0.0001, "VIOLATED", 0), **kw)
     assert got[key]["slack"] == -0.0001 and key in got["failing"]
@@ -427,10 +482,10 @@ def test_power_of_another_activity_fails(kit):
 def _ours_made_up(kit_fig, ss_slack):
     """A row of ours for the section's tests only (made-up figures)."""
     f = copy.deepcopy(kit_fig)
-    f.label, f.top = "ours", "zucas_adder4"
+    f.label, f.top = "ours", "zucas_block"
     f.masters = {"zucas12t__inv_1": 9, "zucas12t__dcvs_xor2_1": 8}
     f.setup[corners.SETUP_CORNER] = dict(f.setup[corners.SETUP_CORNER], slack=ss_slack)
-    f.files = {k: v.replace("kit_adder4", "zucas_adder4") for k, v in f.files.items()}
+    f.files = {k: v.replace("kit_block", "zucas_block") for k, v in f.files.items()}
     return f
 
 
@@ -446,17 +501,17 @@ def _section(ours, kitf, fast=None):
 
 
 @pytest.mark.parametrize("ss_slack,word", [(0.0, "meets"), (-0.0001, "does not meet")])
-def test_section_says_whether_each_adder_meets_5ns_at_ss(kit, ss_slack, word):
+def test_section_says_whether_each_block_meets_5ns_at_ss(kit, ss_slack, word):
     kitf = kit["fig"]
     ours = _ours_made_up(kitf, ss_slack)
     text = _section(ours, kitf)
-    assert f"Our adder (zucas_adder4) {word} the 5.0 ns period at ss_100C_1v60" in text
+    assert f"Our block (zucas_block) {word} the 5.0 ns period at ss_100C_1v60" in text
     kit_word = "meets" if kitf.setup[corners.SETUP_CORNER]["slack"] >= 0 else "does not meet"
-    assert f"The kit-cell adder (kit_adder4) {kit_word} the 5.0 ns period" in text
+    assert f"The kit-cell block (kit_block) {kit_word} the 5.0 ns period" in text
     assert "commit abc1234" in text and "`python -m zucas.compare --x`" in text
     assert "`inv_1` is not used" in text
-    rows = [l for l in text.splitlines() if l.startswith("| zucas_adder4 ") or
-            l.startswith("| kit_adder4 ")]
+    rows = [l for l in text.splitlines() if l.startswith("| zucas_block ") or
+            l.startswith("| kit_block ")]
     assert len(rows) == 2
     assert rows[0].rstrip().endswith("| yes |" if ss_slack >= 0 else "| no |")
     assert "set_power_activity -input -activity 0.1 -duty 0.5" in text
@@ -488,15 +543,15 @@ def test_make_compare_adds_the_block_section(monkeypatch):
     assert seen["block"] == {"lef": "library/lef", "lib": "library/lib"}
 
 
-def test_our_adder_missing_a_corner_fails(kit, tmp_path):
+def test_our_block_missing_a_corner_fails(kit, tmp_path):
     """Only the tt Liberty of ours: not timed at ss and ff, which is a failure."""
     s = copy.copy(kit["setup"])
     s.libs = [x for x in s.libs if x[0] == "tt_025C_1v80"]
     with pytest.raises(CompareError):
-        block.time_adder(s, kit["routed"], tmp_path)
+        block.time_block(s, kit["routed"], tmp_path)
 
 
-def test_our_adder_without_every_corner_fails_before_placement(kit, tmp_path, monkeypatch):
+def test_our_block_without_every_corner_fails_before_placement(kit, tmp_path, monkeypatch):
     """A Liberty missing for one of ours' corners fails the comparison before OpenROAD runs."""
     s = copy.copy(kit["setup"])
     s.missing_corners = [("ss_100C_1v60", tmp_path / "none.lib")]
@@ -506,4 +561,4 @@ def test_our_adder_without_every_corner_fails_before_placement(kit, tmp_path, mo
         raise AssertionError("placed and routed although a corner has no Liberty")
     monkeypatch.setattr(block, "build", no_build)
     with pytest.raises(CompareError, match="every corner"):
-        block.adders(tmp_path, log=lambda *_: None)
+        block.blocks(tmp_path, log=lambda *_: None)

@@ -4,9 +4,9 @@ Extracts our cells (from --gds, made by `make views`) and their nearest kit cell
 simulates each on the shared bench (at most two ngspice sessions at a time), and writes the
 Markdown table to --out. The nearest kit cells are also simulated from the kit's own
 un-extracted SPICE netlist, for the reported section on the kit's Liberty. The block section
-builds and times our adder (from --lef, --lib and --gds) and the same adder of kit cells
-(zucas/compare/block.py) in --work/block. Any failure exits 1 with its reason and writes no
-table.
+builds and times our block zucas_block (from --lef, --lib and --gds) and the same function
+of kit cells, kit_block (zucas/compare/block.py), in --work/block. Any failure exits 1 with
+its reason and writes no table.
 """
 import argparse
 import json
@@ -81,7 +81,7 @@ def compare(out, work, gds_dir="build/gds", mag_dir="library/mag", shorts=None, 
             log=print, block=None):
     """Make the comparison and write the table to `out`. Returns (rows, {label: Figures}).
     block: {'lef': folder, 'lib': folder} of our library to add the block section (both
-    adders built in work/block), or None to leave it out."""
+    blocks built in work/block), or None to leave it out."""
     t_start = time.monotonic()
     work = Path(work)
     cells = [c for c in CELLS if c.outputs] if not shorts else []
@@ -154,7 +154,7 @@ def compare(out, work, gds_dir="build/gds", mag_dir="library/mag", shorts=None, 
     made = provenance.commit(ignore=[rel])
     block_lines = ()
     if block is not None:
-        b = blockcmp.adders(work / "block", lef_dir=block["lef"], lib_dir=block["lib"],
+        b = blockcmp.blocks(work / "block", lef_dir=block["lef"], lib_dir=block["lib"],
                             gds_dir=gds_dir, log=log)
         block_lines = blockcmp.section(b["ours"], b["kit"], b["fast"], commit=made,
                                        command=command,

@@ -1,15 +1,16 @@
-"""The block row of the kit comparison (issue 7, part 3): our adder (zucas_adder4, from
-zucas/block/netlist.py) and the same adder of sky130_fd_sc_hd cells (zucas/compare/kitblock.py),
-each placed, routed and timed by the block flow's own modules with the same SDC
-(block/zucas_block.sdc), RC rule pairs (zucas/block/corners.py) and floorplan rule
-(zucas/block/pnr.py), then their figures read back:
+"""The block row of the kit comparison (issue 7, part 3; issue 13, part 3): our block
+(zucas_block, from zucas/block/netlist.py: the specification, section 8) and the same function
+of sky130_fd_sc_hd cells (kit_block, zucas/compare/kitblock.py), each placed, routed and
+timed by the block flow's own modules with the same SDC (block/zucas_block.sdc), RC rule pairs
+(zucas/block/corners.py) and floorplan rule (zucas/block/pnr.py), then their figures read
+back:
 
 - core area: the core box of the floorplan, read from the routed DEF's ROW lines; and the sum
   of the netlist's cell areas (LEF SIZE), taps placed by the flow given apart;
 - worst setup path (least slack) at ss_100C_1v60 and at tt_025C_1v80, worst hold at
   ff_n40C_1v95: scripts/openroad/sta.tcl, one run per corner (zucas/block/sta.py);
 - total power at tt_025C_1v80: scripts/openroad/power.tcl (OpenSTA report_power), with
-  `set_power_activity -input -activity ACTIVITY -duty DUTY` on both adders.
+  `set_power_activity -input -activity ACTIVITY -duty DUTY` on both blocks.
 
 Reported, not gated: a slack below zero is a figure. What is not read in full (a report
 section missing, repeated or holding a line not understood, a tool message, an instance not
@@ -42,8 +43,8 @@ VERSION_S = 2.0
 
 
 @dataclass
-class Adder:
-    """Figures of one adder (areas in um^2, times in ns, power in W)."""
+class BlockFigures:
+    """Figures of one block (areas in um^2, times in ns, power in W)."""
     label: str
     top: str
     masters: dict                  # cell -> count in the netlist
@@ -280,7 +281,7 @@ def run_power(corner, liberty, spef, verilog, top, sdc_file, out: Path) -> str:
                      env={"ZUCAS_POWER_CONFIG": str(config)}, guard=hang)
 
 
-def time_adder(setup: flow.Setup, routed: dict, out: Path, corners_wanted=None) -> dict:
+def time_block(setup: flow.Setup, routed: dict, out: Path, corners_wanted=None) -> dict:
     """sta.tcl at each wanted corner (default: every corner of corners.py; each needs its
     Liberty in setup.libs) and power.tcl at POWER_CORNER. Returns {'sta': {corner: text},
     'power': text or None}."""
@@ -302,8 +303,8 @@ def time_adder(setup: flow.Setup, routed: dict, out: Path, corners_wanted=None) 
     return {"sta": reports, "power": power}
 
 
-def figures(label: str, setup: flow.Setup, routed: dict, timed: dict, out: Path) -> Adder:
-    """Read the figures of one adder back from its DEF and reports."""
+def figures(label: str, setup: flow.Setup, routed: dict, timed: dict, out: Path) -> BlockFigures:
+    """Read the figures of one block back from its DEF and reports."""
     out = Path(out)
     macros = setup.lef["macros"]
     masters = {}
@@ -336,7 +337,7 @@ def figures(label: str, setup: flow.Setup, routed: dict, timed: dict, out: Path)
     files["def"] = str(routed["def"])
     if power is not None:
         files[f"power {POWER_CORNER}"] = str(out / f"power_report_{POWER_CORNER}.txt")
-    return Adder(label=label, top=setup.top, masters=masters, cell_area=cell_area,
+    return BlockFigures(label=label, top=setup.top, masters=masters, cell_area=cell_area,
                  taps=(n_taps, tap_area), core=core["core"], core_area=core["core_area"],
                  rows=core["rows"], setup={c: per[c]["setup"] for c in per},
                  hold={c: per[c]["hold"] for c in per}, power=power,
@@ -347,9 +348,9 @@ def _master(setup, short):
     return netlist.library(setup.block)[short].name
 
 
-def adders(work: Path, *, lef_dir=None, lib_dir=None, gds_dir=None, log=print) -> dict:
-    """Build, time and read both adders at every corner: {'ours': Adder, 'kit': Adder,
-    'fast': the kit adder's late-carry pins {'xor2_1': (pin, wins, entries), ...},
+def blocks(work: Path, *, lef_dir=None, lib_dir=None, gds_dir=None, log=print) -> dict:
+    """Build, time and read both blocks at every corner: {'ours': BlockFigures, 'kit':
+    BlockFigures, 'fast': the kit block's late-carry pins {'xor2_1': (pin, wins, entries), ...},
     'settings': {label: layout settings}} (folders work/ours and work/kit)."""
     work = Path(work).resolve()
     t0 = time.monotonic()
@@ -364,7 +365,7 @@ def adders(work: Path, *, lef_dir=None, lib_dir=None, gds_dir=None, log=print) -
         raise CompareError("our block cannot be timed at every corner: no Liberty "
                            + ", ".join(str(p) for _, p in ours.missing_corners))
     kit_setup = kitblock.setup(kit_out)
-    _, fast = kitblock.kit_adder()
+    _, fast = kitblock.kit_block()
     res = {"fast": fast, "settings": {
         "ours": settings_of(ours, "`zucas/tech.py` (the template's routing tracks)"),
         "kit": settings_of(kit_setup, "the kit flow's `platforms/sky130hd/make_tracks.tcl` "
@@ -372,7 +373,7 @@ def adders(work: Path, *, lef_dir=None, lib_dir=None, gds_dir=None, log=print) -
                                       "its `config.mk`, `tapcell.tcl` and `pdn.tcl`)")}}
     for label, s, out in (("ours", ours, ours_out), ("kit", kit_setup, kit_out)):
         routed = build(s, out)
-        timed = time_adder(s, routed, out)
+        timed = time_block(s, routed, out)
         res[label] = figures(label, s, routed, timed, out)
         log(f"compare: block {s.top} built and timed ({time.monotonic() - t0:.1f} s)")
     return res
@@ -411,13 +412,13 @@ def _rel(p):
         return str(p)
 
 
-def _cells(a: Adder):
+def _cells(a: BlockFigures):
     return ", ".join(f"{n} {m}" for m, n in sorted(a.masters.items()))
 
 
-def section(ours: Adder, kit: Adder, fast: dict, *, commit: str, command: str,
+def section(ours: BlockFigures, kit: BlockFigures, fast: dict, *, commit: str, command: str,
             versions: dict, settings: dict) -> list:
-    """The "Block" section of docs/kit_comparison.md: one row per adder, the sentence on the
+    """The "Block" section of docs/kit_comparison.md: one row per block, the sentence on the
     5.0 ns period at ss for each, and where every figure comes from. settings: label ->
     {'site', 'row_h', 'tap', 'tap_distance', 'fillers', 'tracks'}."""
     rows = (ours, kit)
@@ -427,14 +428,21 @@ def section(ours: Adder, kit: Adder, fast: dict, *, commit: str, command: str,
             raise CompareError(f"{a.top}: a figure is missing (setup at {need}, hold at "
                                f"{HOLD_CORNER}, power at {POWER_CORNER}): not timed at every "
                                "corner")
-    L = ["", "## Block: the 4-bit ripple-carry adder, ours against the same adder of kit cells", "",
+    L = ["", "## Block: the block of section 8 (adder, mux stage, and-or stage), ours against the "
+         "same function of kit cells", "",
          f"Made at commit {commit} by `{command}`, with {versions['openroad']} (OpenROAD) and "
          f"OpenSTA {versions['sta']}. Reported, not gated.", "",
-         f"- Ours: `{ours.top}` (`zucas/block/netlist.py`): {_cells(ours)}.",
+         f"- Ours: `{ours.top}` (`zucas/block/netlist.py`, the specification, section 8: "
+         "{cout, s} = a + b + cin, y[i] = sel ? s[i] : a[i], z = (y[3] & cout) | en, and the "
+         f"group-propagate port p): {_cells(ours)}.",
          f"- Kit: `{kit.top}` (`zucas/compare/kitblock.py`), the same function of single-rail "
-         f"`sky130_fd_sc_hd` cells: {_cells(kit)}. The kit's `inv_1` is not used: these cells "
-         "take and give single-rail signals, the adder's ports are single-rail and nothing "
-         "reads a complement, so an inverter would be a dead cell. The late carry goes to the "
+         f"`sky130_fd_sc_hd` cells, wired as ours (`mux2_1` A0 = a[i], A1 = s[i], S = sel; "
+         f"`a21o_1` A1 = y[3], A2 = cout, B1 = en): {_cells(kit)}. The kit's `inv_1` is not "
+         "used: these cells take and give single-rail signals, the block's ports are "
+         "single-rail, nothing reads a complement and each kit cell drives its port through "
+         "its own output stage, so an inverter would be a dead cell (ours uses `inv_1` for "
+         "the inputs' complements and to drive each port from a DCVS complement output). "
+         "The late carry goes to the "
          "input the kit's tt Liberty shows fastest (the least of the greater of cell_rise and "
          "cell_fall at the most table entries): "
          + "; ".join(f"`{s}` pin {p} ({w} of {n} entries)" for s, (p, w, n) in fast.items()) + ".",
@@ -446,7 +454,7 @@ def section(ours: Adder, kit: Adder, fast: dict, *, commit: str, command: str,
          "`zucas/block/taps.py`; OpenSTA `scripts/openroad/sta.tcl`, one run per corner, with "
          "`block/zucas_block.sdc` (vclk 5.0 ns, 0.5 ns input and output delays, 0.1 ns input "
          "transition, 0.05 pF output load, derates 0.95/1.05). Merged GDS, DRC and LVS are not "
-         "run on the kit adder (they give no figure here)."]
+         "run on the kit block (they give no figure here)."]
     for a in rows:
         s = settings[a.label]
         L.append(f"- Layout settings, {a.top}: site {s['site']} ({s['row_h']:g} um rows), tap "
@@ -455,12 +463,12 @@ def section(ours: Adder, kit: Adder, fast: dict, *, commit: str, command: str,
                  f"{s['rail_w']:g} um, tracks from {s['tracks']}.")
     L += [f"- Power: OpenSTA `report_power` at {POWER_CORNER} with the {POWER_CORNER} SPEF "
           f"(`scripts/openroad/power.tcl`), after `set_power_activity -input -activity "
-          f"{ACTIVITY:g} -duty {DUTY:g}` on both adders: every input port toggles "
+          f"{ACTIVITY:g} -duty {DUTY:g}` on both blocks: every input port toggles "
           f"{ACTIVITY:g} times per 5.0 ns vclk period, OpenSTA propagates the activity through "
           "the cells' Liberty functions; internal power from each library's own Liberty.",
           "- Worst path: the least slack over every output (report_checks, one path per "
           "endpoint); slack, path and arrival in ns.", "",
-          "| adder | core box (um) | core area (um^2) | sum of cell areas (um^2) | taps placed "
+          "| block | core box (um) | core area (um^2) | sum of cell areas (um^2) | taps placed "
           "(count, um^2) | worst setup at ss_100C_1v60 | worst setup at tt_025C_1v80 | worst "
           "hold at ff_n40C_1v95 | total power at tt (uW) | meets 5.0 ns at ss |",
           "|---|---|---|---|---|---|---|---|---|---|"]
@@ -477,7 +485,7 @@ def section(ours: Adder, kit: Adder, fast: dict, *, commit: str, command: str,
           "switching, leakage): " + "; ".join(
               f"{a.top} {_us(a.power['internal'])}, {_us(a.power['switching'])}, "
               f"{_us(a.power['leakage'])}" for a in rows) + ".", ""]
-    for a, who in ((kit, "The kit-cell adder"), (ours, "Our adder")):
+    for a, who in ((kit, "The kit-cell block"), (ours, "Our block")):
         p = a.setup[PERIOD_CHECK]
         L.append(f"{who} ({a.top}) {'meets' if a.meets_period else 'does not meet'} the 5.0 ns "
                  f"period at {PERIOD_CHECK}: worst setup slack {p['slack']:.4f} ns "
@@ -502,7 +510,7 @@ def section(ours: Adder, kit: Adder, fast: dict, *, commit: str, command: str,
 
 
 def settings_of(setup: flow.Setup, tracks: str) -> dict:
-    """The layout settings the section names for one adder."""
+    """The layout settings the section names for one block."""
     return {"site": setup.site, "row_h": setup.row_h, "tap": setup.tap,
             "tap_distance": setup.tap_distance, "fillers": list(setup.fillers),
             "rail_w": setup.rail_w, "tracks": tracks}

@@ -1,13 +1,19 @@
-"""The kit adder of the block comparison (issue 7, part 3): the 4-bit ripple-carry adder of
-zucas/block/netlist.py built from single-rail sky130_fd_sc_hd cells, and the inputs that let
-the block flow's modules place, route and time it as they do our block.
+"""The kit-cell block of the block comparison (issue 7, part 3; issue 13, part 3): the block
+`zucas_block` of zucas/block/netlist.py (the specification, section 8: the 4-bit ripple-carry
+adder, the 2:1 mux stage and the and-or stage, and the group-propagate port p) built from
+single-rail sky130_fd_sc_hd cells, and the inputs that let the block flow's modules place,
+route and time it as they do our block.
 
 Cells: per bit two `xor2_1` (u_hx<i>: p<i> = a[i] ^ b[i]; u_sx<i>: s[i] = p<i> ^ c<i>) and one
 `maj3_1` (u_maj<i>: c<i+1> = maj(a[i], b[i], c<i>), c0 = cin, c4 = cout); three `and2_1` for
-p = p0 & p1 & p2 & p3. The kit's `inv_1` is not used: every kit cell here takes and gives
-single-rail signals, the adder's ports are single-rail, and nothing reads a complement, so an
-inverter would be a dead cell. The late carry goes to the input that the kit's tt Liberty
-shows fastest in each cell (fastest_input()).
+p = p0 & p1 & p2 & p3; four `mux2_1` (u_mux<i>: A0 = a[i], A1 = s[i], S = sel, X = y[i]) and
+one `a21o_1` (u_ao: A1 = y[3], A2 = cout, B1 = en, X = z), the pins of our block's
+dcvs_mux2_1 and dcvs_ao21_1. The kit's `inv_1` is not used: every kit cell here takes and
+gives single-rail signals, the block's ports are single-rail, nothing reads a complement and
+each kit cell drives its port through its own output stage, so an inverter would be a dead
+cell (ours uses inv_1 for the inputs' complements and to drive the ports from the DCVS
+complement outputs). The late carry goes to the input that the kit's tt Liberty shows fastest
+in the xor2_1 and the maj3_1 (fastest_input()).
 
 Layout settings are the kit's own: site, taps, fill cells and the met1 rail width are read
 from the kit flow's platform ($FLOW_HOME/platforms/sky130hd: config.mk, tapcell.tcl,
@@ -25,8 +31,12 @@ from zucas.char import libparse
 from zucas.compare import CompareError, kitfiles, kitlib
 from zucas.compare.nearest import kit_name
 
-TOP = "kit_adder4"
-CELLS = ("xor2_1", "maj3_1", "and2_1")      # short kit names of the adder's cells
+TOP = "kit_block"
+CELLS = ("xor2_1", "maj3_1", "and2_1", "mux2_1", "a21o_1")   # short kit names of its cells
+# the pins each cell is wired by (inputs, then the one output), as our block's cells
+PINS = {"xor2_1": (("A", "B"), "X"), "maj3_1": (("A", "B", "C"), "X"),
+        "and2_1": (("A", "B"), "X"), "mux2_1": (("A0", "A1", "S"), "X"),
+        "a21o_1": (("A1", "A2", "B1"), "X")}
 DELAYS = ("cell_rise", "cell_fall")
 
 
@@ -74,18 +84,20 @@ def fastest_input(cell: kitlib.KitCell):
 
 
 # --- the netlist ------------------------------------------------------------------------------
-def adder4(cells: dict, carry_xor: str, carry_maj: str) -> netlist.Block:
-    """The kit adder. cells: short kit name -> kitlib.KitCell (xor2_1, maj3_1, and2_1);
+def block_of(cells: dict, carry_xor: str, carry_maj: str) -> netlist.Block:
+    """The kit block. cells: short kit name -> kitlib.KitCell (every one of CELLS);
     carry_xor / carry_maj: the input of xor2_1 / maj3_1 that takes the late carry."""
     for s in CELLS:
         if s not in cells:
             raise CompareError(f"kit cell {s} not given")
+        ins, out = PINS[s]
+        if sorted(cells[s].inputs) != sorted(ins) or tuple(cells[s].outputs) != (out,):
+            raise CompareError(f"kit cell {s}: pins {cells[s].inputs} -> {cells[s].outputs}, "
+                               f"the block wires {ins} -> {out}")
     xi, mi = cells["xor2_1"].inputs, cells["maj3_1"].inputs
     if carry_xor not in xi or carry_maj not in mi:
         raise CompareError(f"carry pins {carry_xor}/{carry_maj} not inputs of {xi}/{mi}")
     bits = netlist.BITS
-    inputs = tuple([f"a[{i}]" for i in range(bits)] + [f"b[{i}]" for i in range(bits)] + ["cin"])
-    outputs = tuple([f"s[{i}]" for i in range(bits)] + ["cout", "p"])
     x_other = [p for p in xi if p != carry_xor]
     m_other = [p for p in mi if p != carry_maj]
     insts = []
@@ -99,25 +111,33 @@ def adder4(cells: dict, carry_xor: str, carry_maj: str) -> netlist.Block:
         mj = {m_other[0]: a, m_other[1]: b, carry_maj: carry}
         insts.append((f"u_maj{i}", "maj3_1", tuple((p, mj[p]) for p in mi) + (("X", nxt),)))
         carry = nxt
+    top = bits - 1
+    for i in range(bits):
+        insts.append((f"u_mux{i}", "mux2_1", (("A0", f"a[{i}]"), ("A1", f"s[{i}]"), ("S", "sel"),
+                                              ("X", f"y[{i}]"))))
+    insts.append(("u_ao", "a21o_1", (("A1", f"y[{top}]"), ("A2", "cout"), ("B1", "en"),
+                                     ("X", "z"))))
     insts.append(("u_and01", "and2_1", (("A", "p0"), ("B", "p1"), ("X", "p01"))))
     insts.append(("u_and23", "and2_1", (("A", "p2"), ("B", "p3"), ("X", "p23"))))
     insts.append(("u_andp", "and2_1", (("A", "p01"), ("B", "p23"), ("X", "p"))))
-    return netlist.Block(TOP, inputs, outputs, tuple(insts), netlist.adder_reference,
-                         cells=dict(cells),
-                         title="4-bit ripple-carry adder of sky130_fd_sc_hd cells")
+    return netlist.Block(TOP, netlist.INPUTS, netlist.OUTPUTS, tuple(insts),
+                         netlist.block_reference, cells=dict(cells),
+                         title="4-bit ripple-carry adder, 2:1 mux stage and and-or stage of "
+                               "sky130_fd_sc_hd cells",
+                         function=netlist.FUNCTION)
 
 
 def kit_cells() -> dict:
-    """short -> kitlib.KitCell of the adder's cells, from the kit's tt Liberty."""
+    """short -> kitlib.KitCell of the block's cells, from the kit's tt Liberty."""
     return {s: kitlib.read_cell(kit_name(s)) for s in CELLS}
 
 
-def kit_adder():
-    """(the kit adder, {'xor2_1': (pin, wins, entries), 'maj3_1': ...}): the netlist with the
+def kit_block():
+    """(the kit block, {'xor2_1': (pin, wins, entries), 'maj3_1': ...}): the netlist with the
     late carry on each cell's fastest input."""
     cells = kit_cells()
     fast = {s: fastest_input(cells[s]) for s in ("xor2_1", "maj3_1")}
-    return adder4(cells, fast["xor2_1"][0], fast["maj3_1"][0]), fast
+    return block_of(cells, fast["xor2_1"][0], fast["maj3_1"][0]), fast
 
 
 # --- the kit flow's platform settings ---------------------------------------------------------
@@ -212,7 +232,7 @@ def liberty_files() -> list:
 
 
 def setup(out: Path, sdc_file=None, plat=None) -> flow.Setup:
-    """The block flow's inputs for the kit adder (zucas.block.flow.Setup)."""
+    """The block flow's inputs for the kit block (zucas.block.flow.Setup)."""
     out = Path(out).resolve()
     plat = platform() if plat is None else plat
     tech_lef = kit_ref() / "techlef" / "sky130_fd_sc_hd__nom.tlef"
@@ -226,7 +246,7 @@ def setup(out: Path, sdc_file=None, plat=None) -> flow.Setup:
     site = parsed["sites"].get(plat["site"])
     if site is None or site[2] != "CORE":
         raise CompareError(f"SITE {plat['site']} not a CORE site in the kit's LEF: {site}")
-    block, _ = kit_adder()
+    block, _ = kit_block()
     masters = [block.cells[s].name for _, s, _ in block.instances]
     macros = parsed["macros"]
     for m in sorted(set(masters)):

@@ -190,7 +190,8 @@ def text(rows, commit: str, command: str, vdd: float, liberty_check, block=()):
     c0 = bench.POINTS[bench.ENERGY_POINT][1]
     L = ["# Kit comparison: each cell against its nearest sky130_fd_sc_hd cell",
          "",
-         "The specification, section 9.3 (issue 6, part 4; issue 7, part 3): reported, not gated.",
+         "The specification, section 9.3 (issue 6, part 4; issue 7, part 3; issue 13, part 3): "
+         "reported, not gated.",
          "",
          f"Made at commit {commit} by `{command}`.",
          "",
@@ -213,8 +214,10 @@ def text(rows, commit: str, command: str, vdd: float, liberty_check, block=()):
          "complementarily on one ramp.",
          "- One event per input (per pair for a DCVS cell) and per set of values of the other "
          "inputs under which every output toggles (an XOR's other input at 0 and at 1, a "
-         "majority's other two at 0, 1 and 1, 0). An arc is a switching input, an output and a "
-         "timing sense (an XOR's arcs have both); each of its figures is the worst (greatest) "
+         "majority's other two at 0, 1 and 1, 0, a mux's select with A0, A1 at 0, 1 and at "
+         "1, 0 and its A0 with S = 0 and A1 at 0 and at 1, an and-or's B1 with A1, A2 at 0, 0, "
+         "0, 1 and 1, 0). An arc is a switching input, an output and a timing sense (an XOR's "
+         "arcs and a mux's select arcs have both); each of its figures is the worst (greatest) "
          "over the events that show it. Each timing figure is "
          "the worst (greatest) over every arc: every input, sense and output (X and X_N of a DCVS "
          "cell, X and the inverter's output of a kit pair). X and X_N are not listed apart.",
