@@ -904,44 +904,10 @@ def test_tap_fillers_do_not_count_and_a_row_without_inside_tap_fails():
     assert "row ROW_0: no tap" in problems
 
 
-@pytest.mark.parametrize("third", [None, "a_row", "b_row"])
-@pytest.mark.parametrize("b_right", [True, False])
-def test_taps_meeting_at_a_corner_across_a_row_edge(third, b_right):
-    """Two taps in adjacent rows whose corners meet, the other two corner cells not taps: the
-    check names them (nsdm and psdm meet corner to corner); a third tap at the corner (in
-    either other position) joins the implants and passes; a kit tap is not judged so."""
-    xa, xb = (920, 1380) if b_right else (1380, 920)
-    comps = [("PHY_EDGE_L", TAP, 0, 0), ("TAP_A", TAP, xa, 0), ("PHY_EDGE_R", TAP, 2760, 0),
-             ("PHY_EDGE_L2", TAP, 0, 4800), ("TAP_B", TAP, xb, 4800),
-             ("PHY_EDGE_R2", TAP, 2760, 4800)]
-    taken = {(x, y) for _, _, x, y in comps}
-    for y in (0, 4800):
-        comps += [(f"u{x}_{y}", LOGIC_CELL, x, y) for x in range(460, 2760, 460)
-                  if (x, y) not in taken]
-    if third:
-        # the cell beside TAP_A on TAP_B's side, or beside TAP_B on TAP_A's side, made a tap
-        x, y = ((xa + (460 if b_right else -460), 0) if third == "a_row" else
-                (xb + (-460 if b_right else 460), 4800))
-        comps = [(n, TAP if (cx, cy) == (x, y) else m, cx, cy) for n, m, cx, cy in comps]
-    text = _def([("ROW_0", 0, 0, 7), ("ROW_1", 0, 4800, 7)], comps)
-    problems, _ = taps.check(text, TAP, WIDTHS)
-    corner = [p for p in problems if "meet at a corner" in p]
-    if third:
-        assert corner == [], problems
-    else:
-        assert len(corner) == 1 and "TAP_A" in corner[0] and "TAP_B" in corner[0], problems
-        assert "(1.38, 4.8) um" in corner[0], corner
-        kit = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-        assert not taps.implants_reversed(kit) and taps.implants_reversed(TAP)
-        kit_text = text.replace(TAP, kit)
-        assert not [p for p in taps.check(kit_text, kit, {kit: 0.46, LOGIC_CELL: 0.46})[0]
-                    if "meet at a corner" in p]
-
-
-def test_routed_block_parts_corner_taps_and_fills_its_gaps(run, tmp_path):
-    """The routed DEF: the gaps hold the fill cells (every tap cell is a tapcell tap or end
-    cap); no two taps meet at a corner. Deliberate test damage on a copy: a tap that
-    pnr.tcl moved, put back beside the next row's tap, fails the taps check."""
+def test_routed_block_fills_its_gaps(run):
+    """The routed DEF: the gaps hold the fill cells; every tap cell is a tapcell tap or end cap.
+    Taps may meet other cells at a corner across a row edge: the row-boundary gate
+    (tests/test_row_boundaries.py) checks every such meeting of the row cells."""
     text = (run["out"] / f"{TOP}.def").read_text()
     setup = run["setup"]
     from zucas.cells import CELLS
@@ -950,17 +916,6 @@ def test_routed_block_parts_corner_taps_and_fills_its_gaps(run, tmp_path):
     masters = {m for _, m, _, _ in comps}
     assert set(setup.fillers) <= masters, masters
     assert all(n.startswith(taps.PREFIXES) for n, m, _, _ in comps if m == setup.tap)
-    widths = {m: v["size"][0] for m, v in setup.lef["macros"].items()}
-    assert not [p for p in taps.check(text, setup.tap, widths)[0] if "meet at a corner" in p]
-    log = (run["out"] / "pnr.log").read_text()
-    moved = re.findall(r"^ZUCAS_PNR_TAP_MOVED (\S+) (-?[\d.]+) um$", log, re.M)
-    assert moved, "pnr.tcl moved no tap (tapcell's extra taps of the first and last rows)"
-    for name, dx in moved:
-        m = re.search(rf"^(\s*- {re.escape(name)} \S+ .*?\( )(-?\d+)( -?\d+ \))", text, re.M)
-        assert m, name
-        back = text[:m.start(2)] + str(int(m.group(2)) - round(float(dx) * 1000)) + text[m.end(2):]
-        problems = taps.check(back, setup.tap, widths)[0]
-        assert any("meet at a corner" in p and name in p for p in problems), problems
 
 
 def test_tap_check_on_a_damaged_def(run, tmp_path):

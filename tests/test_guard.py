@@ -187,7 +187,6 @@ def test_block_openroad_guard_hit(stubs, tmp_path, monkeypatch):
     monkeypatch.setattr(pnr, "floorplan", lambda *a: {"die": (0, 0, 1, 1), "core": (0, 0, 1, 1)})
     monkeypatch.setattr(pnr, "pdn_straps", lambda core: {})
     monkeypatch.setattr(pnr, "tracks_tcl", lambda tracks: "")
-    monkeypatch.setattr(pnr.taps, "implants_reversed", lambda tap: False)
     setup = SimpleNamespace(
         lef={"macros": {"C": {"size": (1.0, 1.0)}, "T": {"size": (1.0, 1.0)}}},
         instance_masters=["C", "C"], tap="T", site_w=1.0, row_h=1.0, tap_distance=1.0,

@@ -26,7 +26,7 @@ import pytest
 
 from zucas import kit, tech
 from zucas.cells import CELLS
-from zucas.synth import tapcell
+from zucas.synth import build, tapcell
 from zucas.tech import TEMPLATE as T
 
 EPS = 1e-9
@@ -292,10 +292,15 @@ def test_template_numbers_from_rules():
     # diffusion margin to the cell side: half of difftap.3, rounded up to the grid
     g = tech.GRID_UM
     assert T.diff_edge_margin == pytest.approx(math.ceil(R["difftap.3"] / 2 / g - EPS) * g)
-    # implants: the logic and tap splits differ by at least the implant width and spacing;
+    # implants: the tap's edge bands are at least the implant width (a band alone at a row
+    # end); its split lies at least the implant spacing above the logic cells' (at the tap's
+    # side its nsdm keeps nsdm.1 from theirs) and at least the implant width from each band;
     # each split keeps the implant enclosure from the diffusion on either side
     sdm = max(R[k] for k in ("nsdm.1", "nsdm.2", "psdm.1", "psdm.2"))
-    assert abs(T.implant_split_y - T.tap_implant_split_y) >= sdm - EPS
+    assert T.tap_edge_implant >= sdm - EPS
+    assert T.tap_implant_split_y - T.implant_split_y >= sdm - EPS
+    assert T.tap_implant_split_y - T.tap_edge_implant >= sdm - EPS
+    assert T.height - T.tap_edge_implant - T.tap_implant_split_y >= sdm - EPS
     assert T.implant_split_y - T.ndiff_y1_max >= R["sdm.enc"] - EPS
     assert T.pdiff_y0_min - T.implant_split_y >= R["sdm.enc"] - EPS
     # the thesis's inverter fits the template rows
@@ -306,17 +311,23 @@ def test_template_numbers_from_rules():
 
 
 def test_tap_cell_implants():
-    """The tap cell: psdm (over its p tap, bottom) below tap_implant_split_y, nsdm (over its n
-    tap, top) above, each split the implant enclosure away from the taps."""
+    """The tap cell: at each row edge a band of the logic cells' implant (nsdm at VGND, psdm at
+    VPWR), tap_edge_implant tall; between them psdm over its p tap below tap_implant_split_y and
+    nsdm over its n tap above, each tap the implant enclosure inside its own implant."""
     cell = next(c for c in CELLS if c.kind == "tap")
     _, w, L, _, props = tapcell.tap_layers(cell)
-    split = tech.du(T.tap_implant_split_y)
+    split, band, H = (tech.du(v) for v in (T.tap_implant_split_y, T.tap_edge_implant, T.height))
     hints = dict(props)
-    assert hints["MASKHINTS_PSDM"] == f"0 0 {w} {split}"
-    assert hints["MASKHINTS_NSDM"] == f"0 {split} {w} {tech.du(T.height)}"
+    assert hints["MASKHINTS_NSDM"] == f"0 0 {w} {band} 0 {split} {w} {H - band}"
+    assert hints["MASKHINTS_PSDM"] == f"0 {band} {w} {split} 0 {H - band} {w} {H}"
+    # the logic cells' hints meet the row edges with the same implants as the tap's bands
+    logic = dict(build.common_properties(w))
+    assert logic["MASKHINTS_NSDM"].split()[1] == "0" and logic["MASKHINTS_PSDM"].split()[3] == str(H)
     enc = tech.du(tech.RULES["sdm.enc"])
+    assert min(r[1] for r in L["psubdiff"]) - enc >= band
     assert max(r[3] for r in L["psubdiff"]) + enc <= split
     assert min(r[1] for r in L["nsubdiff"]) - enc >= split
+    assert max(r[3] for r in L["nsubdiff"]) + enc <= H - band
 
 
 def test_grid():

@@ -126,13 +126,17 @@ class Template:
     # li.3 from the li1 rails: 0.085 + 0.17 + 0.08 from each row edge
     cut_y_min: float = 0.335
     cut_y_max: float = 4.465
-    # implants (drawn full width as Magic mask hints): in logic cells nsdm below, psdm above
-    # implant_split_y; in the tap cell the other way round, psdm (p tap) below, nsdm (n tap)
-    # above tap_implant_split_y. The two heights are 0.42 um apart (>= nsdm.1/.2, psdm.1/.2,
-    # 0.38 um), so that no corner of one implant touches a corner of the same implant across a
-    # cell edge.
+    # implants (drawn full width as Magic mask hints): in logic cells and fills nsdm below,
+    # psdm above implant_split_y. The tap cell keeps that implant in a band tap_edge_implant
+    # tall at each row edge (nsdm at VGND, psdm at VPWR), so that every row cell meets a row
+    # edge with the same implant and no implant meets its own kind only at a corner across a
+    # row edge; between the bands its own: psdm (p tap) below tap_implant_split_y, nsdm (n tap)
+    # above. A band is at least nsdm.2/psdm.2 (0.38 um) tall, so that it stands alone at a row
+    # end; tap_implant_split_y is at least nsdm.1/psdm.1 above implant_split_y, so that at the
+    # tap's side its nsdm keeps its spacing from a logic cell's.
     implant_split_y: float = 1.55
-    tap_implant_split_y: float = 1.13
+    tap_edge_implant: float = 0.38
+    tap_implant_split_y: float = 2.40
     # diffusion margin to the cell's left/right edge (half of difftap.3, on grid)
     diff_edge_margin: float = 0.135
     # taps: largest distance from any diffusion point to a tap (kit rule LU.2/LU.3)

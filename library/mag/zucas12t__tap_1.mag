@@ -5,28 +5,28 @@ timestamp 0
 << nwell >>
 rect -38 308 130 960
 << psubdiff >>
-rect 29 46 63 70
-rect 29 104 63 138
-rect 29 172 63 196
+rect 29 101 63 125
+rect 29 159 63 193
+rect 29 227 63 251
 << nsubdiff >>
-rect 29 766 63 790
-rect 29 824 63 858
-rect 29 892 63 916
+rect 29 709 63 733
+rect 29 767 63 801
+rect 29 835 63 859
 << psubdiffcont >>
-rect 29 70 63 104
-rect 29 138 63 172
+rect 29 125 63 159
+rect 29 193 63 227
 << nsubdiffcont >>
-rect 29 790 63 824
-rect 29 858 63 892
+rect 29 733 63 767
+rect 29 801 63 835
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 92 17
-rect 29 17 63 70
-rect 29 104 63 138
-rect 29 172 63 188
-rect 29 774 63 790
-rect 29 824 63 858
-rect 29 892 63 943
+rect 29 17 63 125
+rect 29 159 63 193
+rect 29 227 63 243
+rect 29 717 63 733
+rect 29 767 63 801
+rect 29 835 63 943
 rect 0 943 29 977
 rect 63 943 92 977
 << viali >>
@@ -51,6 +51,6 @@ string FIXED_BBOX 0 0 92 960
 string LEFclass CORE WELLTAP
 string LEFsite zucas12t_site
 string LEFsymmetry X Y
-string MASKHINTS_PSDM 0 0 92 226
-string MASKHINTS_NSDM 0 226 92 960
+string MASKHINTS_NSDM 0 0 92 76 0 480 92 884
+string MASKHINTS_PSDM 0 76 92 480 0 884 92 960
 << end >>

@@ -1,7 +1,10 @@
 # Magic batch script: drc(full) on a flattened array (zucas/signoff/magic_drc.py runs it).
 # Inputs (environment): ZUCAS_ARRAY (array cell name), ZUCAS_ARRAY_DIR (folder holding
-# <name>.mag, whose `use` lines name the cells' folder), ZUCAS_GDS (GDS of the flattened array).
-# Prints "ZUCAS DRC_COUNT <n>", one "ZUCAS DRC_RULE <n> <why>" per rule, then "ZUCAS DONE".
+# <name>.mag, whose `use` lines name the cells' folder), ZUCAS_GDS (GDS of the flattened array);
+# optional ZUCAS_DRC_BOXES: how many error boxes of each rule to print (a number, or "all";
+# 3 if unset).
+# Prints "ZUCAS DRC_COUNT <n>", one "ZUCAS DRC_RULE <n> <why>" per rule followed by its
+# "ZUCAS DRC_AT x0 y0 x1 y1" boxes (internal units, 5 nm), then "ZUCAS DONE".
 # Exit codes: 0 ran (errors or not), 2 missing input, 3 wrong cell after load.
 
 proc fail {code msg} { puts "ZUCAS ERROR $msg"; exit $code }
@@ -12,6 +15,9 @@ foreach v {ZUCAS_ARRAY ZUCAS_ARRAY_DIR ZUCAS_GDS} {
 set name $env(ZUCAS_ARRAY)
 set dir $env(ZUCAS_ARRAY_DIR)
 set gds $env(ZUCAS_GDS)
+set nbox 3
+if {[info exists env(ZUCAS_DRC_BOXES)]} { set nbox $env(ZUCAS_DRC_BOXES) }
+if {$nbox ne "all" && ![string is integer -strict $nbox]} { fail 2 "ZUCAS_DRC_BOXES '$nbox' is not a number or 'all'" }
 if {![file isfile $dir/$name.mag]} { fail 2 "no such .mag file: $dir/$name.mag" }
 
 drc off
@@ -36,7 +42,8 @@ set total [drc list count total]
 puts "ZUCAS DRC_COUNT $total"
 foreach {why boxes} [drc listall why] {
     puts "ZUCAS DRC_RULE [llength $boxes] $why"
-    foreach b [lrange $boxes 0 2] { puts "ZUCAS DRC_AT $b" }
+    if {$nbox ne "all"} { set boxes [lrange $boxes 0 [expr {$nbox - 1}]] }
+    foreach b $boxes { puts "ZUCAS DRC_AT $b" }
 }
 drc off
 gds write $gds

@@ -126,7 +126,7 @@ def project_setup(out: Path, *, lef_dir=None, lib_dir=None, gds_dir=None, sdc_fi
         # each row end: distance = TAP_MAX_SPACING / 2 keeps every row within the limit.
         tap_distance=tech.TAP_MAX_SPACING / 2,
         # the gaps of the rows are filled with the fill cells (rails, wells and implants as
-        # the logic cells': the tap cell's implants are the other way round)
+        # the logic cells')
         fillers=fills,
         rail_w=t.rail_m1_w, sdc=Path(sdc_file or sdc.SDC_FILE),
         instance_masters=[BY_SHORT[s].name for _, s, _ in block.instances])

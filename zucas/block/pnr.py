@@ -3,7 +3,7 @@ import math
 import re
 from pathlib import Path
 
-from zucas.block import taps, tools
+from zucas.block import tools
 from zucas.guard import Guard
 
 SCRIPT = tools.REPO / "scripts" / "openroad" / "pnr.tcl"
@@ -75,8 +75,6 @@ def run(setup, out: Path, rcx, threads: int = 2) -> dict:
         "out_dir": out, "site": setup.site, "die": list(fp["die"]), "core": list(fp["core"]),
         "tracks_tcl": out / "tracks.tcl", "tap": setup.tap,
         "tap_distance": setup.tap_distance, "fillers": list(setup.fillers),
-        # the library's tap: taps whose corners meet across a row edge are parted (pnr.tcl)
-        "part_corner_taps": int(taps.implants_reversed(setup.tap)),
         "rail_w": setup.rail_w, "rcx": [[c, str(r)] for c, r in rcx], "threads": threads,
     }
     cfg.update(pdn_straps(fp["core"]))

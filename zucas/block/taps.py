@@ -5,14 +5,13 @@ scripts/openroad/pnr.tcl), and at least one row holds such a tap strictly inside
 either end), so that the spacing, not only the end caps, is exercised. Tap cells named
 otherwise (placed as fillers) are not counted: they stand wherever a gap is left.
 
-No two tap cells meet at a corner across a row edge unless a third tap stands at that corner:
-the tap's implants are the other way round from the logic cells' and fills', so such a pair
-meets nsdm to nsdm and psdm to psdm at one point (the kit's deck: nsdm.1/.2, psdm.1/.2)."""
+Taps may meet any row cell, another tap too, across a row edge and at a corner: every row cell
+meets a row edge with the same implant, and the row-boundary gate
+(zucas.signoff.row_boundaries) checks every such meeting."""
 import re
 from pathlib import Path
 
 from zucas import tech
-from zucas.cells import BY_NAME
 
 
 PREFIXES = ("TAP_", "PHY_EDGE_")     # tapcell's -tap_prefix and -endcap_prefix in pnr.tcl
@@ -70,44 +69,11 @@ def check(def_text: str, tap: str, widths: dict, reach_um: float = tech.TEMPLATE
     if not inside_rows:
         problems.append("no row holds a tapcell tap inside it (rows too short to exercise the "
                         "tap spacing)")
-    if implants_reversed(tap):
-        problems += corner_taps(dbu, rows, comps, tap, widths)
     summary = {"rows": len(rows), "rows_with_inside_tap": inside_rows,
                "worst_reach_um": round(worst, 3),
                "headline": f"{len(inside_rows)} of {len(rows)} rows with a tap inside; "
                            f"farthest cell point {worst:.2f} um from a tap (reach {reach_um} um)"}
     return problems, summary
-
-
-def implants_reversed(tap: str) -> bool:
-    """True for the library's own tap cell (zucas.cells): its implants are the other way round
-    from the logic cells' (zucas/tech.py). A kit tap cell continues its neighbours' implants at
-    the row edges, so its corners may meet."""
-    return tap in BY_NAME and BY_NAME[tap].kind == "tap"
-
-
-def corner_taps(dbu, rows, comps, tap, widths):
-    """Problems: pairs of tap cells in adjacent rows whose corners meet (one's right edge at the
-    other's left edge) with no third tap at that corner."""
-    h = round(tech.TEMPLATE.height * dbu)
-    row_y = {y for _, _, y, _ in rows}
-    boxes = [(n, x, y, x + round(widths[m] * dbu)) for n, m, x, y in comps
-             if m == tap and y in row_y]
-    at = {(y, x0, "left") for _, x0, y, _ in boxes} | {(y, x1, "right") for _, _, y, x1 in boxes}
-    out = []
-    for na, xa0, ya, xa1 in boxes:
-        for nb, xb0, yb, xb1 in boxes:
-            if yb != ya + h or not (xa1 == xb0 or xa0 == xb1):
-                continue
-            x = xa1 if xa1 == xb0 else xa0
-            # the other two cells at the corner: a's row on b's side, b's row on a's side
-            third = (ya, x, "left") in at if x == xa1 else (ya, x, "right") in at
-            third = third or ((yb, x, "right") in at if x == xb0 else (yb, x, "left") in at)
-            if not third:
-                out.append(f"taps {na} and {nb} meet at a corner across a row edge at "
-                           f"({x / dbu:g}, {yb / dbu:g}) um: nsdm meets nsdm and psdm meets psdm "
-                           f"there")
-    return out
 
 
 def check_file(def_file: Path, tap: str, widths: dict):

@@ -44,6 +44,7 @@ class KlayoutReport:
     categories: int                       # rule categories in the report (0 = nothing checked)
     items: dict = field(default_factory=dict)     # category -> number of items
     where: dict = field(default_factory=dict)     # category -> first few item values (um)
+    values: list = field(default_factory=list)    # (category, [value texts]) of every item
 
     @property
     def count(self):
@@ -80,6 +81,7 @@ def parse_lyrdb(path, top_cell: str = None) -> KlayoutReport:
             raise SignoffError(f"{path}: an item without a category")
         rep.items[cat] = rep.items.get(cat, 0) + 1
         vals = [v.text for v in it.findall("./values/value") if v.text]
+        rep.values.append((cat, vals))
         if len(rep.where.setdefault(cat, [])) < 3:
             rep.where[cat].extend(vals[:1])
     return rep

@@ -179,7 +179,8 @@ def row_pairs(row) -> list:
 class MagicReport:
     count: int
     rules: dict = field(default_factory=dict)      # why -> number of error boxes
-    where: dict = field(default_factory=dict)      # why -> first boxes (um)
+    where: dict = field(default_factory=dict)      # why -> first boxes (um), at most 3
+    boxes: dict = field(default_factory=dict)      # why -> every printed box (5 nm units)
 
 
 def parse_magic(log: str) -> MagicReport:
@@ -197,24 +198,31 @@ def parse_magic(log: str) -> MagicReport:
             last = r.group(2).strip()
             rep.rules[last] = rep.rules.get(last, 0) + int(r.group(1))
             continue
+        if not line.startswith("ZUCAS DRC_AT"):
+            continue
         a = re.match(r"^ZUCAS DRC_AT (-?\d+) (-?\d+) (-?\d+) (-?\d+)\s*$", line)
-        if a and last is not None:   # internal units (5 nm) -> um
-            x0, y0, x1, y1 = (tech.um(int(v)) for v in a.groups())
-            rep.where.setdefault(last, []).append(f"({x0},{y0};{x1},{y1})")
+        if not a or last is None:
+            raise SignoffError(f"magic printed an error box that could not be read: {line!r}")
+        box = tuple(int(v) for v in a.groups())          # internal units (5 nm)
+        rep.boxes.setdefault(last, []).append(box)
+        if len(rep.where.setdefault(last, [])) < 3:
+            x0, y0, x1, y1 = (tech.um(v) for v in box)
+            rep.where[last].append(f"({x0},{y0};{x1},{y1})")
     if rep.count > 0 and not rep.rules:
         raise SignoffError(f"magic counted {rep.count} errors but listed no rule")
     return rep
 
 
-def run_magic_drc(mag: Path, gds: Path) -> MagicReport:
-    """Magic drc(full) on the flattened array `mag`; writes the flattened GDS to `gds`."""
+def run_magic_drc(mag: Path, gds: Path, boxes=3) -> MagicReport:
+    """Magic drc(full) on the flattened array `mag`; writes the flattened GDS to `gds`.
+    boxes: error boxes printed (and read) per rule, a number or "all"."""
     mag, gds = Path(mag).resolve(), Path(gds).resolve()
     if not mag.is_file():
         raise SignoffError(f"missing array {mag}")
     if gds.exists():
         gds.unlink()
     r = run_magic(SCRIPT, {"ZUCAS_ARRAY": mag.stem, "ZUCAS_ARRAY_DIR": str(mag.parent),
-                           "ZUCAS_GDS": str(gds)}, mag.parent,
+                           "ZUCAS_GDS": str(gds), "ZUCAS_DRC_BOXES": str(boxes)}, mag.parent,
                   magic_guard(f"Magic drc(full) of {mag.stem}", mag_rects(mag)))
     log = r.stdout + r.stderr
     (mag.parent / f"{mag.stem}.magic.log").write_text(log)

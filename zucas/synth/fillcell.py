@@ -7,7 +7,7 @@ width draws apart from its devices and signal wiring, and nothing else.
   and VNB, and the rails labelled VPWR and VGND, as `build.assemble` does;
 - the logic cells' implants as Magic mask hints (`build.common_properties`): nsdm below, psdm
   above the template's implant split, full width, so that a fill beside or diagonally across a
-  row edge from a logic cell continues its implants (the tap cell's are the other way round);
+  row edge from a logic cell continues its implants (the tap cell keeps these at its row edges);
 - LEF class CORE SPACER, the library's site, symmetry X Y.
 
 No diffusion, poly, contact to the substrate or well: a fill has no devices and ties nothing

@@ -1,6 +1,12 @@
 """The tap cell, drawn from the template: a p tap to VGND in the n row and an n tap to VPWR in
 the p row, one site wide. The nwell reaches 0.19 um past both side edges so that a tap at the
-end of a row still encloses its n tap by the rule (difftap.8)."""
+end of a row still encloses its n tap by the rule (difftap.8).
+
+Implants (Magic mask hints, full width; zucas/tech.py): at each row edge a band of the logic
+cells' implant (nsdm at VGND, psdm at VPWR), tap_edge_implant tall, so that across a row edge
+the tap meets every cell, at any offset and at a corner, with the implant that cell has there;
+between the bands psdm over the p tap below tap_implant_split_y and nsdm over the n tap above.
+Each tap keeps the implant enclosure (sdm.enc) inside its own implant."""
 from zucas import tech
 from zucas.tech import TEMPLATE as T, du
 
@@ -14,13 +20,18 @@ def tap_layers(cell):
     enc = du(0.12)                       # tap enclosure of licon along the strip
     L = {k: [] for k in ("nwell", "pwell", "psubdiff", "nsubdiff", "psubdiffcont",
                          "nsubdiffcont", "locali", "viali", "metal1")}
-    # p tap, n row
-    cuts_p = [(du(0.35), du(0.52)), (du(0.69), du(0.86))]
+    band = du(T.tap_edge_implant)
+    sdm = du(tech.RULES["sdm.enc"])
+    cut, gap = du(tech.RULES["licon.1"]), du(tech.RULES["licon.2"])
+    # p tap, n row: its diffusion starts the implant enclosure above the VGND band
+    y = band + sdm + enc
+    cuts_p = [(y, y + cut), (y + cut + gap, y + 2 * cut + gap)]
     L["psubdiff"].append((x0, cuts_p[0][0] - enc, x1, cuts_p[-1][1] + enc))
     L["psubdiffcont"] += [(x0, a, x1, b) for a, b in cuts_p]
     L["locali"].append((x0, 0, x1, cuts_p[-1][1] + du(0.08)))
-    # n tap, p row
-    cuts_n = [(du(3.95), du(4.12)), (du(4.29), du(4.46))]
+    # n tap, p row: its diffusion ends the implant enclosure below the VPWR band
+    y = H - band - sdm - enc
+    cuts_n = [(y - 2 * cut - gap, y - cut - gap), (y - cut, y)]
     L["nsubdiff"].append((x0, cuts_n[0][0] - enc, x1, cuts_n[-1][1] + enc))
     L["nsubdiffcont"] += [(x0, a, x1, b) for a, b in cuts_n]
     L["locali"].append((x0, cuts_n[0][0] - du(0.08), x1, H))
@@ -37,5 +48,6 @@ def tap_layers(cell):
     split = du(T.tap_implant_split_y)
     props = [("FIXED_BBOX", f"0 0 {w} {H}"), ("LEFclass", "CORE WELLTAP"),
              ("LEFsite", T.site_name), ("LEFsymmetry", "X Y"),
-             ("MASKHINTS_PSDM", f"0 0 {w} {split}"), ("MASKHINTS_NSDM", f"0 {split} {w} {H}")]
+             ("MASKHINTS_NSDM", f"0 0 {w} {band} 0 {split} {w} {H - band}"),
+             ("MASKHINTS_PSDM", f"0 {band} {w} {split} 0 {H - band} {w} {H}")]
     return cell, w, L, labels, props
