@@ -160,7 +160,7 @@ a 0.46 µm site. The library's numbers:
 | n diffusion | y from 0.235 (or 0.275) to at most 1.16 µm (W_N ≤ 0.925 µm unfolded) |
 | p diffusion | y from at least 1.755 to 4.565 (or 4.525) µm (W_P ≤ 2.81 µm unfolded) |
 | nwell edge | y = 1.54 µm, every cell (the tap cell's nwell reaches 0.19 µm past its sides) |
-| implants | full width; logic cells and fills: nsdm below, psdm above y = 1.55 µm; the tap cell the other way round: psdm (over its p tap) below, nsdm (over its n tap) above y = 1.13 µm |
+| implants | full width; logic cells and fills: nsdm below, psdm above y = 1.55 µm; the tap cell keeps the logic cells' implant in a 0.38 µm band at each row edge (nsdm at VGND, psdm at VPWR) and between the bands psdm (over its p tap) below, nsdm (over its n tap) above y = 2.40 µm, so every row cell meets a row edge with the same implant |
 | pins | li1 covering at least two crossings of the routing tracks (x = 0.23 + 0.46 k, y = 0.20 + 0.40 j), no in-cell met1 over those crossings; a LEF signal pin is its label rectangle alone, every other shape (the rest of the pin's net included) its own OBS rectangle (Magic's `lef write -pinonly`: the router drops its mcon only on the pin's crossings; with the whole net as the pin it once dropped one on the net's li1 0.06 µm from the cell's own mcon, mcon.2 in the routed block); a power pin is its met1 rail and what lies outside the cell, the li1 rail inside the cell OBS |
 | poly contacts | horizontal pads, 0.33 × 0.27 µm of poly around one licon; neighbouring pads at any track; a pad (the poly covering its licon's whole width, contiguous with it) is at most 0.27 µm tall: a same-net poly wire on the next track would be bridged to it, and the router then bars that pad place for that net and routes the net again |
 | tap spacing | every diffusion point within 15 µm of a tap (kit rule LU.2/LU.3): taps at most 30 µm apart |
@@ -199,6 +199,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 |---|---|
 | every cell rebuilt from source equals `library/mag` byte for byte; the Magic views are complete | `tests/test_rebuild.py`, `tests/test_views.py` |
 | Magic `drc(full)` and the kit's KLayout deck (every rule group on): each row cell (logic cells and fills) between `tap_1` cells in 3 mirrored rows, and every ordered pair of row cells abutted (each unmirrored and mirrored), flattened | `tests/test_drc.py` |
+| row boundaries (`python -m zucas.signoff.row_boundaries`): every ordered pair of row cells (logic, tap and fill cells of `zucas/cells.py`) across a VPWR and a VGND row edge, the upper row flipped, each cell between two `tap_1`, the upper cell's left or right edge on the lower cell's left or right edge (corner to corner included), the upper cell as drawn and mirrored in X (1296 cases at nine cells); all blocks of one row edge in one flattened layout, 15.18 µm and 4 rows apart, Magic `drc(full)` and the kit's KLayout deck, every error mapped back to its block (an error in no block, an unreadable report, a missing cell or tool fails); must-fail: the tap as it was before issue 13 (psdm.2 where two taps meet at a corner across VGND), one met2 fault that only one case of all fails (and its control exactly at m2.2), missing, garbled and empty inputs, tools that do not run | `tests/test_row_boundaries.py` |
 | netgen LVS against `cells/<cell>.spice`, plus the port order of the two `.subckt` lines | `tests/test_lvs.py` |
 | the extracted netlist (R and C) against the Verilog model at tt and ss, every vector; `tap_1` by a DC test of tap \| inv_1 \| tap; the fills by their stated test (no device, ports as the registry, VPWR current 0 within 1 nA at tt and ss; must-fail: a device added, a port missing or swapped, ±1.02 nA) | `tests/test_function.py`, `tests/test_tap_dc.py`, `tests/test_fill.py` |
 | DCVS ratio check at ss (−40 °C and 100 °C, 1.60 V, 3.2 ns slews), with no load and with 0.05 pF on both outputs, over a walk that takes every single-pair flip from every complementary vector once, each step read 10 ns after the start of its input ramp: the margin, to 0.01, the least over the loads and temperatures, at least 1.5; every case's figure equal to the committed `docs/ratio_margin.txt` (a missing, garbled or differing report fails); each figure within 0.03 of a bench of the test's own (own deck, walk and reading); each case alone the lowest, and alone the highest, on made-up verdicts; loads just past the least margin fail in the least case, at it pass; the 90 % / 10 % levels just past each side; a hang guard hit, a missing netlist, a garbled deck and a missing measurement fail | `tests/test_ratio.py` |
@@ -211,7 +212,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | what the DCVS tables assume about the two outputs' loads (figures printed, Liberty header) | `tests/test_unequal_load.py` |
 | no cell equals a `sky130_fd_sc_hd` cell (XOR of diff, poly, li1, met1) | `tests/test_kit_xor.py` |
 | the routed block `zucas_block` (the block of section 8: the 4-bit ripple-carry adder, the mux stage and the and-or stage; every built row cell): the generated netlist against the function on every vector, by the netlist's own evaluation and by Icarus Verilog on the generated Verilog and the cells' models (all 2048 vectors; a wrong connection in a copy fails); taps placed by `tapcell` reach every cell point within 15 µm and stand inside rows (one site past the reach fails; fillers do not count); OpenSTA under the SDC of the specification, section 8.1, one run per corner (tt with the nom RC rules, ss with max, ff with min): setup and hold judged at every corner, max transition, fanout and capacitance at every corner; a violated setup at ss is a figure not yet met (printed; it must be on `UNMET.md` with the measured slack, or the test fails); planted on one corner's Liberty alone, just past and just inside each limit (each limit at each corner, setup at ss, hold at ff); DRC and LVS of the merged GDS; after routing, a carry cell's A and A_N, a cell's X and X_N, and a mux cell's S and S_N exchanged in a copy of the powered Verilog fail LVS | `tests/test_block.py`, `tests/test_sdc.py` |
-| the block works after extraction: ngspice at tt and ss on the merged GDS's Magic extraction (R and C), 27 fixed vectors (24 different; the longest carry chain both ways, the carry chain into z through y[3] and through cout, both values of sel and en among them) against the Verilog model (Icarus Verilog on the generated netlist and `library/verilog`), each output within 10 % of VPWR of its rail and settled 4.0 ns after each input change (the 5.0 ns period less the 0.5 ns input and output delays); any functional failure fails at both corners, a timing miss fails at tt and at ss is a figure not yet met (printed; on `UNMET.md`); the same A/A_N exchange, and a mux cell's S/S_N exchange, made before placement fail it. A corner's vectors are shared out over sessions of that corner, five at most a session, each share starting from the DC point of the vector before it (so every vector is entered by the same change as in one run; the shared plan is checked against the one-session plan, and merged shares against one session's judgement); the time steps (1 ns function, 0.0125 ns timing) come from `docs/extsim_accuracy.txt`; a deck that never ends (`endless_deck.patch` on a copy) is stopped by its guard and fails | `tests/test_block_extsim.py` |
+| the block works after extraction: ngspice at tt and ss on the merged GDS's Magic extraction (R and C), 27 fixed vectors (24 different; the longest carry chain both ways, the carry chain into z through y[3] and through cout, both values of sel and en among them) against the Verilog model (Icarus Verilog on the generated netlist and `library/verilog`), each output within 10 % of VPWR of its rail and settled 4.0 ns after each input change (the 5.0 ns period less the 0.5 ns input and output delays); any functional failure fails at both corners, a timing miss fails at tt and at ss is a figure not yet met (printed; on `UNMET.md`); the same A/A_N exchange, and a mux cell's S/S_N exchange, made before placement fail it. A corner's vectors are shared out over sessions of that corner, five at most a session, each share starting from the DC point of the vector before it (so every vector is entered by the same change as in one run; the shared plan is checked against the one-session plan, and merged shares against one session's judgement); the time steps (1 ns function, 0.0125 ns timing) come from `docs/extsim_accuracy.txt` (a study made on issue 12's adder `zucas_adder4`, before the mux and and-or stages; not repeated on `zucas_block`); a deck that never ends (`endless_deck.patch` on a copy) is stopped by its guard and fails | `tests/test_block_extsim.py` |
 | planted bugs (patches on a copy), on every DCVS cell: a tree's A and A_N gates (A1 and A1_N on `dcvs_mux2_1` and `dcvs_ao21_1`) exchanged fails the function gate (tt and ss) and LVS; loads upsized just past the recorded ratio margin (`docs/ratio_margin.txt`, the least case) fail the ratio check. A dropped fold contact fails LVS (on the fold test case and on `dcvs_and2_1`) | `tests/test_synth_patches.py`, `tests/test_ratio.py` |
 | two input pins swapped in a copy of the layout (label texts exchanged, port order kept): `dcvs_ao21_1`'s A1 and B1 (section 9.5), `dcvs_mux2_1`'s A0 and A1 (section 10.8): netgen LVS and the function gate (tt and ss) fail each; the pin-geometry gate passes them (every label still on its own net's li1), so it is not one of the gates that catch it | `tests/test_pin_swaps.py` |
 | the trees' device counts stated in `cells/dcvs_xor2_1.spice`, `cells/dcvs_maj3_1.spice` and the planned `dcvs_mux2_1`, `dcvs_ao21_1` and `dcvs_xor3_1` (apart, as written, after the merge stage) against the netlists; each count off by one fails | `tests/test_cell_netlists.py` |
@@ -365,13 +366,14 @@ earlier searches' reports, docs/sizing_dcvs.txt before commit 14df269's re-run).
 cell (a DCVS cell also against that cell driving a kit `inv_1`), both extracted from GDS with
 the parasitic commands of `scripts/magic/views.tcl` and simulated on one ngspice bench
 (`zucas/compare`) at tt_025C_1v80, every arc under every set of held inputs that sensitises it
-(an XOR's arcs in both senses). It also builds `zucas_adder4` and the same adder of
-`sky130_fd_sc_hd` cells (xor2_1, maj3_1, and2_1; `zucas/compare/block.py`, `kitblock.py`)
-through the block flow's own modules, with the same SDC, RC rule pairs and floorplan rule, and
-reports core area, worst setup at ss and tt, worst hold at ff, total power at tt
-(`set_power_activity -input -activity 0.1 -duty 0.5` on both), and whether each meets the
-5.0 ns period at ss. The kit adder has no inverters: its cells are single-rail and nothing reads
-a complement. Reported, not gated; the file names its commit and command.
+(an XOR's and a mux's select arcs in both senses). It also builds `zucas_block` and the same
+function of `sky130_fd_sc_hd` cells, `kit_block` (xor2_1, maj3_1, and2_1, mux2_1, a21o_1;
+`zucas/compare/block.py`, `kitblock.py`) through the block flow's own modules, with the same SDC,
+RC rule pairs and floorplan rule, and reports core area, worst setup at ss and tt, worst hold at
+ff, total power at tt (`set_power_activity -input -activity 0.1 -duty 0.5` on both), and whether
+each meets the 5.0 ns period at ss. The kit block has no inverters: its cells are single-rail,
+nothing reads a complement, and each kit cell drives its port through its own output stage (ours
+has an `inv_1` on every port). Reported, not gated; the file names its commit and command.
 
 ## The block (the specification, section 8; `make block`)
 
@@ -390,8 +392,4 @@ driven by an `inv_1` from the complement output of its cell, so that no DCVS out
 through three port-loaded DCVS outputs), with the drivers +1.07 ns. Section 8's `buf_2` and
 `inv_4` take their place once built (UNMET.md). The complements nothing reads are left open.
 The flow places taps with `tapcell` at the template's spacing (end caps and taps inside the rows) and
-fills the gaps with `fill_1` and `fill_2`. `tapcell` puts an extra tap in the first and last rows
-one site from the next row's tap; as the tap cell's implants are the other way round from the
-logic cells' and fills', two taps meeting at a corner across a row edge break nsdm/psdm width and
-spacing, so `scripts/openroad/pnr.tcl` moves such a tap one site (and stops if it cannot), and
-the taps check fails a DEF where two meet.
+fills the gaps with `fill_1` and `fill_2`. `tapcell` puts an extra tap in the first and last rows one site from the next row's tap; every row cell, the tap included, meets a row edge with the same implant, so taps may meet at a corner across a row edge (the row-boundary gate, `tests/test_row_boundaries.py`, checks every such meeting).

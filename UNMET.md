@@ -52,12 +52,12 @@ no release is cut while it holds a row.
   `buf_2` and `inv_4`, which section 8 asks for once built: they are not built yet.
 - The block's setup slack at ss_100C_1v60 is -0.382 ns (a figure not yet met): OpenSTA, a[0] ->
   z through the carry chain, the sum XOR of bit 3, the mux and the and-or stage (`make block`,
-  build/block/sta_report_ss_100C_1v60.txt). tt (+1.066 ns), hold at ff, the limits, DRC and LVS
+  build/block/sta_report_ss_100C_1v60.txt). tt (+1.065 ns), hold at ff, the limits, DRC and LVS
   are met and gate CI.
-- The block's extracted simulation at ss_100C_1v60: worst measured slack 0.155 ns (z, vector
-  9, a=1000 b=1111 cin=0 sel=1 en=0), a miss: z crosses 50 % at 3.845 ns, but at the sample
-  (4 ns) it is still 0.291 V, not within 10 % of VDD (0.16 V) of its rail. tt passes (worst
-  slack 1.373 ns).
+- The block's extracted simulation at ss_100C_1v60: worst measured slack 0.145 ns (z, vector
+  9, a=1000 b=1111 cin=0 sel=1 en=0), a miss: z crosses 50 % at 3.855 ns, but at the sample
+  (4 ns) it is still 0.316 V, not within 10 % of VDD (0.16 V) of its rail. tt passes (worst
+  slack 1.366 ns).
 
 ## Acceptance (the specification, section 9)
 - 9.3 delay after extraction against the kit's cells: tabulated (`make compare`,
@@ -70,15 +70,3 @@ no release is cut while it holds a row.
   (tap | inv_1 | tap, extracted), the fills by theirs (no device, ports as the registry, VPWR
   current 0 within 1 nA at tt and ss) instead of a netgen match.
 - Sequential cells and their Liberty arcs: none built.
-- 10.2 across row boundaries: the DRC arrays abut cells left and right and stack rows of the
-  same cells aligned; no array puts cells of two rows against each other at an offset, and the
-  block's flow keeps two taps from meeting at a corner across a row edge
-  (scripts/openroad/pnr.tcl) instead of the cells being fixed. A trial, not a gate (`python
-  scripts/trial_row_boundaries.py`, run at 91638a8's library): every ordered pair of the seven
-  row cells, each cell between two `tap_1`, in three rows (the pair across a VPWR and a VGND row
-  edge, the upper row mirrored), the upper cell's left or right edge against the lower cell's
-  left or right edge (196 blocks, each flattened and checked alone). Magic `drc(full)` was clean
-  on all; the KLayout deck flagged 76: every pair of the six non-tap row cells with the cells
-  corner to corner (nsdm.1/.2, psdm.1/.2: the tap's implants are the other way round from the
-  other cells', so the two cells' implants meet at one point), and `inv_1` with `fill_2` edge to
-  edge (nsdm.2, psdm.2). To be fixed in the cells with a gate over these arrays (issue 13).

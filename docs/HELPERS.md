@@ -4,7 +4,7 @@ Repository: this one (git, branch main); paths below are from its root. Spec:
 `../shared/spec/specification.md` (cite it as "the specification, section N"). Tool notes:
 `../shared/notes/toolchain.md` (read it: Magic needs
 `drc catchup`, the KLayout deck checks nothing unless its rule groups are on, netgen exits 0 on a
-mismatch and ignores port order). Issue being built: issue 7 (run `issues show 7`).
+mismatch and ignores port order). The issue being built is named in each task (run `issues show N`).
 
 Registry rules:
 1. Ask a registry only for packages that the project imports, never for another project's source or test data.
