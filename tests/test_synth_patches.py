@@ -15,30 +15,20 @@ from zucas.char import funcgate
 from zucas.char.corners import CORNERS
 from zucas.signoff import lvs, magic_drc, views
 from zucas.synth.acceptance import synth_guard
+import tooling
 from tooling import views_guard
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCHES = ROOT / "tests" / "cases" / "patches"
-# Hang guard of `patch`: CPU time (user + system) measured at aab7be4 with scripts/guard_times.py
-# on this file's tests: 0.00 s. The copy's synthesis has the synthesiser's guard
-# (zucas.synth.acceptance.synth_guard; 0.38-1.36 s measured), its views the `make views` guard
-# for one cell (tests/tooling.py; 0.36-0.56 s), Magic's extraction the views' guard
-# (zucas.signoff.views.magic_guard; 0.29-0.30 s).
-PATCH_S = 5.0
+# The copy's synthesis has the synthesiser's guard (zucas.synth.acceptance.synth_guard;
+# 0.38-1.36 s measured), its views the `make views` guard for one cell (tests/tooling.py;
+# 0.36-0.56 s), Magic's extraction the views' guard (zucas.signoff.views.magic_guard; 0.29-0.30 s);
+# `patch` the guard of tooling.patched_copy.
 
 
 def patched_copy(tmp_path, patch_name):
     """A copy of the product's code, cells and scripts with one deliberate test bug applied."""
-    copy = tmp_path / "repo"
-    for part in ("zucas", "cells", "scripts"):
-        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
-    patch = PATCHES / patch_name
-    assert patch.read_text().startswith("DELIBERATE TEST BUG")
-    r = guard.run(["patch", "-p1", "--batch", "-F0", "-i", str(patch)],
-                  guard.Guard(f"patch {patch.name}", 1, "patches", PATCH_S, 0), cwd=copy,
-                  capture_output=True, text=True)
-    assert r.returncode == 0, f"the patch did not apply: {r.stdout}{r.stderr}"
-    return copy
+    return tooling.patched_copy(tmp_path, PATCHES / patch_name)
 
 
 def build_and_extract(copy, short):

@@ -29,6 +29,7 @@ from zucas.signoff import views
 from zucas.synth import geometry
 from zucas.synth.acceptance import synth_guard
 from zucas.tech import du, RULES
+import tooling
 from tooling import need
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,8 +38,6 @@ GDSDIR = ROOT / "build" / "gds"
 CASES = ROOT / "tests" / "cases" / "template"
 WITH_DIFF = [c for c in CELLS if c.kind != "fill"]
 LOGIC = [c for c in CELLS if c.outputs]
-# Hang guard of `patch` (as tests/test_synth_patches.py: 0.00 s measured).
-PATCH_S = 5.0
 
 
 # ------------------------------------------------------------------ case files and .mag edits
@@ -499,7 +498,16 @@ DAMAGE = {
     "unknown property": lambda t: t.replace("<< end >>", "string GDS_FILE x.gds\n<< end >>"),
     "other tech": lambda t: t.replace("tech sky130A", "tech nokit"),
     "bad magscale": lambda t: t.replace("magscale 1 2", "magscale 0 2"),
+    "FIXED_BBOX of two rectangles": lambda t: re.sub(r"(?m)^(string FIXED_BBOX .*)$", r"\1 0 0 10 10", t),
+    "MASKHINTS of five numbers": lambda t: re.sub(r"(?m)^(string MASKHINTS_NSDM .*)$", r"\1 0", t),
 }
+
+
+def test_maskhints_of_two_rectangles_are_read(tmp_path):
+    cell = BY_SHORT["tap_1"]
+    text = library_text(cell)
+    assert re.search(r"(?m)^string MASKHINTS_NSDM( \d+){8}$", text), "the tap's hints: two rectangles"
+    assert check(text, tmp_path, cell).ok
 
 
 @pytest.mark.parametrize("damage", sorted(DAMAGE))
@@ -541,16 +549,7 @@ def test_synthesiser_guard_measures_a_pad_as_the_gate_does():
 
 
 def patched_synth_copy(tmp_path, patch_name):
-    copy = tmp_path / "repo"
-    for part in ("zucas", "cells"):
-        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
-    patch = CASES / patch_name
-    assert patch.read_text().startswith("DELIBERATE TEST BUG")
-    r = guard.run(["patch", "-p1", "--batch", "-F0", "-i", str(patch)],
-                  guard.Guard(f"patch {patch.name}", 1, "patches", PATCH_S, 0), cwd=copy,
-                  capture_output=True, text=True)
-    assert r.returncode == 0, f"the patch did not apply: {r.stdout}{r.stderr}"
-    return copy
+    return tooling.patched_copy(tmp_path, CASES / patch_name, parts=("zucas", "cells"))
 
 
 def synth_copy(copy, short):

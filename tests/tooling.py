@@ -2,8 +2,9 @@
 the hang guards (zucas/guard.py) of the programs that several test files run. A run stopped by
 its guard raises zucas.guard.CouldNotRun ("could not run", naming the guard): the test fails."""
 import shutil
+from pathlib import Path
 
-from zucas import kit
+from zucas import guard, kit
 from zucas.cells import CELLS
 from zucas.guard import Guard
 
@@ -38,3 +39,24 @@ def views_guard(shorts=None) -> Guard:
 
 def git_guard(args) -> Guard:
     return Guard("git " + " ".join(args), 1, "git commands", GIT_S, 0)
+
+
+# Hang guard of `patch`: CPU time (user + system) measured at aab7be4 with scripts/guard_times.py
+# on tests/test_synth_patches.py: 0.00 s.
+PATCH_S = 5.0
+REPO = Path(__file__).resolve().parents[1]
+
+
+def patched_copy(tmp_path, patch, parts=("zucas", "cells", "scripts")):
+    """A copy of the product's folders `parts` in tmp_path/repo with one deliberate test bug
+    (the patch file `patch`, whose first line says so) applied by `patch -p1`."""
+    copy = Path(tmp_path) / "repo"
+    for part in parts:
+        shutil.copytree(REPO / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = Path(patch)
+    assert patch.read_text().startswith("DELIBERATE TEST BUG"), patch
+    r = guard.run(["patch", "-p1", "--batch", "-F0", "-i", str(patch)],
+                  Guard(f"patch {patch.name}", 1, "patches", PATCH_S, 0), cwd=copy,
+                  capture_output=True, text=True)
+    assert r.returncode == 0, f"the patch did not apply: {r.stdout}{r.stderr}"
+    return copy

@@ -45,6 +45,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from zucas import tech
+from zucas.rectarea import union_area
 from zucas.cells import CELLS, BY_NAME, PLANNED
 from zucas.tech import TEMPLATE as T, RULES
 
@@ -185,8 +186,12 @@ def parse(text: str, path="mag") -> Mag:
             if len(f) < 3 or f[0] != "string":
                 raise CouldNotRun(f"{where}: unreadable property line {line!r}")
             if PROPERTY_COORDS.match(f[1]):
-                if len(f) != 6 or not all(re.fullmatch(INT, v) for v in f[2:]):
-                    raise CouldNotRun(f"{where}: property {f[1]} is not four coordinates")
+                # FIXED_BBOX: one rectangle; MASKHINTS_*: one or more (four coordinates each)
+                n = len(f) - 2
+                if n < 4 or n % 4 or (f[1] == "FIXED_BBOX" and n != 4) or \
+                        not all(re.fullmatch(INT, v) for v in f[2:]):
+                    raise CouldNotRun(f"{where}: property {f[1]} is not "
+                                      f"{'four coordinates' if f[1] == 'FIXED_BBOX' else 'rectangles of four coordinates'}")
                 vals = tuple(int(v) for v in f[2:])
                 coords += [(v, where) for v in vals]
                 if f[1] == "FIXED_BBOX":
@@ -253,25 +258,6 @@ def covers(rects, box):
     x0, y0, x1, y1 = box
     ys = sorted({y0, y1} | {v for r in rects for v in (r[1], r[3]) if y0 < v < y1})
     return all(_x_covered(rects, a, b, x0, x1) for a, b in zip(ys, ys[1:]))
-
-
-def union_area(rects):
-    xs = sorted({v for r in rects for v in (r[0], r[2])})
-    area = 0
-    for xa, xb in zip(xs, xs[1:]):
-        spans = sorted((r[1], r[3]) for r in rects if r[0] <= xa and r[2] >= xb)
-        cov, cur = 0, None
-        for a, b in spans:
-            if cur is None or a > cur[1]:
-                if cur:
-                    cov += cur[1] - cur[0]
-                cur = [a, b]
-            else:
-                cur[1] = max(cur[1], b)
-        if cur:
-            cov += cur[1] - cur[0]
-        area += cov * (xb - xa)
-    return area
 
 
 def bbox_of(rects):

@@ -7,6 +7,7 @@ drc(full) and the kit's KLayout deck judge the written cells.
 """
 from dataclasses import dataclass
 
+from zucas.rectarea import union_area
 from zucas.tech import du, RULES, POLY_PAD_H_MAX
 
 LI_W = du(RULES["li.1"]) // 2              # 17
@@ -272,19 +273,4 @@ def islands(rects):
 
 
 def _union_area(rects):
-    xs = sorted({v for r in rects for v in (r.x0, r.x1)})
-    area = 0
-    for xa, xb in zip(xs, xs[1:]):
-        spans = sorted((r.y0, r.y1) for r in rects if r.x0 <= xa and r.x1 >= xb)
-        cov, cur = 0, None
-        for y0, y1 in spans:
-            if cur is None or y0 > cur[1]:
-                if cur:
-                    cov += cur[1] - cur[0]
-                cur = [y0, y1]
-            else:
-                cur[1] = max(cur[1], y1)
-        if cur:
-            cov += cur[1] - cur[0]
-        area += cov * (xb - xa)
-    return area
+    return union_area([(r.x0, r.y0, r.x1, r.y1) for r in rects])
