@@ -20,7 +20,8 @@ every step flipping in time, every smaller factor tried passing too: factors 1 t
 steps of STEPS[0], then each finer step of STEPS between the last factor that passed and the
 next of the pass before. The cell's margin is the least over the cases. Each pass is one
 ngspice session per case with every factor of the pass in it, JOBS sessions side by side, each
-under a hang guard (zucas.guard) sized from its count of work. The specification, section 4.2,
+under a hang guard (zucas.guard) sized from its count of work. Each case's margin is then
+confirmed in a deck of its own (confirm(); CONFIRM_MAX). The specification, section 4.2,
 asks for a margin of at least MIN_MARGIN (1.5).
 
     python -m zucas.char.ratio --pex build/pex --report build/reports/ratio_margin.txt dcvs_and2_1
@@ -41,6 +42,13 @@ from zucas.char import boolexpr
 MAX_FACTOR = 8.0              # factors from 1 to MAX_FACTOR
 STEPS = (1.0, 0.25, 0.05, 0.01)     # one pass a step; the margin is found to STEPS[-1]
 FINE_STEP = STEPS[-1]
+# A pass runs its factors' copies of the cell in one deck, so they share ngspice's time steps;
+# near the margin the latch creeps over slowly, and a copy's verdict can then depend on the
+# other copies in the deck (dcvs_mux2_1 at 0.05 pF and 100 C: 2.50 flipped among the last
+# pass's factors and failed in a deck of its own). The margin found is therefore confirmed in
+# a deck of its own, each case's, and lowered by FINE_STEP until it flips there, at most
+# CONFIRM_MAX times (past that the search could not decide: an error).
+CONFIRM_MAX = 5
 MIN_MARGIN = 1.5              # the specification, section 4.2
 TEMPS_C = (-40.0, 100.0)
 LOADS_PF = (0.0, 0.05)        # on both outputs: none, and the output load of section 8.1
@@ -75,6 +83,7 @@ class CaseResult:
     margin: float = 0
     tried: dict = field(default_factory=dict)
     sessions: int = 0
+    alone: dict = field(default_factory=dict)     # {k: ok}, each k in a deck of its own
 
 
 def case_name(case):
@@ -320,7 +329,35 @@ def margins(cell, netlist_text, workdir, cases=CASES):
             elif mp:
                 r.margin = mp
             lo[c], hi[c] = r.margin, r.margin + step
+    confirm(cell, netlist_text, os.path.join(workdir, "alone"), res)
     return res
+
+
+def confirm(cell, netlist_text, workdir, res):
+    """Lower each case's margin (0 < margin < MAX_FACTOR) by FINE_STEP until it flips in a deck
+    of its own (CaseResult.alone); the cases side by side, one session a factor."""
+    todo = [c for c, r in res.items() if 0 < r.margin < MAX_FACTOR]
+    for n in range(CONFIRM_MAX + 1):
+        if not todo:
+            return
+        got = sessions(cell, netlist_text, os.path.join(workdir, f"try{n + 1}"),
+                       {c: (res[c].margin,) for c in todo})
+        nxt = []
+        for c in todo:
+            r = res[c]
+            r.sessions += 1
+            r.alone[r.margin] = got[c][r.margin]
+            if not r.alone[r.margin]:
+                if n == CONFIRM_MAX:
+                    raise RatioError(f"{cell.name} {case_name(c)}: could not decide the margin: "
+                                     f"no factor flips in a deck of its own from "
+                                     f"{max(r.alone):.2f} down to {r.margin:.2f}")
+                r.margin = round(r.margin - FINE_STEP, 2)
+                if r.margin < 1.0:
+                    r.margin = 0
+                else:
+                    nxt.append(c)
+        todo = nxt
 
 
 def least(by_case):
@@ -374,6 +411,9 @@ def report_head(command, commit):
         f"too (factors 1 to {MAX_FACTOR:g} in steps of {STEPS[0]:g}, then "
         f"{', '.join(format(s, 'g') for s in STEPS[1:])}); per load and temperature, and the "
         f"cell's margin, the least of them; at least {MIN_MARGIN} required",
+        f"confirmed alone: a pass's factors share one deck (and its time steps); each case's "
+        f"margin is then run in a deck of its own and lowered by {FINE_STEP} until it flips "
+        f"there (at most {CONFIRM_MAX} times)",
         ""]
 
 
@@ -384,8 +424,12 @@ def report_cell(cell, by_case):
             f"{'met' if meets_min_margin(low) else 'NOT MET'}"]
     for c, r in by_case.items():
         fail = min((k for k, ok in r.tried.items() if not ok), default=None)
+        alone = "; alone: " + ", ".join(f"{k:.2f} {'flips' if ok else 'fails'}"
+                                        for k, ok in sorted(r.alone.items(), reverse=True)) \
+            if r.alone else ""
         rows.append(f"  load {case_name(c)}: {r.margin:.2f}x (first factor tried that fails: "
-                    f"{'none up to ' + format(MAX_FACTOR, 'g') if fail is None else format(fail, 'g')})")
+                    f"{'none up to ' + format(MAX_FACTOR, 'g') if fail is None else format(fail, 'g')}"
+                    f"{alone})")
     return rows
 
 
