@@ -293,7 +293,9 @@ command and commit.
   (0.1 ns, 0.05 pF), over a grid of tree widths (each tree's nfets at one width, one or two
   fingers; a device on both trees at the larger) and load widths, every point synthesised,
   extracted and simulated; subject to the latch still flipping at ss with the loads drawn 1.5
-  times as wide (the ratio check below, in each of its four cases) and to every output's ss
+  times as wide (the ratio check below, in each of its four cases; the searches ran before the
+check confirmed each margin in a deck of its own, so the margins in the table are the search's:
+`dcvs_mux2_1`'s 2.50x is 2.49x in docs/ratio_margin.txt, the others the same) and to every output's ss
   max_capacitance being at least 0.055 pF (the 0.05 pF output load of section 8.1 and 10 %
   for the wire to the block's pin: at 0.05 pF alone a `dcvs_maj3_1` at 0.0507 pF failed the
   routed adder's limit at ss by 1.1 fF of wire). Only if none of the points checked meets both
@@ -345,16 +347,21 @@ largest factor on both loads' widths, to 0.01, with every step flipping in time;
 margin is the least of its four cases, and must be at least 1.5 (`tests/test_ratio.py`
 recomputes every case and compares it with the committed report).
 
-Margins (`docs/ratio_margin.txt`, made at commit 99ee38a by `make ratio`: 80 ngspice
-sessions, 968 s of ngspice CPU time; the `dcvs_xor2_1` layout changed after that commit (one
-poly pad moved, 43408c9): its four figures, re-run on the new layout, came out the same):
+A pass of the search runs its factors' copies of the cell in one deck, where they share
+ngspice's time steps; near the margin the latch creeps over slowly, and a copy's verdict can
+depend on its deck-mates (`dcvs_mux2_1` at 0.05 pF and 100 C flipped at 2.50 among its pass's
+factors and failed in a deck of its own). Each case's margin is therefore confirmed in a deck
+of its own and lowered by 0.01 until it flips there (the report lists those runs).
+
+Margins (`docs/ratio_margin.txt`, made at commit 6812a29 by `make ratio`: 101 ngspice
+sessions, 1125 s of ngspice CPU time):
 
 | cell | none, −40 °C | none, 100 °C | 0.05 pF, −40 °C | 0.05 pF, 100 °C | margin (least) |
 |---|---|---|---|---|---|
 | `dcvs_and2_1` | 2.79x | 3.25x | 3.37x | 2.79x | 2.79x (none at −40 °C, and 0.05 pF at 100 °C) |
 | `dcvs_xor2_1` | 3.32x | 3.34x | 3.67x | 2.96x | 2.96x (0.05 pF at 100 °C) |
 | `dcvs_maj3_1` | 2.94x | 3.31x | 3.46x | 2.91x | 2.91x (0.05 pF at 100 °C) |
-| `dcvs_mux2_1` | 2.52x | 2.83x | 2.98x | 2.50x | 2.50x (0.05 pF at 100 °C) |
+| `dcvs_mux2_1` | 2.52x | 2.83x | 2.98x | 2.49x | 2.49x (0.05 pF at 100 °C; 2.50 flipped in the pass's deck, not alone) |
 | `dcvs_ao21_1` | 2.46x | 2.71x | 2.94x | 2.39x | 2.39x (0.05 pF at 100 °C) |
 
 The earlier check (0.05 pF only, read 59 ns into each step) gave 3.77x, 4.12x and 3.90x (the
