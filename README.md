@@ -202,7 +202,7 @@ temp dirs, from patches in `tests/cases/` whose first lines say they are deliber
 | row boundaries (`python -m zucas.signoff.row_boundaries`): every ordered pair of row cells (logic, tap and fill cells of `zucas/cells.py`) across a VPWR and a VGND row edge, the upper row flipped, each cell between two `tap_1`, the upper cell's left or right edge on the lower cell's left or right edge (corner to corner included), the upper cell as drawn and mirrored in X (1296 cases at nine cells); all blocks of one row edge in one flattened layout, 15.18 µm and 4 rows apart, Magic `drc(full)` and the kit's KLayout deck, every error mapped back to its block (an error in no block, an unreadable report, a missing cell or tool fails); must-fail: the tap as it was before issue 13 (psdm.2 where two taps meet at a corner across VGND), one met2 fault that only one case of all fails (and its control exactly at m2.2), missing, garbled and empty inputs, tools that do not run | `tests/test_row_boundaries.py` |
 | netgen LVS against `cells/<cell>.spice`, plus the port order of the two `.subckt` lines | `tests/test_lvs.py` |
 | the extracted netlist (R and C) against the Verilog model at tt and ss, every vector; `tap_1` by a DC test of tap \| inv_1 \| tap; the fills by their stated test (no device, ports as the registry, VPWR current 0 within 1 nA at tt and ss; must-fail: a device added, a port missing or swapped, ±1.02 nA) | `tests/test_function.py`, `tests/test_tap_dc.py`, `tests/test_fill.py` |
-| DCVS ratio check at ss (−40 °C and 100 °C, 1.60 V, 3.2 ns slews), with no load and with 0.05 pF on both outputs, over a walk that takes every single-pair flip from every complementary vector once, each step read 10 ns after the start of its input ramp: the margin, to 0.01, the least over the loads and temperatures, at least 1.5; every case's figure equal to the committed `docs/ratio_margin.txt` (a missing, garbled or differing report fails); each figure within 0.03 of a bench of the test's own (own deck, walk and reading); each case alone the lowest, and alone the highest, on made-up verdicts; loads just past the least margin fail in the least case, at it pass; the 90 % / 10 % levels just past each side; a hang guard hit, a missing netlist, a garbled deck and a missing measurement fail | `tests/test_ratio.py` |
+| DCVS ratio check at ss (−40 °C and 100 °C, 1.60 V, 3.2 ns slews), with no load and with 0.05 pF on both outputs, over a walk that takes every single-pair flip from every complementary vector once, each step read 10 ns after the start of its input ramp: the margin, to 0.01 (each case's confirmed in a deck of its own), the least over the loads and temperatures, at least 1.5; every case's figure equal to the committed `docs/ratio_margin.txt` (a missing, garbled or differing report fails); each figure within 0.03 of a bench of the test's own (own deck, walk and reading); each case alone the lowest, and alone the highest, on made-up verdicts; loads just past the least margin fail in the least case, at it pass; the 90 % / 10 % levels just past each side; a hang guard hit, a missing netlist, a garbled deck and a missing measurement fail | `tests/test_ratio.py` |
 | committed LEF equals the regenerated one | `tests/test_lef.py` |
 | every LEF pin shape lies on its own net's shapes of its layer in the layout (net named by Magic's extraction, shapes joined by KLayout's netlist extraction from the GDS) and touches no other net's | `tests/test_pin_geometry.py` |
 | the template practice of the specification, section 3.3, on every committed `.mag` of `zucas/cells.py` (taps and fills too), read as text (`make practice`): at least 2 licons on every diffusion node (counted as Magic's cifoutput cuts each contact area, `squares-grid 0 170 170`; the count equals the licons in Magic's GDS of every cell), every poly pad at most 0.27 µm tall (the poly covering its licon's whole width), every li1 pin over at least 2 routing-track crossings (an mcon square on the label and its li1), every coordinate on the 0.005 µm grid (unit from `magscale`); must-fail, each on a copy: one licon removed from a two-licon contact, a pad 0.275 µm tall, a pin over one crossing, one coordinate half a grid step off (a `magscale 1 4` copy), a 0.505 µm merged contact area (one licon); passing at the limit: a 0.27 µm pad, the `magscale 1 4` copy on the grid, a 0.51 µm area; unreadable input could not run; the synthesiser without its tall-pad repair (a patch on a copy) writes a `dcvs_xor2_1` the gate fails | `tests/test_template_practice.py` |
