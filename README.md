@@ -45,8 +45,10 @@ It sets one `ZUCAS_RUN_ID` a run (so that the Liberty tests read the regeneratio
 made in the same run) and prints at its end the wall time of each stage: install, checks, setup,
 library, each of the five pytest groups of `make test` (which writes
 `build/test/group-<k>.seconds`), the test stage and the whole run. On a clean clone of
-49c6e89, on an otherwise idle 8-core machine, the run took 878 s: install 4, checks 3, setup
-13, library 221, test 637 (groups 583, 411, 635, 630 and 264 s, side by side).
+0fe7407 (nine cells and the whole block), on an 8-core machine with nothing else heavy
+running, the run took 1211 s: install 3, checks 1, setup 10, library 322 (the
+characterisation: 81 sessions, 5184 transients), test 875 (groups 596, 644, 646, 873 and
+465 s, side by side).
 
 `tests/test_ci.py` calls the checks of `.ci/run` (its functions; sourcing it runs nothing) with
 stub tools and a stub `apt-get` in temp dirs.
